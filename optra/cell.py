@@ -1,0 +1,182 @@
+"""Cell assembly, GDS and layout digest"""
+
+import hashlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import devices, diffusion, place, route
+from .geometry import Rect
+from .netlist import RAILS, read_cell
+from .tech import Tech
+
+ORDERS_TRIED = 12
+
+DRAWN = {
+    "Activ": "Activ", "GatPoly": "GatPoly", "Cont": "Cont", "ContD": "Cont", "ContG": "Cont",
+    "Metal1": "Metal1", "Via1": "Via1", "Metal2": "Metal2", "NWell": "NWell", "pSD": "pSD",
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    sites: int
+    shapes: list
+    pins: dict
+    directions: dict
+    order: list
+    choices: dict
+
+
+def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
+    """Place and route a cell netlist; return the narrowest clean layout found."""
+    fingers = diffusion.fold(netlist.devices, tech.max_finger)
+    orders = diffusion.common_orders(fingers)
+    best, errors = None, []
+    for steps in orders[:orders_tried]:
+        columns = diffusion.columns_from_order(steps, netlist.ports)
+        rows = route.Rows(tech, columns)
+        nets = route.collect_nets(columns, netlist.ports)
+        route.check_capacity(nets, rows, netlist.name)
+        for choices in route.assign(nets, rows):
+            try:
+                layout = _draw(netlist, tech, rows, nets, choices)
+            except (place.PlaceError, route.RouteError) as error:
+                errors.append(str(error))
+                continue
+            if best is None or layout.width < best.width:
+                best = layout
+    if best is None:
+        detail = errors[0] if errors else "no trunk assignment fits the channel"
+        raise LayoutError(f"{netlist.name}: no clean layout found ({detail})")
+    return best
+
+
+def _draw(netlist, tech, rows, nets, choices):
+    columns = rows.columns
+    occupancy = route.Occupancy(rows)
+    route.fixed_intervals(occupancy, columns)
+    for name, choice in choices.items():
+        for layer, index, low, high in route.net_intervals(occupancy, nets[name], choice):
+            occupancy.add(layer, index, name, low, high)
+    local = devices.column_shapes(rows, occupancy, choices, nets)
+
+    stretch = {}
+
+    def draw(positions):
+        shapes = []
+        for index, group in enumerate(local):
+            shapes += [r.moved(positions[index]) for r in group]
+        shapes += devices.diffusion_fill(rows, positions)
+        shapes += route.trunk_shapes(rows, nets, choices, positions, stretch)
+        return shapes
+
+    gaps = place.initial_gaps(tech, columns)
+    for _ in range(place.REPAIR_ROUNDS):
+        positions, shapes = place.repair(tech, columns, draw, gaps)
+        left, right = place.side_margins(tech, shapes)
+        sites, width = place.cell_width(tech, left, right)
+        offset = place.snap((width - (right - left)) // 2) - left
+        offset -= offset % 5
+        short = _pin_shortfall(tech, nets, choices, positions, offset, stretch)
+        if not short:
+            break
+        name, boundary = short
+        if boundary is None:
+            stretch[name] = stretch.get(name, 0) + 20
+        else:
+            gaps[boundary] += 20
+    else:
+        raise place.PlaceError(f"{netlist.name}: pins do not reach {tech.pin_tracks} Metal2 tracks")
+
+    shapes = [r.moved(offset) for r in shapes]
+    shapes += devices.tap_shapes(tech, width)
+    pins = {name: [r for r in shapes if r.layer == "Metal1" and r.net == name]
+            for name in netlist.ports}
+    return Layout(netlist.name, width, sites, shapes, pins, netlist.directions,
+                  [c if isinstance(c, str) else type(c).__name__ for c in columns], choices)
+
+
+def _pin_shortfall(tech, nets, choices, positions, offset, stretch):
+    """First pin trunk that misses its Metal2 tracks, as (net, gap to widen or None)."""
+    half = tech.landing_long // 2
+    for name, net in nets.items():
+        if not net.pin:
+            continue
+        first, last = route.trunk_span(net, choices[name])
+        extra = stretch.get(name, 0)
+        x0 = route.column_x(positions, first, extra) + offset
+        x1 = route.column_x(positions, last, extra) + offset
+        tracks = []
+        k = 0
+        while tech.m2_x_offset + k * tech.m2_x_pitch <= x1:
+            x = tech.m2_x_offset + k * tech.m2_x_pitch
+            if x - half >= x0 and x + half <= x1:
+                tracks.append(x)
+            k += 1
+        if len(tracks) < tech.pin_tracks:
+            if first < 0 or last >= len(positions):
+                return name, None
+            return name, last - 1
+    return None
+
+
+def to_gds(layout, tech):
+    """A gdstk library with one top cell, labelled pins and the prBoundary."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell(layout.name)
+    merged = {}
+    for rect in layout.shapes:
+        if rect.layer in DRAWN:
+            merged.setdefault(DRAWN[rect.layer], []).append(rect)
+    for name, rects in merged.items():
+        layer = tech.layers[name]
+        for r in rects:
+            top.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
+                                    layer=layer.layer, datatype=layer.datatype))
+    pin_layer = tech.layers["Metal1_pin"]
+    label_layer = tech.layers["Metal1_label"]
+    for name, rects in layout.pins.items():
+        for r in rects:
+            top.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
+                                    layer=pin_layer.layer, datatype=pin_layer.datatype))
+        anchor = max(rects, key=lambda r: r.area)
+        top.add(gdstk.Label(name, ((anchor.x0 + anchor.x1) / 2000, (anchor.y0 + anchor.y1) / 2000),
+                            layer=label_layer.layer, texttype=label_layer.datatype))
+    boundary = tech.layers["prBoundary"]
+    top.add(gdstk.rectangle((0, 0), (layout.width / 1000, tech.height / 1000),
+                            layer=boundary.layer, datatype=boundary.datatype))
+    return library
+
+
+def digest(library):
+    """SHA-256 of the top cell's polygons and labels, sorted."""
+    top = library.top_level()[0]
+    lines = []
+    for polygon in top.polygons:
+        points = " ".join(f"{round(x * 1000)},{round(y * 1000)}" for x, y in polygon.points)
+        lines.append(f"{polygon.layer}/{polygon.datatype} {points}")
+    for label in top.labels:
+        x, y = label.origin
+        lines.append(f"text {label.layer}/{label.texttype} {label.text} {round(x * 1000)},{round(y * 1000)}")
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+
+
+def build(name, cells_dir, gds_dir, tech=None):
+    """Read cells/NAME.cdl, synthesise it and write build/gds/NAME.gds."""
+    tech = tech or Tech()
+    gds_path = Path(gds_dir) / f"{name}.gds"
+    gds_path.unlink(missing_ok=True)
+    netlist = read_cell(Path(cells_dir) / f"{name}.cdl")
+    layout = synthesise(netlist, tech)
+    library = to_gds(layout, tech)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(gds_path))
+    return layout, library

@@ -1,0 +1,208 @@
+"""MOS columns, contacts, gate contacts and tap strips"""
+
+from .diffusion import DiffColumn, GateColumn
+from .geometry import Rect
+from .netlist import RAILS
+
+
+def contact_count(rows, occupancy, index, row, net, track_y):
+    """Grow a diffusion contact array as far as the column's other nets allow."""
+    t = rows.tech
+    best = 1
+    for count in range(2, rows.max_contacts(index, row) + 1):
+        low, high = strip_interval(rows, index, row, net, track_y, count)
+        if occupancy.fits("M1", index, net, low, high):
+            best = count
+        else:
+            break
+    return best
+
+
+def strip_interval(rows, index, row, net, track_y, count, through=False):
+    t = rows.tech
+    if through:
+        n = rows.contacts(index, "n", count[0], from_top=True)
+        p = rows.contacts(index, "p", count[1], from_top=False)
+        low, high = n[0] - t.metal1_endcap_cont, p[-1] + t.cont_size + t.metal1_endcap_cont
+    elif net in RAILS:
+        bottoms = rows.contacts(index, row, count, from_top=(row == "p"))
+        if row == "n":
+            return t.vss_rail[0], bottoms[-1] + t.cont_size + t.metal1_endcap_cont
+        return bottoms[0] - t.metal1_endcap_cont, t.vdd_rail[1]
+    else:
+        bottoms = rows.contacts(index, row, count, from_top=(row == "n"))
+        low = bottoms[0] - t.metal1_endcap_cont
+        high = bottoms[-1] + t.cont_size + t.metal1_endcap_cont
+    if track_y is not None:
+        low = min(low, track_y - t.landing // 2)
+        high = max(high, track_y + t.landing // 2)
+    return low, high
+
+
+def contact_rects(rows, index, row, count, from_top, net):
+    t = rows.tech
+    half = t.cont_size // 2
+    return [Rect("ContD", -half, y, half, y + t.cont_size, None, index)
+            for y in rows.contacts(index, row, count, from_top)]
+
+
+def via_stack(tech, y, net, index, m1_half):
+    """Via1 with its Metal1 landing and Metal2 pad, centred on x = 0."""
+    t = tech
+    half_via = t.via1_size // 2
+    return [
+        Rect("Metal1", -m1_half, y - t.landing // 2, m1_half, y + t.landing // 2, net, index),
+        Rect("Via1", -half_via, y - half_via, half_via, y + half_via, None, index),
+        Rect("Metal2", -(t.m2_landing_long // 2), y - t.m2_width // 2, t.m2_landing_long // 2,
+             y + t.m2_width // 2, net, index),
+    ]
+
+
+def gate_column_shapes(rows, index, column, track_y, via, lone_pad):
+    """Poly, gate Activ and the gate contact of one gate column."""
+    t = rows.tech
+    half_l = column.length // 2
+    shapes = []
+    spans = [rows.finger_span(f) for f in (column.n, column.p) if f]
+    low = min(s[0] for s in spans) - t.gate_poly_endcap
+    high = max(s[1] for s in spans) + t.gate_poly_endcap
+    if track_y is not None:
+        pad = t.gate_pad // 2
+        half = t.cont_size // 2
+        low = min(low, track_y - pad)
+        high = max(high, track_y + pad)
+        shapes.append(Rect("GatPad", -pad, track_y - pad, pad, track_y + pad, column.gate, index))
+        shapes.append(Rect("GatPoly", -pad, track_y - pad, pad, track_y + pad, column.gate, index))
+        shapes.append(Rect("ContG", -half, track_y - half, half, track_y + half, None, index))
+        m1_half = half + t.metal1_endcap_cont
+        if via:
+            m1_half = max(m1_half, t.landing_long // 2)
+            if lone_pad:
+                m1_half = max(m1_half, _half_for_area(t.metal1_area, t.landing))
+            shapes += via_stack(t, track_y, column.gate, index, m1_half)
+        else:
+            shapes.append(Rect("Metal1", -m1_half, track_y - t.landing // 2, m1_half,
+                               track_y + t.landing // 2, column.gate, index))
+    shapes.append(Rect("GatPoly", -half_l, low, half_l, high, column.gate, index))
+    return shapes
+
+
+def _half_for_area(area_nm2, height):
+    length = -(-area_nm2 // height)
+    length = -(-length // 10) * 10
+    return length // 2
+
+
+def diff_column_shapes(rows, occupancy, index, column, choices, nets):
+    """Contacts and Metal1 strips of one diffusion column."""
+    t = rows.tech
+    shapes = []
+    half = t.metal1_width // 2
+    n = column.n if column.n_contact else None
+    p = column.p if column.p_contact else None
+    if n and n == p and n not in RAILS:
+        choice = choices.get(n)
+        y = rows.tracks[choice.track] if choice else None
+        counts = [rows.max_contacts(index, "n"), rows.max_contacts(index, "p")]
+        low, high = strip_interval(rows, index, "n", n, y, counts, through=True)
+        shapes += contact_rects(rows, index, "n", counts[0], True, n)
+        shapes += contact_rects(rows, index, "p", counts[1], False, n)
+        shapes.append(Rect("Metal1", -half, low, half, high, n, index))
+        if choice and choice.layer == "M2":
+            shapes += via_stack(t, y, n, index, t.landing_long // 2)
+        return shapes
+    for row, net in (("n", n), ("p", p)):
+        if not net:
+            continue
+        choice = choices.get(net)
+        y = rows.tracks[choice.track] if choice else None
+        count = contact_count(rows, occupancy, index, row, net, y)
+        from_top = (row == "p") if net in RAILS else (row == "n")
+        low, high = strip_interval(rows, index, row, net, y, count)
+        shapes += contact_rects(rows, index, row, count, from_top, net)
+        shapes.append(Rect("Metal1", -half, low, half, high, net, index))
+        if choice and choice.layer == "M2":
+            shapes += via_stack(t, y, net, index, t.landing_long // 2)
+    return shapes
+
+
+def column_shapes(rows, occupancy, choices, nets):
+    """Shapes of every column around its own centre."""
+    shapes = []
+    for index, column in enumerate(rows.columns):
+        if isinstance(column, GateColumn):
+            choice = choices.get(column.gate)
+            y = rows.tracks[choice.track] if choice else None
+            via = bool(choice and choice.layer == "M2")
+            shapes.append(gate_column_shapes(rows, index, column, y, via, via))
+        elif isinstance(column, DiffColumn):
+            shapes.append(diff_column_shapes(rows, occupancy, index, column, choices, nets))
+        else:
+            shapes.append([])
+    return shapes
+
+
+def diffusion_fill(rows, positions):
+    """Activ between gates, with jogs kept a drain extension away from the wider gate."""
+    t = rows.tech
+    columns = rows.columns
+    shapes = []
+    for index, column in enumerate(columns):
+        if not isinstance(column, GateColumn):
+            continue
+        for row in ("n", "p"):
+            finger = getattr(column, row)
+            if not finger:
+                continue
+            y0, y1 = rows.finger_span(finger)
+            bounds = []
+            for side in (-1, 1):
+                diff = index + side
+                beyond = index + 2 * side
+                if not (0 <= diff < len(columns)) or not getattr(columns[diff], row, None):
+                    bounds.append(positions[index] + side * (column.length // 2))
+                    continue
+                other = columns[beyond] if 0 <= beyond < len(columns) else None
+                other_finger = getattr(other, row) if isinstance(other, GateColumn) else None
+                if other_finger is None:
+                    edge = positions[diff] + side * (t.cont_size // 2 + t.activ_enclosure_cont)
+                elif other_finger.w >= finger.w:
+                    edge = (positions[index] + positions[beyond]) // 2
+                else:
+                    # Step the wider Activ a drain extension from its own gate
+                    edge = positions[index] + side * (column.length // 2 + t.activ_extension)
+                    limit = positions[beyond] - side * (other.length // 2 + t.gate_poly_activ_space)
+                    edge = max(edge, limit) if side < 0 else min(edge, limit)
+                bounds.append(edge)
+            left, right = min(bounds), max(bounds)
+            shapes.append(Rect("Activ", left, y0, right, y1, f"strip_{row}_{_strip_id(columns, index, row)}", index))
+    return shapes
+
+
+def _strip_id(columns, index, row):
+    """Index of the first gate column of the diffusion strip holding column index."""
+    start = index
+    while start - 2 >= 0 and isinstance(columns[start - 2], GateColumn) \
+            and getattr(columns[start - 2], row) and getattr(columns[start - 1], row, None):
+        start -= 2
+    return start
+
+
+def tap_shapes(tech, width):
+    """Rails, tap strips, their contacts, NWell and pSD for a cell of the given width."""
+    t = tech
+    shapes = [
+        Rect("Metal1", 0, t.vss_rail[0], width, t.vss_rail[1], "VSS"),
+        Rect("Metal1", 0, t.vdd_rail[0], width, t.vdd_rail[1], "VDD"),
+        Rect("Activ", -t.sub_tap_x_ext, t.sub_tap[0], width + t.sub_tap_x_ext, t.sub_tap[1], "tap_vss"),
+        Rect("Activ", -t.well_tap_x_ext, t.well_tap[0], width + t.well_tap_x_ext, t.well_tap[1], "tap_vdd"),
+        Rect("NWell", -t.nwell_x_ext, t.nwell_bottom, width + t.nwell_x_ext, t.nwell_top, "VDD"),
+        Rect("pSD", -t.psd_x_ext, t.psd_tap_bottom, width + t.psd_x_ext, t.psd_tap_top, None),
+        Rect("pSD", -t.psd_x_ext, t.psd_pmos_bottom, width + t.psd_x_ext, t.psd_pmos_top, None),
+    ]
+    x = t.tap_cont_first
+    while x + t.tap_cont_size <= width:
+        for bottom in (t.tap_cont_vss_bottom, t.tap_cont_vdd_bottom):
+            shapes.append(Rect("Cont", x, bottom, x + t.tap_cont_size, bottom + t.tap_cont_size))
+        x += t.tap_cont_pitch
+    return shapes

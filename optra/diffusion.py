@@ -1,0 +1,252 @@
+"""Diffusion graphs, folding and gate order"""
+
+from dataclasses import dataclass
+
+import networkx as nx
+
+from .netlist import RAILS
+
+SEARCH_NODES = 200000
+ORDERS_KEPT = 48
+
+
+class DiffusionError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    kind: str
+    gate: str
+    drain: str
+    source: str
+    w: int
+    l: int
+
+
+@dataclass
+class GateColumn:
+    gate: str
+    n: Finger = None
+    p: Finger = None
+
+    @property
+    def length(self):
+        return max(f.l for f in (self.n, self.p) if f)
+
+
+@dataclass
+class DiffColumn:
+    n: str = None
+    p: str = None
+    n_contact: bool = True
+    p_contact: bool = True
+
+
+def fold(devices, max_finger, grid=5):
+    """Split every device wider than the largest finger into the fewest equal fingers."""
+    fingers = []
+    for device in devices:
+        limit = max_finger[device.kind]
+        count = -(-device.w // limit)
+        steps = device.w // grid
+        base, extra = divmod(steps, count)
+        for index in range(count):
+            width = (base + (1 if index < extra else 0)) * grid
+            name = device.name if count == 1 else f"{device.name}_f{index}"
+            fingers.append(Finger(name, device.kind, device.gate, device.drain,
+                                  device.source, width, device.l))
+    return fingers
+
+
+def diffusion_graph(fingers, kind):
+    """Multigraph whose nodes are diffusion nets and whose edges are fingers."""
+    graph = nx.MultiGraph()
+    for finger in fingers:
+        if finger.kind == kind:
+            graph.add_edge(finger.drain, finger.source, key=finger.name, gate=finger.gate)
+    return graph
+
+
+def trails_needed(graph):
+    """Fewest trails that cover every edge of each component."""
+    total = 0
+    for nodes in nx.connected_components(graph):
+        sub = graph.subgraph(nodes)
+        odd = sum(1 for _, degree in sub.degree() if degree % 2)
+        total += max(1, odd // 2)
+    return total
+
+
+def euler_trails(graph):
+    """Cover a diffusion graph with the fewest trails, as lists of (node, edge key, node)."""
+    trails = []
+    work = nx.MultiGraph(graph)
+    while work.number_of_edges():
+        nodes = max(nx.connected_components(work), key=len)
+        sub = nx.MultiGraph(work.subgraph(nodes))
+        odd = sorted(n for n, degree in sub.degree() if degree % 2)
+        if len(odd) > 2:
+            # Join odd pairs beyond the first by virtual edges, then cut there
+            for a, b in zip(odd[2::2], odd[3::2]):
+                sub.add_edge(a, b, key=f"__break_{a}_{b}")
+        start = odd[0] if odd else sorted(sub.nodes)[0]
+        path = list(nx.eulerian_path(sub, source=start, keys=True))
+        trail = []
+        for u, v, key in path:
+            if str(key).startswith("__break_"):
+                if trail:
+                    trails.append(trail)
+                trail = []
+                continue
+            trail.append((u, key, v))
+            work.remove_edge(u, v, key=key)
+        if trail:
+            trails.append(trail)
+    return trails
+
+
+def _finger_net(finger, node):
+    return finger.source if finger.drain == node else finger.drain
+
+
+def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES):
+    """Gate orders shared by the N and P rows, with the fewest diffusion breaks.
+
+    Each order is a list of steps (n finger or None, p finger or None, break before).
+    """
+    n_fingers = [f for f in fingers if f.kind == "n"]
+    p_fingers = [f for f in fingers if f.kind == "p"]
+    gates = sorted({f.gate for f in fingers})
+    n_by_gate = {g: [f for f in n_fingers if f.gate == g] for g in gates}
+    p_by_gate = {g: [f for f in p_fingers if f.gate == g] for g in gates}
+    total = len(fingers)
+
+    results = []
+    seen = set()
+    allowed = [0]
+    nodes = [0]
+
+    def options(n_node, p_node, used):
+        found = []
+        for gate in gates:
+            n_free = [f for f in n_by_gate[gate] if f.name not in used]
+            p_free = [f for f in p_by_gate[gate] if f.name not in used]
+            n_fit = [f for f in n_free if n_node is None or n_node in (f.drain, f.source)]
+            p_fit = [f for f in p_free if p_node is None or p_node in (f.drain, f.source)]
+            for nf in n_fit:
+                for pf in p_fit:
+                    found.append((nf, pf))
+            # A lone finger only where its gate has more fingers in its own row
+            if len(n_free) > len(p_free):
+                found.extend((nf, None) for nf in n_fit)
+            if len(p_free) > len(n_free):
+                found.extend((None, pf) for pf in p_fit)
+        return found
+
+    def walk(n_node, p_node, used, steps, breaks):
+        nodes[0] += 1
+        if nodes[0] > node_limit or len(results) >= limit:
+            return
+        if breaks > allowed[0]:
+            return
+        if len(used) == total:
+            key = tuple("break" if s[0] == "break" else
+                        (s[0].name if s[0] else None, s[1].name if s[1] else None) for s in steps)
+            mirrored = tuple(reversed(key))
+            if key in seen or mirrored in seen:
+                return
+            seen.add(key)
+            results.append((breaks, list(steps)))
+            return
+        choices = options(n_node, p_node, used)
+        start = n_node is None and p_node is None
+        if not choices and not start:
+            # Break both rows and start a new strip
+            walk(None, None, used, steps + [("break",)], breaks + 1)
+            return
+        for nf, pf in choices:
+            new_used = used | {f.name for f in (nf, pf) if f}
+            next_n = _finger_net(nf, n_node if n_node is not None else _start_node(nf, n_fingers, used)) if nf else None
+            next_p = _finger_net(pf, p_node if p_node is not None else _start_node(pf, p_fingers, used)) if pf else None
+            entry_n = n_node if n_node is not None else (_start_node(nf, n_fingers, used) if nf else None)
+            entry_p = p_node if p_node is not None else (_start_node(pf, p_fingers, used) if pf else None)
+            if nf is None and n_node is not None:
+                next_n = None
+            if pf is None and p_node is not None:
+                next_p = None
+            walk(next_n, next_p, new_used, steps + [(nf, pf, entry_n, entry_p)], breaks)
+            if start and nf and pf:
+                # Also enter each finger from its other side
+                other_n = _finger_net(nf, entry_n)
+                other_p = _finger_net(pf, entry_p)
+                walk(entry_n, entry_p, new_used, steps + [(nf, pf, other_n, other_p)], breaks)
+
+    # Fewest breaks first
+    while not results and allowed[0] <= total and nodes[0] <= node_limit:
+        walk(None, None, frozenset(), [], 0)
+        allowed[0] += 1
+    if not results:
+        raise DiffusionError("no common gate order found within the search limit")
+    return [steps for _, steps in results]
+
+
+def _start_node(finger, row, used):
+    """Start a strip from the side whose net has an odd number of free fingers."""
+    free = [f for f in row if f.name not in used]
+    def degree(node):
+        return sum((f.drain == node) + (f.source == node) for f in free)
+    if degree(finger.drain) % 2 and not degree(finger.source) % 2:
+        return finger.drain
+    return finger.source
+
+
+def columns_from_order(steps, ports):
+    """Turn a gate order into alternating diffusion and gate columns."""
+    columns = []
+    n_prev = p_prev = None
+    for step in steps:
+        if step[0] == "break":
+            columns.append("break")
+            n_prev = p_prev = None
+            continue
+        nf, pf, entry_n, entry_p = step
+        left = DiffColumn(n=entry_n if nf else None, p=entry_p if pf else None)
+        if columns and isinstance(columns[-1], DiffColumn):
+            shared = columns[-1]
+            if nf and shared.n not in (None, entry_n):
+                raise DiffusionError(f"order breaks N diffusion at {nf.name}")
+            if pf and shared.p not in (None, entry_p):
+                raise DiffusionError(f"order breaks P diffusion at {pf.name}")
+            shared.n = shared.n or (entry_n if nf else None)
+            shared.p = shared.p or (entry_p if pf else None)
+        else:
+            columns.append(left)
+        columns.append(GateColumn(gate=(nf or pf).gate, n=nf, p=pf))
+        exit_n = _finger_net(nf, entry_n) if nf else None
+        exit_p = _finger_net(pf, entry_p) if pf else None
+        columns.append(DiffColumn(n=exit_n, p=exit_p))
+    _mark_contacts(columns, ports)
+    return columns
+
+
+def _mark_contacts(columns, ports):
+    """Leave a diffusion node uncontacted where it only joins its two neighbours."""
+    for row in ("n", "p"):
+        uses = {}
+        for index, column in enumerate(columns):
+            if isinstance(column, DiffColumn) and getattr(column, row):
+                uses.setdefault(getattr(column, row), []).append(index)
+        gate_nets = {c.gate for c in columns if isinstance(c, GateColumn)}
+        other = {c.n for c in columns if isinstance(c, DiffColumn) and row == "p"} | \
+                {c.p for c in columns if isinstance(c, DiffColumn) and row == "n"}
+        for net, places in uses.items():
+            if len(places) != 1 or net in RAILS or net in ports or net in gate_nets or net in other:
+                continue
+            index = places[0]
+            left = columns[index - 1] if index > 0 else None
+            right = columns[index + 1] if index + 1 < len(columns) else None
+            if isinstance(left, GateColumn) and isinstance(right, GateColumn) \
+                    and getattr(left, row) and getattr(right, row):
+                setattr(columns[index], f"{row}_contact", False)

@@ -1,0 +1,122 @@
+"""Column positions, cell width and spacing repair"""
+
+from .diffusion import DiffColumn, GateColumn
+from .geometry import Rect, check_spacing
+
+REPAIR_ROUNDS = 60
+
+
+class PlaceError(Exception):
+    pass
+
+
+def spacing_rules(tech):
+    t = tech
+    same = {
+        "Metal1": (t.metal1_space, "M1.b"),
+        "Metal2": (t.metal2_space, "M2.b"),
+        "GatPoly": (t.gate_poly_space, "Gat.b"),
+        "Activ": (t.activ_space, "Act.b"),
+        "Via1": (t.via1_space, "V1.b"),
+        "ContD": (t.cont_space, "Cnt.b"),
+        "ContG": (t.cont_space, "Cnt.b"),
+    }
+    cross = {
+        ("ContD", "GatPoly"): (t.activ_cont_gate_space, "Cnt.f"),
+        ("ContG", "Activ"): (t.gate_cont_activ_space, "Cnt.e"),
+        ("GatPad", "Activ"): (t.gate_poly_activ_space, "Gat.d"),
+        ("ContD", "ContG"): (t.cont_space, "Cnt.b"),
+    }
+    return same, cross
+
+
+def initial_gaps(tech, columns):
+    """Least distance between each column centre and the next."""
+    t = tech
+    gaps = []
+    for index in range(len(columns) - 1):
+        left, right = columns[index], columns[index + 1]
+        if left == "break" or right == "break":
+            gaps.append(0)
+            continue
+        gate = left if isinstance(left, GateColumn) else right
+        diff = right if isinstance(left, GateColumn) else left
+        contacted = any(getattr(diff, row) and getattr(diff, f"{row}_contact") for row in ("n", "p"))
+        if contacted:
+            gaps.append(gate.length // 2 + t.activ_cont_gate_space + t.cont_size // 2)
+        else:
+            gaps.append(gate.length // 2 + (t.gate_poly_space + 1) // 2)
+    # A break puts two strip ends an Activ space apart
+    end = t.cont_size // 2 + t.activ_enclosure_cont
+    for index, column in enumerate(columns):
+        if column == "break":
+            gaps[index - 1] = end + t.activ_space + end
+            gaps[index] = 0
+    return [snap(g) for g in gaps]
+
+
+def snap(value, step=5):
+    return -(-value // step) * step
+
+
+def positions_from(gaps):
+    positions = [0]
+    for g in gaps:
+        positions.append(positions[-1] + g)
+    return positions
+
+
+def owner_of(rect, positions):
+    """The column whose centre is nearest a shape without an owner."""
+    if rect.owner is not None:
+        return rect.owner
+    middle = (rect.x0 + rect.x1) / 2
+    return min(range(len(positions)), key=lambda i: abs(positions[i] - middle))
+
+
+def repair(tech, columns, draw, gaps):
+    """Widen column gaps until the generator's own spacing check is clean."""
+    same, cross = spacing_rules(tech)
+    for _ in range(REPAIR_ROUNDS):
+        positions = positions_from(gaps)
+        shapes = draw(positions)
+        faults = [f for f in check_spacing(shapes, same, cross)
+                  if owner_of(f.a, positions) != owner_of(f.b, positions)]
+        if not faults:
+            return positions, shapes
+        widened = set()
+        for fault in faults:
+            first = owner_of(fault.a, positions)
+            second = owner_of(fault.b, positions)
+            if first == second:
+                # Spacing inside a column is the router's
+                continue
+            boundary = min(first, second)
+            deficit = snap(int(fault.required - fault.distance + 0.999))
+            if boundary in widened:
+                continue
+            gaps[boundary] += max(deficit, 5)
+            widened.add(boundary)
+    raise PlaceError(f"spacing not clean after {REPAIR_ROUNDS} rounds: {faults[0]}")
+
+
+def side_margins(tech, shapes):
+    """Distance each shape needs from the cell sides."""
+    margin = dict(tech.edge_margin)
+    margin["ContD"] = margin["ContG"] = margin["Cont"]
+    margin["GatPad"] = margin["GatPoly"]
+    margin["PActiv"] = max(margin["Activ"], tech.psd_enclosure_pactiv - tech.psd_x_ext)
+    left = min(r.x0 - _margin(margin, r) for r in shapes)
+    right = max(r.x1 + _margin(margin, r) for r in shapes)
+    return left, right
+
+
+def _margin(margin, rect):
+    if rect.layer == "Activ" and rect.net and rect.net.startswith("strip_p"):
+        return margin["PActiv"]
+    return margin.get(rect.layer, 0)
+
+
+def cell_width(tech, left, right):
+    sites = -(-(right - left) // tech.site)
+    return sites, sites * tech.site

@@ -1,0 +1,370 @@
+"""Channel router: tracks, trunk assignment and wires"""
+
+from dataclasses import dataclass, field
+
+from .diffusion import DiffColumn, GateColumn
+from .netlist import RAILS
+
+SOLUTIONS_KEPT = 6
+SEARCH_NODES = 40000
+
+
+class RouteError(Exception):
+    pass
+
+
+class CapacityError(RouteError):
+    pass
+
+
+@dataclass
+class Terminal:
+    column: int
+    kind: str  # g, n, p or np (through)
+
+
+@dataclass
+class Net:
+    name: str
+    terminals: list = field(default_factory=list)
+    pin: bool = False
+
+    @property
+    def span(self):
+        columns = [t.column for t in self.terminals]
+        return min(columns), max(columns)
+
+
+PIN_COLUMNS = 3
+PIN_STEP = 255
+
+
+@dataclass(frozen=True)
+class Choice:
+    layer: str  # M1 or M2
+    track: int
+    left: int = 0
+    right: int = 0
+
+
+def metal1_space(tech):
+    """Metal1 space that the router keeps between nets."""
+    return tech.metal1_space
+
+
+def track_pitch(tech):
+    """Trunks a Via1 landing wide, adjacent trunks exactly the Metal1 space apart."""
+    return tech.landing + metal1_space(tech)
+
+
+class Rows:
+    """Vertical layout of a cell: finger Activ, contact windows and tracks."""
+
+    def __init__(self, tech, columns):
+        self.tech = tech
+        self.columns = columns
+        t = tech
+        self.n_bottom = t.n_region[0]
+        self.p_top = t.p_region[1]
+        pitch = track_pitch(t)
+        low = t.vss_rail[1] + metal1_space(t) + t.landing // 2
+        high = t.vdd_rail[0] - metal1_space(t) - t.landing // 2
+        anchor = t.p_region[0] - t.gate_cont_clear - t.cont_size // 2
+        tracks = []
+        y = anchor
+        while y - pitch >= low:
+            y -= pitch
+        while y <= high:
+            tracks.append(y)
+            y += pitch
+        self.tracks = tracks
+
+    def finger_span(self, finger):
+        if finger.kind == "n":
+            return self.n_bottom, self.n_bottom + finger.w
+        return self.p_top - finger.w, self.p_top
+
+    def gate_tracks(self, index):
+        """Tracks where a gate contact of column index clears every Activ nearby."""
+        t = self.tech
+        column = self.columns[index]
+        n_top = self.finger_span(column.n)[1] if column.n else self.n_bottom
+        p_bottom = self.finger_span(column.p)[0] if column.p else self.p_top
+        low = n_top + t.gate_cont_clear + t.cont_size // 2
+        high = p_bottom - t.gate_cont_clear - t.cont_size // 2
+        return [k for k, y in enumerate(self.tracks) if low <= y <= high]
+
+    def contact_window(self, index, row):
+        """Activ rows shared by the fingers beside diffusion column index, less enclosure."""
+        spans = []
+        for other in (index - 1, index + 1):
+            if 0 <= other < len(self.columns) and isinstance(self.columns[other], GateColumn):
+                finger = getattr(self.columns[other], row)
+                if finger:
+                    spans.append(self.finger_span(finger))
+        if not spans:
+            return None
+        low = max(s[0] for s in spans) + self.tech.activ_enclosure_cont
+        high = min(s[1] for s in spans) - self.tech.activ_enclosure_cont
+        return low, high
+
+    def contacts(self, index, row, count, from_top):
+        """Bottom edges of count contacts packed against one end of the window."""
+        t = self.tech
+        low, high = self.contact_window(index, row)
+        if from_top:
+            return [high - t.cont_size - k * t.cont_pitch for k in range(count)][::-1]
+        return [low + k * t.cont_pitch for k in range(count)]
+
+    def max_contacts(self, index, row):
+        t = self.tech
+        low, high = self.contact_window(index, row)
+        return max(0, (high - low + t.cont_space) // t.cont_pitch)
+
+
+def collect_nets(columns, ports):
+    """Terminals of every net that needs wiring."""
+    nets = {}
+
+    def add(name, column, kind):
+        nets.setdefault(name, Net(name, pin=name in ports))
+        nets[name].terminals.append(Terminal(column, kind))
+
+    for index, column in enumerate(columns):
+        if isinstance(column, GateColumn):
+            add(column.gate, index, "g")
+        elif isinstance(column, DiffColumn):
+            n = column.n if column.n_contact else None
+            p = column.p if column.p_contact else None
+            if n and n == p and n not in RAILS:
+                add(n, index, "np")
+                continue
+            if n and n not in RAILS:
+                add(n, index, "n")
+            if p and p not in RAILS:
+                add(p, index, "p")
+    for port in ports:
+        if port not in nets and port not in RAILS:
+            raise RouteError(f"port {port} has no device terminal")
+    return {name: net for name, net in nets.items() if len(net.terminals) > 1 or net.pin}
+
+
+def density(nets, column_count):
+    """Most nets that cross one boundary between columns, and those nets."""
+    worst, crossing = 0, []
+    for boundary in range(column_count - 1):
+        here = [n.name for n in nets.values() if n.span[0] <= boundary < n.span[1]]
+        if len(here) > worst:
+            worst, crossing = len(here), here
+    return worst, sorted(crossing)
+
+
+def capacity(rows):
+    """Trunks one boundary can carry: every Metal1 track and every other Metal2 track."""
+    count = len(rows.tracks)
+    return count + (count + 1) // 2
+
+
+def check_capacity(nets, rows, cell_name=""):
+    used, crossing = density(nets, len(rows.columns))
+    room = capacity(rows)
+    if used > room:
+        raise CapacityError(
+            f"{cell_name}: channel density {used} exceeds capacity {room} "
+            f"({len(rows.tracks)} Metal1 tracks, {room - len(rows.tracks)} Metal2 tracks); "
+            f"crossing nets: {' '.join(crossing)}")
+    return used, room
+
+
+class Occupancy:
+    """Vertical intervals that each net holds in each column, per metal."""
+
+    def __init__(self, rows):
+        self.rows = rows
+        self.tech = rows.tech
+        self.m1 = [[] for _ in rows.columns]
+        self.m2 = [[] for _ in rows.columns]
+
+    def strip(self, index, row, net, track_y):
+        """Metal1 interval of a diffusion strip that reaches a track (None: contacts only)."""
+        t = self.tech
+        rows = self.rows
+        if net in RAILS:
+            bottoms = rows.contacts(index, row, 1, from_top=(row == "p"))
+            if row == "n":
+                return t.vss_rail[0], bottoms[-1] + t.cont_size + t.metal1_endcap_cont
+            return bottoms[0] - t.metal1_endcap_cont, t.vdd_rail[1]
+        bottoms = rows.contacts(index, row, 1, from_top=(row == "n"))
+        low = bottoms[0] - t.metal1_endcap_cont
+        high = bottoms[-1] + t.cont_size + t.metal1_endcap_cont
+        if track_y is not None:
+            low = min(low, track_y - t.landing // 2)
+            high = max(high, track_y + t.landing // 2)
+        return low, high
+
+    def through(self, index):
+        t = self.tech
+        rows = self.rows
+        n = rows.contacts(index, "n", rows.max_contacts(index, "n"), from_top=True)
+        p = rows.contacts(index, "p", rows.max_contacts(index, "p"), from_top=False)
+        return n[0] - t.metal1_endcap_cont, p[-1] + t.cont_size + t.metal1_endcap_cont
+
+    def fits(self, layer, index, net, low, high):
+        t = self.tech
+        space = metal1_space(t) if layer == "M1" else t.metal2_space
+        held = self.m1[index] if layer == "M1" else self.m2[index]
+        for other, a, b in held:
+            if other != net and a - high < space and low - b < space:
+                return False
+        return True
+
+    def add(self, layer, index, net, low, high):
+        (self.m1 if layer == "M1" else self.m2)[index].append((net, low, high))
+
+    def remove(self, layer, index, net, low, high):
+        (self.m1 if layer == "M1" else self.m2)[index].remove((net, low, high))
+
+
+def fixed_intervals(occupancy, columns):
+    """Rails and strips that do not depend on any choice."""
+    for index, column in enumerate(columns):
+        if isinstance(column, DiffColumn):
+            for row in ("n", "p"):
+                net = getattr(column, row)
+                if net in RAILS and getattr(column, f"{row}_contact"):
+                    occupancy.add("M1", index, net, *occupancy.strip(index, row, net, None))
+
+
+def net_intervals(occupancy, net, choice):
+    """Every (layer, column, low, high) that a net holds under a choice, or None if illegal."""
+    rows = occupancy.rows
+    t = occupancy.tech
+    y = rows.tracks[choice.track]
+    first, last = net.span
+    first -= choice.left
+    last += choice.right
+    held = []
+    m2 = choice.layer == "M2"
+    at_ends = {term.column for term in net.terminals}
+    for term in net.terminals:
+        index = term.column
+        if term.kind == "g":
+            if choice.track not in rows.gate_tracks(index):
+                return None
+            held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
+        elif term.kind == "np":
+            low, high = occupancy.through(index)
+            held.append(("M1", index, min(low, y - t.landing // 2), max(high, y + t.landing // 2)))
+        else:
+            held.append(("M1", index, *occupancy.strip(index, term.kind, net.name, y)))
+    for index in range(max(first, 0), min(last, len(rows.columns) - 1) + 1):
+        if m2:
+            held.append(("M2", index, y - t.m2_width // 2, y + t.m2_width // 2))
+        elif index not in at_ends:
+            held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
+    if m2 and first == last:
+        return None
+    return held
+
+
+def extensions(net):
+    """Column counts by which a pin's trunk runs past its terminals."""
+    need = PIN_COLUMNS - (net.span[1] - net.span[0]) if net.pin else 0
+    if need <= 0:
+        return [(0, 0)]
+    return [(left, need - left) for left in range(need + 1)]
+
+
+def trunk_span(net, choice):
+    return net.span[0] - choice.left, net.span[1] + choice.right
+
+
+def column_x(positions, index, stretch=0):
+    """Centre of a column, or of a pin's overhang past either end of the row."""
+    if index < 0:
+        return positions[0] + index * PIN_STEP - stretch
+    if index >= len(positions):
+        return positions[-1] + (index - len(positions) + 1) * PIN_STEP + stretch
+    return positions[index]
+
+
+def trunk_shapes(rows, nets, choices, positions, stretch=None):
+    """Horizontal Metal1 and Metal2 trunks between terminal centres."""
+    t = rows.tech
+    shapes = []
+    from .geometry import Rect
+    for name, choice in choices.items():
+        net = nets[name]
+        first, last = trunk_span(net, choice)
+        y = rows.tracks[choice.track]
+        extra = (stretch or {}).get(name, 0)
+        x0, x1 = column_x(positions, first, extra), column_x(positions, last, extra)
+        if choice.layer == "M1":
+            if x1 > x0:
+                shapes.append(Rect("Metal1", x0, y - t.landing // 2, x1, y + t.landing // 2, name))
+            continue
+        x0 -= t.m2_landing_long // 2
+        x1 += t.m2_landing_long // 2
+        shortfall = -(-t.metal2_area // t.m2_width) - (x1 - x0)
+        if shortfall > 0:
+            x0 -= (shortfall + 9) // 10 * 5
+            x1 += (shortfall + 9) // 10 * 5
+        shapes.append(Rect("Metal2", x0, y - t.m2_width // 2, x1, y + t.m2_width // 2, name))
+    return shapes
+
+
+def preference(net, rows, choice):
+    """Lower is better: Metal1 first, then a track near the net's terminals."""
+    kinds = {term.kind for term in net.terminals}
+    middle = len(rows.tracks) / 2
+    if kinds <= {"n"}:
+        target = 0
+    elif kinds <= {"p"}:
+        target = len(rows.tracks) - 1
+    else:
+        target = middle
+    return (choice.layer == "M2", abs(choice.track - target))
+
+
+def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):
+    """Search trunk choices with no conflict inside any column."""
+    occupancy = Occupancy(rows)
+    fixed_intervals(occupancy, rows.columns)
+    order = sorted(nets.values(), key=lambda n: (-(n.span[1] - n.span[0]), n.name))
+    options = {}
+    for net in order:
+        found = []
+        for layer in ("M1",) if net.pin else ("M1", "M2"):
+            for track in range(len(rows.tracks)):
+                for left, right in extensions(net):
+                    choice = Choice(layer, track, left, right)
+                    held = net_intervals(occupancy, net, choice)
+                    if held is not None:
+                        found.append((preference(net, rows, choice) + (left + right,), choice, held))
+        found.sort(key=lambda item: item[0])
+        options[net.name] = [(choice, held) for _, choice, held in found]
+
+    solutions = []
+    nodes = [0]
+    chosen = {}
+
+    def walk(depth):
+        nodes[0] += 1
+        if nodes[0] > node_limit or len(solutions) >= limit:
+            return
+        if depth == len(order):
+            solutions.append(dict(chosen))
+            return
+        net = order[depth]
+        for choice, held in options[net.name]:
+            if all(occupancy.fits(layer, index, net.name, low, high) for layer, index, low, high in held):
+                for item in held:
+                    occupancy.add(item[0], item[1], net.name, item[2], item[3])
+                chosen[net.name] = choice
+                walk(depth + 1)
+                del chosen[net.name]
+                for item in held:
+                    occupancy.remove(item[0], item[1], net.name, item[2], item[3])
+
+    walk(0)
+    return solutions
