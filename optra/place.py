@@ -74,14 +74,20 @@ def owner_of(rect, positions):
     return min(range(len(positions)), key=lambda i: abs(positions[i] - middle))
 
 
+def stacked(a, b):
+    """Shapes one above the other in a column or under a trunk: their spacing is the router's."""
+    if a.owner is not None and b.owner is not None:
+        return a.owner == b.owner
+    return a.x0 < b.x1 and b.x0 < a.x1
+
+
 def repair(tech, columns, draw, gaps):
     """Widen column gaps until the generator's own spacing check is clean."""
     same, cross = spacing_rules(tech)
     for _ in range(REPAIR_ROUNDS):
         positions = positions_from(gaps)
         shapes = draw(positions)
-        faults = [f for f in check_spacing(shapes, same, cross)
-                  if owner_of(f.a, positions) != owner_of(f.b, positions)]
+        faults = [f for f in check_spacing(shapes, same, cross) if not stacked(f.a, f.b)]
         if not faults:
             return positions, shapes
         widened = set()
@@ -89,8 +95,7 @@ def repair(tech, columns, draw, gaps):
             first = owner_of(fault.a, positions)
             second = owner_of(fault.b, positions)
             if first == second:
-                # Spacing inside a column is the router's
-                continue
+                raise PlaceError(f"shapes of one column too close: {fault}")
             boundary = min(first, second)
             deficit = snap(int(fault.required - fault.distance + 0.999))
             if boundary in widened:

@@ -1,0 +1,43 @@
+# OPTRA
+
+OPTRA turns a hand-written transistor netlist into an IHP SG13G2 standard cell that abuts the kit's sg13g2_stdcell rows. Its first library holds majority voters and triple-redundant registers for a satellite payload that today builds each triplicated register from three sg13g2_dfrbp_1 cells and loose voters.
+
+The CDL in cells/ is both the generator's input and the LVS reference. The generator orders the devices by Euler paths of the N and P diffusion graphs, routes them in a Metal1 channel with Metal2 trunks for nets that cannot cross in Metal1, and writes a GDS file, a LEF macro and a digest of each layout.
+
+## Commands
+
+You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen and ngspice, and the sign-off command `signoff`, which the project uses for every DRC, LVS, extraction and abutment check. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows of signoff/pending are still open.
+
+| Command | What it does |
+|---|---|
+| `make venv` | creates .venv with the pinned packages of pyproject.toml |
+| `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef and build/layout/digests.txt for every cells/NAME.cdl |
+| `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
+| `make views` | copies the LEF files and digests just built over the committed ones in lef/ and layout/ |
+
+The committed views in lef/ and layout/ are compared with the built ones by sign-off's `rebuilt` check, so run `make views` and commit the result whenever a layout changes on purpose.
+
+## Cells
+
+| Cell | Function | Devices | Width |
+|---|---|---|---|
+| op_mino3_1 | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 9 sites |
+| op_maj3_1 | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 10 sites |
+
+The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
+
+## Layout rules
+
+Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. Pins are labelled Metal1 shapes that reach two vertical Metal2 tracks of a 0.48 um grid offset by 0.24 um (tech/block_grid.toml). The generator stops with a message that names the file and line for a bad netlist, and with the density, the capacity and the crossing nets for a channel it cannot route; it then leaves no GDS, LEF or digest of that cell.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| optra/ | the generator: netlist, diffusion, devices, place, route, cell, lef |
+| tech/ | rule table, row template and its generator, block routing grid |
+| cells/ | hand-written CDL of every cell |
+| signoff/ | optra.toml, the locked optra.limits.toml, and pending |
+| lef/, layout/ | committed LEF macros and layout digests |
+| doc/ | design_review.rst |
+| tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |
