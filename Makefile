@@ -2,7 +2,8 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layout views unit test venv clean
+.PHONY: all layout views unit test venv clean tools
+TOOLS = signoff klayout magic netgen ngspice
 
 all: layout
 
@@ -17,8 +18,12 @@ views: layout
 unit:
 	$(PYTHON) -m pytest
 
+# Stop naming the first tool that is missing
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool not found" >&2; exit 1; }; done
+
 # Unit tests, then the sign-off run; each prints its time
-test: layout
+test: tools layout
 	@start=$$(date +%s) && $(PYTHON) -m pytest && echo "stage unit tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run signoff/optra.toml && echo "stage signoff run: $$(( $$(date +%s) - start )) s"
 
