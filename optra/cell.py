@@ -38,13 +38,21 @@ class Layout:
 def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
     """Place and route a cell netlist; return the narrowest clean layout found."""
     fingers = diffusion.fold(netlist.devices, tech.max_finger)
-    orders = diffusion.common_orders(fingers)
-    best, errors = None, []
-    for steps in orders[:orders_tried]:
+    candidates = []
+    for steps in diffusion.common_orders(fingers):
         columns = diffusion.columns_from_order(steps, netlist.ports)
-        rows = route.Rows(tech, columns)
         nets = route.collect_nets(columns, netlist.ports)
-        route.check_capacity(nets, rows, netlist.name)
+        candidates.append((route.blocked_crossings(nets), len(candidates), columns, nets))
+    candidates.sort(key=lambda item: item[:2])
+    best, errors = None, []
+    crowded = []
+    for _, _, columns, nets in candidates[:orders_tried]:
+        rows = route.Rows(tech, columns)
+        try:
+            route.check_capacity(nets, rows, netlist.name)
+        except route.CapacityError as error:
+            crowded.append(error)
+            continue
         for choices in route.assign(nets, rows):
             try:
                 layout = _draw(netlist, tech, rows, nets, choices)
@@ -53,6 +61,8 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
                 continue
             if best is None or layout.width < best.width:
                 best = layout
+    if best is None and crowded and not errors:
+        raise crowded[0]
     if best is None:
         detail = errors[0] if errors else "no trunk assignment fits the channel"
         raise LayoutError(f"{netlist.name}: no clean layout found ({detail})")

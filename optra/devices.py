@@ -167,7 +167,8 @@ def diffusion_fill(rows, positions):
                 if other_finger is None:
                     edge = positions[diff] + side * (t.cont_size // 2 + t.activ_enclosure_cont)
                 elif other_finger.w >= finger.w:
-                    edge = (positions[index] + positions[beyond]) // 2
+                    middle = (positions[index] + positions[beyond]) // 2
+                    edge = middle - middle % 5
                 else:
                     # Step the wider Activ a drain extension from its own gate
                     edge = positions[index] + side * (column.length // 2 + t.activ_extension)

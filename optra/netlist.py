@@ -91,7 +91,7 @@ def read_cell(path):
         raise NetlistError(f"{path}:{line}: {message}") from None
 
     # Index the text for messages with line numbers
-    subckt_line, ports, directions, device_lines = None, [], {}, {}
+    subckt_line, pininfo_line, ports, directions, device_lines = None, None, [], {}, {}
     for number, line in _logical_lines(text):
         words = line.split()
         if not words:
@@ -100,11 +100,13 @@ def read_cell(path):
         if head == ".SUBCKT":
             if subckt_line is not None:
                 raise NetlistError(f"{path}:{number}: more than one .SUBCKT")
-            subckt_line, ports = number, words[2:]
+            # The SPICE reader makes names upper case
+            subckt_line, ports = number, [w.upper() for w in words[2:]]
         elif head == "*.PININFO":
+            pininfo_line = number
             for item in words[1:]:
                 pin, _, direction = item.partition(":")
-                directions[pin] = direction.upper()
+                directions[pin.upper()] = direction.upper()
         elif head[0] == "M":
             device_lines[head[1:]] = (number, words)
     if subckt_line is None:
@@ -122,7 +124,7 @@ def read_cell(path):
             raise NetlistError(f"{path}:{subckt_line}: missing port {rail}")
     for pin in directions:
         if pin not in ports:
-            raise NetlistError(f"{path}:{subckt_line}: missing port {pin} (named in *.PININFO)")
+            raise NetlistError(f"{path}:{pininfo_line}: missing port {pin} (named in *.PININFO)")
     for port in ports:
         if port not in RAILS and directions.get(port) not in ("I", "O"):
             raise NetlistError(f"{path}:{subckt_line}: port {port} has no direction in *.PININFO")
@@ -146,6 +148,9 @@ def read_cell(path):
         for key in ("m", "ng"):
             if key in params and params[key] not in ("1",):
                 raise NetlistError(f"{path}:{number}: device {words[0]} has {key}={params[key]}; draw each device once")
+        for key in ("w", "l"):
+            if _length_nm(params[key], path, number, key.upper()) % 5:
+                raise NetlistError(f"{path}:{number}: device {words[0]} has {key.upper()} off the 5 nm grid")
         device_class = device.device_class()
         nets = {t.name: device.net_for_terminal(t.id()).name for t in device_class.terminal_definitions()}
         cell.devices.append(Device(

@@ -149,6 +149,20 @@ def collect_nets(columns, ports):
     return {name: net for name, net in nets.items() if len(net.terminals) > 1 or net.pin}
 
 
+def blocked_crossings(nets):
+    """Nets whose span crosses another net's through column, pins counted first."""
+    through = [(t.column, n.name) for n in nets.values() for t in n.terminals if t.kind == "np"]
+    pins = others = 0
+    for net in nets.values():
+        first, last = net.span
+        crossed = sum(1 for column, name in through if name != net.name and first < column < last)
+        if net.pin:
+            pins += crossed
+        else:
+            others += crossed
+    return pins, others
+
+
 def density(nets, column_count):
     """Most nets that cross one boundary between columns, and those nets."""
     worst, crossing = 0, []

@@ -1,0 +1,6 @@
+* off_grid_width: an NMOS width of 0.963 um is off the 5 nm grid
+.SUBCKT off_grid_width Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.963u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS
