@@ -25,7 +25,7 @@ tools:
 # Unit tests, then the sign-off run; each prints its time
 test: tools layout
 	@start=$$(date +%s) && $(PYTHON) -m pytest && echo "stage unit tests: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s) && signoff run signoff/optra.toml && echo "stage signoff run: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && signoff run signoff/optra.toml -v && echo "stage signoff run: $$(( $$(date +%s) - start )) s"
 
 venv:
 	python3.11 -m venv .venv
