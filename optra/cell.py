@@ -44,9 +44,9 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
         nets = route.collect_nets(columns, netlist.ports)
         candidates.append((route.blocked_crossings(nets), len(candidates), columns, nets))
     candidates.sort(key=lambda item: item[:2])
-    best, errors = None, []
-    crowded = []
-    for _, _, columns, nets in candidates[:orders_tried]:
+    best, errors, crowded = None, [], []
+    tried = candidates[:orders_tried]
+    for _, _, columns, nets in tried:
         rows = route.Rows(tech, columns)
         try:
             route.check_capacity(nets, rows, netlist.name)
@@ -61,7 +61,7 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
                 continue
             if best is None or layout.width < best.width:
                 best = layout
-    if best is None and crowded and not errors:
+    if best is None and len(crowded) == len(tried):
         raise crowded[0]
     if best is None:
         detail = errors[0] if errors else "no trunk assignment fits the channel"

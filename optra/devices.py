@@ -10,7 +10,7 @@ def contact_count(rows, occupancy, index, row, net, track_y):
     t = rows.tech
     best = 1
     for count in range(2, rows.max_contacts(index, row) + 1):
-        low, high = strip_interval(rows, index, row, net, track_y, count)
+        low, high = rows.strip_interval(index, row, net, track_y, count)
         if occupancy.fits("M1", index, net, low, high):
             best = count
         else:
@@ -18,28 +18,7 @@ def contact_count(rows, occupancy, index, row, net, track_y):
     return best
 
 
-def strip_interval(rows, index, row, net, track_y, count, through=False):
-    t = rows.tech
-    if through:
-        n = rows.contacts(index, "n", count[0], from_top=True)
-        p = rows.contacts(index, "p", count[1], from_top=False)
-        low, high = n[0] - t.metal1_endcap_cont, p[-1] + t.cont_size + t.metal1_endcap_cont
-    elif net in RAILS:
-        bottoms = rows.contacts(index, row, count, from_top=(row == "p"))
-        if row == "n":
-            return t.vss_rail[0], bottoms[-1] + t.cont_size + t.metal1_endcap_cont
-        return bottoms[0] - t.metal1_endcap_cont, t.vdd_rail[1]
-    else:
-        bottoms = rows.contacts(index, row, count, from_top=(row == "n"))
-        low = bottoms[0] - t.metal1_endcap_cont
-        high = bottoms[-1] + t.cont_size + t.metal1_endcap_cont
-    if track_y is not None:
-        low = min(low, track_y - t.landing // 2)
-        high = max(high, track_y + t.landing // 2)
-    return low, high
-
-
-def contact_rects(rows, index, row, count, from_top, net):
+def contact_rects(rows, index, row, count, from_top):
     t = rows.tech
     half = t.cont_size // 2
     return [Rect("ContD", -half, y, half, y + t.cont_size, None, index)
@@ -104,9 +83,9 @@ def diff_column_shapes(rows, occupancy, index, column, choices, nets):
         choice = choices.get(n)
         y = rows.tracks[choice.track] if choice else None
         counts = [rows.max_contacts(index, "n"), rows.max_contacts(index, "p")]
-        low, high = strip_interval(rows, index, "n", n, y, counts, through=True)
-        shapes += contact_rects(rows, index, "n", counts[0], True, n)
-        shapes += contact_rects(rows, index, "p", counts[1], False, n)
+        low, high = rows.strip_interval(index, "n", n, y, counts, through=True)
+        shapes += contact_rects(rows, index, "n", counts[0], True)
+        shapes += contact_rects(rows, index, "p", counts[1], False)
         shapes.append(Rect("Metal1", -half, low, half, high, n, index))
         if choice and choice.layer == "M2":
             shapes += via_stack(t, y, n, index, t.landing_long // 2)
@@ -118,8 +97,8 @@ def diff_column_shapes(rows, occupancy, index, column, choices, nets):
         y = rows.tracks[choice.track] if choice else None
         count = contact_count(rows, occupancy, index, row, net, y)
         from_top = (row == "p") if net in RAILS else (row == "n")
-        low, high = strip_interval(rows, index, row, net, y, count)
-        shapes += contact_rects(rows, index, row, count, from_top, net)
+        low, high = rows.strip_interval(index, row, net, y, count)
+        shapes += contact_rects(rows, index, row, count, from_top)
         shapes.append(Rect("Metal1", -half, low, half, high, net, index))
         if choice and choice.layer == "M2":
             shapes += via_stack(t, y, net, index, t.landing_long // 2)

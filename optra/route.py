@@ -116,6 +116,27 @@ class Rows:
             return [high - t.cont_size - k * t.cont_pitch for k in range(count)][::-1]
         return [low + k * t.cont_pitch for k in range(count)]
 
+    def strip_interval(self, index, row, net, track_y, count, through=False):
+        """Metal1 interval of a diffusion strip: contacts, rail or track, and a through strip."""
+        t = self.tech
+        if through:
+            n = self.contacts(index, "n", count[0], from_top=True)
+            p = self.contacts(index, "p", count[1], from_top=False)
+            low, high = n[0] - t.metal1_endcap_cont, p[-1] + t.cont_size + t.metal1_endcap_cont
+        elif net in RAILS:
+            bottoms = self.contacts(index, row, count, from_top=(row == "p"))
+            if row == "n":
+                return t.vss_rail[0], bottoms[-1] + t.cont_size + t.metal1_endcap_cont
+            return bottoms[0] - t.metal1_endcap_cont, t.vdd_rail[1]
+        else:
+            bottoms = self.contacts(index, row, count, from_top=(row == "n"))
+            low = bottoms[0] - t.metal1_endcap_cont
+            high = bottoms[-1] + t.cont_size + t.metal1_endcap_cont
+        if track_y is not None:
+            low = min(low, track_y - t.landing // 2)
+            high = max(high, track_y + t.landing // 2)
+        return low, high
+
     def max_contacts(self, index, row):
         t = self.tech
         low, high = self.contact_window(index, row)
@@ -200,28 +221,13 @@ class Occupancy:
         self.m2 = [[] for _ in rows.columns]
 
     def strip(self, index, row, net, track_y):
-        """Metal1 interval of a diffusion strip that reaches a track (None: contacts only)."""
-        t = self.tech
-        rows = self.rows
-        if net in RAILS:
-            bottoms = rows.contacts(index, row, 1, from_top=(row == "p"))
-            if row == "n":
-                return t.vss_rail[0], bottoms[-1] + t.cont_size + t.metal1_endcap_cont
-            return bottoms[0] - t.metal1_endcap_cont, t.vdd_rail[1]
-        bottoms = rows.contacts(index, row, 1, from_top=(row == "n"))
-        low = bottoms[0] - t.metal1_endcap_cont
-        high = bottoms[-1] + t.cont_size + t.metal1_endcap_cont
-        if track_y is not None:
-            low = min(low, track_y - t.landing // 2)
-            high = max(high, track_y + t.landing // 2)
-        return low, high
+        """Metal1 interval of a one-contact diffusion strip that reaches a track."""
+        return self.rows.strip_interval(index, row, net, track_y, 1)
 
     def through(self, index):
-        t = self.tech
         rows = self.rows
-        n = rows.contacts(index, "n", rows.max_contacts(index, "n"), from_top=True)
-        p = rows.contacts(index, "p", rows.max_contacts(index, "p"), from_top=False)
-        return n[0] - t.metal1_endcap_cont, p[-1] + t.cont_size + t.metal1_endcap_cont
+        counts = (rows.max_contacts(index, "n"), rows.max_contacts(index, "p"))
+        return rows.strip_interval(index, None, None, None, counts, through=True)
 
     def fits(self, layer, index, net, low, high):
         t = self.tech

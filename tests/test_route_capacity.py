@@ -28,6 +28,14 @@ def first_channel(netlist, tech):
     return rows, route.collect_nets(columns, netlist.ports)
 
 
+def case_channel(name, tech):
+    """Netlist, rows, nets, density, crossing nets and capacity of a case's first order."""
+    netlist = read_cell(CASES / f"{name}.cdl")
+    rows, nets = first_channel(netlist, tech)
+    used, crossing = route.density(nets, len(rows.columns))
+    return netlist, rows, nets, used, crossing, route.capacity(rows)
+
+
 def test_capacity_counts_tracks(tech):
     netlist = read_cell(ROOT / "cells" / "op_mino3_1.cdl")
     rows, _ = first_channel(netlist, tech)
@@ -38,10 +46,7 @@ def test_capacity_counts_tracks(tech):
 
 
 def test_density_at_capacity_routes(tech):
-    netlist = read_cell(CASES / "channel_at_capacity.cdl")
-    rows, nets = first_channel(netlist, tech)
-    used, crossing = route.density(nets, len(rows.columns))
-    room = route.capacity(rows)
+    netlist, rows, nets, used, crossing, room = case_channel("channel_at_capacity", tech)
 
     print("\ncheck: channel_at_capacity has density equal to capacity in its first order")
     print(f"  density {used}, capacity {room}, crossing nets {' '.join(crossing)}")
@@ -63,10 +68,7 @@ def test_density_at_capacity_routes(tech):
 
 
 def test_density_over_capacity_is_refused(tech):
-    netlist = read_cell(CASES / "channel_over_capacity.cdl")
-    rows, nets = first_channel(netlist, tech)
-    used, crossing = route.density(nets, len(rows.columns))
-    room = route.capacity(rows)
+    netlist, rows, nets, used, crossing, room = case_channel("channel_over_capacity", tech)
 
     print("\ncheck: channel_over_capacity crosses one trunk more than the capacity")
     print(f"  density {used}, capacity {room}, crossing nets {' '.join(crossing)}")
