@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed twice before the registers were drawn. Each finding below gives the case that fails without its fix, its severity, the fix that the library follows, and the test or run that covers it. Where that test or run does not exist yet, the last column names its row in signoff/pending, which CI prints on every run.
+The plan of the library was reviewed twice before the registers were drawn, and a third time after the first landing together with an OpenROAD run on the landed cells. Each finding below gives the case that fails without its fix, its severity, the fix that the library follows, and the test or run that covers it. Where that test or run does not exist yet, the last column names its row in signoff/pending, which CI prints on every run.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - With trunks narrower than a Via1 landing, a landing breaks M1.b in clean cells, or no Metal1 pair sits at exactly M1.b, so a router spacing fault of 5 nm is invisible to DRC.
      - high
      - Trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart.
-     - The [[fault]] router_m1_space, which must fail drc:op_mino3_1, and tests/test_faults.py, which finds Metal1 pairs of two nets at exactly 0.18 um in op_mino3_1 and none closer.
+     - The [[fault]] router_m1_space and tests/test_faults.py, which finds Metal1 pairs of two nets at exactly 0.18 um in each voter and none closer. Since the pin access repair the generator's own access check refuses the faulty router (pin landings then sit 0.175 um from the next trunk), so the fault is caught by `make layout` stopping with "keeps 0 access points" before the layout reaches signoff drc.
    * - R3
      - The first budget left out constraint runs, side states, capacitance, leakage and process starts, and put CI at 70 to 88 minutes on two cores against a limit of 60.
      - high
@@ -59,7 +59,7 @@ First review
      - The platform's default Metal2 pitch of 0.42 um in x misses the 0.48 um sites.
      - low
      - The block sets a 0.48 um Metal2 grid in x (tech/block_grid.toml), and each pin reaches two of its tracks.
-     - The generator stretches every pin trunk until two tracks fit. Routing is judged by signoff routed, pending as library:review:R9.
+     - tests/test_access.py and tests/test_layout.py count every pin's access points on the 0.48 um grid, and ``make pin-access`` runs OpenROAD's ``pin_access`` on that grid in CI. Routing is judged by signoff routed, pending as library:review:R9.
 
 Second review
 -------------
@@ -105,3 +105,48 @@ The second review read the plan and the specification and ran no simulation. Eve
      - medium
      - Input-pin internal power comes from runs with Q constant, and its CLK part is taken off the CLK to Q energy.
      - Pending as library:review:S6.
+
+Third review and the first block run
+------------------------------------
+
+OpenROAD's ``pin_access`` on a row of the first landed cells found T1. The other cases come from a reading of the changed plan with one Yosys synthesis and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - OpenROAD's ``pin_access`` on three copies of each landed cell stops with no access point for op_maj3_1's A (B on the platform's own tracks), because the internal NMAJ Metal2 trunk ran over pin B and 0.185 um above pin A. The old unit test counted grid tracks crossing a pin and ignored the cell's own Metal2.
+     - high
+     - Access points are defined with their landings and free Metal2 segments. The router reserves every pin's landings against other nets' Metal2 before it assigns Metal2 trunks, straps a gate contact to a trunk on another track in Metal1, and stops a cell whose pin keeps fewer than two access points. op_maj3_1 now runs NMAJ on Metal1 with a strap at its output inverter and is 11 sites wide (limit 11).
+     - tests/test_access.py (landing at and one step inside M1.b, trunks at and one step inside M2.b, a trunk over the pin, a pin with one point, a pin with no shape, the reservation, a cell left without GDS), tests/test_layout.py (two or more access points on every pin of every cell), and ``make pin-access`` in CI, where every pin of both voters gets an access point. The routed block is pending as library:review:T1.
+   * - T2
+     - A landing that keeps only M2.b from two trunks 0.71 um apart leaves 0.058 um2 of Metal2 under a stacked Via2, against M2.d's 0.144 um2.
+     - high
+     - Each access point holds a free Metal2 segment of at least M2.d / M2.a (0.72 um) on its track.
+     - tests/test_access.py (a segment of exactly 0.72 um between two trunks keeps the point, 5 nm less loses it, with either trunk moved). The routed block is pending as library:review:T2.
+   * - T3
+     - Setup and hold judged by CLK to Q cannot be judged where Q must not change (hold on DE, removal on RESET_B), so both ends of the bracket fail.
+     - high
+     - Where the expected value is the old state, the three states keep it and Q stays within 10% of its rail.
+     - Pending as library:review:T3.
+   * - T4
+     - Input-pin energy runs with Q constant stop at once under the "output settled" rule and miss switching inside the filters.
+     - medium
+     - Such runs stop when the supply current returns near leakage, never before the slowest internal path.
+     - Pending as library:review:T4.
+   * - T5
+     - Yosys merges replicas with equal inputs, so a 4-bit counter keeps 4 of its 12 flip-flops and each voter gets one net on all three inputs, while routed still passes.
+     - high
+     - Keep attributes on replica registers and next-state logic, and a post-synthesis count of registers and distinct voter inputs.
+     - Pending as library:review:T5.
+   * - T6
+     - The budget used the 10 ps step's cost although 10 ps was 0.7 ps off a 2 ps step, outside the 0.5 ps rule.
+     - medium
+     - The budget is computed at the step the rule selects, and the extreme-transition scan runs outside CI with its result committed against the layout digest.
+     - Pending as library:review:T6.

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m optra layout"
 
 
-def layout(names, cells_dir, build_dir):
+def layout(names, cells_dir, build_dir, tech=None):
     """Draw each cell; write its GDS, LEF and digest, or nothing of it."""
-    tech = Tech()
+    tech = tech or Tech()
     gds_dir = build_dir / "gds"
     lef_dir = build_dir / "lef"
     digest_path = build_dir / "layout" / "digests.txt"

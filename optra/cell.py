@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import devices, diffusion, place, route
+from . import access, devices, diffusion, place, route
 from .geometry import Rect
 from .netlist import RAILS, read_cell
 from .tech import Tech
@@ -57,14 +57,15 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
             try:
                 layout = _draw(netlist, tech, rows, nets, choices)
             except (place.PlaceError, route.RouteError) as error:
-                errors.append(str(error))
+                errors.append(error)
                 continue
             if best is None or layout.width < best.width:
                 best = layout
     if best is None and len(crowded) == len(tried):
         raise crowded[0]
     if best is None:
-        detail = errors[0] if errors else "no trunk assignment fits the channel"
+        blocked = [e for e in errors if isinstance(e, access.AccessError)]
+        detail = (blocked or errors or ["no trunk assignment fits the channel"])[0]
         raise LayoutError(f"{netlist.name}: no clean layout found ({detail})")
     return best
 
@@ -95,7 +96,8 @@ def _draw(netlist, tech, rows, nets, choices):
         sites, width = place.cell_width(tech, left, right)
         offset = place.snap((width - (right - left)) // 2) - left
         offset -= offset % 5
-        short = _pin_shortfall(tech, nets, choices, positions, offset, stretch)
+        shapes = [r.moved(offset) for r in shapes]
+        short = _pin_shortfall(tech, nets, choices, positions, shapes)
         if not short:
             break
         name, boundary = short
@@ -104,34 +106,26 @@ def _draw(netlist, tech, rows, nets, choices):
         else:
             gaps[boundary] += 20
     else:
-        raise place.PlaceError(f"{netlist.name}: pins do not reach {tech.pin_tracks} Metal2 tracks")
+        access.check_pins(tech, shapes, _signal_pins(nets), tech.height, netlist.name)
 
-    shapes = [r.moved(offset) for r in shapes]
     shapes += devices.tap_shapes(tech, width)
+    access.check_pins(tech, shapes, _signal_pins(nets), tech.height, netlist.name)
     pins = {name: [r for r in shapes if r.layer == "Metal1" and r.net == name]
             for name in netlist.ports}
     return Layout(netlist.name, width, sites, shapes, pins, netlist.directions,
                   [c if isinstance(c, str) else type(c).__name__ for c in columns], choices)
 
 
-def _pin_shortfall(tech, nets, choices, positions, offset, stretch):
-    """First pin trunk that misses its Metal2 tracks, as (net, gap to widen or None)."""
-    half = tech.landing_long // 2
-    for name, net in nets.items():
-        if not net.pin:
-            continue
-        first, last = route.trunk_span(net, choices[name])
-        extra = stretch.get(name, 0)
-        x0 = route.column_x(positions, first, extra) + offset
-        x1 = route.column_x(positions, last, extra) + offset
-        tracks = []
-        k = 0
-        while tech.m2_x_offset + k * tech.m2_x_pitch <= x1:
-            x = tech.m2_x_offset + k * tech.m2_x_pitch
-            if x - half >= x0 and x + half <= x1:
-                tracks.append(x)
-            k += 1
-        if len(tracks) < tech.pin_tracks:
+def _signal_pins(nets):
+    return [name for name, net in nets.items() if net.pin]
+
+
+def _pin_shortfall(tech, nets, choices, positions, shapes):
+    """First pin with too few access points, as (net, gap to widen or None)."""
+    for name in _signal_pins(nets):
+        points = access.pin_points(tech, shapes, name, tech.height)
+        if len(access.tracks_reached(points)) < tech.pin_tracks:
+            first, last = route.trunk_span(nets[name], choices[name])
             if first < 0 or last >= len(positions):
                 return name, None
             return name, last - 1

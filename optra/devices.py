@@ -1,5 +1,6 @@
 """MOS columns, contacts, gate contacts and tap strips"""
 
+from . import route
 from .diffusion import DiffColumn, GateColumn
 from .geometry import Rect
 from .netlist import RAILS
@@ -37,8 +38,8 @@ def via_stack(tech, y, net, index, m1_half):
     ]
 
 
-def gate_column_shapes(rows, index, column, track_y, via, lone_pad):
-    """Poly, gate Activ and the gate contact of one gate column."""
+def gate_column_shapes(rows, index, column, track_y, via, lone_pad, trunk_y=None):
+    """Poly, gate Activ and the gate contact of one gate column, strapped to a trunk elsewhere."""
     t = rows.tech
     half_l = column.length // 2
     shapes = []
@@ -54,7 +55,14 @@ def gate_column_shapes(rows, index, column, track_y, via, lone_pad):
         shapes.append(Rect("GatPoly", -pad, track_y - pad, pad, track_y + pad, column.gate, index))
         shapes.append(Rect("ContG", -half, track_y - half, half, track_y + half, None, index))
         m1_half = half + t.metal1_endcap_cont
-        if via:
+        if trunk_y is not None and trunk_y != track_y:
+            shapes.append(Rect("Metal1", -(t.metal1_width // 2), min(track_y, trunk_y) - t.landing // 2,
+                               t.metal1_width // 2, max(track_y, trunk_y) + t.landing // 2, column.gate, index))
+            shapes.append(Rect("Metal1", -m1_half, track_y - t.landing // 2, m1_half,
+                               track_y + t.landing // 2, column.gate, index))
+            if via:
+                shapes += via_stack(t, trunk_y, column.gate, index, t.landing_long // 2)
+        elif via:
             m1_half = max(m1_half, t.landing_long // 2)
             if lone_pad:
                 m1_half = max(m1_half, _half_for_area(t.metal1_area, t.landing))
@@ -96,7 +104,7 @@ def diff_column_shapes(rows, occupancy, index, column, choices, nets):
         choice = choices.get(net)
         y = rows.tracks[choice.track] if choice else None
         count = contact_count(rows, occupancy, index, row, net, y)
-        from_top = (row == "p") if net in RAILS else (row == "n")
+        from_top = (row == "p") if net in RAILS else rows.toward_top(index, row, y)
         low, high = rows.strip_interval(index, row, net, y, count)
         shapes += contact_rects(rows, index, row, count, from_top)
         shapes.append(Rect("Metal1", -half, low, half, high, net, index))
@@ -112,8 +120,9 @@ def column_shapes(rows, occupancy, choices, nets):
         if isinstance(column, GateColumn):
             choice = choices.get(column.gate)
             y = rows.tracks[choice.track] if choice else None
+            contact_y = rows.tracks[route.contact_track(rows, index, choice.track)] if choice else None
             via = bool(choice and choice.layer == "M2")
-            shapes.append(gate_column_shapes(rows, index, column, y, via, via))
+            shapes.append(gate_column_shapes(rows, index, column, contact_y, via, via, y))
         elif isinstance(column, DiffColumn):
             shapes.append(diff_column_shapes(rows, occupancy, index, column, choices, nets))
         else:

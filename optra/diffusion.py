@@ -125,7 +125,8 @@ def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES):
 
     results = []
     seen = set()
-    allowed = [0]
+    # Fewest breaks first, from the trails each row's graph needs
+    allowed = [max(trails_needed(diffusion_graph(fingers, kind)) for kind in ("n", "p")) - 1]
     nodes = [0]
 
     def options(n_node, p_node, used):
@@ -183,8 +184,6 @@ def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES):
                 other_p = _finger_net(pf, entry_p)
                 walk(entry_n, entry_p, new_used, steps + [(nf, pf, other_n, other_p)], breaks)
 
-    # Fewest breaks first, from the trails each row's graph needs
-    allowed[0] = max(trails_needed(diffusion_graph(fingers, kind)) for kind in ("n", "p")) - 1
     while not results and allowed[0] <= total and nodes[0] <= node_limit:
         walk(None, None, frozenset(), [], 0)
         allowed[0] += 1

@@ -129,13 +129,20 @@ class Rows:
                 return t.vss_rail[0], bottoms[-1] + t.cont_size + t.metal1_endcap_cont
             return bottoms[0] - t.metal1_endcap_cont, t.vdd_rail[1]
         else:
-            bottoms = self.contacts(index, row, count, from_top=(row == "n"))
+            bottoms = self.contacts(index, row, count, from_top=self.toward_top(index, row, track_y))
             low = bottoms[0] - t.metal1_endcap_cont
             high = bottoms[-1] + t.cont_size + t.metal1_endcap_cont
         if track_y is not None:
             low = min(low, track_y - t.landing // 2)
             high = max(high, track_y + t.landing // 2)
         return low, high
+
+    def toward_top(self, index, row, track_y):
+        """Pack a signal strip's contacts toward its track, or toward the channel without one."""
+        if track_y is None:
+            return row == "n"
+        low, high = self.contact_window(index, row)
+        return 2 * track_y > low + high
 
     def max_contacts(self, index, row):
         t = self.tech
@@ -217,8 +224,7 @@ class Occupancy:
     def __init__(self, rows):
         self.rows = rows
         self.tech = rows.tech
-        self.m1 = [[] for _ in rows.columns]
-        self.m2 = [[] for _ in rows.columns]
+        self.held = {layer: [[] for _ in rows.columns] for layer in ("M1", "M2", "access")}
 
     def strip(self, index, row, net, track_y):
         """Metal1 interval of a one-contact diffusion strip that reaches a track."""
@@ -230,19 +236,21 @@ class Occupancy:
         return rows.strip_interval(index, None, None, None, counts, through=True)
 
     def fits(self, layer, index, net, low, high):
+        """Access landings keep Metal2 away but may share a column with other landings."""
         t = self.tech
         space = metal1_space(t) if layer == "M1" else t.metal2_space
-        held = self.m1[index] if layer == "M1" else self.m2[index]
-        for other, a, b in held:
-            if other != net and a - high < space and low - b < space:
-                return False
+        against = {"M1": ("M1",), "M2": ("M2", "access"), "access": ("M2",)}[layer]
+        for name in against:
+            for other, a, b in self.held[name][index]:
+                if other != net and a - high < space and low - b < space:
+                    return False
         return True
 
     def add(self, layer, index, net, low, high):
-        (self.m1 if layer == "M1" else self.m2)[index].append((net, low, high))
+        self.held[layer][index].append((net, low, high))
 
     def remove(self, layer, index, net, low, high):
-        (self.m1 if layer == "M1" else self.m2)[index].remove((net, low, high))
+        self.held[layer][index].remove((net, low, high))
 
 
 def fixed_intervals(occupancy, columns):
@@ -269,9 +277,10 @@ def net_intervals(occupancy, net, choice):
     for term in net.terminals:
         index = term.column
         if term.kind == "g":
-            if choice.track not in rows.gate_tracks(index):
+            if not rows.gate_tracks(index):
                 return None
-            held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
+            contact_y = rows.tracks[contact_track(rows, index, choice.track)]
+            held.append(("M1", index, min(y, contact_y) - t.landing // 2, max(y, contact_y) + t.landing // 2))
         elif term.kind == "np":
             low, high = occupancy.through(index)
             held.append(("M1", index, min(low, y - t.landing // 2), max(high, y + t.landing // 2)))
@@ -282,9 +291,26 @@ def net_intervals(occupancy, net, choice):
             held.append(("M2", index, y - t.m2_width // 2, y + t.m2_width // 2))
         elif index not in at_ends:
             held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
+        # Reserve the pin's access landings against other nets' Metal2
+        if net.pin:
+            held.append(("access", index, y - t.m2_landing_long // 2, y + t.m2_landing_long // 2))
     if m2 and first == last:
         return None
     return held
+
+
+def contact_track(rows, index, track):
+    """Gate contact track for a trunk on track: its own, or the nearest allowed one, strapped in Metal1."""
+    allowed = rows.gate_tracks(index)
+    if track in allowed or not allowed:
+        return track
+    return min(allowed, key=lambda k: (abs(k - track), k))
+
+
+def straps(rows, net, choice):
+    """Gate columns where the net's contact is not on its trunk's track."""
+    return sum(1 for term in net.terminals
+               if term.kind == "g" and contact_track(rows, term.column, choice.track) != choice.track)
 
 
 def extensions(net):
@@ -343,7 +369,7 @@ def preference(net, rows, choice):
         target = len(rows.tracks) - 1
     else:
         target = middle
-    return (choice.layer == "M2", abs(choice.track - target))
+    return (choice.layer == "M2", straps(rows, net, choice), abs(choice.track - target))
 
 
 def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):

@@ -4,6 +4,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from optra.cell import synthesise
 from optra.geometry import gap
 from optra.netlist import read_cell
@@ -17,9 +19,8 @@ def faults():
         return {f["name"]: f for f in tomllib.load(handle)["fault"]}
 
 
-def test_router_fault_target_has_pair_at_exact_space():
-    entry = faults()["router_m1_space"]
-    cell = entry["fails"].split(":")[1]
+@pytest.mark.parametrize("cell", ["op_mino3_1", "op_maj3_1"])
+def test_router_fault_meets_a_pair_at_exact_space(cell):
     tech = Tech()
     print(f"checking that {cell} holds a Metal1 pair of two nets exactly M1.b ({tech.metal1_space} nm) apart")
     layout = synthesise(read_cell(ROOT / "cells" / f"{cell}.cdl"), tech)

@@ -10,10 +10,13 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 
 | Command | What it does |
 |---|---|
-| `make venv` | creates .venv with the pinned packages of pyproject.toml |
 | `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef and build/layout/digests.txt for every cells/NAME.cdl |
 | `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
+| `make pin-access` | places three copies of every cell with OpenROAD on the block's track grid and runs its `pin_access` |
 | `make views` | copies the LEF files and digests just built over the committed ones in lef/ and layout/ |
+| `make venv` | creates .venv with the pinned packages of pyproject.toml |
+
+`make` and `make test` create .venv themselves when it is missing or older than pyproject.toml, so on a fresh clone `make` followed by `make test` is the whole set-up.
 
 The committed views in lef/ and layout/ are compared with the built ones by sign-off's `rebuilt` check, so run `make views` and commit the result whenever a layout changes on purpose.
 
@@ -22,22 +25,25 @@ The committed views in lef/ and layout/ are compared with the built ones by sign
 | Cell | Function | Devices | Width |
 |---|---|---|---|
 | op_mino3_1 | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 9 sites |
-| op_maj3_1 | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 10 sites |
+| op_maj3_1 | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
 
 The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
 
 ## Layout rules
 
-Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. Pins are labelled Metal1 shapes that reach two vertical Metal2 tracks of a 0.48 um grid offset by 0.24 um (tech/block_grid.toml). The generator stops with a message that names the file and line for a bad netlist, and with the density, the capacity and the crossing nets for a channel it cannot route; it then leaves no GDS, LEF or digest of that cell.
+Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. A gate whose contact cannot sit on its net's track is strapped to it in Metal1 inside its own column.
+
+Pins are labelled Metal1 shapes with at least two access points each. An access point is a Via1 on a vertical Metal2 track of the block's grid (0.48 um pitch, offset 0.24 um, tech/block_grid.toml) whose Metal1 landing lies on the pin and keeps M1.b from every other net, and whose track is free of other nets' Metal2 by M2.b along a segment of at least M2.d / M2.a (0.72 um) around the landing, so that the block router can stack a Via2 there. The router reserves the landings of every pin against other nets' Metal2 before it assigns Metal2 trunks, so no trunk runs over a pin or on the track beside it. After drawing, the generator counts the access points of every pin and stops with the pin and the shapes in the way when a pin keeps fewer than two. The generator stops with a message that names the file and line for a bad netlist, with the density, the capacity and the crossing nets for a channel it cannot route, and with the pin for a pin without access; it then leaves no GDS, LEF or digest of that cell. The capacity check counts every Metal1 track and every other Metal2 track and does not yet count the tracks that pins' access landings keep free, so a channel with many pins can pass it and still find no trunk assignment.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| optra/ | the generator: netlist, diffusion, devices, place, route, cell, lef |
+| optra/ | the generator: netlist, diffusion, devices, place, route, access, cell, lef |
 | tech/ | rule table, row template and its generator, block routing grid |
 | cells/ | hand-written CDL of every cell |
 | signoff/ | optra.toml, the locked optra.limits.toml, and pending |
 | lef/, layout/ | committed LEF macros and layout digests |
+| block/ | the block flow: make_tracks.py (tracks from tech/block_grid.toml) and pin_access.tcl |
 | doc/ | design_review.rst |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |
