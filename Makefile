@@ -3,8 +3,8 @@ PYTHON := .venv/bin/python
 VENV := .venv/.installed
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layout views unit test venv clean tools pin-access
-TOOLS = signoff klayout magic netgen ngspice openroad
+.PHONY: all layout views unit test venv clean tools pin-access char datasheets budget
+TOOLS = signoff klayout magic netgen ngspice openroad iverilog
 
 all: layout
 
@@ -19,10 +19,24 @@ venv: $(VENV)
 layout: $(VENV)
 	@start=$$(date +%s) && $(PYTHON) -m optra layout && echo "stage layout: $$(( $$(date +%s) - start )) s"
 
-# Copy the views just built over the committed ones
+# Extract, simulate both corners and write build/lib and build/verilog
+char: layout
+	@start=$$(date +%s) && $(PYTHON) -m optra char && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
+
+# Datasheets from the committed Liberty files
+datasheets: $(VENV)
+	@start=$$(date +%s) && $(PYTHON) -m optra views --out build/datasheets && echo "stage datasheets: $$(( $$(date +%s) - start )) s"
+
+# Time step study, run counts and a characterisation on two cores
+budget: layout
+	$(PYTHON) -m optra budget
+
+# Copy the views just built over the committed ones, then write the datasheets from them
 views: layout
 	cp build/lef/*.lef lef/
 	cp build/layout/digests.txt layout/digests.txt
+	if [ -d build/lib ]; then mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/; fi
+	$(PYTHON) -m optra views --out doc/datasheets
 
 # OpenROAD pin access on three copies of every cell, on the block's track grid
 pin-access: layout

@@ -1,18 +1,30 @@
 """OPTRA command line"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from . import cell, lef
+from .char import CharError
+from .datasheet import DatasheetError
 from .diffusion import DiffusionError
+from .liberty import LibertyError
+from .logic import LogicError
+from .measure import MeasureError
 from .netlist import NetlistError
-from .route import RouteError
 from .place import PlaceError
+from .route import RouteError
 from .tech import Tech, TechError
+from .verilog import VerilogError
+
+STOPS = (CharError, DatasheetError, DiffusionError, LibertyError, LogicError, MeasureError, NetlistError,
+         PlaceError, RouteError, cell.LayoutError, TechError, VerilogError)
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m optra layout"
+CHAR_COMMAND = "python -m optra char"
+VIEWS_COMMAND = "python -m optra views"
 
 
 def layout(names, cells_dir, build_dir, tech=None):
@@ -59,6 +71,44 @@ def _write_digests(path, digests):
     path.write_text("\n".join(lines) + "\n")
 
 
+def characterise(names, workers, build_dir):
+    """Extract, simulate and write build/lib/*.lib and build/verilog/*.v."""
+    from . import char, liberty, verilog
+    corner_list = char.corners()
+    char.extract(names)
+    jobs = char.jobs_for(names, corner_list)
+    runs = sum(len(job.runs) for job in jobs)
+    print(f"characterise {' '.join(names)}: {len(jobs)} ngspice runs, {runs} transients and operating points, "
+          f"{workers} workers", flush=True)
+    char.run_all(jobs, workers)
+    char.write_timing(jobs, build_dir / "char" / "timing.csv")
+    lib_dir = build_dir / "lib"
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    libraries = {}
+    for corner in corner_list:
+        libraries[corner.name] = char.library(corner, names, jobs, CHAR_COMMAND)
+        path = lib_dir / f"optra_{corner.name}.lib"
+        path.write_text(liberty.write(libraries[corner.name]))
+        print(f"  wrote {path}", flush=True)
+    typical = libraries[corner_list[0].name]
+    verilog.write(typical, CHAR_COMMAND, build_dir / "verilog")
+    return 0
+
+
+def views(lib_dir, lef_dir, out_dir):
+    """Datasheets from the committed Liberty files."""
+    from . import char, datasheet, liberty
+    libraries = {}
+    for corner in char.corners():
+        path = lib_dir / f"optra_{corner.name}.lib"
+        libraries[corner.name] = liberty.read(path)
+    widths = {cell.name: round(char.lef_area(cell.name, lef_dir) / 3.78 / 0.48)
+              for cell in next(iter(libraries.values())).cells}
+    datasheet.write(libraries, out_dir, VIEWS_COMMAND, widths)
+    print(f"  wrote datasheets in {out_dir}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="optra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -66,11 +116,29 @@ def main(argv=None):
     draw.add_argument("cells", nargs="*", help="cell names (default: every cells/*.cdl)")
     draw.add_argument("--cells-dir", type=Path, default=ROOT / "cells")
     draw.add_argument("--build-dir", type=Path, default=ROOT / "build")
+    simulate = commands.add_parser("char", help="characterise cells into build/lib and build/verilog")
+    simulate.add_argument("cells", nargs="*", help="cell names (default: every cells/*.cdl)")
+    simulate.add_argument("-j", "--workers", type=int, default=os.cpu_count())
+    simulate.add_argument("--build-dir", type=Path, default=ROOT / "build")
+    sheets = commands.add_parser("views", help="write datasheets from lib/")
+    sheets.add_argument("--lib-dir", type=Path, default=ROOT / "lib")
+    sheets.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
+    sheets.add_argument("--out", type=Path, default=ROOT / "build" / "datasheets")
+    count = commands.add_parser("budget", help="time step study, run counts and a two-core timing")
+    count.add_argument("--out", type=Path, default=ROOT / "build" / "budget")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(p.stem for p in args.cells_dir.glob("*.cdl"))
     try:
+        if args.command == "views":
+            return views(args.lib_dir, args.lef_dir, args.out)
+        if args.command == "budget":
+            from . import budget
+            return budget.main(args.out)
+        if args.command == "char":
+            names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.cdl"))
+            return characterise(names, args.workers, args.build_dir)
+        names = args.cells or sorted(p.stem for p in args.cells_dir.glob("*.cdl"))
         return layout(names, args.cells_dir, args.build_dir)
-    except TechError as error:
+    except STOPS as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

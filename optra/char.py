@@ -1,0 +1,423 @@
+"""Characterisation of extracted cells in ngspice"""
+
+import os
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from . import liberty, logic, measure
+from .netlist import read_cell
+from .tech import kit_root
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "optra.limits.toml"
+CONFIG = ROOT / "signoff" / "optra.toml"
+COMMAND = "python -m optra char"
+
+# Index values, ns and pF
+TRANSITIONS = [0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0]
+LOADS = [0.001, 0.005, 0.015, 0.035, 0.075, 0.15, 0.3]
+INDEX_REASON = (
+    "Input transitions are 30% to 70% times of a straight ramp from 0.01 ns (a 25 ps full swing, faster than "
+    "any kit driver at its lightest load) to 1.0 ns (a slow net at the edge of what a block keeps); loads run "
+    "from 1 fF (one small gate input) to 0.3 pF (the kit's max_capacitance for its X1 cells). Both are spaced "
+    "by about a factor of two, so that linear interpolation follows the bend of the delay at light loads.")
+
+# Largest maximum time step whose delays agree within 0.5 ps with a 1 ps step (doc/budget.md)
+STEP_PS = 5
+START_PS = 20
+SETTLE = 0.01
+TSTOP_NS = 200
+CAP_TRANSITION = 0.06
+CAP_LOAD = 0.005
+CAP_SETTLE_NS = 3.0
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Run:
+    """One transient or operating point of a deck."""
+    name: str
+    levels: dict                 # pin -> (before, after), 0 or 1
+    transition: float = 0.0      # ns, 30% to 70%
+    load: float = 0.0            # pF
+    watch: tuple = None          # (output, rising): stop once settled
+    tstop: float = TSTOP_NS      # ns
+    op: bool = False
+    vectors: tuple = ()
+
+
+@dataclass
+class Job:
+    corner: Corner
+    cell: str
+    name: str
+    runs: list
+    kind: str                    # table, pins
+    arc: logic.Arc = None
+    state: tuple = ()
+    step_ps: float = STEP_PS
+    results: dict = field(default_factory=dict)
+
+
+def corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in table.get("corner", [])]
+    if not found:
+        raise CharError(f"{path}: no [[corner]]")
+    return found
+
+
+def models(corner):
+    path = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not path.is_file():
+        raise CharError(f"{path}: file not found")
+    return f".lib {path} mos_{corner.process}"
+
+
+def spiceinit():
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+    if not osdi.is_file():
+        raise CharError(f"{osdi}: file not found")
+    return f"set ngbehavior=hsa\nset num_threads=1\nosdi '{osdi}'\n"
+
+
+def extract(cells, config=CONFIG, folder=ROOT / "build" / "extracted"):
+    """Run signoff extract for the cells; return the netlist of each, or stop naming a missing one."""
+    result = subprocess.run(["signoff", "extract", str(config), *cells, "--to", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise CharError(f"signoff extract failed: {result.stdout}{result.stderr}".strip())
+    return {cell: extracted(cell, folder) for cell in cells}
+
+
+def extracted(cell, folder=ROOT / "build" / "extracted"):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise CharError(f"{path}: extracted netlist not found")
+    return path
+
+
+def subckt_ports(path, cell):
+    """Port order of the extracted subcircuit."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharError(f"{path}: no .subckt {cell}")
+
+
+def ramp(transition):
+    """Full swing time of a straight ramp whose 30% to 70% time is transition."""
+    return transition / 0.4
+
+
+def deck(job, netlist, ports):
+    """ngspice deck of one job: every run in one control loop."""
+    corner = job.corner
+    cell = read_cell(ROOT / "cells" / f"{job.cell}.cdl")
+    params = ["vdd", "tfull", "cload"] + [f"{p.lower()}{k}" for p in cell.inputs for k in (0, 1)]
+    first = job.runs[0]
+    values = {"vdd": corner.vdd, "tfull": 1e-12, "cload": 1e-15}
+    for pin in cell.inputs:
+        before, after = first.levels[pin]
+        values[f"{pin.lower()}0"] = before * corner.vdd
+        values[f"{pin.lower()}1"] = after * corner.vdd
+    lines = [
+        f"{job.cell} {job.name} at {corner.name}",
+        models(corner),
+        f".include {netlist}",
+        ".param " + " ".join(f"{name}={values[name]:.6g}" for name in params),
+        f".temp {corner.temp:g}",
+        "VDD n_vdd 0 {vdd}",
+        "VSS n_vss 0 0",
+    ]
+    for pin in cell.inputs:
+        low, high = f"{pin.lower()}0", f"{pin.lower()}1"
+        lines.append(f"V{pin} n_{pin.lower()} 0 PWL(0 {{{low}}} {START_PS}p {{{low}}} "
+                     f"{{{START_PS}p+tfull}} {{{high}}})")
+    for pin in cell.outputs:
+        lines.append(f"C{pin} n_{pin.lower()} 0 {{cload}}")
+    lines.append("X1 " + " ".join(f"n_{p.lower()}" for p in ports) + f" {job.cell}")
+    lines += [".control", "set num_threads=1", "option reltol=1e-4"]
+    for run in job.runs:
+        lines += [f"* {run.name}"]
+        lines.append(f"alterparam tfull={ramp(run.transition) if run.transition else 1e-3:.6g}n")
+        lines.append(f"alterparam cload={run.load:.6g}p")
+        for pin in cell.inputs:
+            before, after = run.levels[pin]
+            lines.append(f"alterparam {pin.lower()}0={before * corner.vdd:.6g}")
+            lines.append(f"alterparam {pin.lower()}1={after * corner.vdd:.6g}")
+        lines += ["reset", "delete all"]
+        if run.op:
+            lines.append("op")
+            for source in ["vdd"] + [f"v{pin.lower()}" for pin in cell.inputs]:
+                lines += [f"let current = -i({source})", f'echo "{run.name}_{source} = $&current"']
+            continue
+        if run.watch:
+            output, rising = run.watch
+            level = (1 - SETTLE) * corner.vdd if rising else SETTLE * corner.vdd
+            lines.append(f"stop when v(n_{output.lower()}) {'>' if rising else '<'} {level:.6g}")
+        lines.append(f"tran 1p {run.tstop:g}n 0 {job.step_ps:g}p")
+        lines.append(f"wrdata {run.name}.dat " + " ".join(run.vectors))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def table_job(corner, cell, arc, state, step_ps=STEP_PS, transitions=TRANSITIONS, loads=LOADS, suffix=""):
+    """Both input edges at every grid point of one arc in one side state."""
+    positive = arc.sense == "positive_unate"
+    runs = []
+    side = dict(state)
+    for i, transition in enumerate(transitions):
+        for j, load in enumerate(loads):
+            for edge in ("rise", "fall"):
+                before, after = (0, 1) if edge == "rise" else (1, 0)
+                levels = {pin: (value, value) for pin, value in side.items()}
+                levels[arc.pin] = (before, after)
+                out_rising = (edge == "rise") == positive
+                runs.append(Run(f"p{i}{j}{edge[0]}", levels, transition, load, (arc.output, out_rising),
+                                vectors=(f"v(n_{arc.pin.lower()})", f"v(n_{arc.output.lower()})", "i(vdd)")))
+    label = "_".join(f"{pin}{value}" for pin, value in state)
+    return Job(corner, cell, f"{arc.pin}_{arc.output}_{label}{suffix}", runs, "table", arc, state, step_ps)
+
+
+def pin_job(corner, cell):
+    """Input charge of every pin in every state of the others, and leakage in every input state."""
+    netlist = read_cell(ROOT / "cells" / f"{cell}.cdl")
+    inputs = netlist.inputs
+    runs = []
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for bits in product((0, 1), repeat=len(others)):
+            for edge in ("rise", "fall"):
+                levels = {p: (b, b) for p, b in zip(others, bits)}
+                levels[pin] = (0, 1) if edge == "rise" else (1, 0)
+                label = "".join(map(str, bits))
+                runs.append(Run(f"c_{pin}_{label}_{edge[0]}", levels, CAP_TRANSITION, CAP_LOAD,
+                                tstop=START_PS / 1000 + ramp(CAP_TRANSITION) + CAP_SETTLE_NS,
+                                vectors=(f"v(n_{pin.lower()})", f"i(v{pin.lower()})")))
+    for bits in product((0, 1), repeat=len(inputs)):
+        levels = {p: (b, b) for p, b in zip(inputs, bits)}
+        runs.append(Run("leak_" + "".join(map(str, bits)), levels, op=True))
+    return Job(corner, cell, "pins", runs, "pins")
+
+
+def run_job(job):
+    """Write the deck, run ngspice in the job's folder and measure every run."""
+    folder = ROOT / "build" / "char" / job.corner.name / job.cell / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    netlist = extracted(job.cell)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck(job, netlist, subckt_ports(netlist, job.cell)))
+    started = time.perf_counter()
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    seconds = time.perf_counter() - started
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode:
+        raise CharError(f"{folder}/run.log: ngspice exited with {result.returncode}")
+    measure.check_log(log, folder / "run.log")
+    found = measure_table(job, folder) if job.kind == "table" else measure_pins(job, folder, log)
+    found["_run"] = {"seconds": seconds, "simulated_ns": simulated_ns(folder, job)}
+    return found
+
+
+def simulated_ns(folder, job):
+    """Transient time that ngspice simulated, over every run of a job."""
+    total = 0.0
+    for run in job.runs:
+        if run.op:
+            continue
+        last = (folder / f"{run.name}.dat").read_text().strip().splitlines()[-1].split()
+        total += float(last[0]) * 1e9
+    return total
+
+
+def measure_table(job, folder):
+    """Delay, transition and internal energy of every run of a table job."""
+    vdd = job.corner.vdd
+    arc = job.arc
+    found = {}
+    for run in job.runs:
+        names = [f"v(n_{arc.pin.lower()})", f"v(n_{arc.output.lower()})", "i(vdd)"]
+        data = measure.read_wrdata(folder / f"{run.name}.dat", names)
+        t, vin, vout = data["time"], data[names[0]], data[names[1]]
+        supply = [-i for i in data["i(vdd)"]]
+        in_rising = run.levels[arc.pin][1] == 1
+        out_rising = run.watch[1]
+        # The stop condition ends a run once the output passes 99% of its swing; a run cut at the end
+        # of its time instead never settled
+        reached = vout[-1] >= (1 - SETTLE) * vdd if out_rising else vout[-1] <= SETTLE * vdd
+        if not reached:
+            raise CharError(f"{folder}/{run.name}.dat: {arc.output} did not settle within {TSTOP_NS} ns")
+        start = START_PS * 1e-12
+        energy = measure.switching_energy(t, supply, vdd, start, t[-1], supply[0])
+        if out_rising:
+            energy -= run.load * 1e-12 * vdd * vdd
+        found[run.name] = {
+            "delay": measure.delay(t, vin, vout, vdd, in_rising, out_rising, after=start) * 1e9,
+            "transition": measure.transition(t, vout, vdd, out_rising, after=start) * 1e9,
+            "energy": energy * 1e12,
+            "out_rising": out_rising,
+        }
+    return found
+
+
+def measure_pins(job, folder, log):
+    """Input capacitance from charge over swing, and supply current of each input state."""
+    vdd = job.corner.vdd
+    found = {}
+    inputs = read_cell(ROOT / "cells" / f"{job.cell}.cdl").inputs
+    names = [f"{run.name}_{source}" for run in job.runs if run.op
+             for source in ["vdd"] + [f"v{pin.lower()}" for pin in inputs]]
+    currents = measure.parse_echo(log, names)
+    for run in job.runs:
+        if run.op:
+            # Power from every source, so gate leakage fed by the inputs counts too
+            power = currents[f"{run.name}_vdd"] * vdd
+            power += sum(currents[f"{run.name}_v{pin.lower()}"] * run.levels[pin][1] * vdd for pin in inputs)
+            found[run.name] = {"leakage": power * 1e12}
+            continue
+        pin = next(p for p, (a, b) in run.levels.items() if a != b)
+        names = [f"v(n_{pin.lower()})", f"i(v{pin.lower()})"]
+        data = measure.read_wrdata(folder / f"{run.name}.dat", names)
+        charge = measure.integral(data["time"], [-i for i in data[names[1]]])
+        found[run.name] = {"capacitance": abs(charge) / vdd * 1e12}
+    return found
+
+
+def arc_states(name):
+    """Every arc of a cell with each side state that sensitises it, in a fixed order."""
+    cell = read_cell(ROOT / "cells" / f"{name}.cdl")
+    table = logic.truth_table(cell)
+    for output in cell.outputs:
+        for arc in logic.arcs(cell.inputs, output, table[output]):
+            for state in arc.side_states:
+                yield arc, state
+
+
+def jobs_for(cells, corner_list, step_ps=STEP_PS):
+    """Every job, in a fixed order: corner, cell, tables of each arc and side state, then pins."""
+    jobs = []
+    for corner in corner_list:
+        for name in cells:
+            jobs += [table_job(corner, name, arc, state, step_ps) for arc, state in arc_states(name)]
+            jobs.append(pin_job(corner, name))
+    return jobs
+
+
+def run_all(jobs, workers):
+    """Run jobs in a pool of workers; results come back in the jobs' own order."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for job, results in zip(jobs, pool.map(run_job, jobs)):
+            job.results = results
+            print(f"  {job.corner.name} {job.cell} {job.name}: {len(job.runs)} runs", flush=True)
+    return jobs
+
+
+def grid_table(results, edge, figure, transitions=TRANSITIONS, loads=LOADS):
+    return liberty.Table(list(transitions), list(loads),
+                         [[results[f"p{i}{j}{edge}"][figure] for j in range(len(loads))]
+                          for i in range(len(transitions))])
+
+
+def slower(tables):
+    """Point by point, the larger value of tables of one arc in its side states."""
+    first = tables[0]
+    values = [[max(t.values[i][j] for t in tables) for j in range(len(first.index_2))]
+              for i in range(len(first.index_1))]
+    return liberty.Table(first.index_1, first.index_2, values)
+
+
+def cell_view(name, jobs, area):
+    """Liberty cell of one corner from its jobs' results."""
+    cell = read_cell(ROOT / "cells" / f"{name}.cdl")
+    table = logic.truth_table(cell)
+    mine = [j for j in jobs if j.cell == name]
+    pins_job = next(j for j in mine if j.kind == "pins")
+    pins = []
+    for pin in cell.inputs:
+        rise = max(v["capacitance"] for k, v in pins_job.results.items() if k.startswith(f"c_{pin}_") and k.endswith("_r"))
+        fall = max(v["capacitance"] for k, v in pins_job.results.items() if k.startswith(f"c_{pin}_") and k.endswith("_f"))
+        pins.append(liberty.Pin(pin, "input", capacitance=max(rise, fall), rise_capacitance=rise,
+                                fall_capacitance=fall))
+    for output in cell.outputs:
+        timing = []
+        for arc in logic.arcs(cell.inputs, output, table[output]):
+            states = [j for j in mine if j.kind == "table" and j.arc == arc]
+            positive = arc.sense == "positive_unate"
+            rise_edge, fall_edge = ("r", "f") if positive else ("f", "r")
+            timing.append(liberty.Timing(
+                arc.pin, arc.sense,
+                cell_rise=slower([grid_table(j.results, rise_edge, "delay") for j in states]),
+                rise_transition=slower([grid_table(j.results, rise_edge, "transition") for j in states]),
+                cell_fall=slower([grid_table(j.results, fall_edge, "delay") for j in states]),
+                fall_transition=slower([grid_table(j.results, fall_edge, "transition") for j in states]),
+                rise_power=slower([grid_table(j.results, rise_edge, "energy") for j in states]),
+                fall_power=slower([grid_table(j.results, fall_edge, "energy") for j in states])))
+        pins.append(liberty.Pin(output, "output", function=logic.function(cell.inputs, table[output]),
+                                max_capacitance=LOADS[-1], timing=timing))
+    leakage = []
+    for bits in product((0, 1), repeat=len(cell.inputs)):
+        state = tuple(zip(cell.inputs, bits))
+        leakage.append((logic.when(state), pins_job.results["leak_" + "".join(map(str, bits))]["leakage"]))
+    return liberty.Cell(name, area, leakage, pins)
+
+
+def lef_area(name, folder=ROOT / "lef"):
+    """Cell area in um2 from the SIZE of its LEF macro."""
+    path = Path(folder) / f"{name}.lef"
+    if not path.is_file():
+        raise CharError(f"{path}: file not found")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return round(float(words[1]) * float(words[3]), 4)
+    raise CharError(f"{path}: no SIZE line")
+
+
+def library(corner, cells, jobs, command=COMMAND):
+    mine = [j for j in jobs if j.corner == corner]
+    views = [cell_view(name, mine, lef_area(name)) for name in cells]
+    comment = (f"OPTRA cells characterised on the netlists of signoff extract, ngspice with cornerMOSlv.lib "
+               f"mos_{corner.process}, maximum time step {STEP_PS} ps. Each arc's tables hold the slower of the "
+               f"side states that sensitise it, point by point, and so do its transitions and energies. "
+               f"Energies are drawn from VDD from the input edge until the output settles within 1% of the "
+               f"rail, less leakage and less the load's C vdd squared where VDD charges it. Leakage is the power "
+               f"of every source, the inputs' included, in each input state. " + INDEX_REASON)
+    return liberty.Library(f"optra_{corner.name}", 1, corner.vdd, corner.temp, views, command, comment)
+
+
+def write_timing(jobs, path):
+    """Wall seconds and simulated time of every ngspice run, for the budget."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    transistors = {}
+    lines = ["corner,cell,job,transistors,transients,seconds,simulated_ns"]
+    for job in jobs:
+        if job.cell not in transistors:
+            transistors[job.cell] = len(read_cell(ROOT / "cells" / f"{job.cell}.cdl").devices)
+        run = job.results["_run"]
+        transients = sum(1 for r in job.runs if not r.op)
+        lines.append(f"{job.corner.name},{job.cell},{job.name},{transistors[job.cell]},{transients},"
+                     f"{run['seconds']:.3f},{run['simulated_ns']:.3f}")
+    path.write_text("\n".join(lines) + "\n")

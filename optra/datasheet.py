@@ -1,0 +1,280 @@
+"""Datasheets from the Liberty views and the kit's own tables"""
+
+from itertools import product
+from pathlib import Path
+
+from . import liberty, logic
+from .tech import kit_root
+
+SITE = 0.48
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+MIDDLE = 3
+LOAD_POINTS = (1, 3, 5)
+
+# Kit composites: each path is a list of (kit cell, input pin, output pin); every stage inverts
+COMPOSITES = {
+    "op_maj3_1": {
+        "cells": ["sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"],
+        "inverting": False,
+        "paths": {
+            "A": [[("sg13g2_nand2_1", "A", "Y"), ("sg13g2_nand2_1", "A", "Y")],
+                  [("sg13g2_o21ai_1", "A1", "Y"), ("sg13g2_nand2_1", "B", "Y")]],
+            "B": [[("sg13g2_nand2_1", "B", "Y"), ("sg13g2_nand2_1", "A", "Y")],
+                  [("sg13g2_o21ai_1", "A2", "Y"), ("sg13g2_nand2_1", "B", "Y")]],
+            "C": [[("sg13g2_o21ai_1", "B1", "Y"), ("sg13g2_nand2_1", "B", "Y")]],
+        },
+    },
+    "op_mino3_1": {
+        "cells": ["sg13g2_a22oi_1", "sg13g2_or2_1"],
+        "inverting": True,
+        "paths": {
+            "A": [[("sg13g2_a22oi_1", "A1", "Y")],
+                  [("sg13g2_or2_1", "A", "X"), ("sg13g2_a22oi_1", "B2", "Y")]],
+            "B": [[("sg13g2_a22oi_1", "A2", "Y")],
+                  [("sg13g2_or2_1", "B", "X"), ("sg13g2_a22oi_1", "B2", "Y")]],
+            "C": [[("sg13g2_a22oi_1", "B1", "Y")]],
+        },
+    },
+}
+NON_INVERTING = {"sg13g2_or2_1"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def kit_sites(cells):
+    """Width in sites of each kit cell from the kit's LEF."""
+    text = (kit_root() / KIT_LEF).read_text()
+    sites = {}
+    for name in set(cells):
+        start = text.find(f"MACRO {name}\n")
+        if start < 0:
+            raise DatasheetError(f"{KIT_LEF}: no MACRO {name}")
+        size = text[start:].split("SIZE", 1)[1].split()
+        sites[name] = round(float(size[0]) / SITE)
+    return sum(sites[name] for name in cells)
+
+
+def to_kit(transition):
+    """Kit slew (20% to 80%) of our ramp whose 30% to 70% time is transition."""
+    return transition * 1.5
+
+
+def from_kit(slew):
+    return slew / 1.5
+
+
+def path_figures(corner, path, transition, load, out_rising, vdd):
+    """Delay (ns) and internal energy (pJ) of one kit path to an output edge, read from the kit's tables."""
+    lib = kit_root() / KIT_LIB.format(corner=corner)
+    rising = [None] * len(path)
+    edge = out_rising
+    for k in range(len(path) - 1, -1, -1):
+        rising[k] = edge
+        if path[k][0] not in NON_INVERTING:
+            edge = not edge
+    delay, energy, slew = 0.0, 0.0, to_kit(transition)
+    for k, (cell, pin, output) in enumerate(path):
+        if k + 1 < len(path):
+            next_cell, next_pin, _ = path[k + 1]
+            stage_load = liberty.kit_pin_capacitance(lib, next_cell, next_pin)
+        else:
+            stage_load = load
+        up = rising[k]
+        delay += liberty.lookup(liberty.kit_table(lib, cell, output, pin, "cell_rise" if up else "cell_fall"),
+                                slew, stage_load)
+        energy += liberty.lookup(liberty.kit_table(lib, cell, output, pin, "rise_power" if up else "fall_power"),
+                                 slew, stage_load)
+        if k + 1 < len(path) and up:
+            energy += stage_load * vdd * vdd
+        slew = liberty.lookup(liberty.kit_table(lib, cell, output, pin,
+                                                "rise_transition" if up else "fall_transition"), slew, stage_load)
+    return delay, energy
+
+
+def composite(cell, corner, pin, transition, load, vdd):
+    """Slowest kit path from pin: delay and energy for each output edge, {True: (ns, pJ), False: ...}."""
+    found = {}
+    for out_rising in (True, False):
+        figures = [path_figures(corner, path, transition, load, out_rising, vdd)
+                   for path in COMPOSITES[cell]["paths"][pin]]
+        found[out_rising] = max(figures)
+    return found
+
+
+def value(table, i, j):
+    return table.values[i][j]
+
+
+def function_rows(cell):
+    inputs = [p.name for p in cell.pins if p.direction == "input"]
+    outputs = [p for p in cell.pins if p.direction == "output"]
+    rows = ["| " + " | ".join(inputs + [p.name for p in outputs]) + " |",
+            "|" + "---|" * (len(inputs) + len(outputs))]
+    for bits in product((0, 1), repeat=len(inputs)):
+        values = dict(zip(inputs, bits))
+        outs = [str(logic.expression_value(p.function, values)) for p in outputs]
+        rows.append("| " + " | ".join([str(b) for b in bits] + outs) + " |")
+    return rows
+
+
+def svg_plot(name, series, loads):
+    """Delay against load, one polyline per series of (label, colour, [ns])."""
+    width, height, left, bottom, top, right = 620, 300, 60, 40, 20, 230
+    span_x = width - left - right
+    span_y = height - top - bottom
+    most = max(max(values) for _, _, values in series)
+    most = float(f"{most * 1.1:.1g}") if most * 1.1 < 1 else round(most * 1.1 + 0.5)
+
+    def px(load):
+        return left + span_x * load / loads[-1]
+
+    def py(delay):
+        return top + span_y * (1 - delay / most)
+
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" '
+             f'font-size="11">',
+             f'<rect x="{left}" y="{top}" width="{span_x}" height="{span_y}" fill="none" stroke="black"/>']
+    for k in range(5):
+        load = loads[-1] * k / 4
+        parts.append(f'<text x="{px(load):.1f}" y="{height - bottom + 15}" text-anchor="middle">{load * 1000:g}</text>')
+        delay = most * k / 4
+        parts.append(f'<text x="{left - 5}" y="{py(delay) + 4:.1f}" text-anchor="end">{delay:.3g}</text>')
+    parts.append(f'<text x="{left + span_x / 2}" y="{height - 5}" text-anchor="middle">load (fF)</text>')
+    parts.append(f'<text x="12" y="{top + span_y / 2}" transform="rotate(-90 12 {top + span_y / 2})" '
+                 f'text-anchor="middle">delay (ns)</text>')
+    for k, (label, colour, values) in enumerate(series):
+        points = " ".join(f"{px(x):.1f},{py(y):.1f}" for x, y in zip(loads, values))
+        parts.append(f'<polyline points="{points}" fill="none" stroke="{colour}" stroke-width="1.5"/>')
+        parts.append(f'<line x1="{width - right + 10}" y1="{top + 12 + 16 * k}" x2="{width - right + 30}" '
+                     f'y2="{top + 12 + 16 * k}" stroke="{colour}" stroke-width="1.5"/>')
+        parts.append(f'<text x="{width - right + 35}" y="{top + 16 + 16 * k}">{label}</text>')
+    parts.append("</svg>")
+    return f"<!-- Generated by python -m optra views for {name}; rebuild rather than edit. -->\n" + "\n".join(parts) + "\n"
+
+
+def worst(cell, edge_table, i, j):
+    """Slowest arc of a cell at one grid point: (related pin, value)."""
+    output = next(p for p in cell.pins if p.direction == "output")
+    return max(((t.related_pin, value(getattr(t, edge_table), i, j)) for t in output.timing), key=lambda x: x[1])
+
+
+def page(name, libraries, command, width_sites):
+    """Markdown datasheet of one cell; libraries maps corner name to a Library, typical first."""
+    corners = list(libraries)
+    cells = {corner: next(c for c in libraries[corner].cells if c.name == name) for corner in corners}
+    typical = cells[corners[0]]
+    output = next(p for p in typical.pins if p.direction == "output")
+    inputs = [p for p in typical.pins if p.direction == "input"]
+    grid = output.timing[0].cell_rise
+    transition = grid.index_1[MIDDLE]
+    spec = COMPOSITES[name]
+    kit_width = kit_sites(spec["cells"])
+    lines = [
+        f"<!-- Generated by {command} from lib/*.lib and the kit's Liberty; rebuild rather than edit. -->",
+        f"# {name}",
+        "",
+        f"{name} computes {output.name} = {output.function}. It is {width_sites} sites wide "
+        f"({typical.area:g} um2), against {kit_width} sites for its kit composite "
+        f"({', '.join(spec['cells'])}).",
+        "",
+        "## Function",
+        "",
+        *function_rows(typical),
+        "",
+        "## Pins",
+        "",
+        f"Input capacitance is charge over swing, the largest over the states of the other inputs. "
+        f"{output.name} drives up to {output.max_capacitance * 1000:g} fF.",
+        "",
+        "| Pin | Direction | " + " | ".join(f"Capacitance, {c} (fF)" for c in corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for pin in inputs:
+        caps = []
+        for corner in corners:
+            mine = next(p for p in cells[corner].pins if p.name == pin.name)
+            caps.append(f"{mine.capacitance * 1000:.2f}" if mine.capacitance is not None else "")
+        lines.append(f"| {pin.name} | {pin.direction} | " + " | ".join(caps) + " |")
+    lines += ["", "## Delay and transition", "",
+              f"Slowest arc and side state at an input transition of {transition:g} ns (30% to 70%), "
+              f"delay from 50% to 50%, transition from 30% to 70%.", "",
+              "| Corner | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for j in LOAD_POINTS:
+            figures = [worst(cells[corner], table, MIDDLE, j)[1]
+                       for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+            lines.append(f"| {corner} | {grid.index_2[j] * 1000:g} | " + " | ".join(f"{v:.4f}" for v in figures) + " |")
+    lines += ["", "## Energy and leakage", "",
+              f"Internal energy of the slowest arc at {transition:g} ns and {grid.index_2[MIDDLE] * 1000:g} fF, "
+              f"and leakage over every input state.", "",
+              "| Corner | Rise energy (fJ) | Fall energy (fJ) | Leakage, mean (pW) | Leakage, range (pW) |",
+              "|---|---|---|---|---|"]
+    for corner in corners:
+        rise = worst(cells[corner], "rise_power", MIDDLE, MIDDLE)[1]
+        fall = worst(cells[corner], "fall_power", MIDDLE, MIDDLE)[1]
+        leak = [v for _, v in cells[corner].leakage]
+        lines.append(f"| {corner} | {rise * 1000:.2f} | {fall * 1000:.2f} | {sum(leak) / len(leak):.1f} | "
+                     f"{min(leak):.1f} to {max(leak):.1f} |")
+    lines += ["", "## Against the kit composite", "",
+              f"The kit composite's figures are read from the kit's typical and slow Liberty files "
+              f"(cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power of "
+              f"{', '.join(sorted(set(spec['cells'])))}), along the slowest path from each input, each stage loaded by "
+              f"the next stage's pin capacitance. The kit's slews run from 20% to 80%, so the input ramp is given "
+              f"to its tables as 1.5 times our 30% to 70% transition. The kit energy adds the tables' internal "
+              f"energies and the charge of the inner net where it rises.", "",
+              "| Corner | Input | Load (fF) | Delay, this cell (ns) | Delay, kit (ns) | Energy, this cell (fJ) | "
+              "Energy, kit (fJ) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for timing in next(p for p in cells[corner].pins if p.direction == "output").timing:
+            j = MIDDLE
+            load = grid.index_2[j]
+            ours = max(value(timing.cell_rise, MIDDLE, j), value(timing.cell_fall, MIDDLE, j))
+            our_energy = value(timing.rise_power, MIDDLE, j) + value(timing.fall_power, MIDDLE, j)
+            kit = composite(name, corner, timing.related_pin, transition, load, libraries[corner].voltage)
+            kit_delay = max(kit[True][0], kit[False][0])
+            kit_energy = kit[True][1] + kit[False][1]
+            lines.append(f"| {corner} | {timing.related_pin} | {load * 1000:g} | {ours:.4f} | {kit_delay:.4f} | "
+                         f"{our_energy * 1000:.2f} | {kit_energy * 1000:.2f} |")
+    lines += ["", "Energies are the sum of the rising and falling output edges; delays are the slower edge.", "",
+              "## Delay against load", "", f"![Delay against load]({name}.svg)", ""]
+    return "\n".join(lines)
+
+
+def plot(name, libraries):
+    """Slowest delay against load at the middle transition, each corner and the kit composite."""
+    colours = ["#1f4e9c", "#b03a2e", "#7f7f7f", "#c0c0c0"]
+    series = []
+    first = None
+    for k, (corner, lib) in enumerate(libraries.items()):
+        cell = next(c for c in lib.cells if c.name == name)
+        output = next(p for p in cell.pins if p.direction == "output")
+        grid = output.timing[0].cell_rise
+        first = first or grid
+        delays = [max(max(value(t.cell_rise, MIDDLE, j), value(t.cell_fall, MIDDLE, j)) for t in output.timing)
+                  for j in range(len(grid.index_2))]
+        series.append((f"{name}, {corner}", colours[k], delays))
+    for k, corner in enumerate(libraries):
+        kit = []
+        for load in first.index_2:
+            figures = [composite(name, corner, pin, first.index_1[MIDDLE], load, libraries[corner].voltage)
+                       for pin in COMPOSITES[name]["paths"]]
+            kit.append(max(max(f[True][0], f[False][0]) for f in figures))
+        series.append((f"kit, {corner}", colours[2 + k], kit))
+    return svg_plot(name, series, first.index_2)
+
+
+def write(libraries, folder, command, widths):
+    """doc/datasheets/NAME.md and NAME.svg for every cell of the typical library."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    typical = next(iter(libraries.values()))
+    for cell in typical.cells:
+        if cell.name not in COMPOSITES:
+            raise DatasheetError(f"{cell.name}: no kit composite given")
+        (folder / f"{cell.name}.md").write_text(page(cell.name, libraries, command, widths[cell.name]))
+        (folder / f"{cell.name}.svg").write_text(plot(cell.name, libraries))

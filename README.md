@@ -6,28 +6,48 @@ The CDL in cells/ is both the generator's input and the LVS reference. The gener
 
 ## Commands
 
-You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen and ngspice, and the sign-off command `signoff`, which the project uses for every DRC, LVS, extraction and abutment check. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows of signoff/pending are still open.
+You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, OpenROAD and Icarus Verilog (for the Verilog model tests), and the sign-off command `signoff`, which the project uses for every DRC, LVS, extraction and abutment check. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows of signoff/pending are still open.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef and build/layout/digests.txt for every cells/NAME.cdl |
 | `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
 | `make pin-access` | places three copies of every cell with OpenROAD on the block's track grid and runs its `pin_access` |
-| `make views` | copies the LEF files and digests just built over the committed ones in lef/ and layout/ |
+| `make char` | extracts every cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
+| `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
+| `make budget` | runs the time step study, counts the ngspice runs, times characterisation on two cores and projects the whole library |
+| `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
 | `make venv` | creates .venv with the pinned packages of pyproject.toml |
 
 `make` and `make test` create .venv themselves when it is missing or older than pyproject.toml, so on a fresh clone `make` followed by `make test` is the whole set-up.
 
-The committed views in lef/ and layout/ are compared with the built ones by sign-off's `rebuilt` check, so run `make views` and commit the result whenever a layout changes on purpose.
+The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are compared with the built ones by sign-off's `rebuilt` check, so run `make char` and `make views` and commit the result whenever a layout or the characteriser changes on purpose.
 
 ## Cells
 
 | Cell | Function | Devices | Width |
 |---|---|---|---|
-| op_mino3_1 | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 9 sites |
-| op_maj3_1 | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
+| [op_mino3_1](doc/datasheets/op_mino3_1.md) | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 9 sites |
+| [op_maj3_1](doc/datasheets/op_maj3_1.md) | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
 
 The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
+
+## Characterisation
+
+Each cell is characterised on the netlist that `signoff extract` writes from its GDS, with the kit's ngspice models (cornerMOSlv.lib) at the two corners of signoff/optra.limits.toml (typ_1p20V_25C and slow_1p08V_125C). One ngspice process, with one thread, runs a whole 7 x 7 table of one arc in one side state in a control loop, and a pool of one worker a core runs the processes in a fixed order, so the results do not depend on the core count. Each process works in its own folder under build/char/.
+
+| Figure | Method |
+|---|---|
+| Delay | 50% of the input to 50% of the output |
+| Transition | 30% to 70% (rising), 70% to 30% (falling) |
+| Input | straight ramp whose full swing takes the transition divided by 0.4 |
+| Side states | every state of the other inputs that sensitises the arc; each table holds the slower, point by point |
+| Time step | 5 ps at most; each transient stops once the output is within 1% of its rail |
+| Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and less the load's C vdd squared where VDD charges it |
+| Capacitance | charge over swing of a 0.06 ns ramp, the largest over the states of the other inputs |
+| Leakage | power of every source, the inputs included, in every input state |
+
+The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment gives the reason. Verilog models are generated from the typical Liberty file, with the typical corner's delays at the middle grid point in their specify blocks. doc/datasheets/ holds one page for each cell with its kit composite's delay and energy read from the kit's own Liberty files. doc/budget.md gives the run counts, the time step study and the timing on two cores.
 
 ## Layout rules
 
@@ -39,11 +59,12 @@ Pins are labelled Metal1 shapes with at least two access points each. An access 
 
 | Folder | Contents |
 |---|---|
-| optra/ | the generator: netlist, diffusion, devices, place, route, access, cell, lef |
+| optra/ | the generator (netlist, diffusion, devices, place, route, access, cell, lef) and the characteriser (logic, char, measure, liberty, verilog, datasheet, budget) |
 | tech/ | rule table, row template and its generator, block routing grid |
 | cells/ | hand-written CDL of every cell |
 | signoff/ | optra.toml, the locked optra.limits.toml, and pending |
 | lef/, layout/ | committed LEF macros and layout digests |
+| lib/, verilog/ | committed Liberty files of both corners and Verilog models |
 | block/ | the block flow: make_tracks.py (tracks from tech/block_grid.toml) and pin_access.tcl |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, budget.md, datasheets/ |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |
