@@ -29,12 +29,12 @@ First review
      - The first budget left out constraint runs, side states, capacitance, leakage and process starts, and put CI at 70 to 88 minutes on two cores against a limit of 60.
      - high
      - Runs are counted per cell, arc, side state, constraint and corner. One ngspice process runs a whole table or bisection, the time step is fixed by comparison with a 1 ps run, and transients stop once settled.
-     - Pending as library:review:R3 (a characterisation budget run on two cores, recorded in doc).
+     - doc/budget.md, from ``make budget``: the run counts of every cell, arc, side state and corner, the time step study, a characterisation timed on two cores and a projection of the whole library. The projection does not fit the CI limit, which stays pending as library:review:R3.
    * - R4
      - The sign-off time was estimated rather than counted, and its use of two cores is not documented.
      - medium
      - A whole signoff run is timed on two cores and the budget table is corrected from it.
-     - Pending as library:review:R4.
+     - doc/budget.md gives a whole ``signoff run`` timed on two cores and on all eight cores of the machine.
    * - R5
      - Well and implant edges copied from notches inside sg13g2_dfrbp_1 (NWell at 1.74 um, pSD at 1.66 um) leave 0.30 um to the N diffusion of sg13g2_and2_1 and similar kit cells, against NW.d of 0.31 um.
      - medium
@@ -149,4 +149,4 @@ OpenROAD's ``pin_access`` on a row of the first landed cells found T1. The other
      - The budget used the 10 ps step's cost although 10 ps was 0.7 ps off a 2 ps step, outside the 0.5 ps rule.
      - medium
      - The budget is computed at the step the rule selects, and the extreme-transition scan runs outside CI with its result committed against the layout digest.
-     - Pending as library:review:T6.
+     - ``make budget`` selects the step (5 ps) by comparison with a 1 ps step and stops when optra.char uses another; doc/budget.md gives the cost measured at that step. The scan belongs to S5 and is pending as library:review:S5.
