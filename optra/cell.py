@@ -110,7 +110,7 @@ def _draw(netlist, tech, rows, nets, choices):
 
     shapes += devices.tap_shapes(tech, width)
     access.check_pins(tech, shapes, _signal_pins(nets), tech.height, netlist.name)
-    pins = {name: [r for r in shapes if r.layer == "Metal1" and r.net == name]
+    pins = {name: [r for r in shapes if r.layer in ("Metal1", "Metal2") and r.net == name]
             for name in netlist.ports}
     return Layout(netlist.name, width, sites, shapes, pins, netlist.directions,
                   [c if isinstance(c, str) else type(c).__name__ for c in columns], choices)
@@ -145,13 +145,13 @@ def to_gds(layout, tech):
         for r in rects:
             top.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
                                     layer=layer.layer, datatype=layer.datatype))
-    pin_layer = tech.layers["Metal1_pin"]
     label_layer = tech.layers["Metal1_label"]
     for name, rects in layout.pins.items():
         for r in rects:
+            pin_layer = tech.layers[f"{r.layer}_pin"]
             top.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
                                     layer=pin_layer.layer, datatype=pin_layer.datatype))
-        anchor = max(rects, key=lambda r: r.area)
+        anchor = max((r for r in rects if r.layer == "Metal1"), key=lambda r: r.area)
         top.add(gdstk.Label(name, ((anchor.x0 + anchor.x1) / 2000, (anchor.y0 + anchor.y1) / 2000),
                             layer=label_layer.layer, texttype=label_layer.datatype))
     boundary = tech.layers["prBoundary"]

@@ -89,7 +89,7 @@ def diff_column_shapes(rows, occupancy, index, column, choices, nets):
     p = column.p if column.p_contact else None
     if n and n == p and n not in RAILS:
         choice = choices.get(n)
-        y = rows.tracks[choice.track] if choice else None
+        y = route.track_y(rows, choice) if choice else None
         counts = [rows.max_contacts(index, "n"), rows.max_contacts(index, "p")]
         low, high = rows.strip_interval(index, "n", n, y, counts, through=True)
         shapes += contact_rects(rows, index, "n", counts[0], True)
@@ -102,7 +102,7 @@ def diff_column_shapes(rows, occupancy, index, column, choices, nets):
         if not net:
             continue
         choice = choices.get(net)
-        y = rows.tracks[choice.track] if choice else None
+        y = route.track_y(rows, choice) if choice else None
         count = contact_count(rows, occupancy, index, row, net, y)
         from_top = (row == "p") if net in RAILS else rows.toward_top(index, row, y)
         low, high = rows.strip_interval(index, row, net, y, count)
@@ -119,8 +119,8 @@ def column_shapes(rows, occupancy, choices, nets):
     for index, column in enumerate(rows.columns):
         if isinstance(column, GateColumn):
             choice = choices.get(column.gate)
-            y = rows.tracks[choice.track] if choice else None
-            contact_y = rows.tracks[route.contact_track(rows, index, choice.track)] if choice else None
+            y = route.track_y(rows, choice) if choice else None
+            contact_y = route.contact_y(rows, index, choice) if choice else None
             via = bool(choice and choice.layer == "M2")
             shapes.append(gate_column_shapes(rows, index, column, contact_y, via, via, y))
         elif isinstance(column, DiffColumn):

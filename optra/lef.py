@@ -50,13 +50,16 @@ def macro(layout, tech, command):
         ]
         if name in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [_rect_tuple(r) for r in _merge(layout.pins[name])]
+        lines.append("    PORT")
+        for layer in ("Metal1", "Metal2"):
+            rects = [r for r in layout.pins[name] if r.layer == layer]
+            if rects:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [_rect_tuple(r) for r in _merge(rects)]
         lines += ["    END", f"  END {name}"]
     lines += ["  OBS"]
     for layer in ("Metal1", "Metal2"):
-        rects = [r for r in layout.shapes if r.layer == layer
-                 and not (layer == "Metal1" and r.net in pin_nets)]
+        rects = [r for r in layout.shapes if r.layer == layer and r.net not in pin_nets]
         if rects:
             lines.append(f"    LAYER {layer} ;")
             lines += [_rect_tuple(r) for r in _merge(rects)]

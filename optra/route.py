@@ -6,7 +6,7 @@ from .diffusion import DiffColumn, GateColumn
 from .netlist import RAILS
 
 SOLUTIONS_KEPT = 6
-SEARCH_NODES = 40000
+SEARCH_NODES = 2000
 
 
 class RouteError(Exception):
@@ -78,6 +78,9 @@ class Rows:
             tracks.append(y)
             y += pitch
         self.tracks = tracks
+        # Metal2 trunks keep their own, wider pitch from the lowest Metal1 track
+        m2_pitch = tech.m2_width + tech.metal2_space
+        self.m2_tracks = list(range(tracks[0], high + 1, m2_pitch))
 
     def finger_span(self, finger):
         if finger.kind == "n":
@@ -202,9 +205,8 @@ def density(nets, column_count):
 
 
 def capacity(rows):
-    """Trunks one boundary can carry: every Metal1 track and every other Metal2 track."""
-    count = len(rows.tracks)
-    return count + (count + 1) // 2
+    """Trunks one boundary can carry: every Metal1 and every Metal2 track."""
+    return len(rows.tracks) + len(rows.m2_tracks)
 
 
 def check_capacity(nets, rows, cell_name=""):
@@ -213,7 +215,7 @@ def check_capacity(nets, rows, cell_name=""):
     if used > room:
         raise CapacityError(
             f"{cell_name}: channel density {used} exceeds capacity {room} "
-            f"({len(rows.tracks)} Metal1 tracks, {room - len(rows.tracks)} Metal2 tracks); "
+            f"({len(rows.tracks)} Metal1 tracks, {len(rows.m2_tracks)} Metal2 tracks); "
             f"crossing nets: {' '.join(crossing)}")
     return used, room
 
@@ -267,20 +269,18 @@ def net_intervals(occupancy, net, choice):
     """Every (layer, column, low, high) that a net holds under a choice, or None if illegal."""
     rows = occupancy.rows
     t = occupancy.tech
-    y = rows.tracks[choice.track]
-    first, last = net.span
-    first -= choice.left
-    last += choice.right
-    held = []
+    y = track_y(rows, choice)
     m2 = choice.layer == "M2"
+    first, last = net.span if m2 else trunk_span(net, choice)
+    held = []
     at_ends = {term.column for term in net.terminals}
     for term in net.terminals:
         index = term.column
         if term.kind == "g":
             if not rows.gate_tracks(index):
                 return None
-            contact_y = rows.tracks[contact_track(rows, index, choice.track)]
-            held.append(("M1", index, min(y, contact_y) - t.landing // 2, max(y, contact_y) + t.landing // 2))
+            contact = contact_y(rows, index, choice)
+            held.append(("M1", index, min(y, contact) - t.landing // 2, max(y, contact) + t.landing // 2))
         elif term.kind == "np":
             low, high = occupancy.through(index)
             held.append(("M1", index, min(low, y - t.landing // 2), max(high, y + t.landing // 2)))
@@ -292,29 +292,43 @@ def net_intervals(occupancy, net, choice):
         elif index not in at_ends:
             held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
         # Reserve the pin's access landings against other nets' Metal2
-        if net.pin:
+        if net.pin and not m2:
             held.append(("access", index, y - t.m2_landing_long // 2, y + t.m2_landing_long // 2))
     if m2 and first == last:
         return None
+    if net.pin and m2:
+        # A Metal2 pin keeps a Metal1 stub on its track for its access points
+        stub_first, stub_last = trunk_span(net, choice)
+        for index in range(max(stub_first, 0), min(stub_last, len(rows.columns) - 1) + 1):
+            if index not in at_ends:
+                held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
+            held.append(("access", index, y - t.m2_landing_long // 2, y + t.m2_landing_long // 2))
     return held
 
 
-def contact_track(rows, index, track):
-    """Gate contact track for a trunk on track: its own, or the nearest allowed one, strapped in Metal1."""
+def track_y(rows, choice):
+    return (rows.tracks if choice.layer == "M1" else rows.m2_tracks)[choice.track]
+
+
+def contact_y(rows, index, choice):
+    """Gate contact of a gate column: on the trunk's track, or on the nearest allowed one, strapped in Metal1."""
+    y = track_y(rows, choice)
     allowed = rows.gate_tracks(index)
-    if track in allowed or not allowed:
-        return track
-    return min(allowed, key=lambda k: (abs(k - track), k))
+    if not allowed or (choice.layer == "M1" and choice.track in allowed):
+        return y
+    return min((rows.tracks[k] for k in allowed), key=lambda c: (abs(c - y), c))
 
 
 def straps(rows, net, choice):
     """Gate columns where the net's contact is not on its trunk's track."""
-    return sum(1 for term in net.terminals
-               if term.kind == "g" and contact_track(rows, term.column, choice.track) != choice.track)
+    y = track_y(rows, choice)
+    return sum(1 for term in net.terminals if term.kind == "g" and contact_y(rows, term.column, choice) != y)
 
 
-def extensions(net):
-    """Column counts by which a pin's trunk runs past its terminals."""
+def extensions(net, layer="M1"):
+    """Column counts by which a pin's trunk runs past its terminals, or where a Metal2 pin's stub starts."""
+    if net.pin and layer == "M2":
+        return [(left, 0) for left in range(PIN_COLUMNS + 1)]
     need = PIN_COLUMNS - (net.span[1] - net.span[0]) if net.pin else 0
     if need <= 0:
         return [(0, 0)]
@@ -322,6 +336,10 @@ def extensions(net):
 
 
 def trunk_span(net, choice):
+    """Columns of a net's Metal1 trunk, or of a Metal2 pin's Metal1 stub over its first terminal."""
+    if net.pin and choice.layer == "M2":
+        first = net.span[0] - choice.left
+        return first, first + PIN_COLUMNS
     return net.span[0] - choice.left, net.span[1] + choice.right
 
 
@@ -342,13 +360,16 @@ def trunk_shapes(rows, nets, choices, positions, stretch=None):
     for name, choice in choices.items():
         net = nets[name]
         first, last = trunk_span(net, choice)
-        y = rows.tracks[choice.track]
+        y = track_y(rows, choice)
         extra = (stretch or {}).get(name, 0)
         x0, x1 = column_x(positions, first, extra), column_x(positions, last, extra)
-        if choice.layer == "M1":
+        if choice.layer == "M1" or net.pin:
             if x1 > x0:
                 shapes.append(Rect("Metal1", x0, y - t.landing // 2, x1, y + t.landing // 2, name))
-            continue
+            if choice.layer == "M1":
+                continue
+            first, last = net.span
+            x0, x1 = column_x(positions, first), column_x(positions, last)
         x0 -= t.m2_landing_long // 2
         x1 += t.m2_landing_long // 2
         shortfall = -(-t.metal2_area // t.m2_width) - (x1 - x0)
@@ -362,14 +383,13 @@ def trunk_shapes(rows, nets, choices, positions, stretch=None):
 def preference(net, rows, choice):
     """Lower is better: Metal1 first, then a track near the net's terminals."""
     kinds = {term.kind for term in net.terminals}
-    middle = len(rows.tracks) / 2
     if kinds <= {"n"}:
-        target = 0
+        target = rows.tracks[0]
     elif kinds <= {"p"}:
-        target = len(rows.tracks) - 1
+        target = rows.tracks[-1]
     else:
-        target = middle
-    return (choice.layer == "M2", straps(rows, net, choice), abs(choice.track - target))
+        target = (rows.tracks[0] + rows.tracks[-1]) / 2
+    return (choice.layer == "M2", straps(rows, net, choice), abs(track_y(rows, choice) - target))
 
 
 def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):
@@ -380,9 +400,9 @@ def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):
     options = {}
     for net in order:
         found = []
-        for layer in ("M1",) if net.pin else ("M1", "M2"):
-            for track in range(len(rows.tracks)):
-                for left, right in extensions(net):
+        for layer in ("M1", "M2"):
+            for track in range(len(rows.tracks if layer == "M1" else rows.m2_tracks)):
+                for left, right in extensions(net, layer):
                     choice = Choice(layer, track, left, right)
                     held = net_intervals(occupancy, net, choice)
                     if held is not None:
@@ -393,24 +413,32 @@ def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):
     solutions = []
     nodes = [0]
     chosen = {}
+    spans = {net.name: net.span[1] - net.span[0] for net in order}
 
-    def walk(depth):
+    def fitting(name):
+        return [(choice, held) for choice, held in options[name]
+                if all(occupancy.fits(layer, index, name, low, high) for layer, index, low, high in held)]
+
+    def walk(remaining):
         nodes[0] += 1
         if nodes[0] > node_limit or len(solutions) >= limit:
             return
-        if depth == len(order):
+        if not remaining:
             solutions.append(dict(chosen))
             return
-        net = order[depth]
-        for choice, held in options[net.name]:
-            if all(occupancy.fits(layer, index, net.name, low, high) for layer, index, low, high in held):
-                for item in held:
-                    occupancy.add(item[0], item[1], net.name, item[2], item[3])
-                chosen[net.name] = choice
-                walk(depth + 1)
-                del chosen[net.name]
-                for item in held:
-                    occupancy.remove(item[0], item[1], net.name, item[2], item[3])
+        # Most constrained net next, so that a dead end shows before the search goes deep
+        live = {name: fitting(name) for name in remaining}
+        if not all(live.values()):
+            return
+        name = min(remaining, key=lambda n: (len(live[n]), -spans[n], n))
+        for choice, held in live[name]:
+            for item in held:
+                occupancy.add(item[0], item[1], name, item[2], item[3])
+            chosen[name] = choice
+            walk(remaining - {name})
+            del chosen[name]
+            for item in held:
+                occupancy.remove(item[0], item[1], name, item[2], item[3])
 
-    walk(0)
+    walk(frozenset(net.name for net in order))
     return solutions

@@ -147,3 +147,57 @@ def test_cell_without_access_leaves_no_gds(tmp_path, capsys):
     assert "pin" in error and "keeps" in error and "shapes in the way" in error
     assert not stale.exists()
     assert not (tmp_path / "lef" / "nand2.lef").exists()
+
+
+def test_metal2_pin_keeps_a_metal1_stub(tech):
+    rows = route.Rows(tech, [GateColumn("A"), GateColumn("B"), GateColumn("A"), GateColumn("B"), GateColumn("A")])
+    net = route.Net("A", [route.Terminal(0, "g"), route.Terminal(4, "g")], pin=True)
+    occupancy = route.Occupancy(rows)
+    choice = route.Choice("M2", 3, 1, 0)
+    held = route.net_intervals(occupancy, net, choice)
+    metal2 = sorted(index for layer, index, _, _ in held if layer == "M2")
+    reserved = sorted(index for layer, index, _, _ in held if layer == "access")
+    print(f"check: a pin on Metal2 spans columns {metal2} and reserves landings only over its stub {reserved}")
+    assert metal2 == [0, 1, 2, 3, 4]
+    assert route.trunk_span(net, choice) == (-1, -1 + route.PIN_COLUMNS)
+    assert reserved == list(range(0, route.PIN_COLUMNS))
+
+
+def lef_metal2(block):
+    """Metal2 rectangles of a LEF PORT or OBS block, in nm."""
+    found, layer = [], None
+    for line in block.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and layer == "Metal2":
+            found.append(tuple(round(float(w) * 1000) for w in words[1:5]))
+    return found
+
+
+def covered(rect, rects):
+    return any(r[0] <= rect.x0 and r[1] <= rect.y0 and r[2] >= rect.x1 and r[3] >= rect.y1 for r in rects)
+
+
+@pytest.mark.parametrize("name", ["op_mino3_1", "op_maj3_1"])
+def test_pin_metal2_is_in_its_port(name):
+    text = (ROOT / "lef" / f"{name}.lef").read_text()
+    obs = lef_metal2(text.split("  OBS", 1)[1])
+    layout = synthesise(read_cell(ROOT / "cells" / f"{name}.cdl"), Tech())
+    pin_metal2 = [r for r in layout.shapes if r.layer == "Metal2" and r.net in layout.pins]
+    print(f"check: {name}'s {len(pin_metal2)} Metal2 shapes of pin nets are in their LEF ports and not under OBS")
+    for r in pin_metal2:
+        port = lef_metal2(text.split(f"  PIN {r.net}\n", 1)[1].split(f"  END {r.net}", 1)[0])
+        assert covered(r, port)
+        assert not covered(r, obs)
+
+
+@pytest.mark.parametrize("trunk, expected", [(0, 2), (6, 4), (3, 3)])
+def test_gate_contact_takes_nearest_allowed_track(tech, trunk, expected):
+    from optra.diffusion import Finger
+    column = GateColumn("A", Finger("MN0", "n", "A", "X", "VSS", 740, 130), Finger("MP0", "p", "A", "X", "VDD", 640, 130))
+    rows = route.Rows(tech, [column])
+    allowed = rows.gate_tracks(0)
+    print(f"check: gate tracks {allowed}; a Metal1 trunk on track {trunk} contacts the gate on track {expected}")
+    assert allowed[0] <= expected <= allowed[-1]
+    assert route.contact_y(rows, 0, route.Choice("M1", trunk)) == rows.tracks[expected]

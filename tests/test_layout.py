@@ -54,3 +54,11 @@ def test_committed_digests_match_build(layouts, tech):
     for name, layout in layouts.items():
         print(f"checking {name}'s digest against layout/digests.txt")
         assert committed[name] == digest(to_gds(layout, tech))
+
+
+def test_register_lays_out(tech):
+    netlist = read_cell(ROOT / "tests" / "cases" / "op_tmrdff_1.cdl")
+    print(f"checking that the draft op_tmrdff_1 ({len(netlist.devices)} devices) lays out within 85 sites")
+    layout = synthesise(netlist, tech)
+    print(f"  {layout.sites} sites")
+    assert layout.sites <= 85

@@ -39,10 +39,12 @@ def case_channel(name, tech):
 def test_capacity_counts_tracks(tech):
     netlist = read_cell(ROOT / "cells" / "op_mino3_1.cdl")
     rows, _ = first_channel(netlist, tech)
-    count = len(rows.tracks)
-    print(f"\ncheck: capacity is {count} Metal1 tracks plus every other one of {count} Metal2 tracks")
-    print(f"  tracks at {rows.tracks}, capacity {route.capacity(rows)}")
-    assert route.capacity(rows) == count + (count + 1) // 2
+    print(f"\ncheck: capacity is {len(rows.tracks)} Metal1 tracks plus {len(rows.m2_tracks)} Metal2 tracks")
+    print(f"  Metal1 tracks at {rows.tracks}, Metal2 tracks at {rows.m2_tracks}, capacity {route.capacity(rows)}")
+    assert route.capacity(rows) == len(rows.tracks) + len(rows.m2_tracks)
+    pitches = {b - a for a, b in zip(rows.m2_tracks, rows.m2_tracks[1:])}
+    print(f"check: adjacent Metal2 trunks are exactly M2.b apart, on a pitch of M2.a plus M2.b")
+    assert pitches == {tech.m2_width + tech.metal2_space}
 
 
 def test_density_at_capacity_routes(tech):
@@ -64,7 +66,7 @@ def test_density_at_capacity_routes(tech):
     assert layout.width > 0
     assert len(set(trunks.values())) == len(crossing)
     metal2 = [name for name, (layer, _) in trunks.items() if layer == "M2"]
-    assert len(metal2) == room - len(rows.tracks)
+    assert len(metal2) == len(rows.m2_tracks)
 
 
 def test_density_over_capacity_is_refused(tech):

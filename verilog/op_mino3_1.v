@@ -11,9 +11,9 @@ module op_mino3_1 (A, B, C, Y);
   assign Y = ~((A & B) | (A & C) | (B & C));
 
   specify
-    (A -=> Y) = (0.313, 0.249);
-    (B -=> Y) = (0.308, 0.245);
-    (C -=> Y) = (0.304, 0.243);
+    (A -=> Y) = (0.315, 0.251);
+    (B -=> Y) = (0.311, 0.246);
+    (C -=> Y) = (0.302, 0.241);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
-* channel_over_capacity: twelve trunks cross the middle boundary, one more than the channel holds
-* As channel_at_capacity with a sixth input pair IN6 at the middle of each chain.
-.SUBCKT channel_over_capacity Y IN1 IN2 IN3 IN4 IN5 IN6 VDD VSS
-*.PININFO IN1:I IN2:I IN3:I IN4:I IN5:I IN6:I Y:O VDD:B VSS:B
+* channel_over_capacity: fifteen trunks cross the middle boundary, one more than the channel holds
+* As channel_at_capacity with a ninth input pair IN9 at the middle of each chain.
+.SUBCKT channel_over_capacity Y IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 VDD VSS
+*.PININFO IN1:I IN2:I IN3:I IN4:I IN5:I IN6:I IN7:I IN8:I IN9:I Y:O VDD:B VSS:B
 MN0 NX CA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MN1 Y CB NX VSS sg13_lv_nmos w=0.3u l=0.13u
 MN2 NS1 IN1 Y VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -10,14 +10,20 @@ MN4 NS3 IN3 NS2 VSS sg13_lv_nmos w=0.3u l=0.13u
 MN5 NS4 IN4 NS3 VSS sg13_lv_nmos w=0.3u l=0.13u
 MN6 NS5 IN5 NS4 VSS sg13_lv_nmos w=0.3u l=0.13u
 MN7 NS6 IN6 NS5 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN8 NS7 IN6 NS6 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN9 NS8 IN5 NS7 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN10 NS9 IN4 NS8 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN11 NS10 IN3 NS9 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN12 NS11 IN2 NS10 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN13 Y IN1 NS11 VSS sg13_lv_nmos w=0.3u l=0.13u
-MN14 NX CB Y VSS sg13_lv_nmos w=0.3u l=0.13u
-MN15 VSS CA NX VSS sg13_lv_nmos w=0.3u l=0.13u
+MN8 NS7 IN7 NS6 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN9 NS8 IN8 NS7 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN10 NS9 IN9 NS8 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN11 NS10 IN9 NS9 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN12 NS11 IN8 NS10 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN13 NS12 IN7 NS11 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN14 NS13 IN6 NS12 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN15 NS14 IN5 NS13 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN16 NS15 IN4 NS14 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN17 NS16 IN3 NS15 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN18 NS17 IN2 NS16 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN19 Y IN1 NS17 VSS sg13_lv_nmos w=0.3u l=0.13u
+MN20 NX CB Y VSS sg13_lv_nmos w=0.3u l=0.13u
+MN21 VSS CA NX VSS sg13_lv_nmos w=0.3u l=0.13u
 MP0 PX CA VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 MP1 PY CB PX VDD sg13_lv_pmos w=0.3u l=0.13u
 MP2 PS1 IN1 PY VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -26,12 +32,18 @@ MP4 PS3 IN3 PS2 VDD sg13_lv_pmos w=0.3u l=0.13u
 MP5 PS4 IN4 PS3 VDD sg13_lv_pmos w=0.3u l=0.13u
 MP6 PS5 IN5 PS4 VDD sg13_lv_pmos w=0.3u l=0.13u
 MP7 PS6 IN6 PS5 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP8 PS7 IN6 PS6 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP9 PS8 IN5 PS7 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP10 PS9 IN4 PS8 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP11 PS10 IN3 PS9 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP12 PS11 IN2 PS10 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP13 PY IN1 PS11 VDD sg13_lv_pmos w=0.3u l=0.13u
-MP14 PX CB PY VDD sg13_lv_pmos w=0.3u l=0.13u
-MP15 VDD CA PX VDD sg13_lv_pmos w=0.3u l=0.13u
+MP8 PS7 IN7 PS6 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP9 PS8 IN8 PS7 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP10 PS9 IN9 PS8 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP11 PS10 IN9 PS9 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP12 PS11 IN8 PS10 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP13 PS12 IN7 PS11 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP14 PS13 IN6 PS12 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP15 PS14 IN5 PS13 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP16 PS15 IN4 PS14 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP17 PS16 IN3 PS15 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP18 PS17 IN2 PS16 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP19 PY IN1 PS17 VDD sg13_lv_pmos w=0.3u l=0.13u
+MP20 PX CB PY VDD sg13_lv_pmos w=0.3u l=0.13u
+MP21 VDD CA PX VDD sg13_lv_pmos w=0.3u l=0.13u
 .ENDS
