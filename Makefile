@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 VENV := .venv/.installed
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layout views unit test venv clean tools pin-access char datasheets budget
+.PHONY: all layout views unit test venv clean tools char datasheets budget block picture
 TOOLS = signoff klayout magic netgen ngspice openroad iverilog
 
 all: layout
@@ -38,15 +38,41 @@ views: layout
 	if [ -d build/lib ]; then mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/; fi
 	$(PYTHON) -m optra views --out doc/datasheets
 
-# OpenROAD pin access on three copies of every cell, on the block's track grid
-pin-access: layout
-	@mkdir -p build/block
-	@start=$$(date +%s) && $(PYTHON) block/make_tracks.py > build/block/make_tracks.tcl \
-	&& CELL_LEFS="$$(ls build/lef/*.lef)" TRACKS=build/block/make_tracks.tcl \
-	   openroad -no_init -exit block/pin_access.tcl > build/block/pin_access.log 2>&1 \
-	|| { tail -n 20 build/block/pin_access.log; exit 1; }; \
-	grep -E '^access|^pin access' build/block/pin_access.log; \
-	echo "stage pin access: $$(( $$(date +%s) - start )) s"
+# Routed block: the triplicated counter through the OpenROAD flow, with OPTRA's LEF, GDS and committed Liberty
+BLOCK_DIR ?= build/block
+BLOCK_CELLS ?= op_maj3_1 op_mino3_1
+OPTRA_LEFS ?= $(foreach cell,$(BLOCK_CELLS),$(CURDIR)/lef/$(cell).lef)
+OPTRA_GDS ?= $(foreach cell,$(BLOCK_CELLS),$(CURDIR)/build/gds/$(cell).gds)
+OPTRA_TYP_LIB ?= $(CURDIR)/lib/optra_typ_1p20V_25C.lib
+OPTRA_SLOW_LIB ?= $(CURDIR)/lib/optra_slow_1p08V_125C.lib
+BLOCK_RESULTS = $(BLOCK_DIR)/work/results/ihp-sg13g2/counter/base
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(abspath $(BLOCK_DIR))/work OPTRA_ROOT=$(CURDIR) OPTRA_LEFS="$(OPTRA_LEFS)" \
+	OPTRA_GDS="$(OPTRA_GDS)" OPTRA_TYP_LIB=$(OPTRA_TYP_LIB) OPTRA_TRACKS=$(abspath $(BLOCK_DIR))/make_tracks.tcl \
+	NUM_CORES=$(shell nproc)
+
+block:
+	@rm -f $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/6_final.spef
+	@for file in $(OPTRA_LEFS) $(OPTRA_GDS) $(OPTRA_TYP_LIB) $(OPTRA_SLOW_LIB); do \
+	  [ -f $$file ] || { echo "error: $$file not found; the block needs every OPTRA cell's LEF, GDS and Liberty" >&2; exit 1; }; done
+	@mkdir -p $(BLOCK_DIR) && rm -rf $(BLOCK_DIR)/work
+	@start=$$(date +%s) \
+	&& $(PYTHON) block/make_tracks.py > $(BLOCK_DIR)/make_tracks.tcl \
+	&& $(BLOCK_FLOW) synth > $(BLOCK_DIR)/synth.log 2>&1 \
+	&& $(PYTHON) block/check_synth.py $(BLOCK_RESULTS)/1_2_yosys.v --registers 12 \
+	&& $(BLOCK_FLOW) finish > $(BLOCK_DIR)/flow.log 2>&1 \
+	&& cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/ \
+	|| { tail -n 30 $(BLOCK_DIR)/*.log >&2; exit 1; }; \
+	echo "stage block: $$(( $$(date +%s) - start )) s"
+	@for corner in typ_1p20V_25C slow_1p08V_125C; do \
+	  CORNER_LIBS="$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$$corner.lib $(CURDIR)/lib/optra_$$corner.lib" \
+	  RESULTS=$(BLOCK_RESULTS) sta -no_init -exit block/sta_corners.tcl > $(BLOCK_DIR)/sta_$$corner.txt 2>&1 \
+	  || { tail -n 20 $(BLOCK_DIR)/sta_$$corner.txt >&2; exit 1; }; \
+	  echo "  $$corner: $$(grep -E '^worst slack' $(BLOCK_DIR)/sta_$$corner.txt | tr '\n' ' ')"; done
+
+# Picture of the routed block for doc/block.md
+picture: $(VENV)
+	$(PYTHON) block/picture.py $(BLOCK_DIR)/6_final.gds doc/block.png
 
 unit: $(VENV)
 	$(PYTHON) -m pytest

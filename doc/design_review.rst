@@ -44,7 +44,7 @@ First review
      - GDS is not committed, so a clean clone that lays out only the central cells cannot build the routed block.
      - medium
      - Every cell is laid out before the block, and the block reads the committed Liberty.
-     - ``make test`` lays out every cell in cells/ before the sign-off run. The routed block does not exist yet, so this stays pending as library:review:R6.
+     - .ci/run lays out every cell in cells/, then runs ``make block`` with the committed Liberty before characterisation, and signoff routed passes on a clean clone.
    * - R7
      - op_tfiltdff_1's setup and hold lie outside a bisection bracket of fixed width, and a short hold pulse is removed by the filter.
      - medium
@@ -59,7 +59,7 @@ First review
      - The platform's default Metal2 pitch of 0.42 um in x misses the 0.48 um sites.
      - low
      - The block sets a 0.48 um Metal2 grid in x (tech/block_grid.toml), and each pin reaches two of its tracks.
-     - tests/test_access.py and tests/test_layout.py count every pin's access points on the 0.48 um grid, and ``make pin-access`` runs OpenROAD's ``pin_access`` on that grid in CI. Routing is judged by signoff routed, pending as library:review:R9.
+     - tests/test_access.py and tests/test_layout.py count every pin's access points on the 0.48 um grid, and the routed block, whose tracks block/make_tracks.py sets from tech/block_grid.toml, passes signoff routed.
 
 Second review
 -------------
@@ -124,12 +124,12 @@ OpenROAD's ``pin_access`` on a row of the first landed cells found T1. The other
      - OpenROAD's ``pin_access`` on three copies of each landed cell stops with no access point for op_maj3_1's A (B on the platform's own tracks), because the internal NMAJ Metal2 trunk ran over pin B and 0.185 um above pin A. The old unit test counted grid tracks crossing a pin and ignored the cell's own Metal2.
      - high
      - Access points are defined with their landings and free Metal2 segments. The router reserves every pin's landings against other nets' Metal2 before it assigns Metal2 trunks, straps a gate contact to a trunk on another track in Metal1, and stops a cell whose pin keeps fewer than two access points. op_maj3_1 now runs NMAJ on Metal1 with a strap at its output inverter and is 11 sites wide (limit 11).
-     - tests/test_access.py (landing at and one step inside M1.b, trunks at and one step inside M2.b, a trunk over the pin, a pin with one point, a pin with no shape, the reservation, a cell left without GDS), tests/test_layout.py (two or more access points on every pin of every cell), and ``make pin-access`` in CI, where every pin of both voters gets an access point. The routed block is pending as library:review:T1.
+     - tests/test_access.py (landing at and one step inside M1.b, trunks at and one step inside M2.b, a trunk over the pin, a pin with one point, a pin with no shape, the reservation, a cell left without GDS), tests/test_layout.py (two or more access points on every pin of every cell), and the routed block, whose detailed routing reaches every pin and passes signoff routed. The first routed block also showed that a router cut laid a grid step beside a cell's own Via1 on a pin merges into one cut that breaks V1.a, so every LEF now lists the cell's Via1 cuts under OBS.
    * - T2
      - A landing that keeps only M2.b from two trunks 0.71 um apart leaves 0.058 um2 of Metal2 under a stacked Via2, against M2.d's 0.144 um2.
      - high
      - Each access point holds a free Metal2 segment of at least M2.d / M2.a (0.72 um) on its track.
-     - tests/test_access.py (a segment of exactly 0.72 um between two trunks keeps the point, 5 nm less loses it, with either trunk moved). The routed block is pending as library:review:T2.
+     - tests/test_access.py (a segment of exactly 0.72 um between two trunks keeps the point, 5 nm less loses it, with either trunk moved), and signoff routed on the counter block.
    * - T3
      - Setup and hold judged by CLK to Q cannot be judged where Q must not change (hold on DE, removal on RESET_B), so both ends of the bracket fail.
      - high
@@ -144,7 +144,7 @@ OpenROAD's ``pin_access`` on a row of the first landed cells found T1. The other
      - Yosys merges replicas with equal inputs, so a 4-bit counter keeps 4 of its 12 flip-flops and each voter gets one net on all three inputs, while routed still passes.
      - high
      - Keep attributes on replica registers and next-state logic, and a post-synthesis count of registers and distinct voter inputs.
-     - Pending as library:review:T5.
+     - block/counter.v instantiates the replicas cell by cell with keep attributes; block/check_synth.py runs after synthesis in ``make block``, and tests/test_block.py holds its cases (a register short, a voter with two equal inputs for each pair, a missing and a garbled netlist).
    * - T6
      - The budget used the 10 ps step's cost although 10 ps was 0.7 ps off a 2 ps step, outside the 0.5 ps rule.
      - medium

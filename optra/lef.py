@@ -63,6 +63,12 @@ def macro(layout, tech, command):
         if rects:
             lines.append(f"    LAYER {layer} ;")
             lines += [_rect_tuple(r) for r in _merge(rects)]
+    # Every cut of the cell's own, so that the block router keeps V1.b from it and never lays a cut
+    # a grid step beside one on a pin's landing
+    cuts = [r for r in layout.shapes if r.layer == "Via1"]
+    if cuts:
+        lines.append("    LAYER Via1 ;")
+        lines += [_rect_tuple(r) for r in _merge(cuts)]
     lines += ["  END", f"END {layout.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

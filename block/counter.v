@@ -1,0 +1,59 @@
+// Triplicated 4-bit counter with synchronous count enable and active-low reset
+//
+// Each bit is held in three replicas of sg13g2_dfrbpq_1 and voted by op_maj3_1. Every replica computes
+// its next state from the voted count, so one upset is outvoted at the next edge. The replicas and their
+// next-state logic are instantiated cell by cell and marked keep: Yosys would otherwise merge replicas
+// whose inputs are equal.
+
+module counter_tmr (
+  input  wire       clk,
+  input  wire       rst_n,
+  input  wire       en,
+  output wire [3:0] count,
+  output wire       tc_n
+);
+  wire [3:0] q0, q1, q2;
+  wire [3:0] vote;
+  wire [2:0] tc;
+
+  // Vote each bit
+  genvar b;
+  generate
+    for (b = 0; b < 4; b = b + 1) begin : g_vote
+      (* keep *) op_maj3_1 u_vote (.A(q0[b]), .B(q1[b]), .C(q2[b]), .X(vote[b]));
+    end
+  endgenerate
+  assign count = vote;
+
+  // Three replicas of state and next-state logic
+  counter_replica r0 (.clk(clk), .rst_n(rst_n), .en(en), .vote(vote), .q(q0), .tc(tc[0]));
+  counter_replica r1 (.clk(clk), .rst_n(rst_n), .en(en), .vote(vote), .q(q1), .tc(tc[1]));
+  counter_replica r2 (.clk(clk), .rst_n(rst_n), .en(en), .vote(vote), .q(q2), .tc(tc[2]));
+
+  // Active-low terminal count, an inverted vote of the three replicas' own terminal counts
+  (* keep *) op_mino3_1 u_tc (.A(tc[0]), .B(tc[1]), .C(tc[2]), .Y(tc_n));
+endmodule
+
+// One replica: an incrementer with enable from the voted count, and its four registers
+module counter_replica (
+  input  wire       clk,
+  input  wire       rst_n,
+  input  wire       en,
+  input  wire [3:0] vote,
+  output wire [3:0] q,
+  output wire       tc
+);
+  wire [4:0] carry;
+  wire [3:0] next;
+  assign carry[0] = en;
+
+  genvar b;
+  generate
+    for (b = 0; b < 4; b = b + 1) begin : g_bit
+      (* keep *) sg13g2_xor2_1 u_sum (.A(vote[b]), .B(carry[b]), .X(next[b]));
+      (* keep *) sg13g2_and2_1 u_carry (.A(vote[b]), .B(carry[b]), .X(carry[b + 1]));
+      (* keep *) sg13g2_dfrbpq_1 u_state (.CLK(clk), .D(next[b]), .RESET_B(rst_n), .Q(q[b]));
+    end
+  endgenerate
+  assign tc = carry[4];
+endmodule

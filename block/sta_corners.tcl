@@ -1,0 +1,22 @@
+# Slack of the routed block at one corner
+# Environment: CORNER_LIBS (kit and OPTRA Liberty of the corner), RESULTS (the flow's results folder)
+
+foreach lib $::env(CORNER_LIBS) {
+    if {![file exists $lib]} { error "missing Liberty: $lib" }
+    read_liberty $lib
+}
+foreach name {6_final.v 6_final.sdc 6_final.spef} {
+    if {![file exists $::env(RESULTS)/$name]} { error "missing flow result: $::env(RESULTS)/$name" }
+}
+read_verilog $::env(RESULTS)/6_final.v
+link_design counter_tmr
+read_sdc $::env(RESULTS)/6_final.sdc
+read_spef $::env(RESULTS)/6_final.spef
+set_propagated_clock [all_clocks]
+
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -format end -digits 3
+report_worst_slack -max -digits 3
+report_worst_slack -min -digits 3
+report_tns -digits 3

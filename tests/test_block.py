@@ -1,0 +1,68 @@
+# Replica check of the synthesised block, and the block flow's inputs
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "block"))
+import check_synth  # noqa: E402
+
+
+def test_good_netlist_passes():
+    print("check: three registers and a voter with three distinct inputs pass")
+    assert check_synth.check(CASES / "synth_good.v", 3) == (3, 1)
+
+
+def test_one_register_short_fails():
+    print("check: a netlist one register short fails, and so does one expected a register short")
+    with pytest.raises(check_synth.CheckError, match="2 sg13g2_dfrbpq_1 registers, 3 expected"):
+        check_synth.check(CASES / "synth_short.v", 3)
+    with pytest.raises(check_synth.CheckError, match="3 sg13g2_dfrbpq_1 registers, 4 expected"):
+        check_synth.check(CASES / "synth_good.v", 4)
+
+
+@pytest.mark.parametrize("case", ["synth_voter_ab", "synth_voter_bc", "synth_voter_ac"])
+def test_voter_with_two_equal_inputs_fails(case):
+    print(f"check: {case} has a voter with two equal inputs and fails")
+    with pytest.raises(check_synth.CheckError, match="2 distinct input nets"):
+        check_synth.check(CASES / f"{case}.v", 3)
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    print("check: a missing netlist and a garbled one fail")
+    with pytest.raises(check_synth.CheckError, match="file not found"):
+        check_synth.check(tmp_path / "1_2_yosys.v", 3)
+    with pytest.raises(check_synth.CheckError):
+        check_synth.check(CASES / "synth_garbled.v", 3)
+    empty = tmp_path / "empty.v"
+    empty.write_text("")
+    with pytest.raises(check_synth.CheckError, match="no module"):
+        check_synth.check(empty, 3)
+
+
+def test_missing_liberty_stops_the_block_before_synthesis(tmp_path):
+    stale = [tmp_path / "6_final.odb", tmp_path / "6_final.gds"]
+    for path in stale:
+        path.write_text("left from an earlier run")
+    missing = CASES / "no_such_optra.lib"
+    print(f"check: make block with OPTRA_TYP_LIB={missing.name} stops naming it, and leaves no 6_final files")
+    result = subprocess.run(["make", "-s", "block", f"BLOCK_DIR={tmp_path}", f"OPTRA_TYP_LIB={missing}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print("  " + result.stderr.strip().splitlines()[-1])
+    assert result.returncode != 0
+    assert f"{missing} not found" in result.stderr
+    assert not any(path.exists() for path in stale)
+    assert not (tmp_path / "synth.log").exists()
+
+
+def test_missing_lef_stops_the_block(tmp_path):
+    missing = CASES / "no_such_optra.lef"
+    print(f"check: make block with a missing OPTRA LEF stops naming it")
+    result = subprocess.run(["make", "-s", "block", f"BLOCK_DIR={tmp_path}", f"OPTRA_LEFS={missing}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert f"{missing} not found" in result.stderr

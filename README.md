@@ -6,13 +6,13 @@ The CDL in cells/ is both the generator's input and the LVS reference. The gener
 
 ## Commands
 
-You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, OpenROAD and Icarus Verilog (for the Verilog model tests), and the sign-off command `signoff`, which the project uses for every DRC, LVS, extraction and abutment check. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows of signoff/pending are still open.
+You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog (for the Verilog model tests), and the sign-off command `signoff`, which the project uses for every DRC, LVS, extraction and abutment check. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows of signoff/pending are still open.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef and build/layout/digests.txt for every cells/NAME.cdl |
 | `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
-| `make pin-access` | places three copies of every cell with OpenROAD on the block's track grid and runs its `pin_access` |
+| `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners |
 | `make char` | extracts every cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
 | `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
 | `make budget` | runs the time step study, counts the ngspice runs, times characterisation on two cores and projects the whole library |
@@ -49,6 +49,12 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 
 The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment gives the reason. Verilog models are generated from the typical Liberty file, with the typical corner's delays at the middle grid point in their specify blocks. doc/datasheets/ holds one page for each cell with its kit composite's delay and energy read from the kit's own Liberty files. doc/budget.md gives the run counts, the time step study and the timing on two cores.
 
+## Routed block
+
+block/ holds a triplicated 4-bit counter with a synchronous count enable (en), an active-low reset (rst_n), the voted count (count) and an active-low terminal count (tc_n). Each bit is held in three sg13g2_dfrbpq_1 registers and voted by op_maj3_1, every replica computes its next state from the voted count, and tc_n is op_mino3_1's inverted vote of the three replicas' own terminal counts. The replicas and their next-state logic are instantiated cell by cell with keep attributes, because Yosys merges replicas whose inputs are equal. block/check_synth.py then counts the registers of the synthesised netlist and checks that every voter has three distinct input nets.
+
+`make block` runs the OpenROAD flow in $FLOW_HOME on the platform ihp-sg13g2 with OPTRA's committed LEF and Liberty and its built GDS, with the tracks of tech/block_grid.toml (block/make_tracks.py) and with sg13g2_fill_1 and sg13g2_fill_2 as the only fill, because the kit's decap cells break M1.b beside them. The kit ships no tap cell, and every OPTRA and kit cell ties its wells under its rails, so the block has none. The flow writes build/block/6_final.odb and 6_final.gds, which sign-off's routed check takes through the kit's DRC and LVS, and block/sta_corners.tcl times the routed netlist with its extracted parasitics at both corners. A missing OPTRA LEF, GDS or Liberty file stops the run before synthesis with the file's path, after the 6_final files of an earlier run have been removed. doc/block.md describes the routed block.
+
 ## Layout rules
 
 Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. Metal2 trunks have tracks of their own on a pitch of M2.a plus M2.b (0.41 um), from the lowest Metal1 track up, so adjacent Metal2 trunks are exactly M2.b apart. A gate whose contact cannot sit on its net's track is strapped to it in Metal1 inside its own column. The router assigns the most constrained net first and drops a choice as soon as another net is left without one.
@@ -65,6 +71,6 @@ Pins are labelled Metal1 shapes with at least two access points each. An access 
 | signoff/ | optra.toml, the locked optra.limits.toml, and pending |
 | lef/, layout/ | committed LEF macros and layout digests |
 | lib/, verilog/ | committed Liberty files of both corners and Verilog models |
-| block/ | the block flow: make_tracks.py (tracks from tech/block_grid.toml) and pin_access.tcl |
-| doc/ | design_review.rst, budget.md, datasheets/ |
+| block/ | the counter's RTL, SDC and flow configuration, make_tracks.py, check_synth.py, sta_corners.tcl and picture.py |
+| doc/ | design_review.rst, budget.md, block.md, datasheets/ |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |
