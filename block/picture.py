@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Picture of the routed block from its GDS"""
 
+import os
 import sys
 from pathlib import Path
 
 from klayout import lay
 
-ROOT = Path(__file__).resolve().parent.parent
-LAYERS = Path("/opt/orfs/flow/platforms/ihp-sg13g2/sg13g2.lyp")
+LAYERS = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "ihp-sg13g2" / "sg13g2.lyp"
 
 
 def picture(gds, png, size=480, layers=LAYERS):

@@ -118,7 +118,7 @@ def main(argv=None):
     draw.add_argument("--build-dir", type=Path, default=ROOT / "build")
     simulate = commands.add_parser("char", help="characterise cells into build/lib and build/verilog")
     simulate.add_argument("cells", nargs="*", help="cell names (default: every cells/*.cdl)")
-    simulate.add_argument("-j", "--workers", type=int, default=os.cpu_count())
+    simulate.add_argument("-j", "--workers", type=int, default=len(os.sched_getaffinity(0)))
     simulate.add_argument("--build-dir", type=Path, default=ROOT / "build")
     sheets = commands.add_parser("views", help="write datasheets from lib/")
     sheets.add_argument("--lib-dir", type=Path, default=ROOT / "lib")

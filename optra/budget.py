@@ -142,7 +142,7 @@ def main(out):
     out.mkdir(parents=True, exist_ok=True)
     corner_list = char.corners()
     names = cells()
-    workers = os.cpu_count()
+    workers = len(os.sched_getaffinity(0))
     print(f"budget: time step study on {' '.join(names)}", flush=True)
     char.extract(names)
     worst, chosen = step_study(corner_list, names, workers)

@@ -39,6 +39,24 @@ An earlier `make budget` on the tree before that commit, with the same character
 
 A whole `signoff run signoff/optra.toml` on commit 7d055c2, with the Liberty files above, took 54 s of wall time pinned to cores 0 and 1 and 27 s on all eight cores. Its longest checks on two cores were arcs (37 s), abutment and logic (34 s each) and drc (30 s), which run side by side.
 
+## CI on two cores
+
+`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2029a2b, with an empty HOME, passed in 772 s. Its stages took these times.
+
+| Stage | Time (s) |
+|---|---|
+| system packages | 0 |
+| python environment | 28 |
+| layout | 8 |
+| routed block (`make block`, with the flow on two cores) | 109 |
+| characterisation of both voters at both corners | 285 |
+| datasheets | 4 |
+| unit tests | 258 |
+| `signoff run` | 70 |
+| Total | 772 |
+
+The characterisation stage ran eight workers on the two cores, because the command took its default worker count from the machine's core count; it now takes the number of cores the process may use. The unit tests run on one core, so they take the same time on any machine.
+
 ## Projection of the whole library
 
 The projection applies the measured cost to the cells of the plan that are not built yet. Transistor counts of the registers are the plan's estimates, and the simulated time of a register point or a bisection step is an assumption that the first register will replace with a measurement.
