@@ -38,8 +38,13 @@ class Layout:
 def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
     """Place and route a cell netlist; return the narrowest clean layout found."""
     fingers = diffusion.fold(netlist.devices, tech.max_finger)
+    try:
+        orders = diffusion.common_orders(fingers)
+    except diffusion.DiffusionError:
+        # A cell too large for one search is ordered group by group
+        orders = diffusion.chained_orders(fingers, netlist.inputs)
     candidates = []
-    for steps in diffusion.common_orders(fingers):
+    for steps in orders:
         columns = diffusion.columns_from_order(steps, netlist.ports)
         nets = route.collect_nets(columns, netlist.ports)
         candidates.append((route.blocked_crossings(nets), len(candidates), columns, nets))

@@ -118,11 +118,18 @@ def column_shapes(rows, occupancy, choices, nets):
     shapes = []
     for index, column in enumerate(rows.columns):
         if isinstance(column, GateColumn):
-            choice = choices.get(column.gate)
-            y = route.track_y(rows, choice) if choice else None
-            contact_y = route.contact_y(rows, index, choice) if choice else None
-            via = bool(choice and choice.layer == "M2")
-            shapes.append(gate_column_shapes(rows, index, column, contact_y, via, via, y))
+            if column.p_gate:
+                parts = [("gn", GateColumn(column.gate, column.n)), ("gp", GateColumn(column.p_gate, None, column.p))]
+            else:
+                parts = [("g", column)]
+            group = []
+            for kind, part in parts:
+                choice = choices.get(part.gate)
+                y = route.track_y(rows, choice) if choice else None
+                contact_y = route.gate_contact(rows, index, kind, choice) if choice else None
+                via = bool(choice and choice.layer == "M2")
+                group += gate_column_shapes(rows, index, part, contact_y, via, via, y)
+            shapes.append(group)
         elif isinstance(column, DiffColumn):
             shapes.append(diff_column_shapes(rows, occupancy, index, column, choices, nets))
         else:

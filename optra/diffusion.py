@@ -30,6 +30,7 @@ class GateColumn:
     gate: str
     n: Finger = None
     p: Finger = None
+    p_gate: str = None    # a split column: the P finger's gate, with the poly cut between the rows
 
     @property
     def length(self):
@@ -111,10 +112,11 @@ def _finger_net(finger, node):
     return finger.source if finger.drain == node else finger.drain
 
 
-def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES):
+def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES, split=False):
     """Gate orders shared by the N and P rows, with the fewest diffusion breaks.
 
-    Each order is a list of steps (n finger or None, p finger or None, break before).
+    Each order is a list of steps (n finger or None, p finger or None, break before). With split,
+    an N and a P finger of different gates may share a column, after every pair of one gate.
     """
     n_fingers = [f for f in fingers if f.kind == "n"]
     p_fingers = [f for f in fingers if f.kind == "p"]
@@ -144,6 +146,10 @@ def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES):
                 found.extend((nf, None) for nf in n_fit)
             if len(p_free) > len(n_free):
                 found.extend((None, pf) for pf in p_fit)
+        if split:
+            n_fit = [f for f in n_fingers if f.name not in used and (n_node is None or n_node in (f.drain, f.source))]
+            p_fit = [f for f in p_fingers if f.name not in used and (p_node is None or p_node in (f.drain, f.source))]
+            found.extend((nf, pf) for nf in n_fit for pf in p_fit if nf.gate != pf.gate)
         return found
 
     def walk(n_node, p_node, used, steps, breaks):
@@ -223,7 +229,8 @@ def columns_from_order(steps, ports):
             shared.p = shared.p or (entry_p if pf else None)
         else:
             columns.append(left)
-        columns.append(GateColumn(gate=(nf or pf).gate, n=nf, p=pf))
+        split = nf.gate if nf and pf and nf.gate != pf.gate else None
+        columns.append(GateColumn(gate=(nf or pf).gate, n=nf, p=pf, p_gate=pf.gate if split else None))
         exit_n = _finger_net(nf, entry_n) if nf else None
         exit_p = _finger_net(pf, entry_p) if pf else None
         columns.append(DiffColumn(n=exit_n, p=exit_p))
@@ -238,7 +245,7 @@ def _mark_contacts(columns, ports):
         for index, column in enumerate(columns):
             if isinstance(column, DiffColumn) and getattr(column, row):
                 uses.setdefault(getattr(column, row), []).append(index)
-        gate_nets = {c.gate for c in columns if isinstance(c, GateColumn)}
+        gate_nets = {g for c in columns if isinstance(c, GateColumn) for g in (c.gate, c.p_gate) if g}
         other = {c.n for c in columns if isinstance(c, DiffColumn) and row == "p"} | \
                 {c.p for c in columns if isinstance(c, DiffColumn) and row == "n"}
         for net, places in uses.items():
@@ -250,3 +257,117 @@ def _mark_contacts(columns, ports):
             if isinstance(left, GateColumn) and isinstance(right, GateColumn) \
                     and getattr(left, row) and getattr(right, row):
                 setattr(columns[index], f"{row}_contact", False)
+
+
+CLUSTER_SEEDS = 4
+CLUSTER_ORDERS = 4
+
+
+def clusters(fingers, inputs):
+    """Groups of fingers joined by diffusion nets that are neither rails nor input pins."""
+    graph = nx.Graph()
+    for finger in fingers:
+        graph.add_node(finger.name)
+        for net in (finger.drain, finger.source):
+            if net not in RAILS and net not in inputs:
+                graph.add_edge(finger.name, ("net", net))
+    by_name = {f.name: f for f in fingers}
+    groups = []
+    for component in nx.connected_components(graph):
+        members = sorted(n for n in component if isinstance(n, str))
+        groups.append([by_name[name] for name in members])
+    return sorted(groups, key=lambda group: fingers.index(group[0]))
+
+
+def _nets(group):
+    return {net for f in group for net in (f.gate, f.drain, f.source) if net not in RAILS}
+
+
+def _span_cost(sequence, groups):
+    """Most nets that cross one junction between groups in this sequence."""
+    places = {}
+    for position, index in enumerate(sequence):
+        for net in _nets(groups[index]):
+            places.setdefault(net, []).append(position)
+    worst = 0
+    for junction in range(len(sequence) - 1):
+        worst = max(worst, sum(1 for p in places.values() if min(p) <= junction < max(p)))
+    return worst, sum(max(p) - min(p) for p in places.values())
+
+
+def group_sequences(groups, seeds=CLUSTER_SEEDS):
+    """Linear arrangements of groups, grown greedily from each seed by shared nets, least crowded first."""
+    shared = [[len(_nets(a) & _nets(b)) for b in groups] for a in groups]
+    found = {}
+    for seed in range(len(groups)):
+        sequence = [seed]
+        while len(sequence) < len(groups):
+            rest = [k for k in range(len(groups)) if k not in sequence]
+            last = sequence[-1]
+            best = max(rest, key=lambda k: (shared[last][k], sum(shared[p][k] for p in sequence), -k))
+            sequence.append(best)
+        found[tuple(sequence)] = _span_cost(sequence, groups)
+    ranked = sorted(found, key=lambda s: (found[s], s))
+    return [list(s) for s in ranked[:seeds]]
+
+
+def _order_cost(order):
+    """Breaks first, then gate columns, then split columns."""
+    breaks = sum(1 for step in order if step[0] == "break")
+    columns = sum(1 for step in order if step[0] != "break")
+    splits = sum(1 for step in order if step[0] != "break" and step[0] and step[1] and step[0].gate != step[1].gate)
+    return breaks, columns, splits
+
+
+def _reverse(order):
+    steps = []
+    for step in reversed(order):
+        if step[0] == "break":
+            steps.append(step)
+            continue
+        nf, pf, entry_n, entry_p = step
+        steps.append((nf, pf, _finger_net(nf, entry_n) if nf else None, _finger_net(pf, entry_p) if pf else None))
+    return steps
+
+
+def _ends(order):
+    first, last = order[0], order[-1]
+    entry = (first[2], first[3]) if first[0] != "break" and first[0] and first[1] else None
+    exit_ = None
+    if last[0] != "break" and last[0] and last[1]:
+        exit_ = (_finger_net(last[0], last[2]), _finger_net(last[1], last[3]))
+    return entry, exit_
+
+
+def chained_orders(fingers, inputs, limit=CLUSTER_ORDERS):
+    """Gate orders of a large cell: each group ordered alone, groups chained with the fewest breaks."""
+    groups = clusters(fingers, inputs)
+    candidates = []
+    for group in groups:
+        orders = common_orders(group) + common_orders(group, split=True)
+        orders = sorted(orders, key=_order_cost)[:limit]
+        candidates.append([variant for order in orders for variant in (order, _reverse(order))])
+    results = []
+    for sequence in group_sequences(groups):
+        # Fewest breaks over every choice of order and direction, group by group
+        best = {k: (0, [k]) for k in range(len(candidates[sequence[0]]))}
+        for previous, index in zip(sequence, sequence[1:]):
+            step = {}
+            for k, candidate in enumerate(candidates[index]):
+                entry = _ends(candidate)[0]
+                options = []
+                for j, (breaks, path) in best.items():
+                    exit_ = _ends(candidates[previous][j])[1]
+                    options.append((breaks + (0 if exit_ and exit_ == entry else 1), path + [k]))
+                step[k] = min(options)
+            best = step
+        _, path = min(best.values())
+        steps = []
+        for index, k in zip(sequence, path):
+            order = candidates[index][k]
+            exit_ = _ends(steps)[1] if steps else None
+            if steps and (exit_ is None or exit_ != _ends(order)[0]):
+                steps.append(("break",))
+            steps += order
+        results.append(steps)
+    return results

@@ -36,6 +36,7 @@ class Net:
 
 
 PIN_COLUMNS = 3
+GATES = ("g", "gn", "gp")
 PIN_STEP = 255
 
 
@@ -163,7 +164,11 @@ def collect_nets(columns, ports):
 
     for index, column in enumerate(columns):
         if isinstance(column, GateColumn):
-            add(column.gate, index, "g")
+            if column.p_gate:
+                add(column.gate, index, "gn")
+                add(column.p_gate, index, "gp")
+            else:
+                add(column.gate, index, "g")
         elif isinstance(column, DiffColumn):
             n = column.n if column.n_contact else None
             p = column.p if column.p_contact else None
@@ -209,6 +214,19 @@ def capacity(rows):
     return len(rows.tracks) + len(rows.m2_tracks)
 
 
+def output_crossings(nets):
+    """Most nets that cross one contacted output column, whose strip no Metal1 trunk can pass, and where."""
+    worst, crossing, where = 0, [], None
+    for owner in nets.values():
+        for term in owner.terminals:
+            if term.kind != "np":
+                continue
+            here = [n.name for n in nets.values() if n.name != owner.name and n.span[0] < term.column < n.span[1]]
+            if len(here) > worst:
+                worst, crossing, where = len(here), sorted(here), (term.column, owner.name)
+    return worst, crossing, where
+
+
 def check_capacity(nets, rows, cell_name=""):
     used, crossing = density(nets, len(rows.columns))
     room = capacity(rows)
@@ -217,6 +235,12 @@ def check_capacity(nets, rows, cell_name=""):
             f"{cell_name}: channel density {used} exceeds capacity {room} "
             f"({len(rows.tracks)} Metal1 tracks, {len(rows.m2_tracks)} Metal2 tracks); "
             f"crossing nets: {' '.join(crossing)}")
+    across, names, where = output_crossings(nets)
+    if across > len(rows.m2_tracks):
+        raise CapacityError(
+            f"{cell_name}: channel density {across} across the output column {where[0]} of {where[1]} exceeds "
+            f"capacity {len(rows.m2_tracks)} (Metal2 tracks only, the column's strip blocks Metal1); "
+            f"crossing nets: {' '.join(names)}")
     return used, room
 
 
@@ -276,10 +300,10 @@ def net_intervals(occupancy, net, choice):
     at_ends = {term.column for term in net.terminals}
     for term in net.terminals:
         index = term.column
-        if term.kind == "g":
-            if not rows.gate_tracks(index):
+        if term.kind in GATES:
+            contact = gate_contact(rows, index, term.kind, choice)
+            if contact is None:
                 return None
-            contact = contact_y(rows, index, choice)
             held.append(("M1", index, min(y, contact) - t.landing // 2, max(y, contact) + t.landing // 2))
         elif term.kind == "np":
             low, high = occupancy.through(index)
@@ -319,10 +343,25 @@ def contact_y(rows, index, choice):
     return min((rows.tracks[k] for k in allowed), key=lambda c: (abs(c - y), c))
 
 
+def gate_contact(rows, index, kind, choice):
+    """Contact of a gate terminal; a split column's N gate takes its lowest track, its P gate its highest."""
+    allowed = rows.gate_tracks(index)
+    if not allowed:
+        return None
+    if kind == "g":
+        return contact_y(rows, index, choice)
+    t = rows.tech
+    low, high = rows.tracks[allowed[0]], rows.tracks[allowed[-1]]
+    if high - low < t.gate_pad + t.gate_poly_space:
+        return None
+    return low if kind == "gn" else high
+
+
 def straps(rows, net, choice):
     """Gate columns where the net's contact is not on its trunk's track."""
     y = track_y(rows, choice)
-    return sum(1 for term in net.terminals if term.kind == "g" and contact_y(rows, term.column, choice) != y)
+    return sum(1 for term in net.terminals
+               if term.kind in GATES and gate_contact(rows, term.column, term.kind, choice) != y)
 
 
 def extensions(net, layer="M1"):

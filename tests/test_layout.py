@@ -62,3 +62,14 @@ def test_register_lays_out(tech):
     layout = synthesise(netlist, tech)
     print(f"  {layout.sites} sites")
     assert layout.sites <= 85
+
+
+def test_register_that_does_not_fit_stops(tmp_path, capsys, tech):
+    from optra.__main__ import layout
+    print("checking that the draft op_tmrdff_1 stops with density, capacity and crossing nets, and leaves no GDS")
+    assert layout(["op_tmrdff_1"], ROOT / "tests" / "cases", tmp_path, tech) == 1
+    error = capsys.readouterr().err
+    print("  " + error.strip())
+    assert "channel density" in error and "capacity" in error and "crossing nets" in error
+    assert not (tmp_path / "gds" / "op_tmrdff_1.gds").exists()
+    assert not (tmp_path / "lef" / "op_tmrdff_1.lef").exists()

@@ -122,3 +122,21 @@ def test_missing_rule_table_is_named(tmp_path):
         Tech(rules_path=missing)
     print(f"  Tech raised: {caught.value}")
     assert str(missing) in str(caught.value)
+
+
+@pytest.mark.parametrize("extra, refused", [(0, False), (1, True)])
+def test_nets_across_an_output_column(tech, extra, refused):
+    columns = [diffusion.DiffColumn("N", "N")] + [diffusion.GateColumn(f"G{k}") for k in range(4)]
+    rows = route.Rows(tech, columns)
+    count = len(rows.m2_tracks) + extra
+    nets = {"OUT": route.Net("OUT", [route.Terminal(2, "np"), route.Terminal(2, "np")])}
+    for k in range(count):
+        nets[f"X{k}"] = route.Net(f"X{k}", [route.Terminal(0, "n"), route.Terminal(4, "g")])
+    print(f"\ncheck: {count} nets across an output column, where {len(rows.m2_tracks)} Metal2 tracks pass, "
+          f"{'are refused' if refused else 'pass the check'}")
+    assert route.output_crossings(nets)[0] == count
+    if refused:
+        with pytest.raises(CapacityError, match=f"density {count} across the output column 2 of OUT"):
+            route.check_capacity(nets, rows, "case")
+    else:
+        route.check_capacity(nets, rows, "case")

@@ -59,7 +59,9 @@ block/ holds a triplicated 4-bit counter with a synchronous count enable (en), a
 
 Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. Metal2 trunks have tracks of their own on a pitch of M2.a plus M2.b (0.41 um), from the lowest Metal1 track up, so adjacent Metal2 trunks are exactly M2.b apart. A gate whose contact cannot sit on its net's track is strapped to it in Metal1 inside its own column. The router assigns the most constrained net first and drops a choice as soon as another net is left without one.
 
-Pins are labelled Metal1 shapes with at least two access points each. An access point is a Via1 on a vertical Metal2 track of the block's grid (0.48 um pitch, offset 0.24 um, tech/block_grid.toml) whose Metal1 landing lies on the pin and keeps M1.b from every other net, and whose track is free of other nets' Metal2 by M2.b along a segment of at least M2.d / M2.a (0.72 um) around the landing, so that the block router can stack a Via2 there. The router reserves the landings of every pin against other nets' Metal2 before it assigns Metal2 trunks, so no trunk runs over a pin or on the track beside it. A pin may itself run on a Metal2 trunk; it then keeps a Metal1 stub three columns long on the same track for its access points, and its Metal2 is part of its LEF port. After drawing, the generator counts the access points of every pin and stops with the pin and the shapes in the way when a pin keeps fewer than two. The generator stops with a message that names the file and line for a bad netlist, with the density, the capacity and the crossing nets for a channel it cannot route, and with the pin for a pin without access; it then leaves no GDS, LEF or digest of that cell. The capacity check counts every Metal1 and every Metal2 track and does not yet count the tracks that pins' access landings keep free, or the contacted output columns that no Metal1 trunk can cross, so a channel with many pins or many outputs can pass it and still find no trunk assignment.
+Pins are labelled Metal1 shapes with at least two access points each. An access point is a Via1 on a vertical Metal2 track of the block's grid (0.48 um pitch, offset 0.24 um, tech/block_grid.toml) whose Metal1 landing lies on the pin and keeps M1.b from every other net, and whose track is free of other nets' Metal2 by M2.b along a segment of at least M2.d / M2.a (0.72 um) around the landing, so that the block router can stack a Via2 there. The router reserves the landings of every pin against other nets' Metal2 before it assigns Metal2 trunks, so no trunk runs over a pin or on the track beside it. A pin may itself run on a Metal2 trunk; it then keeps a Metal1 stub three columns long on the same track for its access points, and its Metal2 is part of its LEF port. After drawing, the generator counts the access points of every pin and stops with the pin and the shapes in the way when a pin keeps fewer than two. The generator stops with a message that names the file and line for a bad netlist, with the density, the capacity and the crossing nets for a channel it cannot route, and with the pin for a pin without access; it then leaves no GDS, LEF or digest of that cell. The capacity check counts every Metal1 and every Metal2 track at each boundary between columns, and only the Metal2 tracks across a contacted output column, whose strip no Metal1 trunk can cross. It does not yet count the tracks that pins' access landings keep free, so a channel with many pins can pass it and still find no trunk assignment.
+
+A cell too large for one order search is ordered group by group. A group holds the devices joined by diffusion nets other than the rails and the input pins; its order may pair an N and a P finger of different gates in a split column, with the poly cut between the rows and the N gate contacted below the P gate; and the groups are chained so that they share a rail column where they meet. The draft triple register in tests/cases/op_tmrdff_1.cdl is ordered this way and then stops at the capacity check (11 nets across one output column, 7 Metal2 tracks), so it is not in cells/ yet.
 
 ## Layout
 
