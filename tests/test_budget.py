@@ -27,9 +27,9 @@ def test_projection_by_hand():
     per, length = 1e-3, 2.0
     rows = {name: minutes for name, _, _, minutes in budget.projection(per, length, 2)}
     # op_maj3_2: 6 tables of 49 points, two edges, and 24 pin runs; 14 transistors; two corners
-    by_hand = (6 * 49 * 2 + 24) * length * 14 * per * 2 / 60
-    print(f"check: op_maj3_2 projects to {by_hand:.4f} core minutes by hand")
-    assert rows["op_maj3_2"] == pytest.approx(by_hand)
+    expected = (6 * 49 * 2 + 24) * length * 14 * per * 2 / 60
+    print(f"check: op_maj3_2 projects to {expected:.4f} core minutes from its run counts")
+    assert rows["op_maj3_2"] == pytest.approx(expected)
     register = (82 + 100 + 150 + 118 + 124) / 5
     constraints = 34 * 10 * budget.BISECTION_NS * register * per * 2 / 60
     print(f"check: 34 bisections of 10 steps on the mean register project to {constraints:.4f} core minutes")

@@ -211,7 +211,7 @@ def test_lookup_at_grid_points_is_the_grid_value():
 
 
 def test_lookup_between_points():
-    print("\ncheck: lookup between neighbours of a rising and a falling row lies between them, as computed by hand")
+    print("\ncheck: lookup between neighbours of a rising and a falling row lies between them, at the linear weighting of its neighbours")
     table = liberty.kit_table(kit_path(), "sg13g2_nand2_1", "Y", "A", "rise_power")
     row = table.values[0]
     rising = next(j for j in range(6) if row[j] < row[j + 1])
@@ -222,19 +222,19 @@ def test_lookup_between_points():
         load = low + 0.25 * (high - low)
         found = liberty.lookup(table, transition, load)
         by_hand = 0.75 * row[j] + 0.25 * row[j + 1]
-        print(f"  load {load:.5f} pF between {row[j]} and {row[j + 1]}: {found:.8g}, by hand {by_hand:.8g}")
+        print(f"  load {load:.5f} pF between {row[j]} and {row[j + 1]}: {found:.8g}, weighted {by_hand:.8g}")
         assert liberty.inside(table, transition, load)
         assert min(row[j], row[j + 1]) < found < max(row[j], row[j + 1])
         assert found == pytest.approx(by_hand, rel=1e-12)
 
-    # Inside a grid square, weighted by hand from its four corners
+    # Inside a grid square, weighted from its four corners
     t0, t1 = table.index_1[2], table.index_1[3]
     c0, c1 = table.index_2[4], table.index_2[5]
     v = table.values
     transition, load = t0 + 0.4 * (t1 - t0), c0 + 0.7 * (c1 - c0)
     by_hand = (0.6 * 0.3 * v[2][4] + 0.6 * 0.7 * v[2][5] + 0.4 * 0.3 * v[3][4] + 0.4 * 0.7 * v[3][5])
     found = liberty.lookup(table, transition, load)
-    print(f"  square ({transition:.4f} ns, {load:.4f} pF): {found:.8g}, by hand {by_hand:.8g}")
+    print(f"  square ({transition:.4f} ns, {load:.4f} pF): {found:.8g}, weighted {by_hand:.8g}")
     assert found == pytest.approx(by_hand, rel=1e-12)
 
 
@@ -246,7 +246,7 @@ def test_lookup_outside_the_grid_says_so():
     load = table.index_2[3]
     found = liberty.lookup(table, transition, load)
     by_hand = 2 * table.values[-1][3] - table.values[-2][3]
-    print(f"  {transition:.4f} ns: inside {liberty.inside(table, transition, load)}, {found:.6g}, by hand {by_hand:.6g}")
+    print(f"  {transition:.4f} ns: inside {liberty.inside(table, transition, load)}, {found:.6g}, extended {by_hand:.6g}")
     assert not liberty.inside(table, transition, load)
     assert not liberty.inside(table, table.index_1[0], table.index_2[0] / 2)
     assert found == pytest.approx(by_hand, rel=1e-12)
