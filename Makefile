@@ -19,9 +19,12 @@ venv: $(VENV)
 layout: $(VENV)
 	@start=$$(date +%s) && $(PYTHON) -m optra layout && echo "stage layout: $$(( $$(date +%s) - start )) s"
 
-# Extract, simulate both corners and write build/lib and build/verilog
+# Extract, simulate both corners and write build/lib and build/verilog. The characteriser handles
+# combinational cells; op_tmrdff_1's Liberty and Verilog wait for the sequential one (signoff/pending).
+CHAR_CELLS = op_maj3_1 op_mino3_1
+
 char: layout
-	@start=$$(date +%s) && $(PYTHON) -m optra char && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(PYTHON) -m optra char $(CHAR_CELLS) && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
 
 # Datasheets from the committed Liberty files
 datasheets: $(VENV)

@@ -19,7 +19,7 @@ First review
      - The middle replica of op_tmrdff_1 needs about seven trunks where CLK, D, both clock phases, the master nodes and a state net cross it (eight in op_tmrdfr_1 with RESET_B). One Metal1 channel holds two to six, so a Metal1-only router cannot finish either register.
      - high
      - Nets that cannot cross in Metal1 run as horizontal Metal2 trunks under LEF OBS. Before it draws, the router compares the channel density with its capacity (every Metal1 track and every other Metal2 track) and stops with the density, the capacity and the crossing nets.
-     - tests/test_route_capacity.py (a case one trunk past the capacity of seven Metal1 and seven Metal2 tracks is refused; the case at capacity is a listed miss). The capacity check also counts the nets across each contacted output column, where only the Metal2 tracks pass (a case at that capacity and one a net past it). The draft op_tmrdff_1 netlist (tests/cases/op_tmrdff_1.cdl), ordered group by group with split gate columns, stops there with 11 nets across one output column against 7 Metal2 tracks, so the fix of this row does not yet hold for a register. Its drc and lvs are pending as library:review:R1.
+     - tests/test_route_capacity.py (a case one trunk past the capacity of seven Metal1 and seven Metal2 tracks is refused; the case at capacity is a listed miss). The capacity check also counts the nets across each contacted output column, where only the Metal2 tracks pass (a case at that capacity and one a net past it). It further counts, over each column, the nets that must run in Metal2 because they cross another net's output column anywhere (tests/test_register_route.py, a case at the seven Metal2 tracks and one a net past them). op_tmrdff_1 lays out in 77 sites with its long nets in Metal2 and passes signoff drc, lvs, lef and abutment (doc/op_tmrdff_1.md). An early register with two clock pairs per replica (tests/cases/tmrdff_two_clock_pairs.cdl) stops with its density, capacity and the nets that must run in Metal2 (tests/test_layout.py). op_tmrdfr_1 is not drawn yet, so the row stays pending as library:review:R1.
    * - R2
      - With trunks narrower than a Via1 landing, a landing breaks M1.b in clean cells, or no Metal1 pair sits at exactly M1.b, so a router spacing fault of 5 nm is invisible to DRC.
      - high

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import access, devices, diffusion, place, route
+from . import access, arrange, devices, diffusion, place, route
 from .geometry import Rect
 from .netlist import RAILS, read_cell
 from .tech import Tech
@@ -33,6 +33,7 @@ class Layout:
     directions: dict
     order: list
     choices: dict
+    diffusion: list = None
 
 
 def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
@@ -40,16 +41,19 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
     fingers = diffusion.fold(netlist.devices, tech.max_finger)
     try:
         orders = diffusion.common_orders(fingers)
+        arranged = False
     except diffusion.DiffusionError:
-        # A cell too large for one search is ordered group by group
-        orders = diffusion.chained_orders(fingers, netlist.inputs)
+        # A cell too large for one search is arranged group by group, best arrangement first
+        orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, lambda cols: route.Rows(tech, cols))
+        arranged = True
     candidates = []
     for steps in orders:
         columns = diffusion.columns_from_order(steps, netlist.ports)
         nets = route.collect_nets(columns, netlist.ports)
-        candidates.append((route.blocked_crossings(nets), len(candidates), columns, nets))
+        rank = len(candidates) if arranged else route.blocked_crossings(nets)
+        candidates.append((rank, len(candidates), columns, nets))
     candidates.sort(key=lambda item: item[:2])
-    best, errors, crowded = None, [], []
+    best, errors, crowded, unrouted = None, [], [], []
     tried = candidates[:orders_tried]
     for _, _, columns, nets in tried:
         rows = route.Rows(tech, columns)
@@ -58,7 +62,17 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
         except route.CapacityError as error:
             crowded.append(error)
             continue
-        for choices in route.assign(nets, rows):
+        solutions = route.assign(nets, rows)
+        if not solutions:
+            # Second plan: spread Metal2 tracks, which let Via1 of different nets share a column on
+            # adjacent tracks, and Metal2 pins' stubs anywhere along their trunks
+            spread = route.Rows(tech, columns, spread=True)
+            if len(spread.m2_tracks) == len(rows.m2_tracks):
+                rows = spread
+                solutions = route.assign(nets, rows, further=True)
+        if not solutions:
+            unrouted.append(route.crowding(nets, rows))
+        for choices in solutions:
             try:
                 layout = _draw(netlist, tech, rows, nets, choices)
             except (place.PlaceError, route.RouteError) as error:
@@ -70,7 +84,8 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
         raise crowded[0]
     if best is None:
         blocked = [e for e in errors if isinstance(e, access.AccessError)]
-        detail = (blocked or errors or ["no trunk assignment fits the channel"])[0]
+        fallback = f"no trunk assignment fits the channel ({unrouted[0]})" if unrouted else "no layout drawn"
+        detail = (blocked or errors or [fallback])[0]
         raise LayoutError(f"{netlist.name}: no clean layout found ({detail})")
     return best
 
@@ -118,7 +133,28 @@ def _draw(netlist, tech, rows, nets, choices):
     pins = {name: [r for r in shapes if r.layer in ("Metal1", "Metal2") and r.net == name]
             for name in netlist.ports}
     return Layout(netlist.name, width, sites, shapes, pins, netlist.directions,
-                  [c if isinstance(c, str) else type(c).__name__ for c in columns], choices)
+                  [c if isinstance(c, str) else type(c).__name__ for c in columns], choices,
+                  diffusion_pieces(shapes, columns))
+
+
+def diffusion_pieces(shapes, columns):
+    """Source and drain Activ of every finger beside its gate, as (net, x0, y0, x1, y1)."""
+    gates = {}
+    for r in shapes:
+        column = columns[r.owner] if r.layer == "GatPoly" and r.owner is not None else None
+        if isinstance(column, diffusion.GateColumn) and r.width == column.length:
+            gates.setdefault(r.owner, []).append(r)
+    pieces = []
+    for r in shapes:
+        if r.layer != "Activ" or r.owner is None or not (r.net or "").startswith("strip_"):
+            continue
+        row = r.net.split("_")[1]
+        line = next(g for g in gates[r.owner] if g.y0 <= r.y0 and r.y1 <= g.y1)
+        for side, x0, x1 in ((-1, r.x0, line.x0), (1, line.x1, r.x1)):
+            net = getattr(columns[r.owner + side], row)
+            if x1 > x0 and net:
+                pieces.append((net, x0, r.y0, x1, r.y1))
+    return sorted(pieces)
 
 
 def _signal_pins(nets):

@@ -1,5 +1,7 @@
 """MOS columns, contacts, gate contacts and tap strips"""
 
+import gdstk
+
 from . import route
 from .diffusion import DiffColumn, GateColumn
 from .geometry import Rect
@@ -113,10 +115,47 @@ def diff_column_shapes(rows, occupancy, index, column, choices, nets):
     return shapes
 
 
+def mend_metal1(tech, group, trunked=()):
+    """Fill notches under M1.b between one net's Metal1 pieces in a column, then widen its widest pad until
+    the net's Metal1 there meets M1.d; a net with a Metal1 trunk or stub is larger than its column shows."""
+    t = tech
+    added = []
+    metal = [r for r in group if r.layer == "Metal1"]
+    for i, a in enumerate(metal):
+        for b in metal[i + 1:]:
+            if a.net != b.net:
+                continue
+            low, high = max(a.x0, b.x0), min(a.x1, b.x1)
+            below, above = (a, b) if a.y1 <= b.y0 else (b, a)
+            gap = above.y0 - below.y1
+            if high > low and 0 < gap < t.metal1_space:
+                added.append(Rect("Metal1", low, below.y1, high, above.y0, a.net, a.owner))
+    metal += added
+    for net in sorted({r.net for r in metal} - set(trunked) - set(RAILS)):
+        pieces = [r for r in metal if r.net == net]
+        polygons = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in pieces]
+        area = sum(p.area() for p in gdstk.boolean(polygons, [], "or"))
+        short = t.metal1_area - area
+        if short <= 0:
+            continue
+        pad = max((r for r in pieces if r.height == t.landing), key=lambda r: (r.width, -r.y0), default=None)
+        if pad is None:
+            continue
+        grow = -(-int(short) // pad.height)
+        grow = -(-grow // 10) * 10 // 2
+        added.append(Rect("Metal1", pad.x0 - grow, pad.y0, pad.x1 + grow, pad.y1, net, pad.owner))
+    return group + added
+
+
 def column_shapes(rows, occupancy, choices, nets):
     """Shapes of every column around its own centre."""
     shapes = []
     for index, column in enumerate(rows.columns):
+        trunked = set()
+        for name, choice in choices.items():
+            first, last = route.trunk_span(nets[name], choice)
+            if (choice.layer == "M1" or nets[name].pin) and first <= index <= last:
+                trunked.add(name)
         if isinstance(column, GateColumn):
             if column.p_gate:
                 parts = [("gn", GateColumn(column.gate, column.n)), ("gp", GateColumn(column.p_gate, None, column.p))]
@@ -129,9 +168,10 @@ def column_shapes(rows, occupancy, choices, nets):
                 contact_y = route.gate_contact(rows, index, kind, choice) if choice else None
                 via = bool(choice and choice.layer == "M2")
                 group += gate_column_shapes(rows, index, part, contact_y, via, via, y)
-            shapes.append(group)
+            shapes.append(mend_metal1(rows.tech, group, trunked))
         elif isinstance(column, DiffColumn):
-            shapes.append(diff_column_shapes(rows, occupancy, index, column, choices, nets))
+            shapes.append(mend_metal1(rows.tech, diff_column_shapes(rows, occupancy, index, column, choices, nets),
+                                      trunked))
         else:
             shapes.append([])
     return shapes
@@ -165,8 +205,12 @@ def diffusion_fill(rows, positions):
                     middle = (positions[index] + positions[beyond]) // 2
                     edge = middle - middle % 5
                 else:
-                    # Step the wider Activ a drain extension from its own gate
+                    # Step the wider Activ a drain extension from its own gate, and at least to the middle,
+                    # where the narrower Activ beyond ends
                     edge = positions[index] + side * (column.length // 2 + t.activ_extension)
+                    middle = (positions[index] + positions[beyond]) // 2
+                    middle -= middle % 5
+                    edge = max(edge, middle) if side > 0 else min(edge, middle)
                     limit = positions[beyond] - side * (other.length // 2 + t.gate_poly_activ_space)
                     edge = max(edge, limit) if side < 0 else min(edge, limit)
                 bounds.append(edge)

@@ -112,7 +112,7 @@ def _finger_net(finger, node):
     return finger.source if finger.drain == node else finger.drain
 
 
-def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES, split=False):
+def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES, split=False, lone=False):
     """Gate orders shared by the N and P rows, with the fewest diffusion breaks.
 
     Each order is a list of steps (n finger or None, p finger or None, break before). With split,
@@ -141,10 +141,10 @@ def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES, split=Fal
             for nf in n_fit:
                 for pf in p_fit:
                     found.append((nf, pf))
-            # A lone finger only where its gate has more fingers in its own row
-            if len(n_free) > len(p_free):
+            # A lone finger only where its gate has more fingers in its own row, or anywhere with lone
+            if len(n_free) > len(p_free) or lone:
                 found.extend((nf, None) for nf in n_fit)
-            if len(p_free) > len(n_free):
+            if len(p_free) > len(n_free) or lone:
                 found.extend((None, pf) for pf in p_fit)
         if split:
             n_fit = [f for f in n_fingers if f.name not in used and (n_node is None or n_node in (f.drain, f.source))]
@@ -260,7 +260,8 @@ def _mark_contacts(columns, ports):
 
 
 CLUSTER_SEEDS = 4
-CLUSTER_ORDERS = 4
+# Orders a group's search keeps with lone fingers: each group is small, its orders many
+LONE_ORDERS = 20000
 
 
 def clusters(fingers, inputs):
@@ -311,12 +312,54 @@ def group_sequences(groups, seeds=CLUSTER_SEEDS):
     return [list(s) for s in ranked[:seeds]]
 
 
+def _below(order, columns=None):
+    """Pairs (lower net, upper net) that an order's columns fix: the N and P gates of each split column,
+    and the N and P nets of each diffusion column where both are contacted signals."""
+    pairs = set()
+    for column in columns or columns_from_order(order, ()):
+        if isinstance(column, GateColumn) and column.p_gate:
+            pairs.add((column.gate, column.p_gate))
+        elif isinstance(column, DiffColumn) and column.n_contact and column.p_contact \
+                and column.n and column.p and column.n != column.p \
+                and column.n not in RAILS and column.p not in RAILS:
+            pairs.add((column.n, column.p))
+    return pairs
+
+
+def cyclic(pairs):
+    """Whether the columns ask for a trunk order that cannot exist.
+
+    A column's N contact lies below its P contact, and each reaches its own trunk in Metal1 within the
+    column, so the N net's trunk must lie below the P net's: the pairs must form no cycle, such as
+    (a, b) with (b, a).
+    """
+    graph = nx.DiGraph(list(pairs))
+    return not nx.is_directed_acyclic_graph(graph)
+
+
+def wired(order):
+    """Nets of an order that reach more than one terminal: each takes a trunk."""
+    columns = columns_from_order(order, ())
+    places = {}
+    for index, column in enumerate(columns):
+        if isinstance(column, GateColumn):
+            for net in (column.gate, column.p_gate):
+                if net:
+                    places.setdefault(net, set()).add(index)
+        elif isinstance(column, DiffColumn):
+            for row in ("n", "p"):
+                net = getattr(column, row)
+                if net and net not in RAILS and getattr(column, f"{row}_contact"):
+                    places.setdefault(net, set()).add((index, row))
+    return sum(1 for p in places.values() if len(p) > 1)
+
+
 def _order_cost(order):
-    """Breaks first, then gate columns, then split columns."""
+    """Impossible split columns first, then breaks, wired nets, gate columns and split columns."""
     breaks = sum(1 for step in order if step[0] == "break")
     columns = sum(1 for step in order if step[0] != "break")
     splits = sum(1 for step in order if step[0] != "break" and step[0] and step[1] and step[0].gate != step[1].gate)
-    return breaks, columns, splits
+    return cyclic(_below(order)), breaks, wired(order), columns, splits
 
 
 def _reverse(order):
@@ -328,46 +371,3 @@ def _reverse(order):
         nf, pf, entry_n, entry_p = step
         steps.append((nf, pf, _finger_net(nf, entry_n) if nf else None, _finger_net(pf, entry_p) if pf else None))
     return steps
-
-
-def _ends(order):
-    first, last = order[0], order[-1]
-    entry = (first[2], first[3]) if first[0] != "break" and first[0] and first[1] else None
-    exit_ = None
-    if last[0] != "break" and last[0] and last[1]:
-        exit_ = (_finger_net(last[0], last[2]), _finger_net(last[1], last[3]))
-    return entry, exit_
-
-
-def chained_orders(fingers, inputs, limit=CLUSTER_ORDERS):
-    """Gate orders of a large cell: each group ordered alone, groups chained with the fewest breaks."""
-    groups = clusters(fingers, inputs)
-    candidates = []
-    for group in groups:
-        orders = common_orders(group) + common_orders(group, split=True)
-        orders = sorted(orders, key=_order_cost)[:limit]
-        candidates.append([variant for order in orders for variant in (order, _reverse(order))])
-    results = []
-    for sequence in group_sequences(groups):
-        # Fewest breaks over every choice of order and direction, group by group
-        best = {k: (0, [k]) for k in range(len(candidates[sequence[0]]))}
-        for previous, index in zip(sequence, sequence[1:]):
-            step = {}
-            for k, candidate in enumerate(candidates[index]):
-                entry = _ends(candidate)[0]
-                options = []
-                for j, (breaks, path) in best.items():
-                    exit_ = _ends(candidates[previous][j])[1]
-                    options.append((breaks + (0 if exit_ and exit_ == entry else 1), path + [k]))
-                step[k] = min(options)
-            best = step
-        _, path = min(best.values())
-        steps = []
-        for index, k in zip(sequence, path):
-            order = candidates[index][k]
-            exit_ = _ends(steps)[1] if steps else None
-            if steps and (exit_ is None or exit_ != _ends(order)[0]):
-                steps.append(("break",))
-            steps += order
-        results.append(steps)
-    return results

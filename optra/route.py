@@ -6,6 +6,7 @@ from .diffusion import DiffColumn, GateColumn
 from .netlist import RAILS
 
 SOLUTIONS_KEPT = 6
+GRID = 5
 SEARCH_NODES = 2000
 
 
@@ -53,6 +54,13 @@ def metal1_space(tech):
     return tech.metal1_space
 
 
+def via_space(tech):
+    """Space the router keeps between Via1 cuts of different nets in one column: more than V1.b, because the
+    kit's Magic input grows Via1 by 0.11 um and shrinks it by 0.105 um, so that cuts exactly V1.b apart
+    become one contact there and join their nets in LVS."""
+    return tech.via1_space + GRID
+
+
 def track_pitch(tech):
     """Trunks a Via1 landing wide, adjacent trunks exactly the Metal1 space apart."""
     return tech.landing + metal1_space(tech)
@@ -61,7 +69,7 @@ def track_pitch(tech):
 class Rows:
     """Vertical layout of a cell: finger Activ, contact windows and tracks."""
 
-    def __init__(self, tech, columns):
+    def __init__(self, tech, columns, spread=False):
         self.tech = tech
         self.columns = columns
         t = tech
@@ -79,8 +87,11 @@ class Rows:
             tracks.append(y)
             y += pitch
         self.tracks = tracks
-        # Metal2 trunks keep their own, wider pitch from the lowest Metal1 track
+        # Metal2 trunks keep their own, wider pitch from the lowest Metal1 track. Spread, adjacent tracks
+        # are far enough apart for Via1 cuts of different nets in one column (see via_space).
         m2_pitch = tech.m2_width + tech.metal2_space
+        if spread:
+            m2_pitch = max(m2_pitch, tech.via1_size + via_space(tech))
         self.m2_tracks = list(range(tracks[0], high + 1, m2_pitch))
 
     def finger_span(self, finger):
@@ -94,6 +105,15 @@ class Rows:
         column = self.columns[index]
         n_top = self.finger_span(column.n)[1] if column.n else self.n_bottom
         p_bottom = self.finger_span(column.p)[0] if column.p else self.p_top
+        # A column without a finger in a row still keeps clear of that row's Activ beside it
+        for other in (index - 2, index + 2):
+            if not 0 <= other < len(self.columns) or not isinstance(self.columns[other], GateColumn):
+                continue
+            between, beside = self.columns[(index + other) // 2], self.columns[other]
+            if not column.n and beside.n and getattr(between, "n", None):
+                n_top = max(n_top, self.finger_span(beside.n)[1])
+            if not column.p and beside.p and getattr(between, "p", None):
+                p_bottom = min(p_bottom, self.finger_span(beside.p)[0])
         low = n_top + t.gate_cont_clear + t.cont_size // 2
         high = p_bottom - t.gate_cont_clear - t.cont_size // 2
         return [k for k, y in enumerate(self.tracks) if low <= y <= high]
@@ -202,8 +222,9 @@ def blocked_crossings(nets):
 def density(nets, column_count):
     """Most nets that cross one boundary between columns, and those nets."""
     worst, crossing = 0, []
+    spans = [(n.name, n.span) for n in nets.values()]
     for boundary in range(column_count - 1):
-        here = [n.name for n in nets.values() if n.span[0] <= boundary < n.span[1]]
+        here = [name for name, (first, last) in spans if first <= boundary < last]
         if len(here) > worst:
             worst, crossing = len(here), here
     return worst, sorted(crossing)
@@ -227,6 +248,21 @@ def output_crossings(nets):
     return worst, crossing, where
 
 
+def forced_metal2(nets, column_count):
+    """Nets that cross another net's contacted output column, so their one trunk must be Metal2 over
+    their whole span; the most of them over one column, those nets, and the column."""
+    through = [(t.column, n.name) for n in nets.values() for t in n.terminals if t.kind == "np"]
+    spans = {n.name: n.span for n in nets.values()}
+    forced = [name for name, (first, last) in spans.items()
+              if any(other != name and first < column < last for column, other in through)]
+    worst, crossing, where = 0, [], None
+    for column in range(column_count):
+        here = sorted(name for name in forced if spans[name][0] <= column <= spans[name][1])
+        if len(here) > worst:
+            worst, crossing, where = len(here), here, column
+    return worst, crossing, where
+
+
 def check_capacity(nets, rows, cell_name=""):
     used, crossing = density(nets, len(rows.columns))
     room = capacity(rows)
@@ -241,7 +277,21 @@ def check_capacity(nets, rows, cell_name=""):
             f"{cell_name}: channel density {across} across the output column {where[0]} of {where[1]} exceeds "
             f"capacity {len(rows.m2_tracks)} (Metal2 tracks only, the column's strip blocks Metal1); "
             f"crossing nets: {' '.join(names)}")
+    forced, names, where = forced_metal2(nets, len(rows.columns))
+    if forced > len(rows.m2_tracks):
+        raise CapacityError(
+            f"{cell_name}: {forced} nets must run in Metal2 over column {where}, past the Metal2 capacity "
+            f"{len(rows.m2_tracks)}: each crosses a contacted output column somewhere on its one trunk; "
+            f"crossing nets: {' '.join(names)}")
     return used, room
+
+
+def crowding(nets, rows):
+    """Density, capacity and the nets that must run in Metal2, for a channel without a trunk assignment."""
+    used, _ = density(nets, len(rows.columns))
+    forced, names, where = forced_metal2(nets, len(rows.columns))
+    return (f"channel density {used} of capacity {capacity(rows)}; {forced} nets must run in Metal2 over "
+            f"column {where}, of {len(rows.m2_tracks)} Metal2 tracks; crossing nets: {' '.join(names)}")
 
 
 class Occupancy:
@@ -250,7 +300,7 @@ class Occupancy:
     def __init__(self, rows):
         self.rows = rows
         self.tech = rows.tech
-        self.held = {layer: [[] for _ in rows.columns] for layer in ("M1", "M2", "access")}
+        self.held = {layer: [[] for _ in rows.columns] for layer in ("M1", "M2", "access", "via")}
 
     def strip(self, index, row, net, track_y):
         """Metal1 interval of a one-contact diffusion strip that reaches a track."""
@@ -264,8 +314,8 @@ class Occupancy:
     def fits(self, layer, index, net, low, high):
         """Access landings keep Metal2 away but may share a column with other landings."""
         t = self.tech
-        space = metal1_space(t) if layer == "M1" else t.metal2_space
-        against = {"M1": ("M1",), "M2": ("M2", "access"), "access": ("M2",)}[layer]
+        space = {"M1": metal1_space(t), "via": via_space(t)}.get(layer, t.metal2_space)
+        against = {"M1": ("M1",), "M2": ("M2", "access"), "access": ("M2",), "via": ("via",)}[layer]
         for name in against:
             for other, a, b in self.held[name][index]:
                 if other != net and a - high < space and low - b < space:
@@ -280,9 +330,12 @@ class Occupancy:
 
 
 def fixed_intervals(occupancy, columns):
-    """Rails and strips that do not depend on any choice."""
+    """Rails, strips and through strips that do not depend on any choice."""
     for index, column in enumerate(columns):
         if isinstance(column, DiffColumn):
+            if column.n == column.p and column.n not in RAILS and column.n_contact and column.p_contact:
+                occupancy.add("M1", index, column.n, *occupancy.through(index))
+                continue
             for row in ("n", "p"):
                 net = getattr(column, row)
                 if net in RAILS and getattr(column, f"{row}_contact"):
@@ -310,6 +363,9 @@ def net_intervals(occupancy, net, choice):
             held.append(("M1", index, min(low, y - t.landing // 2), max(high, y + t.landing // 2)))
         else:
             held.append(("M1", index, *occupancy.strip(index, term.kind, net.name, y)))
+    if m2:
+        for index in at_ends:
+            held.append(("via", index, y - t.via1_size // 2, y + t.via1_size // 2))
     for index in range(max(first, 0), min(last, len(rows.columns) - 1) + 1):
         if m2:
             held.append(("M2", index, y - t.m2_width // 2, y + t.m2_width // 2))
@@ -321,8 +377,11 @@ def net_intervals(occupancy, net, choice):
     if m2 and first == last:
         return None
     if net.pin and m2:
-        # A Metal2 pin keeps a Metal1 stub on its track for its access points
+        # A Metal2 pin keeps a Metal1 stub on its track for its access points, joined to the trunk
+        # through the Via1 of a terminal under it
         stub_first, stub_last = trunk_span(net, choice)
+        if not any(stub_first <= column <= stub_last for column in at_ends):
+            return None
         for index in range(max(stub_first, 0), min(stub_last, len(rows.columns) - 1) + 1):
             if index not in at_ends:
                 held.append(("M1", index, y - t.landing // 2, y + t.landing // 2))
@@ -364,9 +423,12 @@ def straps(rows, net, choice):
                if term.kind in GATES and gate_contact(rows, term.column, term.kind, choice) != y)
 
 
-def extensions(net, layer="M1"):
-    """Column counts by which a pin's trunk runs past its terminals, or where a Metal2 pin's stub starts."""
+def extensions(net, layer="M1", further=False):
+    """Column counts by which a pin's trunk runs past its terminals, or where a Metal2 pin's stub starts:
+    up to PIN_COLUMNS before the first terminal, or with further, anywhere along the trunk."""
     if net.pin and layer == "M2":
+        if further:
+            return [(left, 0) for left in range(-1, -(net.span[1] - net.span[0]) - 1, -1)]
         return [(left, 0) for left in range(PIN_COLUMNS + 1)]
     need = PIN_COLUMNS - (net.span[1] - net.span[0]) if net.pin else 0
     if need <= 0:
@@ -375,7 +437,8 @@ def extensions(net, layer="M1"):
 
 
 def trunk_span(net, choice):
-    """Columns of a net's Metal1 trunk, or of a Metal2 pin's Metal1 stub over its first terminal."""
+    """Columns of a net's Metal1 trunk, or of a Metal2 pin's Metal1 stub, which starts left columns before
+    its first terminal (a negative left starts it inside the trunk)."""
     if net.pin and choice.layer == "M2":
         first = net.span[0] - choice.left
         return first, first + PIN_COLUMNS
@@ -431,21 +494,28 @@ def preference(net, rows, choice):
     return (choice.layer == "M2", straps(rows, net, choice), abs(track_y(rows, choice) - target))
 
 
-def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):
+def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES, further=False):
     """Search trunk choices with no conflict inside any column."""
     occupancy = Occupancy(rows)
     fixed_intervals(occupancy, rows.columns)
     order = sorted(nets.values(), key=lambda n: (-(n.span[1] - n.span[0]), n.name))
     options = {}
+    def clear(name, held):
+        return all(occupancy.fits(layer, index, name, low, high) for layer, index, low, high in held)
+
     for net in order:
         found = []
-        for layer in ("M1", "M2"):
-            for track in range(len(rows.tracks if layer == "M1" else rows.m2_tracks)):
-                for left, right in extensions(net, layer):
-                    choice = Choice(layer, track, left, right)
-                    held = net_intervals(occupancy, net, choice)
-                    if held is not None:
-                        found.append((preference(net, rows, choice) + (left + right,), choice, held))
+        # With further, a Metal2 pin's stub may also lie further along its trunk, after every stub near
+        # its first terminal
+        for far in (False, True)[:1 + (further and net.pin)]:
+            for layer in ("M2",) if far else ("M1", "M2"):
+                for track in range(len(rows.tracks if layer == "M1" else rows.m2_tracks)):
+                    for left, right in extensions(net, layer, far):
+                        choice = Choice(layer, track, left, right)
+                        held = net_intervals(occupancy, net, choice)
+                        if held is not None and clear(net.name, held):
+                            found.append((preference(net, rows, choice) + (far, abs(left) + abs(right)),
+                                          choice, held))
         found.sort(key=lambda item: item[0])
         options[net.name] = [(choice, held) for _, choice, held in found]
 
@@ -465,11 +535,12 @@ def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES):
         if not remaining:
             solutions.append(dict(chosen))
             return
-        # Most constrained net next, so that a dead end shows before the search goes deep
+        # Pins first, whose stubs and access points need room; then the most constrained net, so that a dead
+        # end shows before the search goes deep
         live = {name: fitting(name) for name in remaining}
         if not all(live.values()):
             return
-        name = min(remaining, key=lambda n: (len(live[n]), -spans[n], n))
+        name = min(remaining, key=lambda n: (not nets[n].pin, len(live[n]), -spans[n], n))
         for choice, held in live[name]:
             for item in held:
                 occupancy.add(item[0], item[1], name, item[2], item[3])

@@ -10,7 +10,8 @@ from optra.netlist import read_cell
 from optra.tech import Tech
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = {"op_mino3_1": 9, "op_maj3_1": 11}
+# Widths in sites: each voter's limit, and op_tmrdff_1's area goal of 154.224 um2 over 0.48 by 3.78 um sites
+LIMITS = {"op_mino3_1": 9, "op_maj3_1": 11, "op_tmrdff_1": 85}
 
 
 @pytest.fixture(scope="module")
@@ -56,20 +57,13 @@ def test_committed_digests_match_build(layouts, tech):
         assert committed[name] == digest(to_gds(layout, tech))
 
 
-def test_register_lays_out(tech):
-    netlist = read_cell(ROOT / "tests" / "cases" / "op_tmrdff_1.cdl")
-    print(f"checking that the draft op_tmrdff_1 ({len(netlist.devices)} devices) lays out within 85 sites")
-    layout = synthesise(netlist, tech)
-    print(f"  {layout.sites} sites")
-    assert layout.sites <= 85
-
-
 def test_register_that_does_not_fit_stops(tmp_path, capsys, tech):
     from optra.__main__ import layout
-    print("checking that the draft op_tmrdff_1 stops with density, capacity and crossing nets, and leaves no GDS")
-    assert layout(["op_tmrdff_1"], ROOT / "tests" / "cases", tmp_path, tech) == 1
+    print("checking that a register with two clock pairs per replica stops with density, capacity and crossing "
+          "nets, and leaves no GDS")
+    assert layout(["tmrdff_two_clock_pairs"], ROOT / "tests" / "cases", tmp_path, tech) == 1
     error = capsys.readouterr().err
     print("  " + error.strip())
     assert "channel density" in error and "capacity" in error and "crossing nets" in error
-    assert not (tmp_path / "gds" / "op_tmrdff_1.gds").exists()
-    assert not (tmp_path / "lef" / "op_tmrdff_1.lef").exists()
+    assert not (tmp_path / "gds" / "tmrdff_two_clock_pairs.gds").exists()
+    assert not (tmp_path / "lef" / "tmrdff_two_clock_pairs.lef").exists()

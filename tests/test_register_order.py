@@ -9,7 +9,7 @@ from optra.netlist import read_cell
 from optra.tech import Tech
 
 ROOT = Path(__file__).resolve().parents[1]
-REGISTER = ROOT / "tests" / "cases" / "op_tmrdff_1.cdl"
+REGISTER = ROOT / "tests" / "cases" / "tmrdff_two_clock_pairs.cdl"
 
 
 @pytest.fixture(scope="module")
@@ -57,22 +57,15 @@ def test_split_columns_shorten_the_master_latch(register):
     group = next(g for g in diffusion.clusters(fingers, netlist.inputs) if {"MN04", "MP04"} <= {f.name for f in g})
     plain = min(diffusion.common_orders(group), key=diffusion._order_cost)
     split = min(diffusion.common_orders(group, split=True), key=diffusion._order_cost)
-    print(f"check: the master latch takes {diffusion._order_cost(split)} (breaks, columns, splits) with split "
-          f"columns against {diffusion._order_cost(plain)} without")
-    assert diffusion._order_cost(split)[:2] < diffusion._order_cost(plain)[:2]
+    def size(order):
+        cost = diffusion._order_cost(order)
+        return cost[1], cost[3]
+
+    print(f"check: the master latch takes {size(split)} (breaks, columns) with split columns against "
+          f"{size(plain)} without")
+    assert size(split) < size(plain)
     columns = diffusion.columns_from_order(split, netlist.ports)
     assert any(isinstance(c, diffusion.GateColumn) and c.p_gate for c in columns)
-
-
-def test_chained_orders_are_whole_and_valid(register):
-    netlist, fingers = register
-    orders = diffusion.chained_orders(fingers, netlist.inputs)
-    print(f"check: each of {len(orders)} chained orders uses every finger once and gives valid columns")
-    assert orders
-    for order in orders:
-        used = sorted(f.name for step in order if step[0] != "break" for f in step[:2] if f)
-        assert used == sorted(f.name for f in fingers)
-        diffusion.columns_from_order(order, netlist.ports)
 
 
 @pytest.mark.parametrize("kind", ["gn", "gp"])

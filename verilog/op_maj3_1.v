@@ -11,9 +11,9 @@ module op_maj3_1 (A, B, C, X);
   assign X = (A & B) | (A & C) | (B & C);
 
   specify
-    (A +=> X) = (0.238, 0.233);
-    (B +=> X) = (0.233, 0.225);
-    (C +=> X) = (0.227, 0.221);
+    (A +=> X) = (0.239, 0.235);
+    (B +=> X) = (0.240, 0.233);
+    (C +=> X) = (0.232, 0.226);
   endspecify
 endmodule
 `endcelldefine

@@ -1,15 +1,10 @@
-* op_tmrdff_1 (draft, not yet drawn): three positive-edge D flip-flops and a majority voter, Q = maj(state0, state1, state2)
-* Each replica r has its own clock inverters, a master latch of transmission gate and clocked-inverter
-* feedback, and a slave latch of the same. state_r holds D after a rising CLK edge; the mirror voter reads
-* the three slave nodes sn_r = !state_r and drives Q directly, since !maj(!a, !b, !c) = maj(a, b, c).
-* Two clock pairs per replica: cka_r/ckba_r gate the master's transmission gate and the slave's feedback,
-* ckb_r/ckbb_r the master's feedback and the slave's transmission gate, so that every column that shares
-* poly between a clock and its complement has the same clock on the N side.
-* Sizes: NMOS 0.42 um throughout the replicas; PMOS 0.64 um in the inverters and 0.42 um in the
-* transmission gates and feedback stacks, as in sg13g2_dfrbpq_1. Voter: NMOS 0.74 um, PMOS 1.12 um, the
-* two-high stacks of op_mino3_1, whose drive is that of the sg13g2_nand2_1 that ends the kit composite.
-* L is 0.13 um throughout.
-.SUBCKT op_tmrdff_1 Q CLK D VDD VSS
+* tmrdff_two_clock_pairs: a test case written for the layout tests, an early draft of op_tmrdff_1 that the
+* router cannot fit. Three positive-edge D flip-flops and a majority voter, Q = maj(state0, state1, state2).
+* Each replica r has two clock pairs: cka_r/ckba_r gate the master's transmission gate and the slave's
+* feedback, ckb_r/ckbb_r the master's feedback and the slave's transmission gate, so four clock nets per
+* replica cross its latches. The mirror voter reads the three slave nodes sn_r = !state_r and drives Q.
+* NMOS 0.42 um, PMOS 0.64 um in the inverters and 0.42 um elsewhere; voter NMOS 0.74 um, PMOS 1.12 um.
+.SUBCKT tmrdff_two_clock_pairs Q CLK D VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * replica 0: clock inverters
 MN00 ckba0 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u

@@ -10,13 +10,14 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef and build/layout/digests.txt for every cells/NAME.cdl |
+| `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef, build/layout/NAME.diffusion.txt (source and drain Activ with their nets) and build/layout/digests.txt for every cells/NAME.cdl |
 | `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
 | `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners |
-| `make char` | extracts every cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
+| `make char` | extracts each combinational cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
 | `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
 | `make budget` | runs the time step study, counts the ngspice runs, times characterisation on two cores and projects the whole library |
 | `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
+| `python -m optra.separation op_tmrdff_1` | after `make`, the smallest distance between diffusion of two replicas' storage nodes (doc/op_tmrdff_1.md) |
 | `make venv` | creates .venv with the pinned packages of pyproject.toml |
 
 `make` and `make test` create .venv themselves when it is missing or older than pyproject.toml, so on a fresh clone `make` followed by `make test` is the whole set-up.
@@ -29,8 +30,9 @@ The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are com
 |---|---|---|---|
 | [op_mino3_1](doc/datasheets/op_mino3_1.md) | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 8 sites |
 | [op_maj3_1](doc/datasheets/op_maj3_1.md) | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
+| [op_tmrdff_1](doc/op_tmrdff_1.md) | Q = maj(state0, state1, state2), each a D flip-flop on the rising edge of CLK | three master-slave flip-flops of 20 devices each and op_mino3_1's mirror gate as voter | 77 sites |
 
-The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
+op_tmrdff_1 has no Liberty, Verilog model or datasheet yet, because the characteriser handles combinational cells only (`make char` names the cells it characterises). The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
 
 ## Characterisation
 
@@ -59,20 +61,22 @@ block/ holds a triplicated 4-bit counter with a synchronous count enable (en), a
 
 Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. Metal2 trunks have tracks of their own on a pitch of M2.a plus M2.b (0.41 um), from the lowest Metal1 track up, so adjacent Metal2 trunks are exactly M2.b apart. A gate whose contact cannot sit on its net's track is strapped to it in Metal1 inside its own column. The router assigns the most constrained net first and drops a choice as soon as another net is left without one.
 
-Pins are labelled Metal1 shapes with at least two access points each. An access point is a Via1 on a vertical Metal2 track of the block's grid (0.48 um pitch, offset 0.24 um, tech/block_grid.toml) whose Metal1 landing lies on the pin and keeps M1.b from every other net, and whose track is free of other nets' Metal2 by M2.b along a segment of at least M2.d / M2.a (0.72 um) around the landing, so that the block router can stack a Via2 there. The router reserves the landings of every pin against other nets' Metal2 before it assigns Metal2 trunks, so no trunk runs over a pin or on the track beside it. A pin may itself run on a Metal2 trunk; it then keeps a Metal1 stub three columns long on the same track for its access points, and its Metal2 is part of its LEF port. After drawing, the generator counts the access points of every pin and stops with the pin and the shapes in the way when a pin keeps fewer than two. The generator stops with a message that names the file and line for a bad netlist, with the density, the capacity and the crossing nets for a channel it cannot route, and with the pin for a pin without access; it then leaves no GDS, LEF or digest of that cell. The capacity check counts every Metal1 and every Metal2 track at each boundary between columns, and only the Metal2 tracks across a contacted output column, whose strip no Metal1 trunk can cross. It does not yet count the tracks that pins' access landings keep free, so a channel with many pins can pass it and still find no trunk assignment.
+Pins are labelled Metal1 shapes with at least two access points each. An access point is a Via1 on a vertical Metal2 track of the block's grid (0.48 um pitch, offset 0.24 um, tech/block_grid.toml) whose Metal1 landing lies on the pin and keeps M1.b from every other net, and whose track is free of other nets' Metal2 by M2.b along a segment of at least M2.d / M2.a (0.72 um) around the landing, so that the block router can stack a Via2 there. The router reserves the landings of every pin against other nets' Metal2 before it assigns Metal2 trunks, so no trunk runs over a pin or on the track beside it. A pin may itself run on a Metal2 trunk; it then keeps a Metal1 stub three columns long on the same track for its access points, and its Metal2 is part of its LEF port. After drawing, the generator counts the access points of every pin and stops with the pin and the shapes in the way when a pin keeps fewer than two. The generator stops with a message that names the file and line for a bad netlist, with the density, the capacity and the crossing nets for a channel it cannot route, and with the pin for a pin without access; it then leaves no GDS, LEF or digest of that cell. The capacity check counts every Metal1 and every Metal2 track at each boundary between columns, and only the Metal2 tracks across a contacted output column, whose strip no Metal1 trunk can cross. A net that crosses another net's contacted output column anywhere must run in Metal2 over its whole span, so the check also counts those nets over each column against the Metal2 tracks. It does not yet count the tracks that pins' access landings keep free, so a channel with many pins can pass it and still find no trunk assignment; the generator then stops with the density, the capacity and the nets that must run in Metal2.
 
-A cell too large for one order search is ordered group by group. A group holds the devices joined by diffusion nets other than the rails and the input pins; its order may pair an N and a P finger of different gates in a split column, with the poly cut between the rows and the N gate contacted below the P gate; and the groups are chained so that they share a rail column where they meet. The draft triple register in tests/cases/op_tmrdff_1.cdl is ordered this way and then stops at the capacity check (11 nets across one output column, 7 Metal2 tracks), so it is not in cells/ yet.
+Via1 cuts of different nets in one column stay more than V1.b apart (0.225 um), because the kit's Magic input grows Via1 by 0.11 um and shrinks it by 0.105 um, so that two cuts exactly 0.22 um apart become one contact there and join their nets in LVS. On the 0.41 um Metal2 pitch, adjacent tracks therefore cannot both take a Via1 in one column. Where no trunk assignment exists on that plan, the router tries a second one: Metal2 tracks spread to 0.415 um, which keeps seven tracks, and a Metal2 pin's stub allowed anywhere along its trunk over one of its terminals rather than only at its first terminal.
+
+A cell too large for one order search is arranged group by group. A group holds the devices joined by diffusion nets other than the rails and the input pins. Its orders may pair an N and a P finger of different gates in a split column, with the poly cut between the rows and the N gate contacted below the P gate, or leave one row of a column empty, so that a latch's transmission gate and feedback share one poly for each clock phase. Each column's N contact lies below its P contact, so an order whose columns ask for a cyclic order of trunks (a column with a above b and another with b above a) is dropped. The arrangement, that is the sequence of groups and each group's order and direction, is then improved by a first-improvement descent from the netlist's own group sequence and from sequences grown from shared nets, within a fixed number of evaluations. It ranks arrangements by possible trunk orders and pin stubs, by the most Metal2 tracks one column needs (nets that must run in Metal2, and three tracks beside each pin's first terminal for its access points), and then by breaks and wire spans. Groups that meet share a diffusion column where their end nets agree row by row. tests/cases/tmrdff_two_clock_pairs.cdl, an early register with two clock pairs per replica, is arranged this way and then finds no trunk assignment.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| optra/ | the generator (netlist, diffusion, devices, place, route, access, cell, lef) and the characteriser (logic, char, measure, liberty, verilog, datasheet, budget) |
+| optra/ | the generator (netlist, diffusion, arrange, devices, place, route, access, cell, lef), the replica separation (separation) and the characteriser (logic, char, measure, liberty, verilog, datasheet, budget) |
 | tech/ | rule table, row template and its generator, block routing grid |
 | cells/ | hand-written CDL of every cell |
 | signoff/ | optra.toml, the locked optra.limits.toml, and pending |
 | lef/, layout/ | committed LEF macros and layout digests |
 | lib/, verilog/ | committed Liberty files of both corners and Verilog models |
 | block/ | the counter's RTL, SDC and flow configuration, make_tracks.py, check_synth.py, sta_corners.tcl and picture.py |
-| doc/ | design_review.rst, budget.md, block.md, datasheets/ |
+| doc/ | design_review.rst, budget.md, block.md, op_tmrdff_1.md, datasheets/ |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |

@@ -22,9 +22,9 @@ Input capacitance is charge over swing, the largest over the states of the other
 
 | Pin | Direction | Capacitance, typ_1p20V_25C (fF) | Capacitance, slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 6.49 | 6.25 |
-| B | input | 5.51 | 5.29 |
-| C | input | 3.14 | 3.02 |
+| A | input | 5.78 | 5.55 |
+| B | input | 6.47 | 6.23 |
+| C | input | 3.23 | 3.11 |
 
 ## Delay and transition
 
@@ -32,12 +32,12 @@ Slowest arc and side state at an input transition of 0.12 ns (30% to 70%), delay
 
 | Corner | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 5 | 0.1592 | 0.1723 | 0.0249 | 0.0242 |
-| typ_1p20V_25C | 35 | 0.2383 | 0.2330 | 0.0890 | 0.0622 |
-| typ_1p20V_25C | 150 | 0.5262 | 0.4259 | 0.3540 | 0.2251 |
-| slow_1p08V_125C | 5 | 0.2212 | 0.2396 | 0.0369 | 0.0368 |
-| slow_1p08V_125C | 35 | 0.3451 | 0.3379 | 0.1389 | 0.1013 |
-| slow_1p08V_125C | 150 | 0.7971 | 0.6585 | 0.5504 | 0.3730 |
+| typ_1p20V_25C | 5 | 0.1603 | 0.1735 | 0.0255 | 0.0254 |
+| typ_1p20V_25C | 35 | 0.2396 | 0.2349 | 0.0891 | 0.0631 |
+| typ_1p20V_25C | 150 | 0.5273 | 0.4282 | 0.3541 | 0.2254 |
+| slow_1p08V_125C | 5 | 0.2294 | 0.2479 | 0.0381 | 0.0390 |
+| slow_1p08V_125C | 35 | 0.3537 | 0.3475 | 0.1391 | 0.1027 |
+| slow_1p08V_125C | 150 | 0.8051 | 0.6685 | 0.5506 | 0.3733 |
 
 ## Energy and leakage
 
@@ -45,8 +45,8 @@ Internal energy of the slowest arc at 0.12 ns and 35 fF, and leakage over every 
 
 | Corner | Rise energy (fJ) | Fall energy (fJ) | Leakage, mean (pW) | Leakage, range (pW) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 5.01 | 15.73 | 223.9 | 195.3 to 264.6 |
-| slow_1p08V_125C | 4.21 | 12.59 | 958.1 | 633.5 to 1449.5 |
+| typ_1p20V_25C | 5.65 | 16.73 | 223.9 | 195.3 to 264.6 |
+| slow_1p08V_125C | 4.81 | 13.44 | 958.1 | 633.5 to 1449.5 |
 
 ## Against the kit composite
 
@@ -54,12 +54,12 @@ The kit composite's figures are read from the kit's typical and slow Liberty fil
 
 | Corner | Input | Load (fF) | Delay, this cell (ns) | Delay, kit (ns) | Energy, this cell (fJ) | Energy, kit (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | 35 | 0.2383 | 0.3360 | 19.72 | 19.80 |
-| typ_1p20V_25C | B | 35 | 0.2328 | 0.3361 | 19.76 | 17.17 |
-| typ_1p20V_25C | C | 35 | 0.2274 | 0.2673 | 17.15 | 14.66 |
-| slow_1p08V_125C | A | 35 | 0.3451 | 0.5092 | 16.20 | 15.81 |
-| slow_1p08V_125C | B | 35 | 0.3425 | 0.5026 | 16.20 | 13.66 |
-| slow_1p08V_125C | C | 35 | 0.3292 | 0.4107 | 13.91 | 11.46 |
+| typ_1p20V_25C | A | 35 | 0.2387 | 0.3360 | 20.13 | 19.80 |
+| typ_1p20V_25C | B | 35 | 0.2396 | 0.3361 | 20.52 | 17.17 |
+| typ_1p20V_25C | C | 35 | 0.2318 | 0.2673 | 18.06 | 14.66 |
+| slow_1p08V_125C | A | 35 | 0.3456 | 0.5092 | 16.50 | 15.81 |
+| slow_1p08V_125C | B | 35 | 0.3537 | 0.5026 | 16.89 | 13.66 |
+| slow_1p08V_125C | C | 35 | 0.3358 | 0.4107 | 14.80 | 11.46 |
 
 Energies are the sum of the rising and falling output edges; delays are the slower edge.
 
