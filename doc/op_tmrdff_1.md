@@ -19,7 +19,7 @@ cells/op_tmrdff_1.cdl holds 70 transistors. Each replica has its own pair of clo
 | Transmission gates and feedback stacks | 0.42 um | 0.42 um |
 | Voter, stacks of two | 0.74 um | 1.12 um |
 
-Every device has L = 0.13 um. The voter has the sizes of op_mino3_1. sg13g2_dfrbpq_1 drives its Q from a single inverter of the same widths, so Q of op_tmrdff_1, driven through stacks of two, is the weaker of the two.
+Every device has L = 0.13 um. The voter has the sizes of op_mino3_1. sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 drive their Q from a single inverter of the same widths, so Q of op_tmrdff_1, driven through stacks of two, has about half their drive (tests/test_register_drive.py, a listed miss in signoff/pending). A voter with every device doubled in two fingers found no trunk assignment in the register's arrangement.
 
 ## Layout
 
@@ -32,7 +32,7 @@ The generator orders the cell group by group. Each latch pairs the transmission 
 | 3 x sg13g2_dfrbp_1 and the kit's smallest voter | 100 | 48.00 |
 | 3 x sg13g2_dfrbpq_1 and the kit's smallest voter | 94 | 45.12 |
 
-The width of op_tmrdff_1 is that of `make layout` on the commit that added this page. Against the two kit composites it is 23% and 18% narrower. Note that the kit registers carry an asynchronous reset (RESET_B), and sg13g2_dfrbp_1 also a complementary output Q_N, which op_tmrdff_1 does not have, so the comparison favours op_tmrdff_1 by the devices those features need.
+The width of op_tmrdff_1 is that of `make layout` on commit 336bf1c. Against the two kit composites it is 23% and 18% narrower. Note that the kit registers carry an asynchronous reset (RESET_B), and sg13g2_dfrbp_1 also a complementary output Q_N, which op_tmrdff_1 does not have, so the comparison favours op_tmrdff_1 by the devices those features need.
 
 ## Separation of replicas
 
@@ -43,7 +43,7 @@ A particle strike collects charge in the diffusion near its track, so one strike
 | state0, state1, state2 | 10.420 um | state0 and state2 |
 | every latch node (m, mb, sn, state) | 1.405 um | state0 and m2 |
 
-These figures are from `python -m optra.separation op_tmrdff_1` after `make layout`, on the commit that added this page. The closest pair of latch nodes lies where replica 0's state inverter meets replica 2's master latch. The layout does not yet keep a minimum distance between replicas, and no charge-collection simulation has been run, so whether 1.4 um is enough for the mission's particle environment is not known.
+These figures are from `python -m optra.separation op_tmrdff_1` after `make layout`, on commit 336bf1c. The closest pair of latch nodes lies where replica 0's state inverter meets replica 2's master latch. The layout does not yet keep a minimum distance between replicas, and no charge-collection simulation has been run, so whether 1.4 um is enough for the mission's particle environment is not known.
 
 ## Views and sign-off
 
