@@ -81,11 +81,11 @@ ACCESS_TRACKS = 3
 def metal2_need(nets, column_count):
     """Metal2 tracks each column needs: nets that must run in Metal2, and the room of a pin's access points
     beside its first terminal. Returns the most over one column and the sum over all."""
-    through = [(t.column, n.name) for n in nets.values() for t in n.terminals if t.kind == "np"]
+    metal2 = route.metal2_nets(nets)
     need = [0] * column_count
     for net in nets.values():
         first, last = net.span
-        forced = any(name != net.name and first < column < last for column, name in through)
+        forced = net.name in metal2
         if forced:
             for column in range(first, last + 1):
                 need[column] += 1
@@ -168,11 +168,11 @@ def descend(sequence, picks, variants, measure, evaluations=EVALUATIONS):
 SEEDS = 2
 
 
-def arranged_orders(fingers, inputs, ports, rows_for, seeds=SEEDS):
+def arranged_orders(fingers, inputs, ports, tech, seeds=SEEDS):
     """Gate orders of a large cell, best first, each the end of a descent from one group sequence."""
     groups = diffusion.clusters(fingers, inputs)
     variants = group_variants(groups)
-    probe = rows_for([])
+    probe = route.Rows(tech, [])
     m2_tracks, tracks = len(probe.m2_tracks), len(probe.tracks)
 
     def measure(steps):

@@ -44,7 +44,7 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
         arranged = False
     except diffusion.DiffusionError:
         # A cell too large for one search is arranged group by group, best arrangement first
-        orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, lambda cols: route.Rows(tech, cols))
+        orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, tech)
         arranged = True
     candidates = []
     for steps in orders:

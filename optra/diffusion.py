@@ -337,9 +337,9 @@ def cyclic(pairs):
     return not nx.is_directed_acyclic_graph(graph)
 
 
-def wired(order):
+def wired(order, columns=None):
     """Nets of an order that reach more than one terminal: each takes a trunk."""
-    columns = columns_from_order(order, ())
+    columns = columns or columns_from_order(order, ())
     places = {}
     for index, column in enumerate(columns):
         if isinstance(column, GateColumn):
@@ -355,11 +355,12 @@ def wired(order):
 
 
 def _order_cost(order):
-    """Impossible split columns first, then breaks, wired nets, gate columns and split columns."""
+    """Impossible trunk orders first, then breaks, wired nets, gate columns and split columns."""
+    drawn = columns_from_order(order, ())
     breaks = sum(1 for step in order if step[0] == "break")
     columns = sum(1 for step in order if step[0] != "break")
     splits = sum(1 for step in order if step[0] != "break" and step[0] and step[1] and step[0].gate != step[1].gate)
-    return cyclic(_below(order)), breaks, wired(order), columns, splits
+    return cyclic(_below(order, drawn)), breaks, wired(order, drawn), columns, splits
 
 
 def _reverse(order):

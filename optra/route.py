@@ -248,13 +248,18 @@ def output_crossings(nets):
     return worst, crossing, where
 
 
-def forced_metal2(nets, column_count):
+def metal2_nets(nets):
     """Nets that cross another net's contacted output column, so their one trunk must be Metal2 over
-    their whole span; the most of them over one column, those nets, and the column."""
+    their whole span."""
     through = [(t.column, n.name) for n in nets.values() for t in n.terminals if t.kind == "np"]
+    return {n.name for n in nets.values()
+            if any(other != n.name and n.span[0] < column < n.span[1] for column, other in through)}
+
+
+def forced_metal2(nets, column_count):
+    """The most nets that must run in Metal2 over one column, those nets, and the column."""
     spans = {n.name: n.span for n in nets.values()}
-    forced = [name for name, (first, last) in spans.items()
-              if any(other != name and first < column < last for column, other in through)]
+    forced = sorted(metal2_nets(nets))
     worst, crossing, where = 0, [], None
     for column in range(column_count):
         here = sorted(name for name in forced if spans[name][0] <= column <= spans[name][1])
@@ -500,6 +505,7 @@ def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES, further=Fa
     fixed_intervals(occupancy, rows.columns)
     order = sorted(nets.values(), key=lambda n: (-(n.span[1] - n.span[0]), n.name))
     options = {}
+
     def clear(name, held):
         return all(occupancy.fits(layer, index, name, low, high) for layer, index, low, high in held)
 

@@ -462,7 +462,7 @@ def test_group_variants_come_in_pairs(tech):
 def test_arranged_orders_are_whole_and_best_first(tech):
     netlist = read_cell(INVERTERS)
     fingers = diffusion.fold(netlist.devices, tech.max_finger)
-    orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, lambda columns: route.Rows(tech, columns))
+    orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, tech)
     probe = route.Rows(tech, [])
     values = [arrange.score(order, netlist.ports, len(probe.m2_tracks), len(probe.tracks)) for order in orders]
     print(f"\ncheck: three_inverters gives {len(orders)} arranged orders, scored {values}")
