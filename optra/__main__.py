@@ -5,18 +5,18 @@ import os
 import sys
 from pathlib import Path
 
-from . import cell, lef
-from .char import CharError
-from .datasheet import DatasheetError
-from .diffusion import DiffusionError
-from .liberty import LibertyError
-from .logic import LogicError
-from .measure import MeasureError
+from .char.char import CharError
+from .char.datasheet import DatasheetError
+from .char.liberty import LibertyError
+from .char.logic import LogicError
+from .char.measure import MeasureError
+from .char.verilog import VerilogError
+from .layout import cell, lef
+from .layout.diffusion import DiffusionError
+from .layout.place import PlaceError
+from .layout.route import RouteError
 from .netlist import NetlistError
-from .place import PlaceError
-from .route import RouteError
 from .tech import Tech, TechError
-from .verilog import VerilogError
 
 STOPS = (CharError, DatasheetError, DiffusionError, LibertyError, LogicError, MeasureError, NetlistError,
          PlaceError, RouteError, cell.LayoutError, TechError, VerilogError)
@@ -81,7 +81,7 @@ def _write_digests(path, digests):
 
 def characterise(names, workers, build_dir):
     """Extract, simulate and write build/lib/*.lib and build/verilog/*.v."""
-    from . import char, liberty, verilog
+    from .char import char, liberty, verilog
     corner_list = char.corners()
     char.extract(names)
     jobs = char.jobs_for(names, corner_list)
@@ -105,7 +105,7 @@ def characterise(names, workers, build_dir):
 
 def views(lib_dir, lef_dir, out_dir):
     """Datasheets from the committed Liberty files."""
-    from . import char, datasheet, liberty
+    from .char import char, datasheet, liberty
     libraries = {}
     for corner in char.corners():
         path = lib_dir / f"optra_{corner.name}.lib"
@@ -139,7 +139,7 @@ def main(argv=None):
         if args.command == "views":
             return views(args.lib_dir, args.lef_dir, args.out)
         if args.command == "budget":
-            from . import budget
+            from .char import budget
             return budget.main(args.out)
         if args.command == "char":
             names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.cdl"))

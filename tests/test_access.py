@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from optra import access, route
-from optra.access import AccessError
-from optra.cell import synthesise
-from optra.diffusion import GateColumn
+from optra.layout import access, route
+from optra.layout.access import AccessError
+from optra.layout.cell import synthesise
+from optra.layout.diffusion import GateColumn
 from optra.geometry import Rect
 from optra.netlist import read_cell
 from optra.tech import Tech
@@ -194,7 +194,7 @@ def test_pin_metal2_is_in_its_port(name):
 
 @pytest.mark.parametrize("trunk, expected", [(0, 2), (6, 4), (3, 3)])
 def test_gate_contact_takes_nearest_allowed_track(tech, trunk, expected):
-    from optra.diffusion import Finger
+    from optra.layout.diffusion import Finger
     column = GateColumn("A", Finger("MN0", "n", "A", "X", "VSS", 740, 130), Finger("MP0", "p", "A", "X", "VDD", 640, 130))
     rows = route.Rows(tech, [column])
     allowed = rows.gate_tracks(0)

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from optra import arrange, diffusion, route
-from optra.diffusion import Finger
+from optra.layout import arrange, diffusion, route
+from optra.layout.diffusion import Finger
 from optra.netlist import read_cell
-from optra.route import Net, Terminal
+from optra.layout.route import Net, Terminal
 from optra.tech import Tech
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -2,7 +2,7 @@
 
 import pytest
 
-from optra import budget, char
+from optra.char import budget, char
 
 
 def test_step_at_tolerance_is_kept():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from optra import char, datasheet, liberty, logic, measure
+from optra.char import char, datasheet, liberty, logic, measure
 from optra.netlist import read_cell
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from optra import diffusion
-from optra.diffusion import Finger
+from optra.layout import diffusion
+from optra.layout.diffusion import Finger
 from optra.netlist import Device, read_cell
 from optra.tech import Tech
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from optra import devices, diffusion, route
-from optra.diffusion import DiffColumn, Finger, GateColumn
+from optra.layout import devices, diffusion, route
+from optra.layout.diffusion import DiffColumn, Finger, GateColumn
 from optra.geometry import Rect, check_spacing
 from optra.netlist import read_cell
 from optra.tech import Tech

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.cell import synthesise
+from optra.layout.cell import synthesise
 from optra.geometry import gap
 from optra.netlist import read_cell
 from optra.tech import Tech

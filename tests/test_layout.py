@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from optra import access
-from optra.cell import digest, synthesise, to_gds
+from optra.layout import access
+from optra.layout.cell import digest, synthesise, to_gds
 from optra.netlist import read_cell
 from optra.tech import Tech
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from optra import liberty
-from optra.liberty import Cell, Library, LibertyError, Pin, Table, Timing
+from optra.char import liberty
+from optra.char.liberty import Cell, Library, LibertyError, Pin, Table, Timing
 from optra.tech import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]

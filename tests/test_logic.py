@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.logic import Arc, LogicError, arcs, evaluate, expression_value, function, truth_table, when
+from optra.char.logic import Arc, LogicError, arcs, evaluate, expression_value, function, truth_table, when
 from optra.netlist import Device, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]

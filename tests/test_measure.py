@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.measure import (
+from optra.char.measure import (
     MeasureError,
     check_log,
     crossing,

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.measure import check_log, delay, parse_echo, read_wrdata, switching_energy, transition
+from optra.char.measure import check_log, delay, parse_echo, read_wrdata, switching_energy, transition
 
 DECK = Path(__file__).resolve().parent / "cases" / "rc_ramp.sp"
 NAMES = ["v(in)", "v(out)", "i(vsrc)"]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from optra import diffusion, route
+from optra.layout import diffusion, route
 from optra.netlist import read_cell
 from optra.tech import Tech
 

@@ -5,10 +5,10 @@ from types import SimpleNamespace
 import gdstk
 import pytest
 
-from optra import devices, diffusion, route
-from optra.diffusion import DiffColumn, Finger, GateColumn
+from optra.layout import devices, diffusion, route
+from optra.layout.diffusion import DiffColumn, Finger, GateColumn
 from optra.geometry import Rect
-from optra.route import CapacityError, Choice, Net, Occupancy, Rows, Terminal
+from optra.layout.route import CapacityError, Choice, Net, Occupancy, Rows, Terminal
 from optra.tech import Tech
 
 

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from optra import cell, diffusion, route, tech as tech_module
+from optra import tech as tech_module
+
+from optra.layout import cell, diffusion, route
 from optra.netlist import read_cell
-from optra.route import CapacityError
+from optra.layout.route import CapacityError
 from optra.tech import Tech, TechError, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]

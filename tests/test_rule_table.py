@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.cell import digest, synthesise, to_gds
+from optra.layout.cell import digest, synthesise, to_gds
 from optra.netlist import read_cell
 from optra.tech import RULES, Tech, TechError, kit_root
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from optra import separation
-from optra.separation import SeparationError, closest, gap, read_listing, replica_nets
+from optra.layout import separation
+from optra.layout.separation import SeparationError, closest, gap, read_listing, replica_nets
 
 CASES = Path(__file__).resolve().parent / "cases"
 STATES = replica_nets(("STATE",))
@@ -157,7 +157,7 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_listed_nets_agree_with_the_contacts():
-    from optra.cell import synthesise
+    from optra.layout.cell import synthesise
     from optra.netlist import read_cell
     from optra.tech import Tech
 

@@ -6,9 +6,9 @@ import subprocess
 
 import pytest
 
-from optra import verilog
-from optra.liberty import Cell, Library, Pin, Table, Timing
-from optra.verilog import VerilogError
+from optra.char import verilog
+from optra.char.liberty import Cell, Library, Pin, Table, Timing
+from optra.char.verilog import VerilogError
 
 COMMAND = "python -m optra characterise"
 TRANSITIONS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]

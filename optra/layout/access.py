@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .geometry import Rect, gap
+from ..geometry import Rect, gap
 from .route import RouteError
 
 

@@ -4,8 +4,8 @@ import gdstk
 
 from . import route
 from .diffusion import DiffColumn, GateColumn
-from .geometry import Rect
-from .netlist import RAILS
+from ..geometry import Rect
+from ..netlist import RAILS
 
 
 def contact_count(rows, occupancy, index, row, net, track_y):

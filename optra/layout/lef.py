@@ -1,6 +1,6 @@
 """LEF macro from the drawn shapes"""
 
-from .netlist import RAILS
+from ..netlist import RAILS
 
 USE = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}

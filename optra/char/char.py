@@ -10,10 +10,10 @@ from itertools import product
 from pathlib import Path
 
 from . import liberty, logic, measure
-from .netlist import read_cell
-from .tech import kit_root
+from ..netlist import read_cell
+from ..tech import kit_root
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "optra.limits.toml"
 CONFIG = ROOT / "signoff" / "optra.toml"
 COMMAND = "python -m optra char"

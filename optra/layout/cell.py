@@ -7,9 +7,9 @@ from pathlib import Path
 import gdstk
 
 from . import access, arrange, devices, diffusion, place, route
-from .geometry import Rect
-from .netlist import RAILS, read_cell
-from .tech import Tech
+from ..geometry import Rect
+from ..netlist import RAILS, read_cell
+from ..tech import Tech
 
 ORDERS_TRIED = 12
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .diffusion import DiffColumn, GateColumn
-from .netlist import RAILS
+from ..netlist import RAILS
 
 SOLUTIONS_KEPT = 6
 GRID = 5
@@ -463,7 +463,7 @@ def trunk_shapes(rows, nets, choices, positions, stretch=None):
     """Horizontal Metal1 and Metal2 trunks between terminal centres."""
     t = rows.tech
     shapes = []
-    from .geometry import Rect
+    from ..geometry import Rect
     for name, choice in choices.items():
         net = nets[name]
         first, last = trunk_span(net, choice)

@@ -4,7 +4,7 @@ from itertools import product
 from pathlib import Path
 
 from . import liberty, logic
-from .tech import kit_root
+from ..tech import kit_root
 
 SITE = 0.48
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import networkx as nx
 
-from .netlist import RAILS
+from ..netlist import RAILS
 
 SEARCH_NODES = 200000
 ORDERS_KEPT = 48

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import char
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 STEPS_PS = [1, 2, 5, 10, 20]
 TOLERANCE_PS = 0.5
 CORES = "0,1"

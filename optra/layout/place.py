@@ -1,7 +1,7 @@
 """Column positions, cell width and spacing repair"""
 
 from .diffusion import DiffColumn, GateColumn
-from .geometry import Rect, check_spacing
+from ..geometry import Rect, check_spacing
 
 REPAIR_ROUNDS = 60
 

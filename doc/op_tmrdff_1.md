@@ -36,7 +36,7 @@ The width of op_tmrdff_1 is that of `make layout` on commit 336bf1c. Against the
 
 ## Separation of replicas
 
-A particle strike collects charge in the diffusion near its track, so one strike must not upset two replicas. The script optra/separation.py measures, from the source and drain Activ of the drawn layout (build/layout/op_tmrdff_1.diffusion.txt, written by `python -m optra layout`), the smallest distance between diffusion of one replica and diffusion of another.
+A particle strike collects charge in the diffusion near its track, so one strike must not upset two replicas. The script optra/layout/separation.py measures, from the source and drain Activ of the drawn layout (build/layout/op_tmrdff_1.diffusion.txt, written by `python -m optra layout`), the smallest distance between diffusion of one replica and diffusion of another.
 
 | Nodes compared | Smallest distance | Closest pair |
 |---|---|---|
