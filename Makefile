@@ -4,7 +4,11 @@ VENV := .venv/.installed
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all layout views unit test venv clean tools char datasheets budget block picture
+.DELETE_ON_ERROR:
 TOOLS = signoff klayout magic netgen ngspice openroad iverilog
+
+# One worker for each core that this process may use
+JOBS := $(shell nproc)
 
 all: layout
 
@@ -16,8 +20,29 @@ $(VENV): pyproject.toml
 
 venv: $(VENV)
 
+# Drawing a cell writes its GDS, LEF, diffusion listing, pickled Layout (for the unit tests) and digest, the
+# digest last, and build/layout/digests.txt is assembled from the digests of every cell drawn. The largest
+# netlist comes first, so that the longest draw starts first.
+CELLS ?= $(basename $(notdir $(shell ls -S cells/*.cdl)))
+LAYOUT_INPUTS = tech/sg13g2_rules.toml tech/row.toml tech/block_grid.toml $(wildcard optra/layout/*.py) \
+	optra/netlist.py optra/tech.py optra/geometry.py optra/__main__.py
+DRAWN = $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/layout/$(cell).diffusion.txt \
+	build/layout/$(cell).pickle build/layout/$(cell).digest)
+
+build/gds/%.gds build/lef/%.lef build/layout/%.diffusion.txt build/layout/%.pickle build/layout/%.digest: \
+		cells/%.cdl $(LAYOUT_INPUTS) | $(VENV)
+	@$(PYTHON) -m optra layout $*
+
+build/layout/digests.txt: $(DRAWN)
+	@$(PYTHON) -m optra layout --digests
+
+# Draw the cells that are out of date, one process each. With -k every cell is tried when one fails, and
+# digests.txt is then written without the failed ones.
 layout: $(VENV)
-	@start=$$(date +%s) && $(PYTHON) -m optra layout && echo "stage layout: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) \
+	&& { $(MAKE) -s -k -j$(JOBS) --output-sync=target build/layout/digests.txt \
+	     || { $(PYTHON) -m optra layout --digests; exit 1; }; } \
+	&& echo "stage layout: $$(( $$(date +%s) - start )) s"
 
 # Extract, simulate both corners and write build/lib and build/verilog. The characteriser handles
 # combinational cells; op_tmrdff_1's Liberty and Verilog wait for the sequential one (signoff/pending).
@@ -30,7 +55,7 @@ char: layout
 datasheets: $(VENV)
 	@start=$$(date +%s) && $(PYTHON) -m optra views --out build/datasheets && echo "stage datasheets: $$(( $$(date +%s) - start )) s"
 
-# Time step study, run counts and a characterisation on two cores
+# Simulator setting study, register starts, run counts, a characterisation on two cores and the projection
 budget: layout
 	$(PYTHON) -m optra budget
 
@@ -77,8 +102,11 @@ block:
 picture: $(VENV)
 	$(PYTHON) block/picture.py $(BLOCK_DIR)/6_final.gds doc/block.png
 
-unit: $(VENV)
-	$(PYTHON) -m pytest
+# Unit tests, one worker for each core, the longest tests first (tests/conftest.py)
+PYTEST = $(PYTHON) -m pytest -n $(JOBS) --maxschedchunk 1
+
+unit: layout
+	$(PYTEST)
 
 # Stop naming the first tool that is missing
 tools:
@@ -86,7 +114,7 @@ tools:
 
 # Unit tests, then the sign-off run; each prints its time
 test: tools layout
-	@start=$$(date +%s) && $(PYTHON) -m pytest && echo "stage unit tests: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(PYTEST) && echo "stage unit tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run signoff/optra.toml -v && echo "stage signoff run: $$(( $$(date +%s) - start )) s"
 
 clean:

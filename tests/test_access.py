@@ -6,10 +6,8 @@ import pytest
 
 from optra.layout import access, route
 from optra.layout.access import AccessError
-from optra.layout.cell import synthesise
 from optra.layout.diffusion import GateColumn
 from optra.geometry import Rect
-from optra.netlist import read_cell
 from optra.tech import Tech
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -180,10 +178,10 @@ def covered(rect, rects):
 
 
 @pytest.mark.parametrize("name", ["op_mino3_1", "op_maj3_1"])
-def test_pin_metal2_is_in_its_port(name):
+def test_pin_metal2_is_in_its_port(name, built_layout):
     text = (ROOT / "lef" / f"{name}.lef").read_text()
     obs = lef_metal2(text.split("  OBS", 1)[1])
-    layout = synthesise(read_cell(ROOT / "cells" / f"{name}.cdl"), Tech())
+    layout = built_layout(name)
     pin_metal2 = [r for r in layout.shapes if r.layer == "Metal2" and r.net in layout.pins]
     print(f"check: {name}'s {len(pin_metal2)} Metal2 shapes of pin nets are in their LEF ports and not under OBS")
     for r in pin_metal2:

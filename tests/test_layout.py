@@ -20,8 +20,8 @@ def tech():
 
 
 @pytest.fixture(scope="module")
-def layouts(tech):
-    return {name: synthesise(read_cell(ROOT / "cells" / f"{name}.cdl"), tech) for name in LIMITS}
+def layouts(built_layout):
+    return {name: built_layout(name) for name in LIMITS}
 
 
 @pytest.mark.parametrize("name", sorted(LIMITS))
@@ -53,8 +53,9 @@ def test_committed_digests_match_build(layouts, tech):
     committed = dict(line.split() for line in (ROOT / "layout" / "digests.txt").read_text().splitlines()
                      if line and not line.startswith("#"))
     for name, layout in layouts.items():
-        print(f"checking {name}'s digest against layout/digests.txt")
+        print(f"checking {name}'s digest against layout/digests.txt and build/layout/{name}.digest")
         assert committed[name] == digest(to_gds(layout, tech))
+        assert (ROOT / "build" / "layout" / f"{name}.digest").read_text().strip() == committed[name]
 
 
 def test_register_that_does_not_fit_stops(tmp_path, capsys, tech):

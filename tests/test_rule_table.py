@@ -2,7 +2,6 @@
 
 import json
 import re
-import time
 import tomllib
 from pathlib import Path
 
@@ -198,13 +197,11 @@ def test_bad_table_is_named(tmp_path, make):
 # Live entries
 
 @pytest.fixture(scope="module")
-def baseline():
-    started = time.monotonic()
-    digests = build_digests(Tech())
+def baseline(built_layout):
+    tech = Tech()
+    digests = {name: digest(to_gds(built_layout(name), tech)) for name in CELLS}
     for name, result in digests.items():
-        print(f"\n  baseline {name}: {result}")
-        assert isinstance(result, str), f"{name}: baseline build failed: {result}"
-    print(f"  baseline built in {time.monotonic() - started:.1f} s")
+        print(f"\n  baseline {name}: {result}, from build/layout/{name}.pickle")
     return digests
 
 

@@ -156,13 +156,8 @@ def test_missing_file_fails(tmp_path, capsys):
     assert code == 2 and err == f"error: {path}: file not found\n"
 
 
-def test_listed_nets_agree_with_the_contacts():
-    from optra.layout.cell import synthesise
-    from optra.netlist import read_cell
-    from optra.tech import Tech
-
-    tech = Tech()
-    layout = synthesise(read_cell(Path(__file__).resolve().parents[1] / "cells" / "op_mino3_1.cdl"), tech)
+def test_listed_nets_agree_with_the_contacts(built_layout):
+    layout = built_layout("op_mino3_1")
     metal = [r for r in layout.shapes if r.layer == "Metal1"]
     contacts = [r for r in layout.shapes if r.layer == "ContD"]
     print(f"check: each of {len(layout.diffusion)} listed Activ pieces of op_mino3_1 carries the net of the "
