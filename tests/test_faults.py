@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from optra.__main__ import layout
+from optra.layout import place, route
 from optra.layout.cell import synthesise
 from optra.geometry import gap
 from optra.netlist import read_cell
@@ -19,19 +21,55 @@ def faults():
         return {f["name"]: f for f in tomllib.load(handle)["fault"]}
 
 
-@pytest.mark.parametrize("cell", ["op_mino3_1", "op_maj3_1"])
-def test_router_fault_meets_a_pair_at_exact_space(cell):
+def drc_cell(entry):
+    """The cell whose drc item a fault entry fails."""
+    check, _, cell = entry.get("fails", "").partition(":")
+    assert check == "drc" and cell, f"fault {entry['name']} fails {entry.get('fails')!r}, not drc:CELL"
+    return cell
+
+
+def side_gap(a, b):
+    """Horizontal gap of two shapes whose heights overlap, or None for shapes not side by side."""
+    if min(a.y1, b.y1) <= max(a.y0, b.y0):
+        return None
+    return max(a.x0 - b.x1, b.x0 - a.x1)
+
+
+def test_placement_fault_meets_a_pair_at_exact_space():
     tech = Tech()
-    print(f"checking that {cell} holds a Metal1 pair of two nets exactly M1.b ({tech.metal1_space} nm) apart")
-    layout = synthesise(read_cell(ROOT / "cells" / f"{cell}.cdl"), tech)
-    metal1 = [r for r in layout.shapes if r.layer == "Metal1" and r.net]
-    pairs = [(a, b) for i, a in enumerate(metal1) for b in metal1[i + 1:]
-             if a.net != b.net and gap(a, b) == tech.metal1_space]
-    closer = [(a, b) for i, a in enumerate(metal1) for b in metal1[i + 1:]
-              if a.net != b.net and gap(a, b) < tech.metal1_space]
-    print(f"  {len(pairs)} pairs at exactly {tech.metal1_space} nm, {len(closer)} closer")
-    assert pairs
+    cell = drc_cell(faults()["router_m1_space"])
+    print(f"checking that {cell} holds Metal1 of two nets in different columns side by side exactly M1.b "
+          f"({tech.metal1_space} nm) apart, and no pair closer")
+    drawn = synthesise(read_cell(ROOT / "cells" / f"{cell}.cdl"), tech)
+    metal1 = [r for r in drawn.shapes if r.layer == "Metal1" and r.net]
+    pairs = [(a, b) for i, a in enumerate(metal1) for b in metal1[i + 1:] if a.net != b.net]
+
+    # Shapes stacked in one column are spaced by the router's tracks, the rest by the column placement
+    exact = [(a, b) for a, b in pairs if not place.stacked(a, b) and side_gap(a, b) == tech.metal1_space]
+    closer = [(a, b) for a, b in pairs if gap(a, b) < tech.metal1_space]
+    print(f"  {len(exact)} pairs at exactly {tech.metal1_space} nm, {len(closer)} closer")
+    for a, b in exact:
+        print(f"  {a.net} ({a.x0},{a.y0};{a.x1},{a.y1}) and {b.net} ({b.x0},{b.y0};{b.x1},{b.y1})")
+    assert exact
     assert not closer
+
+
+@pytest.mark.parametrize("cell", ["op_mino3_1", "op_maj3_1"])
+def test_trunk_pitch_below_metal1_space_stops_the_cell(cell, tmp_path, monkeypatch, capsys):
+    stale = tmp_path / "gds" / f"{cell}.gds"
+    stale.parent.mkdir()
+    stale.write_text("left from an earlier run")
+
+    # Trunk pitch and the router's Metal1 space both follow route.metal1_space
+    monkeypatch.setattr(route, "metal1_space", lambda tech: tech.metal1_space - 5)
+    code = layout([cell], ROOT / "cells", tmp_path, Tech())
+    error = capsys.readouterr().err
+    print(f"checking that {cell} with trunks 5 nm closer than M1.b stops at the access count and leaves no GDS")
+    print("  " + error.strip())
+    assert code == 1
+    assert "keeps 0 access points" in error
+    assert not stale.exists()
+    assert not (tmp_path / "lef" / f"{cell}.lef").exists()
 
 
 def test_fault_patches_apply_and_say_so(tmp_path):
