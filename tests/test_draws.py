@@ -1,10 +1,14 @@
-# Drawing and search limit tests
+# Drawing, search, Liberty and characterisation limit tests
 
 import math
+import re
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
 
+from optra.char import char, datasheet, liberty, logic, measure
+from optra.char.liberty import Cell, Library, LibertyError, Pin, Table, Timing
 from optra.layout import devices, diffusion, route
 from optra.layout.diffusion import DiffColumn, Finger, GateColumn
 from optra.geometry import Rect, check_spacing
@@ -182,3 +186,180 @@ def test_gate_poly_reaches_contact_pad(tech):
             else:
                 print(f"check: N-only gate poly reaches up to {y + pad} for a contact at {y}")
                 assert (poly.y0, poly.y1) == (span[0] - tech.gate_poly_endcap, y + pad)
+
+
+def columns_of(name, tech):
+    fingers = diffusion.fold(read_cell(ROOT / name).devices, tech.max_finger)
+    return [diffusion.columns_from_order(order, ()) for order in diffusion.common_orders(fingers)]
+
+
+@pytest.mark.parametrize("name", ["cells/op_mino3_1.cdl", "cells/op_maj3_1.cdl", "tests/cases/nand2.cdl",
+                                  "tests/cases/three_inverters.cdl"])
+def test_strip_search_stops_inside_the_row(tech, name):
+    """The search for a strip's first gate steps back two columns while it finds a gate of the same row
+    there. Its bound start - 2 >= 0 never decides the result: every column list comes from
+    columns_from_order, which begins with a diffusion column and closes every gate with one, so at
+    start = 1 the column two back, read as the last column, is a diffusion column and the search stops
+    there too."""
+    orders = columns_of(name, tech)
+    print(f"check: each of the {len(orders)} column lists of {name} begins and ends with a diffusion column, "
+          f"and every strip starts at a gate of its own row")
+    assert orders
+    for columns in orders:
+        assert isinstance(columns[0], DiffColumn) and isinstance(columns[-1], DiffColumn)
+        for index, column in enumerate(columns):
+            if not isinstance(column, GateColumn):
+                continue
+            for row in ("n", "p"):
+                if getattr(column, row):
+                    start = devices._strip_id(columns, index, row)
+                    assert 1 <= start <= index
+                    assert isinstance(columns[start], GateColumn) and getattr(columns[start], row)
+
+
+# Liberty reader and writer
+
+def small_table(offset):
+    return Table([0.01, 0.1], [0.001, 0.01], [[offset, offset + 0.01], [offset + 0.02, offset + 0.03]])
+
+
+def buffer_library(comment="op_buf_1: made up for the reader tests"):
+    arc = Timing("A", "positive_unate", small_table(0.02), small_table(0.015), small_table(0.025),
+                 small_table(0.018), small_table(0.002), small_table(0.003))
+    pins = [Pin("A", "input", 0.002), Pin("X", "output", function="A", max_capacitance=0.3, timing=[arc])]
+    cell = Cell("op_buf_1", 4 * 0.48 * 3.78, [("!A", 50.0), ("A", 51.0)], pins, comment=comment)
+    return Library("optra_typ_1p20V_25C", 1, 1.2, 25, [cell], "python -m optra char")
+
+
+@pytest.mark.parametrize("name", ["draws_1220_no_value", "draws_1220_no_value_at_end"])
+def test_attribute_without_value_names_its_line(name):
+    path = CASES / f"{name}.lib"
+    print(f"\ncheck: {path.name} stops with LibertyError at line 5, attribute area has no value")
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"  read raised: {caught.value}")
+    assert str(caught.value) == f"{path}:5: attribute area has no value"
+
+
+def test_comment_text_runs_between_its_marks(tmp_path):
+    print("\ncheck: a comment's text runs from just after /* to just before */, with or without spaces")
+    root = liberty.parse("/*header*/\nlibrary (case_comments) {\n  /*tight*/\n  /* spaced */\n}\n", "inline")
+    print(f"  header {root.header}, comments {root.comments}")
+    assert root.header == ["header"]
+    assert root.comments == ["tight", " spaced "]
+
+    # Cell comment written without a space after its opening mark
+    library = buffer_library()
+    path = tmp_path / "tight.lib"
+    path.write_text(liberty.write(library).replace("/* op_buf_1", "/*op_buf_1"))
+    comment = liberty.read(path).cells[0].comment
+    print(f"  cell comment read back: {comment!r}")
+    assert comment == library.cells[0].comment
+
+
+def test_internal_power_needs_timing_of_its_pin(tmp_path):
+    path = CASES / "draws_1220_orphan_power.lib"
+    print(f"\ncheck: {path.name}, with internal_power from A, B and C but timing from A and B only, "
+          f"stops at the group of C")
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"  read raised: {caught.value}")
+    assert str(caught.value) == f"{path}:209: pin X has internal_power but no timing related to C"
+
+    print("check: a buffer, whose only internal_power has the timing of the same pin, reads back")
+    library = buffer_library()
+    again = tmp_path / "buffer.lib"
+    again.write_text(liberty.write(library))
+    (arc,) = liberty.read(again).cells[0].pins[1].timing
+    assert arc.related_pin == "A"
+    assert sum(arc.fall_power.values, []) == pytest.approx(sum(small_table(0.003).values, []))
+
+
+TABLE_FAULTS = [
+    ("a row missing", [[0.025, 0.035]]),
+    ("a row too many", [[0.025, 0.035], [0.045, 0.055], [0.065, 0.075]]),
+    ("a short row", [[0.025, 0.035], [0.045]]),
+    ("a long row", [[0.025, 0.035, 0.04], [0.045, 0.055]]),
+]
+
+
+@pytest.mark.parametrize("fault, values", TABLE_FAULTS, ids=[fault[0] for fault in TABLE_FAULTS])
+def test_writer_refuses_table_of_wrong_shape(fault, values):
+    library = buffer_library()
+    library.cells[0].pins[1].timing[0].cell_fall = Table([0.01, 0.1], [0.001, 0.01], values)
+    print(f"\ncheck: a 2x2 cell_fall table with {fault} is not written")
+    with pytest.raises(ValueError) as caught:
+        liberty.write(library)
+    print(f"  write raised: {caught.value}")
+    assert str(caught.value) == "op_buf_1 X from A cell_fall: values are not 2x2"
+
+
+# Characterisation limit and datasheet plot
+
+def documented_limit_ns():
+    found = re.search(r"runs to its (\d+) ns limit", (ROOT / "doc" / "budget.md").read_text())
+    assert found, "doc/budget.md gives no transient limit"
+    return int(found.group(1))
+
+
+def test_unsettled_run_stops_at_documented_limit(monkeypatch):
+    limit = documented_limit_ns()
+    corner = char.corners()[0]
+    netlist = CASES / "draws_1220_unsettled.spice"
+    monkeypatch.setattr(char, "extracted", lambda cell, folder=None: netlist)
+    cell = read_cell(ROOT / "cells" / "op_maj3_1.cdl")
+    output = cell.outputs[0]
+    arc = logic.arcs(cell.inputs, output, logic.truth_table(cell)[output])[0]
+    job = char.table_job(corner, "op_maj3_1", arc, arc.side_states[0], transitions=[0.01], loads=[0.001],
+                         suffix="_unsettled")
+    print(f"\ncheck: an output held at half the supply runs to the {limit} ns limit of doc/budget.md, "
+          f"and characterisation stops naming that limit")
+    with pytest.raises(char.CharError) as caught:
+        char.run_job(job)
+    message = str(caught.value)
+    print(f"  run_job raised: {message}")
+    assert message.endswith(f"/{job.runs[0].name}.dat: {arc.output} did not settle within {limit} ns")
+
+    # Both runs of the deck end at the limit
+    folder = ROOT / "build" / "char" / corner.name / "op_maj3_1" / job.name
+    for run in job.runs:
+        data = measure.read_wrdata(folder / f"{run.name}.dat", run.vectors)
+        last = data["time"][-1] * 1e9
+        print(f"  {run.name}: last sample at {last:.4f} ns, {arc.output} at {data[run.vectors[1]][-1]:.3f} V")
+        assert last == pytest.approx(limit, abs=1e-3)
+
+
+def plot_parts(svg):
+    """Frame top and bottom, the points of every polyline, and the delay axis labels with their y."""
+    space = {"svg": "http://www.w3.org/2000/svg"}
+    root = ElementTree.fromstring(svg)
+    frame = root.find("svg:rect", space)
+    top = float(frame.get("y"))
+    bottom = top + float(frame.get("height"))
+    lines = [[tuple(float(v) for v in point.split(",")) for point in line.get("points").split()]
+             for line in root.findall("svg:polyline", space)]
+    labels = [(float(text.text), float(text.get("y"))) for text in root.findall("svg:text", space)
+              if text.get("text-anchor") == "end"]
+    return top, bottom, lines, labels
+
+
+@pytest.mark.parametrize("slowest", [0.12, 0.215, 0.42, 2.7])
+def test_delay_plot_stays_in_its_frame(slowest):
+    loads = [0.001, 0.005, 0.015, 0.035, 0.075, 0.15, 0.3]
+    slow = [slowest * (0.2 + 0.8 * k / 6) for k in range(7)]
+    fast = [slowest * 0.5 * k / 6 for k in range(7)]
+    for series in ([("slow", "#b03a2e", slow), ("fast", "#1f4e9c", fast)],
+                   [("fast", "#1f4e9c", fast), ("slow", "#b03a2e", slow)]):
+        print(f"\ncheck: delays up to {slowest} ns, series {series[0][0]} first, plot inside the frame, "
+              f"zero on its bottom edge and rising upwards")
+        top, bottom, lines, labels = plot_parts(datasheet.svg_plot("op_buf_1", series, loads))
+        print(f"  frame from y {top} to {bottom}, axis labels {[text for text, _ in labels]}")
+        for (_, _, values), points in zip(series, lines):
+            ys = [y for _, y in points]
+            assert all(top <= y <= bottom for y in ys), f"points at y {ys}"
+            assert all(a > b for a, b in zip(ys, ys[1:]))
+        assert lines[[name for name, _, _ in series].index("fast")][0][1] == pytest.approx(bottom, abs=0.05)
+
+        # Axis from zero at the bottom to at least the slowest delay at the top
+        assert labels[0][0] == 0 and labels[0][1] - 4 == pytest.approx(bottom, abs=0.05)
+        assert labels[-1][0] >= slowest and labels[-1][1] - 4 == pytest.approx(top, abs=0.05)

@@ -1,5 +1,6 @@
 """Datasheets from the Liberty views and the kit's own tables"""
 
+import math
 from itertools import product
 from pathlib import Path
 
@@ -120,13 +121,21 @@ def function_rows(cell):
     return rows
 
 
+def axis_top(slowest):
+    """Top of the delay axis: 10% above the slowest delay, rounded up to one significant digit below 1 ns."""
+    wanted = slowest * 1.1
+    if wanted >= 1:
+        return round(wanted + 0.5)
+    exponent = math.floor(math.log10(wanted))
+    return float(f"{math.ceil(round(wanted / 10 ** exponent, 9)) * 10 ** exponent:.1g}")
+
+
 def svg_plot(name, series, loads):
     """Delay against load, one polyline per series of (label, colour, [ns])."""
     width, height, left, bottom, top, right = 620, 300, 60, 40, 20, 230
     span_x = width - left - right
     span_y = height - top - bottom
-    most = max(max(values) for _, _, values in series)
-    most = float(f"{most * 1.1:.1g}") if most * 1.1 < 1 else round(most * 1.1 + 0.5)
+    most = axis_top(max(max(values) for _, _, values in series))
 
     def px(load):
         return left + span_x * load / loads[-1]
