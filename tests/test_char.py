@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.char import char, datasheet, liberty, logic, measure
+from optra.char import char, datasheet, liberty, logic, measure, verilog
 from optra.netlist import read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,3 +107,214 @@ def test_kit_composite_matches_hand_calculation():
     delay, _ = datasheet.path_figures("typ_1p20V_25C", path, transition, load, False, 1.2)
     assert delay == pytest.approx(by_hand)
     assert delay > stage
+
+
+# Non-unate arcs of a multiplexer
+
+POSITIVE = (("A0", 0), ("A1", 1))
+NEGATIVE = (("A0", 1), ("A1", 0))
+
+
+@pytest.fixture
+def mux_root(tmp_path, monkeypatch):
+    """A project root whose cells/ holds tests/cases/mux2.cdl."""
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "mux2.cdl").write_text((CASES / "mux2.cdl").read_text())
+    monkeypatch.setattr(char, "ROOT", tmp_path)
+    return tmp_path
+
+
+def select_arc():
+    cell = read_cell(CASES / "mux2.cdl")
+    return next(arc for arc in logic.arcs(cell.inputs, "X", logic.truth_table(cell)["X"]) if arc.pin == "S")
+
+
+def test_mux_jobs_watch_the_output_edge_of_each_side_state(corner, mux_root):
+    print("\ncheck: mux2 gets one table job for each arc and side state, then its pins job")
+    jobs = char.jobs_for(["mux2"], [corner])
+    names = [job.name for job in jobs]
+    print(f"  {', '.join(names)}")
+    assert names == ["A0_X_A10_S0", "A0_X_A11_S0", "A1_X_A00_S1", "A1_X_A01_S1", "S_X_A00_A11", "S_X_A01_A10",
+                     "pins"]
+
+    print("check: a rising S moves X up in !A0*A1 and down in A0*!A1, and a falling S the other way")
+    select = {job.state: job for job in jobs if job.kind == "table" and job.arc.pin == "S"}
+    assert set(select) == {POSITIVE, NEGATIVE}
+    for state, rises_with_s in ((POSITIVE, True), (NEGATIVE, False)):
+        job = select[state]
+        assert job.arc.sense == "non_unate"
+        assert len(job.runs) == 2 * len(char.TRANSITIONS) * len(char.LOADS)
+        for run in job.runs:
+            s_rising = run.levels["S"] == (0, 1)
+            assert run.levels["A0"] == (state[0][1],) * 2 and run.levels["A1"] == (state[1][1],) * 2
+            assert run.watch == ("X", s_rising == rises_with_s), f"{job.name} {run.name}"
+        print(f"  {job.name}: p00r watches X {'rising' if job.runs[0].watch[1] else 'falling'}")
+
+    print("check: the unate arcs from A0 and A1 watch X rising on a rising input in both side states")
+    for job in jobs:
+        if job.kind == "table" and job.arc.pin != "S":
+            assert all(run.watch[1] == (run.levels[job.arc.pin] == (0, 1)) for run in job.runs)
+
+
+@pytest.mark.parametrize("name", ["op_maj3_1", "op_mino3_1"])
+def test_voter_jobs_watch_the_unate_edge(corner, name):
+    positive = name == "op_maj3_1"
+    print(f"\ncheck: every table run of {name} watches the output {'with' if positive else 'against'} the input edge")
+    jobs = [job for job in char.jobs_for([name], [corner]) if job.kind == "table"]
+    assert len(jobs) == 6
+    for job in jobs:
+        assert job.arc.sense == ("positive_unate" if positive else "negative_unate")
+        for run in job.runs:
+            assert run.watch[1] == ((run.levels[job.arc.pin] == (0, 1)) == positive), f"{job.name} {run.name}"
+
+
+@pytest.mark.parametrize("state", [(("A0", 1), ("A1", 1)), (("A0", 0), ("A1", 0))], ids=["both_high", "both_low"])
+def test_table_job_refuses_a_state_that_holds_the_output(corner, state):
+    arc = select_arc()
+    print(f"\ncheck: a table of S to X in {state}, where X cannot move, is refused with the cell and the arc")
+    with pytest.raises(char.CharError) as caught:
+        char.table_job(corner, "mux2", arc, state)
+    print(f"  table_job raised: {caught.value}")
+    assert str(caught.value).startswith("mux2: arc S to X: ")
+    assert "is not a side state that sensitises S to X" in str(caught.value)
+
+
+def test_jobs_in_one_folder_are_refused(corner):
+    arc = select_arc()
+    jobs = [char.table_job(corner, "mux2", arc, POSITIVE), char.table_job(corner, "mux2", arc, NEGATIVE),
+            char.table_job(corner, "mux2", arc, POSITIVE)]
+    print("\ncheck: two jobs of one cell and corner with one folder stop before any simulation")
+    with pytest.raises(char.CharError) as caught:
+        char.check_jobs(jobs)
+    print(f"  check_jobs raised: {caught.value}")
+    assert str(caught.value).startswith("mux2: arc S to X in side state A0=0 A1=1 and arc S to X")
+    assert char.check_jobs(jobs[:2]) == jobs[:2]
+
+
+# Case, words the message must hold
+STOPPED = [
+    ("wrdata_settled_first_sample", "stopped at 0 ps after 1 sample, before the input edge at 20 ps"),
+    ("wrdata_settled_before_edge", "stopped at 20 ps after 3 samples, before the input edge at 20 ps"),
+    ("wrdata_stopped_after_edge", "no falling crossing of 0.6"),
+]
+
+
+@pytest.mark.parametrize("case, words", STOPPED, ids=[case[0] for case in STOPPED])
+def test_run_stopped_before_its_output_edge_names_the_run(corner, tmp_path, case, words):
+    job = char.table_job(corner, "mux2", select_arc(), NEGATIVE, transitions=[0.01], loads=[0.001])
+    (tmp_path / "p00r.dat").write_text((CASES / f"{case}.dat").read_text())
+    print(f"\ncheck: {case}.dat as run p00r of {job.name} stops with CharError naming the folder and run")
+    with pytest.raises(char.CharError) as caught:
+        char.measure_table(job, tmp_path)
+    message = str(caught.value)
+    print(f"  measure_table raised: {message}")
+    assert message.startswith(f"{tmp_path}/p00r.dat: run p00r of mux2 S_X_A01_A10")
+    assert words in message
+
+
+def made_up_results(job, bias):
+    """Results of every run of a table job, with values that differ by grid point, edge and state."""
+    results = {}
+    for i, _ in enumerate(char.TRANSITIONS):
+        for j, _ in enumerate(char.LOADS):
+            for edge in "rf":
+                # The bias makes each state the slower one at some points and the faster at others
+                value = 0.1 + 0.01 * i + 0.001 * j + (0.0001 if edge == "r" else 0.0002) + bias * (-1) ** (i + j)
+                results[f"p{i}{j}{edge}"] = {"delay": value, "transition": value / 2, "energy": value / 10}
+    return results
+
+
+def test_mux_view_writes_conditional_groups(corner, mux_root):
+    jobs = char.jobs_for(["mux2"], [corner])
+    for job in jobs:
+        if job.kind == "table":
+            job.results = made_up_results(job, 0.005 if job.state == POSITIVE else -0.005)
+    pins = next(job for job in jobs if job.kind == "pins")
+    pins.results = {run.name: {"leakage": 100.0} if run.op else {"capacitance": 0.002} for run in pins.runs}
+    select = {job.state: job.results for job in jobs if job.kind == "table" and job.arc.pin == "S"}
+
+    print("\ncheck: the mux view has one group from A0, one from A1 and three from S, two of them conditional")
+    view = char.cell_view("mux2", jobs, 18.144)
+    timing = next(pin for pin in view.pins if pin.name == "X").timing
+    found = [(t.related_pin, t.sense, t.when, t.sdf_cond) for t in timing]
+    for group in found:
+        print(f"  {group}")
+    assert found == [
+        ("A0", "positive_unate", None, None),
+        ("A1", "positive_unate", None, None),
+        ("S", "non_unate", None, None),
+        ("S", "positive_unate", "!A0*A1", "A0 == 1'b0 && A1 == 1'b1"),
+        ("S", "negative_unate", "A0*!A1", "A0 == 1'b1 && A1 == 1'b0"),
+    ]
+
+    print("check: each conditional group reads its own state's table at the input edge that moves X that way")
+    positive, negative = timing[3], timing[4]
+    assert positive.cell_rise.values == char.grid_table(select[POSITIVE], "r", "delay").values
+    assert positive.cell_fall.values == char.grid_table(select[POSITIVE], "f", "delay").values
+    assert negative.cell_rise.values == char.grid_table(select[NEGATIVE], "f", "delay").values
+    assert negative.cell_fall.values == char.grid_table(select[NEGATIVE], "r", "delay").values
+    assert negative.rise_power.values == char.grid_table(select[NEGATIVE], "f", "energy").values
+
+    print("check: the group without a condition holds the slower of both states, point by point, for X rising")
+    default = timing[2]
+    rise = [[max(a, b) for a, b in zip(row_p, row_n)] for row_p, row_n in
+            zip(positive.cell_rise.values, negative.cell_rise.values)]
+    assert default.cell_rise.values == rise
+    assert default.rise_transition.values == [[max(a, b) for a, b in zip(p, n)] for p, n in
+                                              zip(positive.rise_transition.values, negative.rise_transition.values)]
+    assert default.fall_power.values == [[max(a, b) for a, b in zip(p, n)] for p, n in
+                                         zip(positive.fall_power.values, negative.fall_power.values)]
+    assert any(p > n for p, n in zip(positive.cell_rise.values[0], negative.cell_rise.values[0]))
+    assert any(p < n for p, n in zip(positive.cell_rise.values[0], negative.cell_rise.values[0]))
+
+    print("check: the Liberty text has when and sdf_cond in the timing groups and when in the energy groups")
+    library = liberty.Library("optra_test", 1, corner.vdd, corner.temp, [view], "python -m optra char", "")
+    text = liberty.write(library)
+    assert text.count("        related_pin : \"S\";\n        timing_sense : non_unate;") == 1
+    assert ('        related_pin : "S";\n        sdf_cond : "A0 == 1\'b0 && A1 == 1\'b1";\n'
+            '        timing_sense : positive_unate;\n        timing_type : combinational;\n'
+            '        when : "!A0*A1";\n') in text
+    assert '        related_pin : "S";\n        when : "A0*!A1";\n        rise_power (' in text
+    assert text.count('when : "!A0*A1";') == 2 and text.count('when : "A0*!A1";') == 2
+
+    print("check: the Verilog model keeps one path from S, from the group without a condition")
+    model = verilog.module(view, view, "python -m optra char")
+    paths = verilog.read_specify(model)
+    print(f"  {sorted(paths.items())}")
+    assert paths[("S", "X")] == ("non_unate", round(default.cell_rise.values[3][3], 3),
+                                 round(default.cell_fall.values[3][3], 3))
+    assert len(paths) == 3
+
+
+def test_mux_view_without_a_table_of_a_state_stops(corner, mux_root):
+    jobs = [job for job in char.jobs_for(["mux2"], [corner]) if job.state != NEGATIVE]
+    for job in jobs:
+        if job.kind == "table":
+            job.results = made_up_results(job, 0.0)
+    pins = next(job for job in jobs if job.kind == "pins")
+    pins.results = {run.name: {"leakage": 100.0} if run.op else {"capacitance": 0.002} for run in pins.runs}
+    print("\ncheck: a view whose jobs lack the table of one side state stops naming the cell, arc and state")
+    with pytest.raises(char.CharError) as caught:
+        char.cell_view("mux2", jobs, 18.144)
+    print(f"  cell_view raised: {caught.value}")
+    assert str(caught.value) == "mux2: arc S to X has no table for side state A0=1 A1=0"
+
+
+def test_mux_split_tables_in_ngspice(corner, mux_root, monkeypatch):
+    # ngspice takes the kit's devices only as subcircuit calls, so the CDL's MOS lines become X lines here
+    netlist = mux_root / "mux2.spice"
+    lines = (CASES / "mux2.cdl").read_text().splitlines()
+    netlist.write_text("\n".join("X" + line if line.startswith("M") else line for line in lines) + "\n")
+    monkeypatch.setattr(char, "extracted", lambda cell, folder=None: netlist)
+    arc = select_arc()
+    print("\ncheck: ngspice runs both split tables of S to X on mux2's CDL, X moving as each state says")
+    for state, rises_with_s in ((POSITIVE, True), (NEGATIVE, False)):
+        job = char.table_job(corner, "mux2", arc, state, transitions=[0.01], loads=[0.001, 0.15])
+        found = char.run_job(job)
+        for run in job.runs:
+            figures = found[run.name]
+            print(f"  {job.name} {run.name}: X {'rising' if figures['out_rising'] else 'falling'}, "
+                  f"delay {figures['delay'] * 1000:.1f} ps, transition {figures['transition'] * 1000:.1f} ps")
+            assert figures["out_rising"] == ((run.levels["S"] == (0, 1)) == rises_with_s)
+            assert 0 < figures["delay"] < 1 and 0 < figures["transition"] < 1
+        assert found["p01r"]["delay"] > found["p00r"]["delay"]

@@ -250,3 +250,88 @@ def test_lookup_outside_the_grid_says_so():
     assert not liberty.inside(table, transition, load)
     assert not liberty.inside(table, table.index_1[0], table.index_2[0] / 2)
     assert found == pytest.approx(by_hand, rel=1e-12)
+
+
+# Conditional groups of a non-unate arc
+
+MUX_GROUPS = [
+    ("A0", "positive_unate", None, None),
+    ("S", "non_unate", None, None),
+    ("S", "positive_unate", "!A0*A1", "A0 == 1'b0 && A1 == 1'b1"),
+    ("S", "negative_unate", "A0*!A1", "A0 == 1'b1 && A1 == 1'b0"),
+]
+
+
+def made_up_mux():
+    pins = [Pin(p, "input", 0.0028, 0.0029, 0.0027) for p in ("A0", "A1", "S")]
+    arcs = []
+    for k, (related, sense, when, sdf_cond) in enumerate(MUX_GROUPS):
+        arc = made_up_arc(related, sense, 0.002 * k)
+        arc.when, arc.sdf_cond = when, sdf_cond
+        arcs.append(arc)
+    pins.append(Pin("X", "output", function="(A0*!S)+(A1*S)", max_capacitance=0.3, timing=arcs))
+    leakage = [("!A0*!A1*!S", 60.0), ("A0*A1*S", 70.0)]
+    cell = Cell("mux2", 18.144, leakage, pins)
+    return Library("optra_typ_1p20V_25C", 1, 1.2, 25, [cell], "python -m optra char", "")
+
+
+def test_conditional_groups_round_trip(tmp_path):
+    print("\ncheck: timing groups with when and sdf_cond, and energy groups with when, read back and write again alike")
+    first = liberty.write(made_up_mux())
+    path = tmp_path / "mux.lib"
+    path.write_text(first)
+    again = liberty.read(path)
+    assert liberty.write(again) == first
+    timing = again.cells[0].pins[3].timing
+    found = [(t.related_pin, t.sense, t.when, t.sdf_cond) for t in timing]
+    for group in found:
+        print(f"  {group}")
+    assert found == MUX_GROUPS
+    print("check: each energy group is paired with the timing group of its own condition")
+    written = made_up_mux().cells[0].pins[3].timing
+    for read, made in zip(timing, written):
+        assert read.rise_power.values[3] == pytest.approx(made.rise_power.values[3], rel=5e-6)
+    assert timing[2].rise_power.values != timing[3].rise_power.values
+    print("check: a group without a condition writes neither when nor sdf_cond")
+    plain = first[first.index('related_pin : "A0"'):first.index("cell_rise")]
+    assert "when" not in plain and "sdf_cond" not in plain
+
+
+# Change to the written mux text, words the message must hold
+MUX_FAULTS = [
+    ("sdf_cond_without_when", ('        when : "A0*!A1";\n        cell_rise', '        cell_rise'),
+     "timing related to S has sdf_cond without when"),
+    ("repeated_when", ('when : "A0*!A1";\n        cell_rise', 'when : "!A0*A1";\n        cell_rise'),
+     "two timing groups related to S when !A0*A1"),
+    ("energy_when_missing", ('related_pin : "S";\n        when : "A0*!A1";\n        rise_power',
+                             'related_pin : "S";\n        rise_power'),
+     "two internal_power groups related to S"),
+    ("energy_when_other", ('related_pin : "S";\n        when : "A0*!A1";\n        rise_power',
+                           'related_pin : "S";\n        when : "A0*A1";\n        rise_power'),
+     "no internal_power related to S when A0*!A1"),
+]
+
+
+@pytest.mark.parametrize("name, change, words", MUX_FAULTS, ids=[case[0] for case in MUX_FAULTS])
+def test_bad_conditional_groups_are_named(tmp_path, name, change, words):
+    text = liberty.write(made_up_mux())
+    old, new = change
+    assert text.count(old) == 1
+    path = tmp_path / f"{name}.lib"
+    path.write_text(text.replace(old, new))
+    print(f"\ncheck: {name} stops the reader with LibertyError ({words})")
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"  read raised: {caught.value}")
+    assert str(caught.value).startswith(f"{path}:")
+    assert words in str(caught.value)
+
+
+def test_sdf_cond_without_when_is_not_written():
+    library = made_up_mux()
+    library.cells[0].pins[3].timing[2].when = None
+    print("\ncheck: the writer refuses an sdf_cond without a when")
+    with pytest.raises(ValueError) as caught:
+        liberty.write(library)
+    print(f"  write raised: {caught.value}")
+    assert "mux2 X from S: sdf_cond" in str(caught.value)

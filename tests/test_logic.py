@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from optra.char.logic import Arc, LogicError, arcs, evaluate, expression_value, function, truth_table, when
+from optra.char.logic import (Arc, LogicError, arcs, evaluate, expression_value, function, sdf_condition,
+                              state_sense, timing_groups, truth_table, when)
 from optra.netlist import Device, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +23,7 @@ CELLS = [
     ("cells/op_mino3_1.cdl", "Y", lambda a, b, c: 1 - majority(a, b, c), "!((A*B)+(A*C)+(B*C))"),
     ("cells/op_maj3_1.cdl", "X", majority, "(A*B)+(A*C)+(B*C)"),
     ("tests/cases/nand2.cdl", "Y", lambda a, b: 1 - (a & b), "!(A*B)"),
+    ("tests/cases/mux2.cdl", "X", lambda a0, a1, s: a1 if s else a0, "(A0*!S)+(A1*S)"),
 ]
 CELL_IDS = [Path(case[0]).stem for case in CELLS]
 
@@ -74,6 +76,10 @@ def test_majority_arcs(path, sense):
     for arc in found:
         print(f"  {arc.pin} -> {arc.output} {arc.sense} when {', '.join(when(s) for s in arc.side_states)}")
     assert found == expected
+    print("check: each unate arc is one timing group over both side states, without a condition")
+    for arc in found:
+        assert timing_groups(arc) == [(sense, arc.side_states, ())]
+        assert [state_sense(arc, state) for state in arc.side_states] == [sense, sense]
 
 
 def test_nand2_arcs():
@@ -88,20 +94,81 @@ def test_nand2_arcs():
     ]
 
 
-@pytest.mark.parametrize("name, rule, expected", [
-    ("xor", lambda a, b: a ^ b, "(A*!B)+(!A*B)"),
-    ("xnor", lambda a, b: 1 - (a ^ b), "(A*B)+(!A*!B)"),
+@pytest.mark.parametrize("name, rule, expected, senses", [
+    ("xor", lambda a, b: a ^ b, "(A*!B)+(!A*B)", ["positive_unate", "negative_unate"]),
+    ("xnor", lambda a, b: 1 - (a ^ b), "(A*B)+(!A*!B)", ["negative_unate", "positive_unate"]),
 ])
-def test_xor_column_is_non_unate(name, rule, expected):
+def test_xor_column_is_non_unate(name, rule, expected, senses):
     print(f"\ncheck: {name} column gives non_unate arcs on both inputs and the function {expected}")
     column = column_of(["A", "B"], rule)
     found = arcs(["A", "B"], "Y", column)
     assert [arc.sense for arc in found] == ["non_unate", "non_unate"]
     assert found[0].side_states == ((("B", 0),), (("B", 1),))
     assert found[1].side_states == ((("A", 0),), (("A", 1),))
+    print(f"check: the split arcs of {name} are {' then '.join(senses)} in the other input's states 0 then 1")
+    for arc in found:
+        assert [part.sense for part in arc.split] == senses
+        assert [part.side_states for part in arc.split] == [(state,) for state in arc.side_states]
+        assert [state_sense(arc, state) for state in arc.side_states] == senses
     text = function(["A", "B"], column)
     print(f"  function: {text}")
     assert text == expected
+
+
+def test_mux2_select_arc_splits_by_side_state():
+    cell = read_cell(CASES / "mux2.cdl")
+    print("\ncheck: mux2 has unate arcs from A0 and A1 and a non_unate arc from S split into two side states")
+    found = arcs(cell.inputs, "X", truth_table(cell)["X"])
+    positive, negative = (("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))
+    assert found == [
+        Arc("A0", "X", "positive_unate", ((("A1", 0), ("S", 0)), (("A1", 1), ("S", 0)))),
+        Arc("A1", "X", "positive_unate", ((("A0", 0), ("S", 1)), (("A0", 1), ("S", 1)))),
+        Arc("S", "X", "non_unate", (positive, negative),
+            (Arc("S", "X", "positive_unate", (positive,)), Arc("S", "X", "negative_unate", (negative,)))),
+    ]
+
+    print("check: S to X is written as a group over both states and a conditional group for each")
+    groups = timing_groups(found[2])
+    for sense, states, condition in groups:
+        print(f"  {sense} over {states}" + (f" when {when(condition)} sdf_cond {sdf_condition(condition)}"
+                                            if condition else " without a condition"))
+    assert groups == [
+        ("non_unate", (positive, negative), ()),
+        ("positive_unate", (positive,), positive),
+        ("negative_unate", (negative,), negative),
+    ]
+    assert [when(condition) for _, _, condition in groups[1:]] == ["!A0*A1", "A0*!A1"]
+    assert [sdf_condition(condition) for _, _, condition in groups[1:]] == [
+        "A0 == 1'b0 && A1 == 1'b1", "A0 == 1'b1 && A1 == 1'b0"]
+
+
+@pytest.mark.parametrize("state", [(("A0", 1), ("A1", 1)), (("A0", 0), ("A1", 0)), (("A0", 0),), ()],
+                         ids=["both_high", "both_low", "short", "empty"])
+def test_state_sense_of_a_state_that_does_not_sensitise_raises(state):
+    cell = read_cell(CASES / "mux2.cdl")
+    arc = arcs(cell.inputs, "X", truth_table(cell)["X"])[2]
+    print(f"\ncheck: the sense of S to X in {state} stops with LogicError, since that state holds X")
+    with pytest.raises(LogicError) as caught:
+        state_sense(arc, state)
+    print(f"  state_sense raised: {caught.value}")
+    assert "is not a side state that sensitises S to X" in str(caught.value)
+
+
+def test_non_unate_arc_without_its_split_raises():
+    arc = Arc("A", "Y", "non_unate", ((("B", 0),), (("B", 1),)))
+    print("\ncheck: a non_unate arc that lacks the unate arc of a side state stops with LogicError")
+    with pytest.raises(LogicError) as caught:
+        state_sense(arc, (("B", 1),))
+    print(f"  state_sense raised: {caught.value}")
+    assert "no unate split arc for B=1" in str(caught.value)
+
+
+@pytest.mark.parametrize("state", [(), (("A", 2),), (("A", 1), ("A", 0))], ids=["empty", "value_two", "repeated_pin"])
+def test_bad_sdf_condition_state_raises(state):
+    print(f"\ncheck: sdf_condition of {state!r} stops with LogicError")
+    with pytest.raises(LogicError) as caught:
+        sdf_condition(state)
+    print(f"  sdf_condition raised: {caught.value}")
 
 
 def test_arcs_skip_inputs_without_effect():

@@ -27,8 +27,10 @@ INDEX_REASON = (
     "from 1 fF (one small gate input) to 0.3 pF (the kit's max_capacitance for its X1 cells). Both are spaced "
     "by about a factor of two, so that linear interpolation follows the bend of the delay at light loads.")
 
-# Largest maximum time step whose delays agree within 0.5 ps with a 1 ps step (doc/budget.md)
+# Cheapest simulator setting whose delays and transitions agree within 0.5 ps, and whose energies agree
+# within 1%, with a 1 ps step at reltol 1e-4 (doc/budget.md)
 STEP_PS = 5
+OPTIONS = {"reltol": 3e-3, "vntol": 1e-5, "abstol": 1e-10, "trtol": 7}
 START_PS = 20
 SETTLE = 0.01
 TSTOP_NS = 200
@@ -73,6 +75,7 @@ class Job:
     state: tuple = ()
     step_ps: float = STEP_PS
     results: dict = field(default_factory=dict)
+    options: dict = field(default_factory=lambda: dict(OPTIONS))
 
 
 def corners(path=LIMITS):
@@ -145,6 +148,7 @@ def deck(job, netlist, ports):
         f".include {netlist}",
         ".param " + " ".join(f"{name}={values[name]:.6g}" for name in params),
         f".temp {corner.temp:g}",
+        option_line(job.options),
         "VDD n_vdd 0 {vdd}",
         "VSS n_vss 0 0",
     ]
@@ -155,7 +159,7 @@ def deck(job, netlist, ports):
     for pin in cell.outputs:
         lines.append(f"C{pin} n_{pin.lower()} 0 {{cload}}")
     lines.append("X1 " + " ".join(f"n_{p.lower()}" for p in ports) + f" {job.cell}")
-    lines += [".control", "set num_threads=1", "option reltol=1e-4"]
+    lines += [".control", "set num_threads=1"]
     for run in job.runs:
         lines += [f"* {run.name}"]
         lines.append(f"alterparam tfull={ramp(run.transition) if run.transition else 1e-3:.6g}n")
@@ -180,9 +184,17 @@ def deck(job, netlist, ports):
     return "\n".join(lines)
 
 
+def option_line(options):
+    """Simulator options as a netlist card, because reset drops the options set by a control line."""
+    return ".options " + " ".join(f"{name}={value:g}" for name, value in options.items())
+
+
 def table_job(corner, cell, arc, state, step_ps=STEP_PS, transitions=TRANSITIONS, loads=LOADS, suffix=""):
     """Both input edges at every grid point of one arc in one side state."""
-    positive = arc.sense == "positive_unate"
+    try:
+        positive = logic.state_sense(arc, state) == "positive_unate"
+    except logic.LogicError as error:
+        raise CharError(f"{cell}: arc {arc.pin} to {arc.output}: {error}") from None
     runs = []
     side = dict(state)
     for i, transition in enumerate(transitions):
@@ -257,29 +269,44 @@ def measure_table(job, folder):
     """Delay, transition and internal energy of every run of a table job."""
     vdd = job.corner.vdd
     arc = job.arc
+    start = START_PS * 1e-12
     found = {}
     for run in job.runs:
+        path = folder / f"{run.name}.dat"
         names = [f"v(n_{arc.pin.lower()})", f"v(n_{arc.output.lower()})", "i(vdd)"]
-        data = measure.read_wrdata(folder / f"{run.name}.dat", names)
+        data = measure.read_wrdata(path, names)
         t, vin, vout = data["time"], data[names[0]], data[names[1]]
         supply = [-i for i in data["i(vdd)"]]
         in_rising = run.levels[arc.pin][1] == 1
         out_rising = run.watch[1]
+
+        # A stop condition met before the input moves leaves no edge to measure: the output already sat
+        # at the rail it was meant to reach, so the side state or the expected output edge is wrong
+        if t[-1] <= start:
+            samples = f"{len(t)} sample" + ("s" if len(t) > 1 else "")
+            raise CharError(f"{path}: run {run.name} of {job.cell} {job.name} stopped at {t[-1] * 1e12:g} ps "
+                            f"after {samples}, before the input edge at {START_PS} ps, because {arc.output} "
+                            f"already met its stop condition ({'rising' if out_rising else 'falling'} edge)")
+
         # The stop condition ends a run once the output passes 99% of its swing; a run cut at the end
         # of its time instead never settled
         reached = vout[-1] >= (1 - SETTLE) * vdd if out_rising else vout[-1] <= SETTLE * vdd
         if not reached:
-            raise CharError(f"{folder}/{run.name}.dat: {arc.output} did not settle within {TSTOP_NS} ns")
-        start = START_PS * 1e-12
-        energy = measure.switching_energy(t, supply, vdd, start, t[-1], supply[0])
-        if out_rising:
-            energy -= run.load * 1e-12 * vdd * vdd
-        found[run.name] = {
-            "delay": measure.delay(t, vin, vout, vdd, in_rising, out_rising, after=start) * 1e9,
-            "transition": measure.transition(t, vout, vdd, out_rising, after=start) * 1e9,
-            "energy": energy * 1e12,
-            "out_rising": out_rising,
-        }
+            raise CharError(f"{path}: {arc.output} did not settle within {TSTOP_NS} ns")
+
+        # Measure delay, transition and energy
+        try:
+            energy = measure.switching_energy(t, supply, vdd, start, t[-1], supply[0])
+            if out_rising:
+                energy -= run.load * 1e-12 * vdd * vdd
+            found[run.name] = {
+                "delay": measure.delay(t, vin, vout, vdd, in_rising, out_rising, after=start) * 1e9,
+                "transition": measure.transition(t, vout, vdd, out_rising, after=start) * 1e9,
+                "energy": energy * 1e12,
+                "out_rising": out_rising,
+            }
+        except measure.MeasureError as error:
+            raise CharError(f"{path}: run {run.name} of {job.cell} {job.name}: {error}") from None
     return found
 
 
@@ -316,6 +343,25 @@ def arc_states(name):
                 yield arc, state
 
 
+def check_jobs(jobs):
+    """Stop before any simulation when two jobs of one cell and corner would share a folder."""
+    seen = {}
+    for job in jobs:
+        key = (job.corner.name, job.cell, job.name)
+        if key in seen:
+            first = seen[key]
+            raise CharError(f"{job.cell}: {_job_text(first)} and {_job_text(job)} would both run in "
+                            f"build/char/{job.corner.name}/{job.cell}/{job.name}")
+        seen[key] = job
+    return jobs
+
+
+def _job_text(job):
+    if job.kind != "table":
+        return f"the {job.kind} job"
+    return f"arc {job.arc.pin} to {job.arc.output} in side state {logic.state_text(job.state)}"
+
+
 def jobs_for(cells, corner_list, step_ps=STEP_PS):
     """Every job, in a fixed order: corner, cell, tables of each arc and side state, then pins."""
     jobs = []
@@ -323,7 +369,7 @@ def jobs_for(cells, corner_list, step_ps=STEP_PS):
         for name in cells:
             jobs += [table_job(corner, name, arc, state, step_ps) for arc, state in arc_states(name)]
             jobs.append(pin_job(corner, name))
-    return jobs
+    return check_jobs(jobs)
 
 
 def run_all(jobs, workers):
@@ -349,6 +395,32 @@ def slower(tables):
     return liberty.Table(first.index_1, first.index_2, values)
 
 
+def group_timing(name, arc, sense, states, condition, by_state):
+    """One timing group from the table jobs of its side states.
+
+    Each state's results are read at the input edge that moves the output the named way, and a group over
+    several states holds the slower, point by point.
+    """
+    edges = []
+    for state in states:
+        if state not in by_state:
+            raise CharError(f"{name}: arc {arc.pin} to {arc.output} has no table for side state "
+                            f"{logic.state_text(state)}")
+        positive = logic.state_sense(arc, state) == "positive_unate"
+        edges.append((by_state[state].results, ("r", "f") if positive else ("f", "r")))
+
+    def pick(rising, figure):
+        return slower([grid_table(results, edge[0 if rising else 1], figure) for results, edge in edges])
+
+    return liberty.Timing(
+        arc.pin, sense,
+        cell_rise=pick(True, "delay"), rise_transition=pick(True, "transition"),
+        cell_fall=pick(False, "delay"), fall_transition=pick(False, "transition"),
+        rise_power=pick(True, "energy"), fall_power=pick(False, "energy"),
+        when=logic.when(condition) if condition else None,
+        sdf_cond=logic.sdf_condition(condition) if condition else None)
+
+
 def cell_view(name, jobs, area):
     """Liberty cell of one corner from its jobs' results."""
     cell = read_cell(ROOT / "cells" / f"{name}.cdl")
@@ -364,17 +436,9 @@ def cell_view(name, jobs, area):
     for output in cell.outputs:
         timing = []
         for arc in logic.arcs(cell.inputs, output, table[output]):
-            states = [j for j in mine if j.kind == "table" and j.arc == arc]
-            positive = arc.sense == "positive_unate"
-            rise_edge, fall_edge = ("r", "f") if positive else ("f", "r")
-            timing.append(liberty.Timing(
-                arc.pin, arc.sense,
-                cell_rise=slower([grid_table(j.results, rise_edge, "delay") for j in states]),
-                rise_transition=slower([grid_table(j.results, rise_edge, "transition") for j in states]),
-                cell_fall=slower([grid_table(j.results, fall_edge, "delay") for j in states]),
-                fall_transition=slower([grid_table(j.results, fall_edge, "transition") for j in states]),
-                rise_power=slower([grid_table(j.results, rise_edge, "energy") for j in states]),
-                fall_power=slower([grid_table(j.results, fall_edge, "energy") for j in states])))
+            by_state = {j.state: j for j in mine if j.kind == "table" and j.arc == arc}
+            for sense, states, condition in logic.timing_groups(arc):
+                timing.append(group_timing(name, arc, sense, states, condition, by_state))
         pins.append(liberty.Pin(output, "output", function=logic.function(cell.inputs, table[output]),
                                 max_capacitance=LOADS[-1], timing=timing))
     leakage = []
@@ -399,9 +463,10 @@ def lef_area(name, folder=ROOT / "lef"):
 def library(corner, cells, jobs, command=COMMAND):
     mine = [j for j in jobs if j.corner == corner]
     views = [cell_view(name, mine, lef_area(name)) for name in cells]
+    settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items())
     comment = (f"OPTRA cells characterised on the netlists of signoff extract, ngspice with cornerMOSlv.lib "
-               f"mos_{corner.process}, maximum time step {STEP_PS} ps. Each arc's tables hold the slower of the "
-               f"side states that sensitise it, point by point, and so do its transitions and energies. "
+               f"mos_{corner.process}, maximum time step {STEP_PS} ps, {settings}. Each arc's tables hold the "
+               f"slower of the side states that sensitise it, point by point, and so do its transitions and energies. "
                f"Energies are drawn from VDD from the input edge until the output settles within 1% of the "
                f"rail, less leakage and less the load's C vdd squared where VDD charges it. Leakage is the power "
                f"of every source, the inputs' included, in each input state. " + INDEX_REASON)

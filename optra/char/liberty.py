@@ -28,6 +28,8 @@ class Timing:
     fall_transition: Table
     rise_power: Table     # internal energy when the output rises, pJ
     fall_power: Table     # internal energy when the output falls, pJ
+    when: str = None      # side state of a conditional group, such as "!A0*A1"
+    sdf_cond: str = None  # the same state in Verilog syntax, written only with when
 
 
 @dataclass
@@ -450,12 +452,14 @@ def _pin_lines(cell, pin):
         where = f"{cell.name} {pin.name} from {arc.related_pin}"
         if arc.sense not in SENSES:
             raise ValueError(f"{where}: timing sense {arc.sense!r} is not one of {', '.join(SENSES)}")
-        lines += [
-            "      timing () {",
-            f"        related_pin : {_quoted(arc.related_pin, where)};",
-            f"        timing_sense : {arc.sense};",
-            "        timing_type : combinational;",
-        ]
+        if arc.sdf_cond is not None and arc.when is None:
+            raise ValueError(f"{where}: sdf_cond {arc.sdf_cond!r} without a when")
+        lines += ["      timing () {", f"        related_pin : {_quoted(arc.related_pin, where)};"]
+        if arc.sdf_cond is not None:
+            lines.append(f"        sdf_cond : {_quoted(arc.sdf_cond, where)};")
+        lines += [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+        if arc.when is not None:
+            lines.append(f"        when : {_quoted(arc.when, where)};")
         for name in DELAY_TABLES:
             table = getattr(arc, name)
             _check_table(table, f"{where} {name}")
@@ -464,6 +468,8 @@ def _pin_lines(cell, pin):
     for arc in pin.timing:
         where = f"{cell.name} {pin.name} from {arc.related_pin}"
         lines += ["      internal_power () {", f"        related_pin : {_quoted(arc.related_pin, where)};"]
+        if arc.when is not None:
+            lines.append(f"        when : {_quoted(arc.when, where)};")
         for name in POWER_TABLES:
             table = getattr(arc, name)
             _check_table(table, f"{where} {name}")
@@ -730,31 +736,34 @@ class _Reader:
             max_capacitance=self.optional_number(group, "max_capacitance"),
         )
 
-        # Pair each timing group with the internal_power group of its related pin
+        # Pair each timing group with the internal_power group of its related pin and condition
         energies = {}
         for energy in group.children("internal_power"):
-            self.only(energy, ("related_pin",), POWER_TABLES)
-            related = self.text(energy, "related_pin")
-            if related in energies:
-                self.fail(energy.line, f"pin {name} has two internal_power groups related to {related}")
-            energies[related] = energy
+            self.only(energy, ("related_pin", "when"), POWER_TABLES)
+            key = (self.text(energy, "related_pin"), energy.attributes.get("when"))
+            if key in energies:
+                self.fail(energy.line, f"pin {name} has two internal_power groups related to {_related(key)}")
+            energies[key] = energy
         for arc in group.children("timing"):
-            self.only(arc, ("related_pin", "timing_sense", "timing_type"), DELAY_TABLES)
-            related = self.text(arc, "related_pin")
+            self.only(arc, ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond"), DELAY_TABLES)
+            key = (self.text(arc, "related_pin"), arc.attributes.get("when"))
             sense = self.text(arc, "timing_sense")
             if sense not in SENSES:
                 self.fail(arc.lines["timing_sense"], f"timing_sense {sense!r} is not one of {', '.join(SENSES)}")
             self.expect(arc, "timing_type", "combinational")
-            if any(t.related_pin == related for t in pin.timing):
-                self.fail(arc.line, f"pin {name} has two timing groups related to {related}")
-            if related not in energies:
-                self.fail(arc.line, f"pin {name} has no internal_power related to {related}")
-            tables = {key: self.one_table(arc, key, delay) for key in DELAY_TABLES}
-            tables.update({key: self.one_table(energies[related], key, power) for key in POWER_TABLES})
-            pin.timing.append(Timing(related_pin=related, sense=sense, **tables))
-        for related, energy in energies.items():
-            if not any(t.related_pin == related for t in pin.timing):
-                self.fail(energy.line, f"pin {name} has internal_power but no timing related to {related}")
+            if "sdf_cond" in arc.attributes and key[1] is None:
+                self.fail(arc.lines["sdf_cond"], f"pin {name} timing related to {key[0]} has sdf_cond without when")
+            if any((t.related_pin, t.when) == key for t in pin.timing):
+                self.fail(arc.line, f"pin {name} has two timing groups related to {_related(key)}")
+            if key not in energies:
+                self.fail(arc.line, f"pin {name} has no internal_power related to {_related(key)}")
+            tables = {table: self.one_table(arc, table, delay) for table in DELAY_TABLES}
+            tables.update({table: self.one_table(energies[key], table, power) for table in POWER_TABLES})
+            pin.timing.append(Timing(related_pin=key[0], sense=sense, when=key[1],
+                                     sdf_cond=arc.attributes.get("sdf_cond"), **tables))
+        for key, energy in energies.items():
+            if not any((t.related_pin, t.when) == key for t in pin.timing):
+                self.fail(energy.line, f"pin {name} has internal_power but no timing related to {_related(key)}")
         return pin
 
     def one_table(self, group, name, templates):
@@ -762,6 +771,11 @@ class _Reader:
         if len(found) != 1:
             self.fail(group.line, f"{_title(group)} needs exactly one {name}, has {len(found)}")
         return self.table(found[0], templates)
+
+
+def _related(key):
+    related, condition = key
+    return related if condition is None else f"{related} when {condition}"
 
 
 def read(path):

@@ -22,6 +22,7 @@ class Arc:
     output: str
     sense: str
     side_states: tuple
+    split: tuple = ()     # non_unate only: the unate arc of each side state, in side state order
 
 
 # Switch-level evaluation
@@ -325,20 +326,53 @@ def arcs(inputs, output, column):
     result = []
     for position, pin in enumerate(inputs):
         others = inputs[:position] + inputs[position + 1:]
-        rising, falling, states = False, False, []
+        senses = {}
         for side in itertools.product((0, 1), repeat=len(others)):
             low = column[side[:position] + (0,) + side[position:]]
             high = column[side[:position] + (1,) + side[position:]]
             if low == high:
                 continue
-            rising |= high > low
-            falling |= high < low
-            states.append(tuple(zip(others, side)))
-        if not states:
+            senses[tuple(zip(others, side))] = "positive_unate" if high > low else "negative_unate"
+        if not senses:
             continue
-        sense = "non_unate" if rising and falling else "positive_unate" if rising else "negative_unate"
-        result.append(Arc(pin, output, sense, tuple(sorted(states))))
+        states = tuple(sorted(senses))
+        found = set(senses.values())
+        if len(found) == 1:
+            result.append(Arc(pin, output, found.pop(), states))
+            continue
+        split = tuple(Arc(pin, output, senses[state], (state,)) for state in states)
+        result.append(Arc(pin, output, "non_unate", states, split))
     return result
+
+
+def state_text(state):
+    """Readable text of one input state, such as "A0=1 A1=0"."""
+    return " ".join(f"{pin}={value}" for pin, value in state) or "no other input"
+
+
+def state_sense(arc, state):
+    """Sense of an arc in one of its side states: the arc's own, or its split arc's if it is non_unate."""
+    state = tuple(state)
+    if state not in arc.side_states:
+        raise LogicError(f"{state_text(state)} is not a side state that sensitises {arc.pin} to {arc.output}")
+    if arc.sense != "non_unate":
+        return arc.sense
+    found = [part.sense for part in arc.split if part.side_states == (state,)]
+    if len(found) != 1 or found[0] not in ("positive_unate", "negative_unate"):
+        raise LogicError(f"non_unate arc {arc.pin} to {arc.output} has no unate split arc for {state_text(state)}")
+    return found[0]
+
+
+def timing_groups(arc):
+    """Liberty timing groups of an arc as (sense, side states, when state) in writing order.
+
+    A unate arc is one group without a condition. A non_unate arc keeps a group without a condition over
+    every side state and adds a unate group for each side state, conditioned on it.
+    """
+    groups = [(arc.sense, arc.side_states, ())]
+    if arc.sense == "non_unate":
+        groups += [(state_sense(arc, state), (state,), state) for state in arc.side_states]
+    return groups
 
 
 def when(state):
@@ -360,6 +394,12 @@ def when(state):
     if len(set(pins)) != len(pins):
         raise LogicError(f"state {state} names a pin more than once")
     return "*".join(terms)
+
+
+def sdf_condition(state):
+    """Liberty sdf_cond string of one input state, in Verilog syntax."""
+    when(state)
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in state)
 
 
 # Liberty expressions

@@ -98,10 +98,13 @@ def module(cell, typical, command):
         typical_pin = typical_pins.get(pin.name)
         if typical_pin is None:
             raise VerilogError(f"{typical.name}: the typical cell has no pin {pin.name}")
+        # Skip conditional groups; each such arc also has a group without a condition
         for arc in pin.timing:
+            if arc.when is not None:
+                continue
             if arc.sense not in ARROWS:
                 raise VerilogError(f"{cell.name} {pin.name} from {arc.related_pin}: unknown sense {arc.sense!r}")
-            match = [t for t in typical_pin.timing if t.related_pin == arc.related_pin]
+            match = [t for t in typical_pin.timing if t.related_pin == arc.related_pin and t.when is None]
             if len(match) != 1:
                 raise VerilogError(f"{typical.name}: the typical cell has {len(match)} arcs "
                                    f"from {arc.related_pin} to {pin.name}")

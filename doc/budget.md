@@ -1,6 +1,8 @@
 # Characterisation budget
 
-CI must finish within 60 minutes on two cores. Characterisation is the largest part of that time, so it is counted in ngspice runs and then timed on two cores. `make budget` runs the time step study, counts the runs of every cell, arc, side state and corner, characterises the library pinned to cores 0 and 1 with two workers, and projects the whole library of the plan from the measured cost. Every figure on this page comes from one `make budget` run on commit 7d055c2 (an 8-core machine, the characterisation pinned with `taskset -c 0,1`) unless a section names another run.
+CI must finish within 60 minutes on two cores, and characterisation is the largest part of that time. `make budget` measures what characterisation costs and projects the cost to the whole library of the plan. It chooses the simulator setting by comparison with a 1 ps reference, compares two ways of starting a register point, counts the ngspice runs of the voters, characterises both voters pinned to cores 0 and 1 with two workers, times op_tmrdff_1's CLK to Q table on the same cores, and projects the library from those measurements. Every ngspice process of the study runs pinned to cores 0 and 1 with one worker a core.
+
+Every figure on this page comes from one `make budget` run on the working tree of commit c821173 with the changes of this study, on an 8-core virtual machine, unless a section names another run. The run keeps its files in build/budget/ (settings.csv, starts.csv, start_points.csv, counts.csv, char/timing.csv, register_timing.csv and projection.csv).
 
 ## Runs
 
@@ -11,33 +13,86 @@ One ngspice process runs one table: both input edges at each of the 49 grid poin
 | op_maj3_1 | 3 | 2 | 7 | 612 | 8 |
 | op_mino3_1 | 3 | 2 | 7 | 612 | 8 |
 
-At both corners the two voters take 28 processes, 2448 transients and 32 operating points. build/budget/counts.csv lists every process with its counts.
+Each transient stops once its output passes 99% of its swing, and a transient that runs to its 200 ns limit without doing so stops characterisation with an error. At both corners the two voters take 28 processes, 2448 transients and 32 operating points. build/budget/counts.csv lists every process with its counts, and `make budget` stops when the timed characterisation's own timing file reports other transient counts for any process.
 
-## Time step
+## Simulator setting
 
-The maximum time step is the largest whose delays agree within 0.5 ps with a 1 ps step at the fastest grid point (0.01 ns input transition, 1 fF load), over both edges of every arc and side state of both voters at both corners. A step is accepted only if every smaller step is accepted too.
+The reference runs with a maximum time step of 1 ps and a relative tolerance (reltol) of 1e-4, and with ngspice's default vntol (1 uV), abstol (1 pA) and trtol (7). Each candidate setting repeats the reference's work, which is:
 
-| Maximum step (ps) | Worst delay difference from the 1 ps step (ps) |
+- the fastest grid point (0.01 ns, 1 fF) with both input edges, for every arc and side state of both voters at both corners,
+- the whole table of each voter's first arc and side state (A to the output, with B = 0 and C = 1) at both corners,
+- the CLK to Q of op_tmrdff_1 at the fastest grid point with both Q edges at both corners, from the settled start of the next section.
+
+A setting passes when every delay and transition agrees with the reference within 0.5 ps and every energy at the fastest grid points within 1%. Each energy difference is taken as a share of the larger energy of the point's two edges, because the internal energy of op_mino3_1 for a rising Y lies between -1.5 fJ and 0.6 fJ at the fastest point of the typical corner, where a share of the value itself means nothing. The energies of the whole tables are not judged for the same reason.
+
+The cost of a setting is the core time of its ngspice processes. The settings run interleaved job by job, so that a drift in the machine's speed falls on all of them alike. Three runs of one table deck on an otherwise idle core took 13.6 s, 14.5 s and 15.9 s, so core time cannot separate settings that differ by a few percent. Settings within 20% of the cheapest passing setting's core time therefore count as equally cheap, and among them the one with the fewest Newton iterations wins. ngspice prints the iteration count after each transient of the study.
+
+| Setting | Core time (s) | Newton iterations | Worst delay difference (ps) | Worst transition difference (ps) | Worst energy difference (%) |
+|---|---|---|---|---|---|
+| 1 ps, reltol 1e-4 (reference) | 308.7 | 1942239 | | | |
+| 5 ps, reltol 1e-4 | 97.9 | 452037 | 0.216 | 0.262 | 0.89 |
+| 5 ps, reltol 1e-3 | 91.5 | 396210 | 0.216 | 0.261 | 0.89 |
+| 5 ps, reltol 3e-3 | 87.7 | 369262 | 0.217 | 0.261 | 0.89 |
+| 5 ps, reltol 1e-3, trtol 20 | 83.0 | 396210 | 0.216 | 0.261 | 0.89 |
+| 5 ps, reltol 1e-3, vntol 10 uV, abstol 100 pA | 80.4 | 374565 | 0.216 | 0.261 | 0.89 |
+| 5 ps, reltol 3e-3, vntol 10 uV, abstol 100 pA | 76.6 | 355496 | 0.217 | 0.261 | 0.89 |
+| 10 ps, reltol 1e-3 | 66.9 | 220102 | 0.844 | 1.081 | 1.60 |
+| 20 ps, reltol 1e-3 | 51.7 | 126147 | 1.202 | 5.211 | 6.92 |
+| 50 ps, reltol 1e-3 | 41.4 | 67181 | 6.922 | 21.907 | 13.22 |
+| No step limit, reltol 1e-3 | 38.1 | 36357 | 261.792 | 426.847 | 17.08 |
+
+The study chooses 5 ps with reltol 3e-3, vntol 10 uV, abstol 100 pA and trtol 7, which optra.char now uses (`STEP_PS` and `OPTIONS`). `make budget` fails when the chosen setting differs from optra.char's. At 5 ps the step limit sets the time points, and the tolerances only change the Newton iterations at each of them. A separate ngspice run of the decks of op_maj3_1's first table at the slow corner, from an earlier run of the study, counted 33478 time points for each 5 ps setting. The six 5 ps settings reach the same worst differences within 0.001 ps, trtol 20 takes exactly the iterations of trtol 7, and the chosen setting takes 10% fewer iterations than ngspice's defaults and 16% less core time in this run. The step stays at 5 ps, because 10 ps misses the energy limit at op_maj3_1's fastest point (1.60%), the transition limit (1.08 ps) and the delay limit with the register's falling Q at the slow corner (0.84 ps). At 5 ps the worst delay difference is op_maj3_1's falling X for B at the slow corner, the worst transition difference its rising X for A at the typical corner, and the worst energy difference (0.89%) its falling X for B at the typical corner.
+
+The decks before this study set reltol 1e-4 with an `option` line in the control section, and the `reset` before each run drops options set that way. Every earlier characterisation, and with it the committed Liberty files, therefore ran at ngspice's default tolerances, which is the row "5 ps, reltol 1e-3" above. op_maj3_1's A to X tables at the typical corner, simulated again at those tolerances outside `make budget`, match the committed ones to 3e-6 ns. The deck now writes the options as an `.options` card in the netlist, which reset keeps. The voters' Liberty files written by this run differ from the committed ones by at most 0.23 ps in delay and transition and by at most 0.042 fJ in energy (op_maj3_1's rising X for B at the typical corner, 1.1% of that entry's 3.87 fJ).
+
+The study does not judge capacitance or leakage. A separate run of both voters' pin jobs at both corners, outside `make budget`, gave capacitances within 0.05% and leakage within 0.01% of ngspice's default tolerances with the chosen ones.
+
+## Register start
+
+The register bench drives op_tmrdff_1's extracted netlist, with its ports in the subcircuit's order, from a CLK ramp of the table's transition and a constant D, and loads Q with the table's load. It measures the CLK to Q delay, the Q transition and the energy of both Q edges, and each transient stops once Q is within 1% of its rail. The bench reads the cell's CDL for two things. The latch nodes are the nets of the feedback loops that drive a gate inside their loop, which are m, mb, sn and state of each replica in today's CDL. Their levels come from a switch-level evaluation with CLK low, D at the new value and the nets state0, state1 and state2 at the old value, and the bench stops when those levels do not give Q the old value.
+
+A run can start in four ways:
+
+| Start | How the old state is set |
 |---|---|
-| 2 | 0.032 |
-| 5 | 0.221 |
-| 10 | 0.689 |
-| 20 | 1.460 |
+| clocked | the operating point of CLK low with D at the old value, then a CLK edge that loads it, CLK high for the settled run's length plus 0.2 ns, CLK low for the clock ramp, a 25 ps D edge and 0.5 ns |
+| ic | `.ic` on the latch nodes, so the operating point holds them at the old state |
+| nodeset | `.nodeset` on the latch nodes, which only guides the operating point |
+| uic | `.ic` on every net that the evaluation resolves and no operating point (`tran ... uic`) |
 
-The study selects 5 ps, which optra.char uses (`STEP_PS`). `make budget` fails when the study selects a step that optra.char does not use. Each transient stops once its output passes 99% of its swing, and a transient that runs to its 200 ns limit without doing so stops characterisation with an error.
+Each start ran the fastest grid point (0.01 ns, 1 fF) and the slowest (1.0 ns, 0.3 pF) with both Q edges, four transients in one process, at both corners.
+
+| Corner | Start | Core time (s) | Simulated time (ns) | CLK to Q, fastest, Q rising (ps) | Q falling (ps) | CLK to Q, slowest, Q rising (ps) | Q falling (ps) |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | clocked | 12.09 | 26.19 | 243.72 | 270.41 | 1366.26 | 1283.72 |
+| typ_1p20V_25C | ic | 4.87 | 9.15 | 243.40 | 272.81 | 1365.94 | 1286.95 |
+| typ_1p20V_25C | nodeset | 5.41 | 9.15 | 243.40 | 272.81 | 1365.94 | 1286.95 |
+| typ_1p20V_25C | uic | 6.08 | 9.14 | 245.31 | 252.34 | 1369.89 | 1286.18 |
+| slow_1p08V_125C | clocked | 13.30 | 33.32 | 403.49 | 441.64 | 2099.36 | 1996.14 |
+| slow_1p08V_125C | ic | 7.11 | 12.73 | 403.76 | 448.62 | 2098.34 | 2002.33 |
+| slow_1p08V_125C | nodeset | 5.92 | 12.73 | 403.77 | 448.62 | 2098.35 | 2002.33 |
+| slow_1p08V_125C | uic | 6.37 | 12.70 | 406.73 | 405.18 | 2104.79 | 2000.96 |
+
+The clocked start simulates 2.9 times (typical) and 2.6 times (slow) as much time as a settled start, and takes 2.5 and 1.9 times the ic start's core time, since each process also loads the models. The ic and nodeset starts give the same results. Their Q transitions agree with the clocked start's within 0.24 ps, and so do the CLK to Q delays of a rising Q at the fastest point. A falling Q is 2.4 to 3.2 ps later at the typical corner and 6.2 to 7.0 ps later at the slow corner than after the clocked start, and a rising Q at the slowest point differs by 1.0 ps at the slow corner. A probe of the slow corner's fastest point outside `make budget` found the cause in the nodes between two devices that are off, such as the voter's stack nodes below Q. The operating point leaves them at their leakage level (0.05 V for the voter's), and one cycle after a clock edge they still hold the charge that the edge coupled in (-0.16 V). Neither start is wrong, since the first is a register that has held its value for long and the second one that was loaded a cycle before, but they are more than 0.5 ps apart. The settled start therefore cannot replace the clocked start under the rule that chose the simulator setting, and the choice between them is left open. The uic start is not usable. The nets that the evaluation leaves unresolved start at 0 V, which moves a falling Q by up to 36 ps from the clocked start, and a probe outside `make budget` gave it negative energies.
+
+`make budget` times the register's whole CLK to Q table from the ic start, so the projection below counts register points at that length. It also gives the projection with register points as long as the clocked start's, scaled by the ratios above.
 
 ## Time on two cores
 
 | Measure | Value |
 |---|---|
-| Characterisation of both voters at both corners, wall time | 268 s |
-| Core time of the ngspice processes | 493 s |
-| Cost | 9.45 ms of one core per transistor and simulated ns |
-| Simulated time per transient, mean | 1.99 ns |
+| Characterisation of both voters at both corners, wall time | 236 s |
+| Core time of its ngspice processes | 428 s |
+| Cost from its timing file | 8.19 ms of one core per transistor and simulated ns |
+| Cost from the study's whole tables at the chosen setting | 7.89 ms |
+| Simulated time per transient, mean, typical and slow corner | 1.68 ns and 2.30 ns |
+| op_tmrdff_1's CLK to Q table, both Q edges at 49 points, both corners, core time | 186 s |
+| Its cost | 7.71 ms per transistor and simulated ns |
+| Its simulated time per transient, typical and slow corner | 1.46 ns and 2.05 ns |
 
-An earlier `make budget` on the tree before that commit, with the same characterisation code, measured 238 s of wall time and 8.33 ms per transistor and ns, so the timing varies by about 13% from run to run on this machine. The cost is about three times the plan's 2.9 ms at a 10 ps step, because the step is 5 ps and the relative tolerance is 1e-4.
+The study's four whole tables at the chosen setting simulated the same time as the timed characterisation's same tables, to 0.001 ns, and `make budget` stops when they differ by more than 0.1%. The two costs of the voters, from two sets of processes, differ by 4%. The `make budget` run before this one, on the same code but for small changes that do not touch what it measures, gave 6.98 ms and 7.77 ms for the voters, 6.81 ms for the register and a projection of 75.0 core minutes, so the machine's speed varied by about an eighth between the two runs.
 
-A whole `signoff run signoff/optra.toml` on commit 7d055c2, with the Liberty files above, took 54 s of wall time pinned to cores 0 and 1 and 27 s on all eight cores. Its longest checks on two cores were arcs (37 s), abutment and logic (34 s each) and drc (30 s), which run side by side.
+A whole `signoff run signoff/optra.toml` on commit 7d055c2, with that commit's Liberty files, took 54 s of wall time pinned to cores 0 and 1 and 27 s on all eight cores. Its longest checks on two cores were arcs (37 s), abutment and logic (34 s each) and drc (30 s), which run side by side.
 
 ## CI on two cores
 
@@ -59,27 +114,32 @@ The characterisation stage ran eight workers on the two cores, because the comma
 
 ## Projection of the whole library
 
-The projection applies the measured cost to the cells of the plan that are not built yet. Transistor counts of the registers are the plan's estimates, and the simulated time of a register point or a bisection step is an assumption that the first register will replace with a measurement.
+The projection counts the runs of every cell of the plan that is not characterised yet on one basis. Voters and the filter cost what the voters measured, and registers cost what op_tmrdff_1's table measured, each corner at its own measured transient length. The voters themselves enter with their measured core time.
 
 | Assumption | Value |
 |---|---|
-| Voter and filter tables | 3 arcs in 2 side states (1 arc for op_tfilt_1), 49 points, both edges, mean simulated time as measured (the filter 1 ns longer) |
-| Register tables | one CLK to Q table of 49 points with both Q edges in one run of 8 ns, and a RESET_B to Q table for op_tmrdfr_1 |
-| Constraints | 34 bisections of 10 steps a corner, each step 6 ns on the mean register of 115 transistors |
+| Voter tables | 3 arcs in 2 side states, 49 points, both edges, at the voters' mean transient length |
+| Filter table | 1 arc, 49 points, both edges, 1 ns longer than a voter transient |
+| Register tables | one CLK to Q table of 49 points with both Q edges for each register, and a RESET_B to Q table of 49 points with Q falling for op_tmrdfr_1, at the register table's mean transient length |
+| Bisections | 45 a corner of 10 steps each, every step 1 ns longer than a register point |
 | Pin runs | 24 for a voter, 2 for the filter and 6 for a register, with the operating points left out |
+| Transistor counts | the plan's estimates |
 
-| Part | Transistors | Runs per corner | Core minutes, both corners |
-|---|---|---|---|
-| op_maj3_1 and op_mino3_1, measured | 12 and 10 | 1224 | 8.2 |
-| op_maj3_2 | 14 | 612 | 5.4 |
-| op_maj3_4 | 18 | 612 | 6.9 |
-| op_tfilt_1 | 14 | 100 | 1.3 |
-| op_tmrdff_1 | 82 | 55 | 11.4 |
-| op_tmrdfr_1 | 100 | 104 | 26.2 |
-| op_tmrdfe_1 | 150 | 55 | 20.8 |
-| op_tmrsdff_1 | 118 | 55 | 16.3 |
-| op_tfiltdff_1 | 124 | 55 | 17.2 |
-| Constraints | 115 | 340 | 73.7 |
-| Whole library | | | 187.4 |
+The 45 bisections a corner are D setup and hold for each data edge on five registers (20), DE, SCD and SCE on op_tmrdfe_1 and op_tmrsdff_1 (12), recovery and removal on op_tmrdfr_1 (2), and the high and low pulse widths of CLK on five registers and the low width of RESET_B (11).
 
-On two cores the whole library needs about 94 minutes of characterisation, before the layout stage and `signoff run`. That does not fit the 60 minutes of CI, and the row library:review:R3 in signoff/pending stays open until it does. The constraint bisections are 40% of the total. The projection was not tried with a coarser tolerance, fewer constraint steps or a shorter bisection transient, and each of those needs its own comparison against the 5 ps, 1e-4 reference before it can be used.
+| Part | Transistors | Transients per corner | Bisection steps per corner | Core minutes, both corners |
+|---|---|---|---|---|
+| op_maj3_1 and op_mino3_1, measured | 12 and 10 | 1224 | 0 | 7.1 |
+| op_maj3_2 | 14 | 612 | 0 | 4.7 |
+| op_maj3_4 | 18 | 612 | 0 | 6.0 |
+| op_tfilt_1 | 14 | 100 | 0 | 1.1 |
+| op_tmrdff_1 | 82 | 104 | 60 | 7.3 |
+| op_tmrdfr_1 | 100 | 153 | 90 | 13.3 |
+| op_tmrdfe_1 | 150 | 104 | 100 | 17.7 |
+| op_tmrsdff_1 | 118 | 104 | 140 | 17.2 |
+| op_tfiltdff_1 | 124 | 104 | 60 | 11.1 |
+| Whole library | | | | 85.5 |
+
+With registers started from a settled state the whole library needs 85.5 core minutes, 42.7 minutes on two cores. With register points as long as the clocked start's it needs 176.5 core minutes, 88.2 minutes on two cores. Both miss the target of 25 minutes of characterisation on two cores, so the row library:review:R3 in signoff/pending stays open. The registers take 79% of the settled projection and their bisections alone 44%.
+
+This page's earlier projection of 187 core minutes counted one run of 8 ns for each register table point, and review U3 recounted it to 294 to 363 core minutes with slow-corner points of about 16 ns, as review R3 estimated. A measured register point lasts 1.46 ns (typical) and 2.05 ns (slow) from a settled start, and about 2.9 and 2.6 times that from a clocked start. The tolerances save 10% of the Newton iterations. The levers left are the register start, which halves the projection if its delays are accepted, and the number and length of the bisection steps. No register bisection has run yet, so its step count, its 1 ns lead and the transistor counts of the cells that are not drawn remain assumptions for the first sequential characteriser to replace with measurements.

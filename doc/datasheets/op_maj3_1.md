@@ -33,7 +33,7 @@ Slowest arc and side state at an input transition of 0.12 ns (30% to 70%), delay
 | Corner | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | 5 | 0.1603 | 0.1735 | 0.0255 | 0.0254 |
-| typ_1p20V_25C | 35 | 0.2396 | 0.2349 | 0.0891 | 0.0631 |
+| typ_1p20V_25C | 35 | 0.2396 | 0.2349 | 0.0891 | 0.0630 |
 | typ_1p20V_25C | 150 | 0.5273 | 0.4282 | 0.3541 | 0.2254 |
 | slow_1p08V_125C | 5 | 0.2294 | 0.2479 | 0.0381 | 0.0390 |
 | slow_1p08V_125C | 35 | 0.3537 | 0.3475 | 0.1391 | 0.1027 |
@@ -46,7 +46,7 @@ Internal energy of the slowest arc at 0.12 ns and 35 fF, and leakage over every 
 | Corner | Rise energy (fJ) | Fall energy (fJ) | Leakage, mean (pW) | Leakage, range (pW) |
 |---|---|---|---|---|
 | typ_1p20V_25C | 5.65 | 16.73 | 223.9 | 195.3 to 264.6 |
-| slow_1p08V_125C | 4.81 | 13.44 | 958.1 | 633.5 to 1449.5 |
+| slow_1p08V_125C | 4.82 | 13.44 | 958.1 | 633.5 to 1449.5 |
 
 ## Against the kit composite
 
@@ -56,7 +56,7 @@ The kit composite's figures are read from the kit's typical and slow Liberty fil
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | A | 35 | 0.2387 | 0.3360 | 20.13 | 19.80 |
 | typ_1p20V_25C | B | 35 | 0.2396 | 0.3361 | 20.52 | 17.17 |
-| typ_1p20V_25C | C | 35 | 0.2318 | 0.2673 | 18.06 | 14.66 |
+| typ_1p20V_25C | C | 35 | 0.2319 | 0.2673 | 18.07 | 14.66 |
 | slow_1p08V_125C | A | 35 | 0.3456 | 0.5092 | 16.50 | 15.81 |
 | slow_1p08V_125C | B | 35 | 0.3537 | 0.5026 | 16.89 | 13.66 |
 | slow_1p08V_125C | C | 35 | 0.3358 | 0.4107 | 14.80 | 11.46 |

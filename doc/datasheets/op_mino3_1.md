@@ -22,7 +22,7 @@ Input capacitance is charge over swing, the largest over the states of the other
 
 | Pin | Direction | Capacitance, typ_1p20V_25C (fF) | Capacitance, slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 5.96 | 5.72 |
+| A | input | 5.96 | 5.73 |
 | B | input | 6.03 | 5.79 |
 | C | input | 3.28 | 3.17 |
 
@@ -36,7 +36,7 @@ Slowest arc and side state at an input transition of 0.12 ns (30% to 70%), delay
 | typ_1p20V_25C | 35 | 0.3146 | 0.2507 | 0.2061 | 0.1404 |
 | typ_1p20V_25C | 150 | 0.9767 | 0.7197 | 0.7924 | 0.5428 |
 | slow_1p08V_125C | 5 | 0.1889 | 0.1642 | 0.0829 | 0.0618 |
-| slow_1p08V_125C | 35 | 0.4622 | 0.3714 | 0.3214 | 0.2328 |
+| slow_1p08V_125C | 35 | 0.4623 | 0.3714 | 0.3214 | 0.2328 |
 | slow_1p08V_125C | 150 | 1.5036 | 1.1504 | 1.2349 | 0.8992 |
 
 ## Energy and leakage
@@ -58,7 +58,7 @@ The kit composite's figures are read from the kit's typical and slow Liberty fil
 | typ_1p20V_25C | B | 35 | 0.3109 | 0.4026 | 10.04 | 23.59 |
 | typ_1p20V_25C | C | 35 | 0.3022 | 0.3300 | 7.22 | 8.95 |
 | slow_1p08V_125C | A | 35 | 0.4617 | 0.6128 | 8.60 | 20.00 |
-| slow_1p08V_125C | B | 35 | 0.4622 | 0.6061 | 8.35 | 18.57 |
+| slow_1p08V_125C | B | 35 | 0.4623 | 0.6061 | 8.35 | 18.57 |
 | slow_1p08V_125C | C | 35 | 0.4418 | 0.4745 | 6.06 | 7.25 |
 
 Energies are the sum of the rising and falling output edges; delays are the slower edge.
