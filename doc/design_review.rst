@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed twice before the registers were drawn, and a third time after the first landing together with an OpenROAD run on the landed cells. Each finding below gives the case that fails without its fix, its severity, the fix that the library follows, and the test or run that covers it. Where that test or run does not exist yet, the last column names its row in signoff/pending, which CI prints on every run.
+The plan of the library was reviewed twice before the registers were drawn, a third time after the first landing together with an OpenROAD run on the landed cells, and a fourth time after op_tmrdff_1 was drawn. Each finding below gives the case that fails without its fix, its severity, the fix that the library follows, and the test or run that covers it. Where that test or run does not exist yet, the last column names its row in signoff/pending, which CI prints on every run.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - With trunks narrower than a Via1 landing, a landing breaks M1.b in clean cells, or no Metal1 pair sits at exactly M1.b, so a router spacing fault of 5 nm is invisible to DRC.
      - high
      - Trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart.
-     - The [[fault]] router_m1_space and tests/test_faults.py, which finds Metal1 pairs of two nets at exactly 0.18 um in each voter and none closer. Since the pin access repair the generator's own access check refuses the faulty router (pin landings then sit 0.175 um from the next trunk), so the fault is caught by `make layout` stopping with "keeps 0 access points" before the layout reaches signoff drc.
+     - The [[fault]] router_m1_space lets the column placement keep Metal1 of two nets in different columns 5 nm closer than M1.b. op_mino3_1 is still drawn, with the landing of B's gate strap 0.175 um from the Y trunk, and signoff drc fails op_mino3_1 on M1.b. tests/test_faults.py finds Metal1 of two nets side by side at exactly M1.b in the clean op_mino3_1, the cell that the fault entry names, and no pair closer. Trunks 5 nm closer than M1.b are a unit test in tests/test_faults.py, which expects each voter to stop with "keeps 0 access points" and leave no GDS, because a pin's landings then sit 0.175 um from the trunk on the next track. The router's own Metal1 space inside a column is not a fault target, because trunks, straps and gate contacts lie on the track pitch, and 5 nm less of it changes no drawn cell.
    * - R3
      - The first budget left out constraint runs, side states, capacitance, leakage and process starts, and put CI at 70 to 88 minutes on two cores against a limit of 60.
      - high
      - Runs are counted per cell, arc, side state, constraint and corner. One ngspice process runs a whole table or bisection, the time step is fixed by comparison with a 1 ps run, and transients stop once settled.
-     - doc/budget.md, from ``make budget``: the run counts of every cell, arc, side state and corner, the time step study, a characterisation timed on two cores and a projection of the whole library. The projection does not fit the CI limit, which stays pending as library:review:R3.
+     - doc/budget.md, from ``make budget``: the run counts of every cell, arc, side state and corner, a study of the maximum step and ngspice's tolerances against a 1 ps, reltol 1e-4 reference on both voters and on op_tmrdff_1's CLK to Q, a comparison of register points started from a settled state and from the clock edges that load it, a characterisation timed on two cores and a projection of the whole library on one measured basis. The projection (42.7 minutes on two cores with settled register starts) misses the target of 25 minutes, which stays pending as library:review:R3.
    * - R4
      - The sign-off time was estimated rather than counted, and its use of two cores is not documented.
      - medium
@@ -149,4 +149,54 @@ OpenROAD's ``pin_access`` on a row of the first landed cells found T1. The other
      - The budget used the 10 ps step's cost although 10 ps was 0.7 ps off a 2 ps step, outside the 0.5 ps rule.
      - medium
      - The budget is computed at the step the rule selects, and the extreme-transition scan runs outside CI with its result committed against the layout digest.
-     - ``make budget`` selects the step (5 ps) by comparison with a 1 ps step and stops when optra.char uses another; doc/budget.md gives the cost measured at that step. The scan belongs to S5 and is pending as library:review:S5.
+     - ``make budget`` selects the step and tolerances (5 ps, reltol 3e-3) by comparison with a 1 ps, reltol 1e-4 reference and stops when optra.char uses others. doc/budget.md gives the cost measured at that setting. The scan belongs to S5 and is pending as library:review:S5.
+
+Fourth review, after the register was drawn
+-------------------------------------------
+
+An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup and hold judged on all three states, energy, 1 pC strikes and critical charge) found P1 to P3. The probe ran outside the project. U1 to U4 come from a reading of the requirements and the changed plan, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - D drives the diffusion of the three master transmission gates directly, so the pin's capacitance depends on the latch state and noise on D reaches the latch.
+     - high
+     - Every input pin drives gates only. D reaches each replica's master through an inverter of that replica.
+     - Pending as library:review:P1. cells/op_tmrdff_1.cdl still feeds D to the transmission gates.
+   * - P2
+     - Hold of a rising D is +67 ps (typical) and +95 ps (slow) at 0.0966 ns transitions, against -69 ps and -109 ps for sg13g2_dfrbp_1, because each replica's two clock inverters close the master late.
+     - high
+     - The D path is sized so that hold is no later than sg13g2_dfrbp_1's at the same transitions at every corner, and the setup it costs is stated.
+     - Pending as library:review:P2, until the hold bisection exists and is compared with the kit's table.
+   * - P3
+     - Q is pulled through stacks of two at the widths of sg13g2_dfrbp_1's single output inverter, so it has half that cell's drive.
+     - medium
+     - The mirror gate reads the storage nodes and drives an output inverter of NMOS 0.74 um and PMOS 1.12 um.
+     - tests/test_register_drive.py, a listed miss (misses:case:test_register_drive_matches_dfrbp_1), and pending as library:review:P3.
+   * - U1
+     - A constraint written as a scalar is simulated by signoff at its own quick transitions. A value bisected at the worst pair of transitions is far too large there, so the cell is still clean 30% short of it and the arcs check fails. Block STA would also apply the worst value at every slew.
+     - high
+     - Each constraint is a one-point table whose index gives the D and CLK transitions it was bisected at.
+     - Pending as library:review:U1, until the register has Liberty constraints that signoff arcs simulates.
+   * - U2
+     - The hold goal "at or below zero" cannot be met at the worst pair of transitions, where sg13g2_dfrbp_1 itself gives +115 ps (typical) for a falling D at D 0.01 ns and CLK 1.0 ns. One inverter on D moves the late edge by only about 20 ps.
+     - medium
+     - The goal is a hold no later than sg13g2_dfrbp_1's at the same pair of transitions and corner, and the D path is sized against the measured hold.
+     - Pending as library:review:U2.
+   * - U3
+     - The budget counted one 8 ns run for each register table point, where both Q edges are needed, left out the pulse-width bisections and used typical-length runs at the slow corner. Five registers drawn one after another take several minutes, and tests/test_layout.py drew every cell again.
+     - medium
+     - The projection is recounted on one measured basis with every bisection and the measured slow-corner lengths. Cells are drawn in parallel, once a run, and the tests read build/.
+     - doc/budget.md, from ``make budget``, recounts the projection with both Q edges at every register table point, 45 bisections a corner including the pulse widths, and each corner's measured transient length. ``make layout`` draws each out-of-date cell once, in parallel, and ``make char``, ``make test`` and ``make budget`` reuse the drawing (tests/test_make.py). The unit tests read build/layout/NAME.pickle (tests/conftest.py). The two-core CI stage times are in doc/budget.md.
+   * - U4
+     - With D inverted at each replica's input, feeding the voter from today's state nodes (the slave inverters' outputs) gives Q = !D.
+     - low
+     - state0 to state2 name the nodes that hold D's value after capture, which with D inverted are the slave's transmission-gate side, and the voter reads them.
+     - Pending as library:review:U4, until the register's D inverter is drawn and signoff logic runs on its Verilog model.

@@ -10,17 +10,21 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef, build/layout/NAME.diffusion.txt (source and drain Activ with their nets) and build/layout/digests.txt for every cells/NAME.cdl |
+| `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef, build/layout/NAME.diffusion.txt (source and drain Activ with their nets), build/layout/NAME.pickle (the drawn layout, which the unit tests read) and build/layout/digests.txt for every cells/NAME.cdl |
+| `make layout CELLS="op_mino3_1"` | draws only the named cells, and writes build/layout/digests.txt from every cell drawn so far |
 | `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
+| `make unit` | builds and runs the unit tests only |
 | `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners |
 | `make char` | extracts each combinational cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
 | `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
-| `make budget` | runs the time step study, counts the ngspice runs, times characterisation on two cores and projects the whole library |
+| `make budget` | chooses the maximum time step and ngspice's tolerances against a 1 ps reference, compares two starts of a register point, counts the ngspice runs, times characterisation on two cores and projects the whole library (doc/budget.md) |
 | `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
 | `python -m optra.separation op_tmrdff_1` | after `make`, the smallest distance between diffusion of two replicas' storage nodes (doc/op_tmrdff_1.md) |
 | `make venv` | creates .venv with the pinned packages of pyproject.toml |
 
 `make` and `make test` create .venv themselves when it is missing or older than pyproject.toml, so on a fresh clone `make` followed by `make test` is the whole set-up.
+
+Each cell is drawn once and then only when its CDL, the rule table, the row template, the block grid or a module of the generator is newer than its drawing, so `make char`, `make test` and `make budget` reuse what `make` drew. Out-of-date cells are drawn in parallel, one process for each core that the command may use (`nproc`, so `taskset` limits it), the largest netlist first. The unit tests run with pytest-xdist on the same number of workers, and tests of the committed cells read build/layout/NAME.pickle; a test stops with a message that names `make layout` when that file is missing or older than its inputs.
 
 The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are compared with the built ones by sign-off's `rebuilt` check, so run `make char` and `make views` and commit the result whenever a layout or the characteriser changes on purpose.
 
@@ -44,7 +48,8 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 | Transition | 30% to 70% (rising), 70% to 30% (falling) |
 | Input | straight ramp whose full swing takes the transition divided by 0.4 |
 | Side states | every state of the other inputs that sensitises the arc; each table holds the slower, point by point |
-| Time step | 5 ps at most; each transient stops once the output is within 1% of its rail |
+| Non-unate arcs | one timing group of each sense, conditioned on its side state with `when` and `sdf_cond` (for a multiplexer's select, `!A0*A1` rising and `A0*!A1` falling), and a group without a condition, as the kit writes sg13g2_mux2_1. The group without a condition holds the slower of the two at every point |
+| Time step, tolerances | 5 ps at most, reltol 3e-3, vntol 10 uV, abstol 100 pA, as `make budget` chose; each transient stops once the output is within 1% of its rail |
 | Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and less the load's C vdd squared where VDD charges it |
 | Capacitance | charge over swing of a 0.06 ns ramp, the largest over the states of the other inputs |
 | Leakage | power of every source, the inputs included, in every input state |
@@ -71,7 +76,7 @@ A cell too large for one order search is arranged group by group. A group holds 
 
 | Folder | Contents |
 |---|---|
-| optra/ | the generator (netlist, diffusion, arrange, devices, place, route, access, cell, lef), the replica separation (separation) and the characteriser (logic, char, measure, liberty, verilog, datasheet, budget) |
+| optra/ | the command line (`python -m optra`), the netlist reader, the rule table and geometry that both packages use, optra/layout/ (the generator: diffusion, arrange, devices, place, route, access, cell, lef, and the replica separation) and optra/char/ (the characteriser: logic, char, measure, liberty, verilog, datasheet, budget) |
 | tech/ | rule table, row template and its generator, block routing grid |
 | cells/ | hand-written CDL of every cell |
 | signoff/ | optra.toml, the locked optra.limits.toml, and pending |
