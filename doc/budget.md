@@ -96,21 +96,20 @@ A whole `signoff run signoff/optra.toml` on commit 7d055c2, with that commit's L
 
 ## CI on two cores
 
-`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2029a2b, with an empty HOME, passed in 772 s. Its stages took these times.
+`taskset -c 0,1 bash .ci/run` on a fresh clone of commit d05cbe8, with an empty HOME and CI=true, passed in 813 s. The same command on commit 7a6038a took 887 s, when every cell was drawn three times and the unit tests ran on one core. Other work ran on the machine's other six cores during the d05cbe8 run.
 
-| Stage | Time (s) |
-|---|---|
-| system packages | 0 |
-| python environment | 28 |
-| layout | 8 |
-| routed block (`make block`, with the flow on two cores) | 109 |
-| characterisation of both voters at both corners | 285 |
-| datasheets | 4 |
-| unit tests | 258 |
-| `signoff run` | 70 |
-| Total | 772 |
+| Stage | 7a6038a (s) | d05cbe8 (s) |
+|---|---|---|
+| python environment | 17 | 28 |
+| layout | 48 | 76 |
+| routed block (`make block`, with the flow on two cores) | 71 | 105 |
+| characterisation of both voters at both corners | 153, with a second drawing of 44 | 202, with no drawing |
+| datasheets | 3 | 3 |
+| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing |
+| `signoff run` | 147 | 125 |
+| Total | 887 | 813 |
 
-The characterisation stage ran eight workers on the two cores, because the command took its default worker count from the machine's core count; it now takes the number of cores the process may use. The unit tests run on one core, so they take the same time on any machine.
+Each cell is now drawn once, and the layout stage is as long as the register's own drawing, which no second core can shorten. The unit tests take 274 s on two workers, of which the listed miss test_density_at_capacity_routes takes about 110 s and test_register_that_does_not_fit_stops about 70 s, each on one worker. The run misses the target of 12 minutes for the three cells by 93 s. The routed block, characterisation and the unit tests each took longer than in the 7a6038a run for the same work, which suggests that the load on the other cores slowed the two cores in use, but that has not been measured.
 
 ## Projection of the whole library
 
