@@ -44,9 +44,10 @@ layout: $(VENV)
 	     || { $(PYTHON) -m optra layout --digests; exit 1; }; } \
 	&& echo "stage layout: $$(( $$(date +%s) - start )) s"
 
-# Extract, simulate both corners and write build/lib and build/verilog. The characteriser handles
-# combinational cells; op_tmrdff_1's Liberty and Verilog wait for the sequential one (signoff/pending).
-CHAR_CELLS = op_maj3_1 op_mino3_1
+# Extract, simulate both corners and write build/lib and build/verilog. A register's constraints are bisected
+# at the transitions of its committed scan (scans/NAME.toml), which must carry the digest of the layout drawn
+# now; after a layout change run `python -m optra scan NAME` and commit the file.
+CHAR_CELLS = op_maj3_1 op_mino3_1 op_tmrdff_1
 
 char: layout
 	@start=$$(date +%s) && $(PYTHON) -m optra char $(CHAR_CELLS) && echo "stage characterisation: $$(( $$(date +%s) - start )) s"

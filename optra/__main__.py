@@ -129,8 +129,9 @@ def characterise(names, workers, build_dir):
     char.extract(names)
     jobs = char.jobs_for(names, corner_list)
     runs = sum(len(job.runs) for job in jobs)
-    print(f"characterise {' '.join(names)}: {len(jobs)} ngspice runs, {runs} transients and operating points, "
-          f"{workers} workers", flush=True)
+    bisections = sum(1 for job in jobs if job.kind in ("constraint", "width"))
+    print(f"characterise {' '.join(names)}: {len(jobs)} ngspice runs, {runs} transients and operating points "
+          f"and {bisections} bisections, {workers} workers", flush=True)
     char.run_all(jobs, workers)
     char.write_timing(jobs, build_dir / "char" / "timing.csv")
     lib_dir = build_dir / "lib"
@@ -178,6 +179,10 @@ def main(argv=None):
     sheets.add_argument("--lib-dir", type=Path, default=ROOT / "lib")
     sheets.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
     sheets.add_argument("--out", type=Path, default=ROOT / "build" / "datasheets")
+    scan = commands.add_parser("scan", help="bisect each register constraint at the extreme transition pairs")
+    scan.add_argument("cells", nargs="+", help="register names")
+    scan.add_argument("-j", "--workers", type=int, default=len(os.sched_getaffinity(0)))
+    scan.add_argument("--out", type=Path, default=ROOT / "scans")
     count = commands.add_parser("budget", help="time step study, run counts and a two-core timing")
     count.add_argument("--out", type=Path, default=ROOT / "build" / "budget")
     args = parser.parse_args(argv)
@@ -187,6 +192,9 @@ def main(argv=None):
         if args.command == "budget":
             from .char import budget
             return budget.main(args.out)
+        if args.command == "scan":
+            from .char import sequential
+            return sequential.scan(args.cells, args.workers, out=args.out)
         if args.command == "char":
             names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.cdl"))
             return characterise(names, args.workers, args.build_dir)

@@ -241,10 +241,11 @@ def test_latch_nets_of_the_register():
 def test_stored_levels_hold_the_old_state(data):
     cell = read_cell(ROOT / "cells" / "op_tmrdff_1.cdl")
     levels = register_bench.stored_levels(cell, data)
-    print(f"check: with D = {data} and CLK low the state nets hold {1 - data}, Q shows it and the master follows D")
+    print(f"check: with D = {data} and CLK low the state nets hold {1 - data}, Q shows it and each master's "
+          f"clocked input drives it to !D")
     assert all(levels[f"STATE{r}"] == 1 - data for r in range(3))
     assert levels["Q"] == 1 - data
-    assert all(levels[net] == levels["D"] for net in ("M0", "M1", "M2"))
+    assert all(levels[net] == 1 - levels["D"] for net in ("M0", "M1", "M2"))
     assert all(net in levels for net in register_bench.latch_nets(cell))
 
 

@@ -81,3 +81,33 @@ def test_fault_patches_apply_and_say_so(tmp_path):
                                 capture_output=True, text=True)
         print("  " + result.stdout.strip().replace("\n", "\n  "))
         assert result.returncode == 0, result.stderr
+
+
+def test_d_clk_swap_patch_swaps_only_d_and_clk(tmp_path):
+    patch = ROOT / "tests" / "faults" / "tmrdff_d_clk_swap.patch"
+    print(f"checking that {patch.name} says it is a deliberate test bug and swaps D and CLK in every device of "
+          f"op_tmrdff_1 and nothing else")
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    (tmp_path / "cells").mkdir()
+    original = ROOT / "cells" / "op_tmrdff_1.cdl"
+    (tmp_path / "cells" / original.name).write_text(original.read_text())
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    print("  " + (result.stdout + result.stderr).strip().replace("\n", "\n  "))
+    assert result.returncode == 0, "the patch no longer applies to cells/op_tmrdff_1.cdl; make it again"
+
+    # Compare device by device with D and CLK exchanged
+    before = read_cell(original)
+    after = read_cell(tmp_path / "cells" / original.name)
+    swap = {"D": "CLK", "CLK": "D"}
+    terminals = ("drain", "gate", "source", "bulk")
+    assert (after.ports, after.directions) == (before.ports, before.directions)
+    assert [d.name for d in after.devices] == [d.name for d in before.devices]
+    moved = 0
+    for old, new in zip(before.devices, after.devices):
+        expected = [swap.get(getattr(old, t), getattr(old, t)) for t in terminals]
+        assert [getattr(new, t) for t in terminals] == expected, f"device {old.name}"
+        assert (new.model, new.w, new.l) == (old.model, old.w, old.l)
+        moved += expected != [getattr(old, t) for t in terminals]
+    print(f"  {moved} of {len(before.devices)} devices have D and CLK exchanged")
+    assert moved == sum(1 for d in before.devices if {"D", "CLK"} & {getattr(d, t) for t in terminals})
+    assert moved > 0

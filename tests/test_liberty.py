@@ -2,12 +2,14 @@
 
 import itertools
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from optra.char import liberty
-from optra.char.liberty import Cell, Library, LibertyError, Pin, Table, Timing
+from optra.char.liberty import Cell, FlipFlop, Library, LibertyError, Pin, PinPower, Table, Timing
 from optra.tech import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -335,3 +337,293 @@ def test_sdf_cond_without_when_is_not_written():
         liberty.write(library)
     print(f"  write raised: {caught.value}")
     assert "mux2 X from S: sdf_cond" in str(caught.value)
+
+
+# Sequential cell: op_tmrdff_1 with made-up figures
+
+GRID = ([0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0], [0.001, 0.005, 0.015, 0.035, 0.075, 0.15, 0.3])
+REGISTER_STATES = [(clock, data, q) for clock in (0, 1) for data in (0, 1) for q in (0, 1)]
+
+
+def grid_table(offset, slope, per_pf):
+    transitions, loads = GRID
+    return Table(list(transitions), list(loads), [[offset + slope * t + per_pf * c + 1.234567e-7 * (7 * i + j)
+                                                   for j, c in enumerate(loads)] for i, t in enumerate(transitions)])
+
+
+def pin_energy(offset):
+    return Table(list(GRID[0]), None, [offset + 0.0021 * t for t in GRID[0]])
+
+
+def made_up_register(scale=1.0):
+    """op_tmrdff_1 at one corner with made-up figures whose delays grow with SCALE."""
+    clock_to_q = Timing("CLK", "non_unate", timing_type="rising_edge",
+                        cell_rise=grid_table(0.21 * scale, 0.12, 4.3 * scale),
+                        rise_transition=grid_table(0.027 * scale, 0.18, 6.1 * scale),
+                        cell_fall=grid_table(0.23 * scale, 0.11, 3.7 * scale),
+                        fall_transition=grid_table(0.024 * scale, 0.16, 5.2 * scale),
+                        rise_power=grid_table(0.0041, 0.0012, 0.011), fall_power=grid_table(0.0047, 0.0011, 0.012))
+    setup = Timing("CLK", None, timing_type="setup_rising",
+                   rise_constraint=Table([0.01], [1.0], [[0.0713 * scale]]),
+                   fall_constraint=Table([1.0], [0.01], [[0.0941 * scale]]))
+    hold = Timing("CLK", None, timing_type="hold_rising",
+                  rise_constraint=Table([1.0], [0.01], [[-0.0523 * scale]]),
+                  fall_constraint=Table([0.01], [1.0], [[-0.0412 * scale]]))
+    width = Timing("CLK", None, timing_type="min_pulse_width",
+                   rise_constraint=Table([0.06], None, [0.1121 * scale]),
+                   fall_constraint=Table([0.06], None, [0.0987 * scale]))
+    pins = [
+        Pin("CLK", "input", 0.00312, 0.00312, 0.00291, clock=True, timing=[width],
+            internal_power=[PinPower(pin_energy(0.0061), pin_energy(0.0071), "!D*!Q"),
+                            PinPower(pin_energy(0.0063), pin_energy(0.0073), "D*Q"),
+                            PinPower(pin_energy(0.0064), pin_energy(0.0074))]),
+        Pin("D", "input", 0.00161, 0.00152, 0.00161, timing=[setup, hold],
+            internal_power=[PinPower(pin_energy(0.0011), pin_energy(0.0012), "CLK"),
+                            PinPower(pin_energy(0.0021), pin_energy(0.0022), "!CLK"),
+                            PinPower(pin_energy(0.0021), pin_energy(0.0022))]),
+        Pin("Q", "output", function="IQ", max_capacitance=0.3, timing=[clock_to_q]),
+    ]
+    leakage = [("*".join(name if bit else f"!{name}" for name, bit in zip(("CLK", "D", "Q"), state)),
+                401.3 + 3.1 * state[0] + 5.3 * state[1] + 7.7 * state[2]) for state in REGISTER_STATES]
+    cell = Cell("op_tmrdff_1", 139.7088, leakage, pins, comment="op_tmrdff_1: made up for the tests",
+                ff=FlipFlop())
+    corner = "typ_1p20V_25C" if scale == 1.0 else "slow_1p08V_125C"
+    return Library(f"optra_{corner}", 1, 1.2, 25, [cell], "python -m optra char")
+
+
+def test_register_round_trip_is_identical(tmp_path):
+    print("\ncheck: write, read and write again of a made-up op_tmrdff_1 gives identical text")
+    library = made_up_register()
+    first = liberty.write(library)
+    path = tmp_path / "register.lib"
+    path.write_text(first)
+    again = liberty.read(path)
+    assert liberty.write(again) == first
+    cell = again.cells[0]
+    clock, data, q = cell.pins
+    print(f"  {len(first.splitlines())} lines; ff {cell.ff}")
+    assert cell.ff == FlipFlop("D", "CLK", ("IQ", "IQN"))
+    assert (clock.clock, data.clock, q.function) == (True, False, "IQ")
+    found = [(p.name, t.timing_type, t.related_pin, t.sense) for p in cell.pins for t in p.timing]
+    print(f"  timing groups {found}")
+    assert found == [("CLK", "min_pulse_width", "CLK", None), ("D", "setup_rising", "CLK", None),
+                     ("D", "hold_rising", "CLK", None), ("Q", "rising_edge", "CLK", "non_unate")]
+    assert data.timing[1].rise_constraint == Table([1.0], [0.01], [[-0.0523]])
+    assert clock.timing[0].fall_constraint == Table([0.06], None, [0.0987])
+    assert [e.when for e in clock.internal_power] == ["!D*!Q", "D*Q", None]
+    assert data.internal_power[0].rise_power.index_2 is None
+    assert q.timing[0].rise_power.values[3][3] == pytest.approx(
+        library.cells[0].pins[2].timing[0].rise_power.values[3][3], rel=5e-6)
+    assert [when for when, _ in cell.leakage][:2] == ["!CLK*!D*!Q", "!CLK*!D*Q"]
+
+    print("check: the groups take the kit's form (ff after the pins, clock before direction, no sense on a constraint)")
+    assert first.index("    ff (IQ,IQN) {") > first.index("    pin (Q) {")
+    assert '    pin (CLK) {\n      clock : true;\n      direction : "input";' in first
+    setup = first[first.index("timing_type : setup_rising"):]
+    assert "timing_sense" not in first[first.index('pin (D)'):first.index('pin (Q)')]
+    assert setup.index("rise_constraint (constraint_1x1)") < setup.index("fall_constraint (constraint_1x1)")
+    for template in ("lu_table_template (constraint_1x1) {\n    variable_1 : constrained_pin_transition;\n"
+                     "    variable_2 : related_pin_transition;",
+                     "lu_table_template (pulse_width_1) {\n    variable_1 : constrained_pin_transition;\n"
+                     '    index_1 ("0.06");\n  }',
+                     "power_lut_template (pin_power_7) {\n    variable_1 : input_transition_time;\n"
+                     '    index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");\n  }'):
+        assert template in first
+
+
+def test_committed_library_keeps_its_text():
+    print("\ncheck: the committed Liberty files read and write back unchanged")
+    for path in sorted((ROOT / "lib").glob("*.lib")):
+        text = path.read_text()
+        again = liberty.write(liberty.read(path))
+        print(f"  {path.name}: {len(text.splitlines())} lines, identical {again == text}")
+        assert again == text
+
+
+def run_tool(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    return result.returncode, output
+
+
+def test_register_library_reads_in_opensta_and_yosys(tmp_path):
+    print("\ncheck: OpenSTA and Yosys read the made-up register library without a warning")
+    assert shutil.which("sta") and shutil.which("yosys"), "sta and yosys must be on PATH"
+    path = tmp_path / "optra_typ_1p20V_25C.lib"
+    path.write_text(liberty.write(made_up_register()))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path.name}\nreport_lib_cell optra_typ_1p20V_25C/op_tmrdff_1\n")
+    code, output = run_tool(["sta", "-no_init", "-exit", script.name], tmp_path)
+    report = output[output.index("Cell op_tmrdff_1"):] if "Cell op_tmrdff_1" in output else output
+    print("  sta: exit " + str(code) + "\n    " + report.strip().replace("\n", "\n    "))
+    assert code == 0
+    assert not re.search(r"warning|error", output, re.I)
+    for arc in ("width", "setup", "hold", "Reg Clk to Q"):
+        assert arc in report
+    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {path.name}"], tmp_path)
+    print(f"  yosys: exit {code}, {[line for line in output.splitlines() if 'Imported' in line]}")
+    assert code == 0
+    assert not re.search(r"warning|error", output, re.I)
+    assert "Imported 1 cell types from liberty file." in output
+
+
+# Change to the written register text, words the message must hold
+REGISTER_FAULTS = [
+    ("ff_without_next_state", ('      next_state : "D";\n', ''), "ff (IQ, IQN) has no next_state"),
+    ("second_ff", ('    ff (IQ,IQN) {', '    ff (IQ,IQN) {\n    }\n    ff (IQ,IQN) {'), "second ff group"),
+    ("ff_one_variable", ("    ff (IQ,IQN) {", "    ff (IQ) {"), "ff needs two variable names, has 1"),
+    ("clock_false", ("      clock : true;", "      clock : false;"), "clock is 'false', expected 'true'"),
+    ("constraint_with_sense", ("        timing_type : setup_rising;",
+                               "        timing_sense : positive_unate;\n        timing_type : setup_rising;"),
+     "pin D setup_rising related to CLK has a timing_sense"),
+    ("constraint_without_tables", ("timing_type : hold_rising;", "timing_type : hold_rising;\n      }\n"
+                                   "      timing () {\n        related_pin : \"CLK\";\n"
+                                   "        timing_type : hold_rising;"),
+     "pin D hold_rising related to CLK has neither rise_constraint nor fall_constraint"),
+    ("second_setup", ("timing_type : hold_rising;", "timing_type : setup_rising;"),
+     "pin D has two setup_rising timing groups related to CLK"),
+    ("unknown_timing_type", ("timing_type : rising_edge;", "timing_type : falling_edge;"),
+     "timing_type 'falling_edge' is not one of"),
+    ("edge_arc_with_constraint", ("        timing_type : rising_edge;\n",
+                                  "        timing_type : rising_edge;\n        rise_constraint (constraint_1x1) {\n"
+                                  '          values ("0.1");\n        }\n'),
+     "pin Q rising_edge timing related to CLK has rise_constraint"),
+    ("pulse_width_on_constraint_template", ("rise_constraint (pulse_width_1)", "rise_constraint (constraint_1x1)"),
+     "template constraint_1x1 has variables constrained_pin_transition, related_pin_transition, this table needs "
+     "constrained_pin_transition"),
+    ("pulse_width_two_values", ('          index_1 ("0.06");\n          values ( \\\n            "0.1121" \\',
+                                '          index_1 ("0.06");\n          values ( \\\n            "0.1121, 0.2" \\'),
+     "are not one string of 1 numbers"),
+    ("pulse_width_with_index_2", ('rise_constraint (pulse_width_1) {\n          index_1 ("0.06");',
+                                  'rise_constraint (pulse_width_1) {\n          index_1 ("0.06");\n'
+                                  '          index_2 ("0.06");'),
+     "has index_2, but its template has one variable"),
+    ("pin_energy_twice", ('        when : "!CLK";', '        when : "CLK";'),
+     "pin D has two internal_power groups when CLK"),
+    ("template_wrong_variable", ("    variable_2 : related_pin_transition;", "    variable_2 : related_pin_load;"),
+     "lu_table_template constraint_1x1 has variables constrained_pin_transition, related_pin_load"),
+]
+
+
+@pytest.mark.parametrize("name, change, words", REGISTER_FAULTS, ids=[case[0] for case in REGISTER_FAULTS])
+def test_bad_register_groups_are_named(tmp_path, name, change, words):
+    text = liberty.write(made_up_register())
+    old, new = change
+    assert text.count(old) == 1, f"{name}: {old!r} occurs {text.count(old)} times"
+    path = tmp_path / f"{name}.lib"
+    path.write_text(text.replace(old, new))
+    print(f"\ncheck: {name} stops the reader with LibertyError ({words})")
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"  read raised: {caught.value}")
+    assert str(caught.value).startswith(f"{path}:")
+    assert words in str(caught.value)
+
+
+def break_register(change):
+    library = made_up_register()
+    clock, data, q = library.cells[0].pins
+    change(clock, data, q)
+    return library
+
+
+# Change to the register model, words the writer's message must hold
+REGISTER_WRITER_FAULTS = [
+    ("constraint_with_sense", lambda c, d, q: setattr(d.timing[0], "sense", "positive_unate"),
+     "op_tmrdff_1 D from CLK: a setup_rising group has no timing sense"),
+    ("constraint_without_tables", lambda c, d, q: (setattr(d.timing[1], "rise_constraint", None),
+                                                   setattr(d.timing[1], "fall_constraint", None)),
+     "op_tmrdff_1 D from CLK: hold_rising has neither rise_constraint nor fall_constraint"),
+    ("constraint_with_delay", lambda c, d, q: setattr(d.timing[0], "cell_rise", q.timing[0].cell_rise),
+     "op_tmrdff_1 D from CLK: a setup_rising group has no cell_rise"),
+    ("edge_arc_with_constraint", lambda c, d, q: setattr(q.timing[0], "rise_constraint", d.timing[0].rise_constraint),
+     "op_tmrdff_1 Q from CLK: a rising_edge group has no rise_constraint"),
+    ("unknown_timing_type", lambda c, d, q: setattr(q.timing[0], "timing_type", "falling_edge"),
+     "op_tmrdff_1 Q from CLK: timing type 'falling_edge' is not one of"),
+    ("edge_arc_without_power", lambda c, d, q: setattr(q.timing[0], "fall_power", None),
+     "op_tmrdff_1 Q from CLK fall_power: table missing"),
+    ("pulse_width_of_two_indices", lambda c, d, q: setattr(c.timing[0], "rise_constraint",
+                                                           Table([0.06], [0.06], [[0.1]])),
+     "op_tmrdff_1 CLK from CLK rise_constraint: a pulse_width table needs index_1 only"),
+    ("setup_of_one_index", lambda c, d, q: setattr(d.timing[0], "rise_constraint", Table([0.06], None, [0.1])),
+     "op_tmrdff_1 D from CLK rise_constraint: a constraint table needs index_1 and index_2"),
+    ("pin_energy_short", lambda c, d, q: setattr(c.internal_power[0], "rise_power", Table([0.01, 0.1], None, [0.1])),
+     "op_tmrdff_1 CLK energy when !D*!Q rise_power: values are not 2 numbers"),
+    ("pin_energy_twice", lambda c, d, q: setattr(d.internal_power[1], "when", "CLK"),
+     "op_tmrdff_1 D energy when CLK: given twice"),
+]
+
+
+@pytest.mark.parametrize("name, change, words", REGISTER_WRITER_FAULTS, ids=[c[0] for c in REGISTER_WRITER_FAULTS])
+def test_bad_register_is_not_written(name, change, words):
+    library = break_register(change)
+    print(f"\ncheck: {name} is not written ({words})")
+    with pytest.raises(ValueError) as caught:
+        liberty.write(library)
+    print(f"  write raised: {caught.value}")
+    assert str(caught.value).startswith(words)
+
+
+def test_ff_of_one_variable_is_not_written():
+    library = made_up_register()
+    library.cells[0].ff = FlipFlop(variables=("IQ",))
+    print("\ncheck: an ff group with one variable is not written")
+    with pytest.raises(ValueError) as caught:
+        liberty.write(library)
+    print(f"  write raised: {caught.value}")
+    assert "op_tmrdff_1 ff: needs two variable names" in str(caught.value)
+
+
+def test_kit_register_constraints_by_timing_type():
+    path = kit_path()
+    print("\ncheck: kit_table picks sg13g2_dfrbp_1's setup and hold of D by timing_type, as the file holds them")
+    text = kit_cell_text("sg13g2_dfrbp_1")
+    found = {}
+    for kind in ("setup_rising", "hold_rising"):
+        group = text[text.index(f"timing_type : {kind};"):]
+        body = group[group.index("rise_constraint"):]
+        body = body[body.index("values ("):]
+        body = body[:body.index(");")]
+        expected = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', body)]
+        found[kind] = liberty.kit_table(path, "sg13g2_dfrbp_1", "D", "CLK", "rise_constraint", timing_type=kind)
+        print(f"  {kind}: first row {found[kind].values[0]}")
+        assert found[kind].values == expected
+        assert len(found[kind].index_2) == 4
+    assert found["setup_rising"].values != found["hold_rising"].values
+
+    print("check: without a timing_type the two groups are named, not one picked")
+    with pytest.raises(LibertyError) as caught:
+        liberty.kit_table(path, "sg13g2_dfrbp_1", "D", "CLK", "rise_constraint")
+    print(f"  kit_table raised: {caught.value}")
+    assert "hold_rising when (none), setup_rising when (none)" in str(caught.value)
+
+    print("check: the pulse width of CLK reads as a table of index_1 only")
+    width = liberty.kit_table(path, "sg13g2_dfrbp_1", "CLK", "CLK", "fall_constraint", timing_type="min_pulse_width")
+    print(f"  {width}")
+    assert width.index_2 is None and len(width.values) == len(width.index_1) == 4
+
+
+def test_kit_pin_power_and_one_index_lookup():
+    path = kit_path()
+    print("\ncheck: kit_pin_power reads sg13g2_dfrbp_1 CLK's group without a condition; lookup weights its neighbours")
+    energy = liberty.kit_pin_power(path, "sg13g2_dfrbp_1", "CLK")
+    text = kit_cell_text("sg13g2_dfrbp_1")
+    clock = text[text.index("pin (CLK) {"):text.index("pin (D) {")]
+    plain = clock[clock.rindex("internal_power () {\n        rise_power"):]
+    expected = [float(v) for v in re.search(r'values \( \\\s*"([^"]+)"', plain).group(1).split(",")]
+    print(f"  rise_power {energy.rise_power.values}")
+    assert energy.rise_power.values == expected
+    x0, x1 = energy.rise_power.index_1[2:4]
+    v0, v1 = energy.rise_power.values[2:4]
+    found = liberty.lookup(energy.rise_power, x0 + 0.25 * (x1 - x0))
+    print(f"  between {v0} and {v1}: {found:.8g}")
+    assert found == pytest.approx(0.75 * v0 + 0.25 * v1, rel=1e-12)
+    assert liberty.inside(energy.rise_power, x0) and not liberty.inside(energy.rise_power, 3.0)
+    with pytest.raises(ValueError):
+        liberty.lookup(energy.rise_power, x0, 0.01)
+
+    print("check: a condition that no group of the pin has is named")
+    with pytest.raises(LibertyError) as caught:
+        liberty.kit_pin_power(path, "sg13g2_dfrbp_1", "CLK", when="(!D * !Q)")
+    print(f"  kit_pin_power raised: {caught.value}")
+    assert "has 0 internal_power groups when (!D * !Q), not one" in str(caught.value)

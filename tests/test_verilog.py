@@ -6,9 +6,10 @@ import subprocess
 
 import pytest
 
-from optra.char import verilog
+from optra.char import liberty, verilog
 from optra.char.liberty import Cell, Library, Pin, Table, Timing
 from optra.char.verilog import VerilogError
+from test_liberty import made_up_register
 
 COMMAND = "python -m optra characterise"
 TRANSITIONS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -191,3 +192,148 @@ def test_read_specify_names_the_line():
         verilog.read_specify(text, "m.v")
     print(f"  read_specify raised: {caught.value}")
     assert str(caught.value).startswith("m.v:4: ")
+
+
+# Register model
+
+def register_corners():
+    """The made-up op_tmrdff_1 at the slow corner and at the typical one."""
+    return made_up_register(scale=1.9).cells[0], made_up_register().cells[0]
+
+
+def typical_arc(cell, pin, timing_type):
+    return next(t for p in cell.pins if p.name == pin for t in p.timing if t.timing_type == timing_type)
+
+
+def test_register_model_from_typical_liberty():
+    print("\ncheck: op_tmrdff_1 keeps state0 to state2, drives Q with their majority and takes its specify block "
+          "from the typical Liberty")
+    slow, typical = register_corners()
+    text = verilog.module(slow, typical, COMMAND)
+    print("  " + text.strip().replace("\n", "\n  "))
+    assert "module op_tmrdff_1 (CLK, D, Q);\n" in text
+    assert "  reg state0, state1, state2;\n" in text
+    for state in ("state0", "state1", "state2"):
+        assert f"  always @(posedge CLK) {state} <= D;\n" in text
+    assert "  assign Q = (state0 & state1) | (state0 & state2) | (state1 & state2);\n" in text
+
+    # Compare the specify block, read back, with the typical tables
+    paths = verilog.read_specify(text, "op_tmrdff_1.v")
+    edge = typical_arc(typical, "Q", "rising_edge")
+    expected = ("rising_edge", round(edge.cell_rise.values[3][3], 3), round(edge.cell_fall.values[3][3], 3))
+    print(f"  CLK -> Q {paths[('CLK', 'Q')]}, typical middle point {expected}")
+    assert paths == {("CLK", "Q"): expected}
+    assert paths[("CLK", "Q")][1] != round(typical_arc(slow, "Q", "rising_edge").cell_rise.values[3][3], 3)
+    checks = verilog.read_checks(text, "op_tmrdff_1.v")
+    wanted = {}
+    for pin, kind in (("D", "setup_rising"), ("D", "hold_rising"), ("CLK", "min_pulse_width")):
+        arc = typical_arc(typical, pin, kind)
+        for edge_name, table in (("rise", arc.rise_constraint), ("fall", arc.fall_constraint)):
+            value = table.values[0] if table.index_2 is None else table.values[0][0]
+            wanted[(kind, pin, edge_name)] = round(value, 3)
+    print(f"  checks {checks}")
+    assert checks == wanted
+    assert checks[("hold_rising", "D", "rise")] < 0
+
+
+@pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]], ids=["plain", "specify"])
+def test_register_model_captures_on_the_rising_edge(flags, tmp_path):
+    print(f"\ncheck: iverilog {' '.join(flags)}: the register model takes D at each rising CLK edge and holds it")
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
+    slow, typical = register_corners()
+    text = verilog.module(slow, typical, COMMAND)
+    (tmp_path / "op_tmrdff_1.v").write_text(text)
+    rise, fall = verilog.read_specify(text)[("CLK", "Q")][1:]
+
+    # Clock at 10 ns a period; D moves while CLK is high, low and at no edge
+    steps = [(1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1)]
+    bench = ["`timescale 1ns/1ps", "module bench;", "  reg CLK, D;", "  wire Q;",
+             "  op_tmrdff_1 dut (.CLK(CLK), .D(D), .Q(Q));",
+             '  always @(Q) $display("change %b at %0.4f", Q, $realtime);',
+             "  initial begin", "    CLK = 0; D = 0;"]
+    for data, clock in steps:
+        bench += [f"    #{PERIOD} D = {data}; #1 CLK = {clock};", '    #1 $display("D %b CLK %b Q %b", D, CLK, Q);']
+    bench += ["  end", "endmodule"]
+    (tmp_path / "bench.v").write_text("\n".join(bench) + "\n")
+    compiled = subprocess.run(["iverilog", *flags, "-o", "bench.vvp", "bench.v", "op_tmrdff_1.v"], cwd=tmp_path,
+                              capture_output=True, text=True)
+    # Icarus parses $setuphold and $width but does not check them
+    warnings = [line for line in compiled.stderr.splitlines() if "Timing checks are not supported" not in line]
+    print(f"  iverilog: exit {compiled.returncode}, {len(compiled.stderr.splitlines())} lines on stderr")
+    assert compiled.returncode == 0 and not warnings, compiled.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    rows = [line.split() for line in run.stdout.splitlines() if line.startswith("D ")]
+    changes = [line.split() for line in run.stdout.splitlines() if line.startswith("change ")]
+    held, previous = None, 0
+    for (data, clock), row in zip(steps, rows):
+        if clock and not previous:
+            held = data
+        previous = clock
+        print(f"  D {data} CLK {clock}: Q {row[5]}, expected {held if held is not None else 'x'}")
+        assert row[5] == (str(held) if held is not None else "x")
+    assert len(rows) == len(steps)
+    if "-gspecify" in flags:
+        # Each step takes PERIOD + 2 ns, and its CLK moves PERIOD + 1 ns into it
+        offsets = {(value, round((float(time) - PERIOD - 1) % (PERIOD + 2), 3))
+                   for _, value, _, time in changes if value != "x"}
+        print(f"  Q edges after the CLK edge: {sorted(offsets)}")
+        assert offsets == {("1", rise), ("0", fall)}
+
+
+REGISTER_FAULTS = [
+    ("no_hold", lambda cell: cell.pins[1].timing.pop(1), "has 0 hold_rising arcs from CLK to D"),
+    ("no_pulse_width", lambda cell: cell.pins[0].timing.clear(), "has 0 min_pulse_width arcs from CLK to CLK"),
+    ("no_fall_setup", lambda cell: setattr(cell.pins[1].timing[0], "fall_constraint", None),
+     "has no setup fall_constraint"),
+    ("clock_not_an_input", lambda cell: setattr(cell.ff, "clocked_on", "!CLK"), "clocked_on '!CLK' is not an input"),
+    ("q_not_the_state", lambda cell: setattr(cell.pins[2], "function", "D"), "function 'D' is neither IQ nor IQN"),
+    ("next_state_unknown", lambda cell: setattr(cell.ff, "next_state", "E"), "names E, which is not an input"),
+    ("q_without_edge_arc", lambda cell: cell.pins[2].timing.clear(), "needs one rising_edge arc from CLK"),
+]
+
+
+@pytest.mark.parametrize("name, change, words", REGISTER_FAULTS, ids=[case[0] for case in REGISTER_FAULTS])
+def test_register_without_its_groups_is_refused(name, change, words):
+    print(f"\ncheck: a register whose typical cell has {name.replace('_', ' ')} is refused ({words})")
+    cell = made_up_register().cells[0]
+    change(cell)
+    with pytest.raises(VerilogError) as caught:
+        verilog.module(cell, cell, COMMAND)
+    print(f"  module raised: {caught.value}")
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("$setuphold(posedge CLK, D, 0.071, -0.052);", "cannot read specify line"),
+    ("$setuphold(posedge CLK, posedge D, 0.071, -0.052, notifier);", "cannot read specify line"),
+    ("$width(posedge CLK, -0.1);", "cannot read specify line"),
+    ("$width(posedge CLK, 0.2);", "second $width of posedge CLK"),
+    ("$setuphold(posedge CLK, negedge D, 0.1, 0.1);", "second $setuphold of negedge D"),
+    ("(posedge CLK => (Q : D)) = (0.3, 0.3);", "second path from CLK to Q"),
+])
+def test_read_checks_refuses_a_garbled_register_line(line, words):
+    print(f"\ncheck: read_checks stops at {line!r}, naming its line ({words})")
+    text = verilog.module(*register_corners(), COMMAND)
+    lines = text.splitlines()
+    at = lines.index("  endspecify")
+    lines.insert(at, "    " + line)
+    with pytest.raises(VerilogError) as caught:
+        verilog.read_checks("\n".join(lines), "op_tmrdff_1.v")
+    print(f"  read_checks raised: {caught.value}")
+    assert str(caught.value).startswith(f"op_tmrdff_1.v:{at + 1}: ")
+    assert words in str(caught.value)
+
+
+def test_register_file_round_trip(tmp_path):
+    print("\ncheck: the model that write puts in verilog/ from a Liberty file read back has that file's figures")
+    path = tmp_path / "optra_typ_1p20V_25C.lib"
+    path.write_text(liberty.write(made_up_register()))
+    library = liberty.read(path)
+    (model,) = verilog.write(library, COMMAND, tmp_path / "verilog")
+    text = model.read_text()
+    checks = verilog.read_checks(text, model.name)
+    setup = typical_arc(library.cells[0], "D", "setup_rising").rise_constraint.values[0][0]
+    print(f"  {model.name}: setup of a rising D {checks[('setup_rising', 'D', 'rise')]} ns, Liberty {setup} ns")
+    assert checks[("setup_rising", "D", "rise")] == round(setup, 3)
+    assert text == verilog.module(made_up_register().cells[0], made_up_register().cells[0], COMMAND)

@@ -233,6 +233,9 @@ def pin_job(corner, cell):
 
 def run_job(job):
     """Write the deck, run ngspice in the job's folder and measure every run."""
+    from . import sequential
+    if job.kind in sequential.KINDS:
+        return sequential.run_job(job)
     folder = ROOT / "build" / "char" / job.corner.name / job.cell / job.name
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.dat"):
@@ -363,10 +366,23 @@ def _job_text(job):
 
 
 def jobs_for(cells, corner_list, step_ps=STEP_PS):
-    """Every job, in a fixed order: corner, cell, tables of each arc and side state, then pins."""
+    """Every job, in a fixed order: corner, cell, tables of each arc and side state, then pins.
+
+    A register's jobs bisect each constraint at the transitions that its committed scan found worst, and the
+    scan must belong to the layout drawn now.
+    """
+    from . import sequential
+    picks = {}
+    for name in cells:
+        if sequential.is_register(name):
+            picks[name] = sequential.read_scan(sequential.SCANS / f"{name}.toml", name,
+                                               sequential.layout_digest(name), [c.name for c in corner_list])
     jobs = []
     for corner in corner_list:
         for name in cells:
+            if name in picks:
+                jobs += sequential.jobs(corner, name, picks[name], step_ps)
+                continue
             jobs += [table_job(corner, name, arc, state, step_ps) for arc, state in arc_states(name)]
             jobs.append(pin_job(corner, name))
     return check_jobs(jobs)
@@ -377,7 +393,9 @@ def run_all(jobs, workers):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for job, results in zip(jobs, pool.map(run_job, jobs)):
             job.results = results
-            print(f"  {job.corner.name} {job.cell} {job.name}: {len(job.runs)} runs", flush=True)
+            points = results["_run"].get("ops", sum(1 for run in job.runs if run.op))
+            print(f"  {job.corner.name} {job.cell} {job.name}: {transients(job)} transients"
+                  + (f" and {points} operating points" if points else ""), flush=True)
     return jobs
 
 
@@ -423,6 +441,9 @@ def group_timing(name, arc, sense, states, condition, by_state):
 
 def cell_view(name, jobs, area):
     """Liberty cell of one corner from its jobs' results."""
+    from . import sequential
+    if sequential.is_register(name):
+        return sequential.cell_view(name, jobs, area)
     cell = read_cell(ROOT / "cells" / f"{name}.cdl")
     table = logic.truth_table(cell)
     mine = [j for j in jobs if j.cell == name]
@@ -462,7 +483,8 @@ def lef_area(name, folder=ROOT / "lef"):
 
 def library(corner, cells, jobs, command=COMMAND):
     mine = [j for j in jobs if j.corner == corner]
-    views = [cell_view(name, mine, lef_area(name)) for name in cells]
+    # Take the area from the LEF just drawn, because the committed one is stale until make views
+    views = [cell_view(name, mine, lef_area(name, ROOT / "build" / "lef")) for name in cells]
     settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items())
     comment = (f"OPTRA cells characterised on the netlists of signoff extract, ngspice with cornerMOSlv.lib "
                f"mos_{corner.process}, maximum time step {STEP_PS} ps, {settings}. Each arc's tables hold the "
@@ -471,6 +493,13 @@ def library(corner, cells, jobs, command=COMMAND):
                f"rail, less leakage and less the load's C vdd squared where VDD charges it. Leakage is the power "
                f"of every source, the inputs' included, in each input state. " + INDEX_REASON)
     return liberty.Library(f"optra_{corner.name}", 1, corner.vdd, corner.temp, views, command, comment)
+
+
+def transients(job):
+    """Transients that a job ran, or plans to run before it has results; a bisection plans none."""
+    if "_run" in job.results and "transients" in job.results["_run"]:
+        return job.results["_run"]["transients"]
+    return sum(1 for r in job.runs if not r.op)
 
 
 def write_timing(jobs, path):
@@ -482,7 +511,6 @@ def write_timing(jobs, path):
         if job.cell not in transistors:
             transistors[job.cell] = len(read_cell(ROOT / "cells" / f"{job.cell}.cdl").devices)
         run = job.results["_run"]
-        transients = sum(1 for r in job.runs if not r.op)
-        lines.append(f"{job.corner.name},{job.cell},{job.name},{transistors[job.cell]},{transients},"
+        lines.append(f"{job.corner.name},{job.cell},{job.name},{transistors[job.cell]},{transients(job)},"
                      f"{run['seconds']:.3f},{run['simulated_ns']:.3f}")
     path.write_text("\n".join(lines) + "\n")

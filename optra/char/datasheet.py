@@ -40,6 +40,14 @@ COMPOSITES = {
 }
 NON_INVERTING = {"sg13g2_or2_1"}
 
+# Register composites: three kit flip-flops, each driving one input of a voter composite above
+REGISTERS = {
+    "op_tmrdff_1": {"register": "sg13g2_dfrbp_1", "voter": "op_maj3_1", "inputs": ("A", "B", "C")},
+}
+for _name, _spec in REGISTERS.items():
+    COMPOSITES[_name] = {"cells": [_spec["register"]] * 3 + COMPOSITES[_spec["voter"]]["cells"],
+                         "inverting": COMPOSITES[_spec["voter"]]["inverting"]}
+
 
 class DatasheetError(Exception):
     pass
@@ -277,6 +285,254 @@ def plot(name, libraries):
     return svg_plot(name, series, first.index_2)
 
 
+# Registers
+
+def _kit_lib(corner):
+    return kit_root() / KIT_LIB.format(corner=corner)
+
+
+def _one(cell, pin, timing_type):
+    """The timing group of TIMING_TYPE without a condition on PIN of CELL."""
+    found = [t for p in cell.pins if p.name == pin for t in p.timing if t.timing_type == timing_type and t.when is None]
+    if len(found) != 1:
+        raise DatasheetError(f"{cell.name}: pin {pin} has {len(found)} {timing_type} groups without a condition")
+    return found[0]
+
+
+def _plain_energy(cell, pin):
+    """The internal_power group without a condition of an input pin."""
+    found = [e for p in cell.pins if p.name == pin for e in p.internal_power if e.when is None]
+    if len(found) != 1:
+        raise DatasheetError(f"{cell.name}: pin {pin} has no internal_power group without a condition")
+    return found[0]
+
+
+def _middle_point(table):
+    """Middle index point of a constraint table: its transitions and value."""
+    i = len(table.index_1) // 2
+    if table.index_2 is None:
+        return table.index_1[i], None, table.values[i]
+    j = len(table.index_2) // 2
+    return table.index_1[i], table.index_2[j], table.values[i][j]
+
+
+def voter_load(spec, corner, pin):
+    """Kit pin capacitance that one flip-flop drives: the first stage of every voter path from PIN."""
+    lib = _kit_lib(corner)
+    stages = {path[0] for path in COMPOSITES[spec["voter"]]["paths"][pin]}
+    return sum(liberty.kit_pin_capacitance(lib, cell, name) for cell, name, _ in stages)
+
+
+def kit_clock_to_q(name, corner, transition, load, vdd):
+    """Kit composite's CLK to Q for each Q edge along its slowest path, {True: (ns, pJ), False: ...}.
+
+    Each flip-flop is loaded by the voter pins it drives, and its Q slew drives the voter path. The energy is
+    that of one flip-flop and the voter path, with the flip-flop's output net charged where it rises.
+    """
+    spec = REGISTERS[name]
+    lib = _kit_lib(corner)
+    register = spec["register"]
+    found = {}
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        options = []
+        for pin in spec["inputs"]:
+            stage_load = voter_load(spec, corner, pin)
+            slew = to_kit(transition)
+            delay = liberty.lookup(liberty.kit_table(lib, register, "Q", "CLK", f"cell_{edge}"), slew, stage_load)
+            energy = liberty.lookup(liberty.kit_table(lib, register, "Q", "CLK", f"{edge}_power"), slew, stage_load)
+            out_slew = liberty.lookup(liberty.kit_table(lib, register, "Q", "CLK", f"{edge}_transition"), slew,
+                                      stage_load)
+            if rising:
+                energy += stage_load * vdd * vdd
+
+            # The voter composite does not invert, so its input moves as Q does
+            for path in COMPOSITES[spec["voter"]]["paths"][pin]:
+                voter_delay, voter_energy = path_figures(corner, path, from_kit(out_slew), load, rising, vdd)
+                options.append((delay + voter_delay, energy + voter_energy))
+        found[rising] = max(options)
+    return found
+
+
+def kit_constraint(name, corner, timing_type, table, data_transition, clock_transition):
+    """Setup or hold of the kit register at our D and CLK transitions, ns."""
+    kit = liberty.kit_table(_kit_lib(corner), REGISTERS[name]["register"], "D", "CLK", table, timing_type=timing_type)
+    return liberty.lookup(kit, to_kit(data_transition), to_kit(clock_transition))
+
+
+def kit_pulse_width(name, corner, table, clock_transition):
+    kit = liberty.kit_table(_kit_lib(corner), REGISTERS[name]["register"], "CLK", "CLK", table,
+                            timing_type="min_pulse_width")
+    return liberty.lookup(kit, to_kit(clock_transition))
+
+
+def kit_cycle_energy(name, corner, transition, load, vdd):
+    """Kit composite's energy of a clock cycle with Q held and with Q toggling, pJ."""
+    spec = REGISTERS[name]
+    lib = _kit_lib(corner)
+    slew = to_kit(transition)
+    clock = liberty.kit_pin_power(lib, spec["register"], "CLK")
+    data = liberty.kit_pin_power(lib, spec["register"], "D")
+    held = 3 * (liberty.lookup(clock.rise_power, slew) + liberty.lookup(clock.fall_power, slew))
+    data_edge = 3 * (liberty.lookup(data.rise_power, slew) + liberty.lookup(data.fall_power, slew)) / 2
+    flops = 0.0
+    for pin in spec["inputs"]:
+        stage_load = voter_load(spec, corner, pin)
+        edges = [liberty.lookup(liberty.kit_table(lib, spec["register"], "Q", "CLK", f"{edge}_power"), slew, stage_load)
+                 for edge in ("rise", "fall")]
+        flops += sum(edges) / 2 + stage_load * vdd * vdd / 2
+    voter = []
+    for rising in (True, False):
+        figures = [max(path_figures(corner, path, transition, load, rising, vdd)
+                       for path in COMPOSITES[spec["voter"]]["paths"][pin]) for pin in spec["inputs"]]
+        voter.append(max(figures)[1])
+    return held, held + data_edge + flops + sum(voter) / 2
+
+
+def cycle_energy(cell, i, j):
+    """Energy of a clock cycle with Q held and with Q toggling, pJ, at grid point (i, j) of CLK to Q."""
+    clock = _plain_energy(cell, "CLK")
+    data = _plain_energy(cell, "D")
+    edge = _one(cell, "Q", "rising_edge")
+    held = clock.rise_power.values[i] + clock.fall_power.values[i]
+    data_edge = (data.rise_power.values[i] + data.fall_power.values[i]) / 2
+    output = (edge.rise_power.values[i][j] + edge.fall_power.values[i][j]) / 2
+    return held, held + data_edge + output
+
+
+def register_page(name, libraries, command, width_sites):
+    """Markdown datasheet of a triple-redundant register; libraries maps corner name to a Library, typical first."""
+    corners = list(libraries)
+    cells = {corner: next(c for c in libraries[corner].cells if c.name == name) for corner in corners}
+    typical = cells[corners[0]]
+    spec = REGISTERS[name]
+    register = spec["register"]
+    voter_cells = COMPOSITES[spec["voter"]]["cells"]
+    grid = _one(typical, "Q", "rising_edge").cell_rise
+    transition = grid.index_1[MIDDLE]
+    kit_width = kit_sites(COMPOSITES[name]["cells"])
+    inputs = [p for p in typical.pins if p.direction == "input"]
+    output = next(p for p in typical.pins if p.direction == "output")
+    lines = [
+        f"<!-- Generated by {command} from lib/*.lib and the kit's Liberty; rebuild rather than edit. -->",
+        f"# {name}",
+        "",
+        f"{name} holds three D flip-flops, state0, state1 and state2, that each take D on the rising edge of CLK, "
+        f"and drives {output.name} with their majority. It is {width_sites} sites wide ({typical.area:g} um2), against "
+        f"{kit_width} sites for its kit composite of three {register} and the voter of {spec['voter']}'s datasheet "
+        f"({', '.join(voter_cells)}).",
+        "",
+        f"The kit has no flip-flop without reset, so the composite uses {register}, which carries RESET_B and Q_N "
+        f"that {name} lacks. The composite's figures are those of the kit's groups without a condition.",
+        "",
+        "## Function",
+        "",
+        "| CLK | D | state0, state1, state2 | Q |",
+        "|---|---|---|---|",
+        "| rising edge | 0 | 0 | 0 |",
+        "| rising edge | 1 | 1 | 1 |",
+        "| no rising edge | any | held | maj(state0, state1, state2) |",
+        "",
+        "A single state forced to the other value leaves Q unchanged; two change it.",
+        "",
+        "## Pins",
+        "",
+        f"{output.name} drives up to {output.max_capacitance * 1000:g} fF.",
+        "",
+        "| Pin | Direction | " + " | ".join(f"Capacitance, {c} (fF)" for c in corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for pin in inputs:
+        caps = []
+        for corner in corners:
+            mine = next(p for p in cells[corner].pins if p.name == pin.name)
+            caps.append(f"{mine.capacitance * 1000:.2f}" if mine.capacitance is not None else "")
+        kind = "input, clock" if pin.clock else "input"
+        lines.append(f"| {pin.name} | {kind} | " + " | ".join(caps) + " |")
+
+    # CLK to Q against the kit composite
+    lines += ["", "## Clock to output", "",
+              f"CLK to {output.name} at a CLK transition of {transition:g} ns (30% to 70%), delay from 50% to 50%. "
+              f"The kit composite's delay is {register}'s CLK to Q, loaded by the voter pins it drives, followed by "
+              f"the slowest voter path from that input, loaded as {name}. The kit's slews run from 20% to 80%, so "
+              f"every transition is given to its tables as 1.5 times ours, and a point outside a kit index is "
+              f"extrapolated along its last segment.", "",
+              "| Corner | Load (fF) | Rise, this cell (ns) | Fall, this cell (ns) | Rise, kit (ns) | Fall, kit (ns) |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners:
+        edge = _one(cells[corner], "Q", "rising_edge")
+        vdd = libraries[corner].voltage
+        for j in LOAD_POINTS:
+            load = edge.cell_rise.index_2[j]
+            kit = kit_clock_to_q(name, corner, transition, load, vdd)
+            lines.append(f"| {corner} | {load * 1000:g} | {value(edge.cell_rise, MIDDLE, j):.4f} | "
+                         f"{value(edge.cell_fall, MIDDLE, j):.4f} | {kit[True][0]:.4f} | {kit[False][0]:.4f} |")
+
+    # Setup, hold and pulse width at the transitions they were found at
+    lines += ["", "## Setup, hold and pulse width", "",
+              f"Each constraint of {name} is given at the D and CLK transitions it was found at, and {register}'s "
+              f"at the same transitions. A negative hold lets D change before the CLK edge. The rise and fall "
+              f"pulse widths are the shortest high and low CLK pulses.", "",
+              "| Corner | Constraint | Edge | D transition (ns) | CLK transition (ns) | This cell (ns) | Kit (ns) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for kind, label in (("setup_rising", "setup"), ("hold_rising", "hold")):
+            arc = _one(cells[corner], "D", kind)
+            for table, edge in (("rise_constraint", "D rising"), ("fall_constraint", "D falling")):
+                if getattr(arc, table) is None:
+                    raise DatasheetError(f"{name}: {kind} of D has no {table}")
+                data, clock, ours = _middle_point(getattr(arc, table))
+                kit = kit_constraint(name, corner, kind, table, data, clock)
+                lines.append(f"| {corner} | {label} | {edge} | {data:g} | {clock:g} | {ours:.4f} | {kit:.4f} |")
+        arc = _one(cells[corner], "CLK", "min_pulse_width")
+        for table, edge in (("rise_constraint", "CLK high"), ("fall_constraint", "CLK low")):
+            if getattr(arc, table) is None:
+                raise DatasheetError(f"{name}: min_pulse_width of CLK has no {table}")
+            clock, _, ours = _middle_point(getattr(arc, table))
+            kit = kit_pulse_width(name, corner, table, clock)
+            lines.append(f"| {corner} | pulse width | {edge} | | {clock:g} | {ours:.4f} | {kit:.4f} |")
+
+    # Energy per cycle
+    load = grid.index_2[MIDDLE]
+    lines += ["", "## Energy per cycle", "",
+              f"A cycle is one rising and one falling CLK edge at {transition:g} ns. With Q held, it is the CLK pin's "
+              f"energy with no output moving. With Q toggling, it adds one D edge and one Q edge at "
+              f"{load * 1000:g} fF, each the mean of its rising and falling edge. The kit composite counts three "
+              f"{register} (each Q loaded by the voter pins it drives, with that net charged on its rising edge) "
+              f"and the slowest voter path, as {spec['voter']}'s datasheet does. Energies are internal, without the "
+              f"load's C vdd squared.", "",
+              "| Corner | Q held, this cell (fJ) | Q held, kit (fJ) | Q toggling, this cell (fJ) | "
+              "Q toggling, kit (fJ) | Leakage, mean (pW) | Leakage, range (pW) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        held, toggling = cycle_energy(cells[corner], MIDDLE, MIDDLE)
+        kit_held, kit_toggling = kit_cycle_energy(name, corner, transition, load, libraries[corner].voltage)
+        leak = [v for _, v in cells[corner].leakage]
+        lines.append(f"| {corner} | {held * 1000:.2f} | {kit_held * 1000:.2f} | {toggling * 1000:.2f} | "
+                     f"{kit_toggling * 1000:.2f} | {sum(leak) / len(leak):.1f} | {min(leak):.1f} to {max(leak):.1f} |")
+    lines += ["", "## Clock to output against load", "", f"![CLK to Q against load]({name}.svg)", ""]
+    return "\n".join(lines)
+
+
+def register_plot(name, libraries):
+    """Slower CLK to Q edge against load at the middle transition, each corner and the kit composite."""
+    colours = ["#1f4e9c", "#b03a2e", "#7f7f7f", "#c0c0c0"]
+    series = []
+    first = None
+    for k, (corner, lib) in enumerate(libraries.items()):
+        edge = _one(next(c for c in lib.cells if c.name == name), "Q", "rising_edge")
+        first = first or edge.cell_rise
+        delays = [max(value(edge.cell_rise, MIDDLE, j), value(edge.cell_fall, MIDDLE, j))
+                  for j in range(len(first.index_2))]
+        series.append((f"{name}, {corner}", colours[k], delays))
+    for k, corner in enumerate(libraries):
+        kit = [max(f[0] for f in kit_clock_to_q(name, corner, first.index_1[MIDDLE], load,
+                                                 libraries[corner].voltage).values())
+               for load in first.index_2]
+        series.append((f"kit, {corner}", colours[2 + k], kit))
+    return svg_plot(name, series, first.index_2)
+
+
 def write(libraries, folder, command, widths):
     """doc/datasheets/NAME.md and NAME.svg for every cell of the typical library."""
     folder = Path(folder)
@@ -285,5 +541,11 @@ def write(libraries, folder, command, widths):
     for cell in typical.cells:
         if cell.name not in COMPOSITES:
             raise DatasheetError(f"{cell.name}: no kit composite given")
+        if cell.ff is not None:
+            if cell.name not in REGISTERS:
+                raise DatasheetError(f"{cell.name}: no kit register composite given")
+            (folder / f"{cell.name}.md").write_text(register_page(cell.name, libraries, command, widths[cell.name]))
+            (folder / f"{cell.name}.svg").write_text(register_plot(cell.name, libraries))
+            continue
         (folder / f"{cell.name}.md").write_text(page(cell.name, libraries, command, widths[cell.name]))
         (folder / f"{cell.name}.svg").write_text(plot(cell.name, libraries))

@@ -13,23 +13,33 @@ class LibertyError(Exception):
 
 @dataclass
 class Table:
-    index_1: list   # input transition, ns (the 30%-70% time of the input ramp)
-    index_2: list   # output load, pF
-    values: list    # values[i][j] for index_1[i], index_2[j]; ns for delays and transitions, pJ for energies
+    index_1: list   # input transition, ns (the 30%-70% time of the input ramp); constrained pin's transition
+    index_2: list   # output load, pF; related pin's transition; None for a table of index_1 only
+    values: list    # values[i][j] for index_1[i], index_2[j], or values[i] without index_2; ns or pJ
 
 
 @dataclass
 class Timing:
     related_pin: str
-    sense: str            # positive_unate, negative_unate, non_unate
-    cell_rise: Table
-    rise_transition: Table
-    cell_fall: Table
-    fall_transition: Table
-    rise_power: Table     # internal energy when the output rises, pJ
-    fall_power: Table     # internal energy when the output falls, pJ
+    sense: str            # positive_unate, negative_unate, non_unate; None for a constraint
+    cell_rise: Table = None
+    rise_transition: Table = None
+    cell_fall: Table = None
+    fall_transition: Table = None
+    rise_power: Table = None   # internal energy when the output rises, pJ
+    fall_power: Table = None   # internal energy when the output falls, pJ
     when: str = None      # side state of a conditional group, such as "!A0*A1"
     sdf_cond: str = None  # the same state in Verilog syntax, written only with when
+    timing_type: str = None    # None (combinational), rising_edge, setup_rising, hold_rising, min_pulse_width
+    rise_constraint: Table = None   # rising data edge; for min_pulse_width the high pulse
+    fall_constraint: Table = None   # falling data edge; for min_pulse_width the low pulse
+
+
+@dataclass
+class PinPower:
+    rise_power: Table     # energy of a rising edge on the pin with every output still, pJ, index_1 only
+    fall_power: Table
+    when: str = None
 
 
 @dataclass
@@ -39,9 +49,18 @@ class Pin:
     capacitance: float = None       # pF, inputs
     rise_capacitance: float = None
     fall_capacitance: float = None
-    function: str = None            # outputs, Liberty syntax such as "(A*B)+(A*C)+(B*C)"
+    function: str = None            # outputs, Liberty syntax such as "(A*B)+(A*C)+(B*C)", or "IQ"
     max_capacitance: float = None   # outputs, pF
     timing: list = field(default_factory=list)
+    clock: bool = False
+    internal_power: list = field(default_factory=list)   # PinPower groups of an input
+
+
+@dataclass
+class FlipFlop:
+    next_state: str = "D"
+    clocked_on: str = "CLK"
+    variables: tuple = ("IQ", "IQN")
 
 
 @dataclass
@@ -51,6 +70,7 @@ class Cell:
     leakage: list                     # [(when string, value in pW)], one per input state
     pins: list                        # inputs first in CDL order, then outputs
     comment: str = ""                 # per-cell comment line(s)
+    ff: FlipFlop = None
 
 
 @dataclass
@@ -98,7 +118,10 @@ class Group:
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
-KIT_TABLES = DELAY_TABLES + POWER_TABLES + ("rise_constraint", "fall_constraint")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+KIT_TABLES = DELAY_TABLES + POWER_TABLES + CONSTRAINT_TABLES
+DELAY_TYPES = (None, "rising_edge")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
 HEADER_TAIL = "; rebuild rather than edit."
 
 # Fixed library attributes, written as given and checked on read
@@ -124,6 +147,16 @@ THRESHOLDS = [
 ]
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+
+# Table roles: template group, name prefix and variables (one variable for a table of index_1 only)
+ROLES = {
+    "delay": ("lu_table_template", "delay", DELAY_VARIABLES),
+    "constraint": ("lu_table_template", "constraint", CONSTRAINT_VARIABLES),
+    "pulse_width": ("lu_table_template", "pulse_width", CONSTRAINT_VARIABLES[:1]),
+    "power": ("power_lut_template", "power", POWER_VARIABLES),
+    "pin_power": ("power_lut_template", "pin_power", POWER_VARIABLES[:1]),
+}
 
 
 # Tokens
@@ -374,68 +407,140 @@ def _comment(text, indent):
     return block
 
 
+def _tables(cell):
+    """Every table of CELL with its role, in the order they are written."""
+    found = []
+    for pin in cell.pins:
+        for arc in pin.timing:
+            if arc.timing_type in CONSTRAINT_TYPES:
+                role = "pulse_width" if arc.timing_type == "min_pulse_width" else "constraint"
+                found += [(role, getattr(arc, name)) for name in CONSTRAINT_TABLES]
+            else:
+                found += [("delay", getattr(arc, name)) for name in DELAY_TABLES]
+        for arc in pin.timing:
+            if arc.timing_type not in CONSTRAINT_TYPES:
+                found += [("power", getattr(arc, name)) for name in POWER_TABLES]
+        for energy in pin.internal_power:
+            found += [("pin_power", getattr(energy, name)) for name in POWER_TABLES]
+    return found
+
+
 def _templates(library):
-    """Template name and indices for each table shape, in order of first use."""
-    delay, power = {}, {}
+    """For each role, the first table of each shape, in order of first use."""
+    found = {role: {} for role in ROLES}
     for cell in library.cells:
-        for pin in cell.pins:
-            for arc in pin.timing:
-                for name in DELAY_TABLES:
-                    table = getattr(arc, name)
-                    delay.setdefault(_shape(table), table)
-                for name in POWER_TABLES:
-                    table = getattr(arc, name)
-                    power.setdefault(_shape(table), table)
-    return delay, power
+        for role, table in _tables(cell):
+            if table is not None:
+                found[role].setdefault(_shape(table), table)
+    return found
 
 
 def _shape(table):
+    if table.index_2 is None:
+        return (len(table.index_1),)
     return len(table.index_1), len(table.index_2)
 
 
-def _delay_template(table):
-    return "delay_{}x{}".format(*_shape(table))
+def _template(role, table):
+    return ROLES[role][1] + "_" + "x".join(str(n) for n in _shape(table))
 
 
-def _power_template(table):
-    return "power_{}x{}".format(*_shape(table))
-
-
-def _check_table(table, where):
-    rows, columns = _shape(table)
-    if rows == 0 or columns == 0:
+def _check_table(table, where, role):
+    if table is None:
+        raise ValueError(f"{where}: table missing")
+    dimensions = len(ROLES[role][2])
+    shape = _shape(table)
+    if len(shape) != dimensions:
+        raise ValueError(f"{where}: a {role} table needs {'index_1 and index_2' if dimensions == 2 else 'index_1 only'}")
+    if 0 in shape:
         raise ValueError(f"{where}: table has an empty index")
+    if dimensions == 1:
+        if len(table.values) != shape[0] or any(isinstance(v, (list, tuple)) for v in table.values):
+            raise ValueError(f"{where}: values are not {shape[0]} numbers")
+        return
+    rows, columns = shape
     if len(table.values) != rows or any(len(row) != columns for row in table.values):
         raise ValueError(f"{where}: values are not {rows}x{columns}")
 
 
 def _table_lines(name, template, table, indent):
     inner = indent + "  "
-    lines = [
-        f"{indent}{name} ({template}) {{",
-        f'{inner}index_1 ("{_list(table.index_1)}");',
-        f'{inner}index_2 ("{_list(table.index_2)}");',
-        f"{inner}values ( \\",
-    ]
-    rows = [f'{inner}  "{_list(row)}"' for row in table.values]
+    lines = [f"{indent}{name} ({template}) {{", f'{inner}index_1 ("{_list(table.index_1)}");']
+    if table.index_2 is None:
+        rows = [f'{inner}  "{_list(table.values)}"']
+    else:
+        lines.append(f'{inner}index_2 ("{_list(table.index_2)}");')
+        rows = [f'{inner}  "{_list(row)}"' for row in table.values]
+    lines.append(f"{inner}values ( \\")
     lines += [row + ", \\" for row in rows[:-1]]
     lines += [rows[-1] + " \\", f"{inner});", f"{indent}}}"]
     return lines
 
 
-def _template_lines(kind, name, variables, table):
-    return [
-        f"  {kind} ({name}) {{",
-        f"    variable_1 : {variables[0]};",
-        f"    variable_2 : {variables[1]};",
-        f'    index_1 ("{_list(table.index_1)}");',
-        f'    index_2 ("{_list(table.index_2)}");',
-        "  }",
-    ]
+def _template_lines(role, table):
+    kind, _, variables = ROLES[role]
+    lines = [f"  {kind} ({_template(role, table)}) {{"]
+    lines += [f"    variable_{k} : {variable};" for k, variable in enumerate(variables, 1)]
+    lines.append(f'    index_1 ("{_list(table.index_1)}");')
+    if table.index_2 is not None:
+        lines.append(f'    index_2 ("{_list(table.index_2)}");')
+    lines.append("  }")
+    return lines
+
+
+def _timing_lines(cell, pin, arc):
+    where = f"{cell.name} {pin.name} from {arc.related_pin}"
+    if arc.timing_type not in DELAY_TYPES + CONSTRAINT_TYPES:
+        raise ValueError(f"{where}: timing type {arc.timing_type!r} is not one of "
+                         f"combinational, {', '.join(DELAY_TYPES[1:] + CONSTRAINT_TYPES)}")
+    if arc.sdf_cond is not None and arc.when is None:
+        raise ValueError(f"{where}: sdf_cond {arc.sdf_cond!r} without a when")
+    lines = ["      timing () {", f"        related_pin : {_quoted(arc.related_pin, where)};"]
+    if arc.sdf_cond is not None:
+        lines.append(f"        sdf_cond : {_quoted(arc.sdf_cond, where)};")
+
+    # Write a constraint without a sense, as the kit does
+    if arc.timing_type in CONSTRAINT_TYPES:
+        role = "pulse_width" if arc.timing_type == "min_pulse_width" else "constraint"
+        if arc.sense is not None:
+            raise ValueError(f"{where}: a {arc.timing_type} group has no timing sense, found {arc.sense!r}")
+        delays = [name for name in DELAY_TABLES + POWER_TABLES if getattr(arc, name) is not None]
+        if delays:
+            raise ValueError(f"{where}: a {arc.timing_type} group has no {delays[0]}")
+        tables = [name for name in CONSTRAINT_TABLES if getattr(arc, name) is not None]
+        if not tables:
+            raise ValueError(f"{where}: {arc.timing_type} has neither rise_constraint nor fall_constraint")
+        lines.append(f"        timing_type : {arc.timing_type};")
+        if arc.when is not None:
+            lines.append(f"        when : {_quoted(arc.when, where)};")
+        for name in tables:
+            table = getattr(arc, name)
+            _check_table(table, f"{where} {name}", role)
+            lines += _table_lines(name, _template(role, table), table, "        ")
+        lines.append("      }")
+        return lines
+
+    if arc.sense not in SENSES:
+        raise ValueError(f"{where}: timing sense {arc.sense!r} is not one of {', '.join(SENSES)}")
+    constraints = [name for name in CONSTRAINT_TABLES if getattr(arc, name) is not None]
+    if constraints:
+        raise ValueError(f"{where}: a {arc.timing_type or 'combinational'} group has no {constraints[0]}")
+    lines += [f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type or 'combinational'};"]
+    if arc.when is not None:
+        lines.append(f"        when : {_quoted(arc.when, where)};")
+    for name in DELAY_TABLES:
+        table = getattr(arc, name)
+        _check_table(table, f"{where} {name}", "delay")
+        lines += _table_lines(name, _template("delay", table), table, "        ")
+    lines.append("      }")
+    return lines
 
 
 def _pin_lines(cell, pin):
-    lines = [f"    pin ({pin.name}) {{", f'      direction : "{pin.direction}";']
+    lines = [f"    pin ({pin.name}) {{"]
+    if pin.clock:
+        lines.append("      clock : true;")
+    lines.append(f'      direction : "{pin.direction}";')
     if pin.direction not in ("input", "output"):
         raise ValueError(f"{cell.name} pin {pin.name}: direction {pin.direction!r} is neither input nor output")
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -447,36 +552,47 @@ def _pin_lines(cell, pin):
     if pin.max_capacitance is not None:
         lines.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
 
-    # Write timing arcs, then their internal energies
+    # Write timing groups, then the energies of the delay arcs, then the pin's own energies
     for arc in pin.timing:
-        where = f"{cell.name} {pin.name} from {arc.related_pin}"
-        if arc.sense not in SENSES:
-            raise ValueError(f"{where}: timing sense {arc.sense!r} is not one of {', '.join(SENSES)}")
-        if arc.sdf_cond is not None and arc.when is None:
-            raise ValueError(f"{where}: sdf_cond {arc.sdf_cond!r} without a when")
-        lines += ["      timing () {", f"        related_pin : {_quoted(arc.related_pin, where)};"]
-        if arc.sdf_cond is not None:
-            lines.append(f"        sdf_cond : {_quoted(arc.sdf_cond, where)};")
-        lines += [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-        if arc.when is not None:
-            lines.append(f"        when : {_quoted(arc.when, where)};")
-        for name in DELAY_TABLES:
-            table = getattr(arc, name)
-            _check_table(table, f"{where} {name}")
-            lines += _table_lines(name, _delay_template(table), table, "        ")
-        lines.append("      }")
+        lines += _timing_lines(cell, pin, arc)
     for arc in pin.timing:
+        if arc.timing_type in CONSTRAINT_TYPES:
+            continue
         where = f"{cell.name} {pin.name} from {arc.related_pin}"
         lines += ["      internal_power () {", f"        related_pin : {_quoted(arc.related_pin, where)};"]
         if arc.when is not None:
             lines.append(f"        when : {_quoted(arc.when, where)};")
         for name in POWER_TABLES:
             table = getattr(arc, name)
-            _check_table(table, f"{where} {name}")
-            lines += _table_lines(name, _power_template(table), table, "        ")
+            _check_table(table, f"{where} {name}", "power")
+            lines += _table_lines(name, _template("power", table), table, "        ")
+        lines.append("      }")
+    conditions = [energy.when for energy in pin.internal_power]
+    for energy in pin.internal_power:
+        where = f"{cell.name} {pin.name} energy" + ("" if energy.when is None else f" when {energy.when}")
+        if conditions.count(energy.when) > 1:
+            raise ValueError(f"{where}: given twice")
+        lines.append("      internal_power () {")
+        if energy.when is not None:
+            lines.append(f"        when : {_quoted(energy.when, where)};")
+        for name in POWER_TABLES:
+            table = getattr(energy, name)
+            _check_table(table, f"{where} {name}", "pin_power")
+            lines += _table_lines(name, _template("pin_power", table), table, "        ")
         lines.append("      }")
     lines.append("    }")
     return lines
+
+
+def _ff_lines(cell):
+    ff = cell.ff
+    where = f"{cell.name} ff"
+    if len(ff.variables) != 2 or not all(re.fullmatch(r"[A-Za-z_]\w*", v) for v in ff.variables):
+        raise ValueError(f"{where}: needs two variable names, has {ff.variables!r}")
+    return [f"    ff ({','.join(ff.variables)}) {{",
+            f"      clocked_on : {_quoted(ff.clocked_on, where)};",
+            f"      next_state : {_quoted(ff.next_state, where)};",
+            "    }"]
 
 
 def _cell_lines(cell):
@@ -496,6 +612,8 @@ def _cell_lines(cell):
                   f"      when : {_quoted(when, f'{cell.name} leakage')};", "    }"]
     for pin in cell.pins:
         lines += _pin_lines(cell, pin)
+    if cell.ff is not None:
+        lines += _ff_lines(cell)
     lines.append("  }")
     return lines
 
@@ -522,11 +640,9 @@ def write(library):
         f"  default_operating_conditions : {library.name};",
     ]
     lines += _comment(library.comment, "  ")
-    delay, power = _templates(library)
-    for table in delay.values():
-        lines += _template_lines("lu_table_template", _delay_template(table), DELAY_VARIABLES, table)
-    for table in power.values():
-        lines += _template_lines("power_lut_template", _power_template(table), POWER_VARIABLES, table)
+    for role, tables in _templates(library).items():
+        for table in tables.values():
+            lines += _template_lines(role, table)
     for cell in library.cells:
         lines += _cell_lines(cell)
     lines.append("}")
@@ -609,16 +725,31 @@ class _Reader:
             self.fail(group.line, f"{group.name} needs exactly one name, has {len(group.args)}")
         return group.args[0]
 
-    def table(self, group, templates):
-        """Two-dimensional table, its indices from the group or else from its template."""
+    def variables(self, template):
+        """Variables of a template, variable_1 first."""
+        names = [template.attributes[key] for key in ("variable_1", "variable_2") if key in template.attributes]
+        if "variable_1" not in template.attributes:
+            self.fail(template.line, f"{_title(template)} has no variable_1")
+        return tuple(names)
+
+    def table(self, group, templates, variables=None):
+        """Table of one or two indices, each from the group or else from its template.
+
+        VARIABLES, when given, are those the template must have for the table's role.
+        """
         where = _title(group)
         if len(group.args) != 1:
             self.fail(group.line, f"{group.name} needs exactly one template name")
         template = templates.get(group.args[0])
         if template is None:
             self.fail(group.line, f"{where} names no template of this library")
+        found_variables = self.variables(template)
+        if variables is not None and found_variables != tuple(variables):
+            self.fail(group.line, f"{where}: template {group.args[0]} has variables {', '.join(found_variables)}, "
+                                  f"this table needs {', '.join(variables)}")
+        names = ("index_1", "index_2")[:len(found_variables)]
         indices = []
-        for name in ("index_1", "index_2"):
+        for name in names:
             found = group.complex_attribute(name) or template.complex_attribute(name)
             if found is None:
                 self.fail(group.line, f"{where} has no {name}, nor has its template")
@@ -626,11 +757,17 @@ class _Reader:
             if len(args) != 1:
                 self.fail(line, f"{name} needs exactly one string")
             indices.append(self.numbers(args[0], line, name))
+        if len(names) == 1 and group.complex_attribute("index_2"):
+            self.fail(group.complex_attribute("index_2")[1], f"{where} has index_2, but its template has one variable")
         found = group.complex_attribute("values")
         if found is None:
             self.fail(group.line, f"{where} has no values")
         args, line = found
         values = [self.numbers(row, line, "values") for row in args]
+        if len(names) == 1:
+            if len(values) != 1 or len(values[0]) != len(indices[0]):
+                self.fail(line, f"values of {where} are not one string of {len(indices[0])} numbers")
+            return Table(indices[0], None, values[0])
         rows, columns = len(indices[0]), len(indices[1])
         if len(values) != rows or any(len(row) != columns for row in values):
             self.fail(line, f"values of {where} are not {rows}x{columns}")
@@ -677,9 +814,8 @@ class _Reader:
             if self.number(conditions[0], key) != nominal:
                 self.fail(conditions[0].lines[key], f"{key} differs from nom_{key}")
 
-        delay = self.templates(root, "lu_table_template", DELAY_VARIABLES)
-        power = self.templates(root, "power_lut_template", POWER_VARIABLES)
-        library.cells = [self.cell(group, delay, power) for group in root.children("cell")]
+        templates = {kind: self.templates(root, kind) for kind in ("lu_table_template", "power_lut_template")}
+        library.cells = [self.cell(group, templates) for group in root.children("cell")]
         return library
 
     def command(self, root):
@@ -689,21 +825,24 @@ class _Reader:
                     return line[len("Generated by "):-len(HEADER_TAIL)]
         self.fail(1, f"no header comment with 'Generated by COMMAND{HEADER_TAIL}'")
 
-    def templates(self, root, kind, variables):
+    def templates(self, root, kind):
+        allowed = [role[2] for role in ROLES.values() if role[0] == kind]
         found = {}
         for group in root.children(kind):
             name = self.single_name(group)
             self.only(group, ("variable_1", "variable_2"), complex=("index_1", "index_2"))
-            self.expect(group, "variable_1", variables[0])
-            self.expect(group, "variable_2", variables[1])
+            variables = self.variables(group)
+            if variables not in allowed:
+                self.fail(group.line, f"{kind} {name} has variables {', '.join(variables)}; expected "
+                                      + " or ".join(", ".join(v) for v in allowed))
             if name in found:
                 self.fail(group.line, f"{kind} {name} given twice")
             found[name] = group
         return found
 
-    def cell(self, group, delay, power):
+    def cell(self, group, templates):
         name = self.single_name(group)
-        self.only(group, ("area", "cell_leakage_power"), ("leakage_power", "pin"))
+        self.only(group, ("area", "cell_leakage_power"), ("leakage_power", "pin", "ff"))
         self.number(group, "cell_leakage_power")
         leakage = []
         for state in group.children("leakage_power"):
@@ -711,21 +850,34 @@ class _Reader:
             leakage.append((self.text(state, "when"), self.number(state, "value")))
         if not leakage:
             self.fail(group.line, f"cell {name} has no leakage_power")
+        flops = group.children("ff")
+        if len(flops) > 1:
+            self.fail(flops[1].line, f"cell {name} has a second ff group")
         return Cell(
             name=name,
             area=self.number(group, "area"),
             leakage=leakage,
-            pins=[self.pin(pin, delay, power) for pin in group.children("pin")],
+            pins=[self.pin(pin, templates) for pin in group.children("pin")],
             comment="\n".join(_comment_text(c) for c in group.comments),
+            ff=self.ff(flops[0]) if flops else None,
         )
 
-    def pin(self, group, delay, power):
+    def ff(self, group):
+        self.only(group, ("clocked_on", "next_state"))
+        if len(group.args) != 2:
+            self.fail(group.line, f"ff needs two variable names, has {len(group.args)}")
+        return FlipFlop(next_state=self.text(group, "next_state"), clocked_on=self.text(group, "clocked_on"),
+                        variables=tuple(group.args))
+
+    def pin(self, group, templates):
         name = self.single_name(group)
-        self.only(group, ("direction", "capacitance", "rise_capacitance", "fall_capacitance", "function",
+        self.only(group, ("clock", "direction", "capacitance", "rise_capacitance", "fall_capacitance", "function",
                           "max_capacitance"), ("timing", "internal_power"))
         direction = self.text(group, "direction")
         if direction not in ("input", "output"):
             self.fail(group.lines["direction"], f"pin {name} direction {direction!r} is neither input nor output")
+        if "clock" in group.attributes:
+            self.expect(group, "clock", "true")
         pin = Pin(
             name=name,
             direction=direction,
@@ -734,43 +886,91 @@ class _Reader:
             fall_capacitance=self.optional_number(group, "fall_capacitance"),
             function=group.attributes.get("function"),
             max_capacitance=self.optional_number(group, "max_capacitance"),
+            clock="clock" in group.attributes,
         )
+        lu, power = templates["lu_table_template"], templates["power_lut_template"]
 
-        # Pair each timing group with the internal_power group of its related pin and condition
+        # Sort energy groups: with a related pin they belong to a delay arc, without one to the pin
         energies = {}
         for energy in group.children("internal_power"):
             self.only(energy, ("related_pin", "when"), POWER_TABLES)
-            key = (self.text(energy, "related_pin"), energy.attributes.get("when"))
+            if "related_pin" not in energy.attributes:
+                when = energy.attributes.get("when")
+                if any(e.when == when for e in pin.internal_power):
+                    condition = "without a condition" if when is None else f"when {when}"
+                    self.fail(energy.line, f"pin {name} has two internal_power groups {condition}")
+                tables = {table: self.one_table(energy, table, power, ROLES["pin_power"][2])
+                          for table in POWER_TABLES}
+                pin.internal_power.append(PinPower(when=when, **tables))
+                continue
+            key = (energy.attributes["related_pin"], energy.attributes.get("when"))
             if key in energies:
                 self.fail(energy.line, f"pin {name} has two internal_power groups related to {_related(key)}")
             energies[key] = energy
+
+        # Read timing groups; pair each delay arc with the energy group of its related pin and condition
         for arc in group.children("timing"):
-            self.only(arc, ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond"), DELAY_TABLES)
+            self.only(arc, ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond"),
+                      DELAY_TABLES + CONSTRAINT_TABLES)
             key = (self.text(arc, "related_pin"), arc.attributes.get("when"))
+            kind = self.text(arc, "timing_type")
+            known = ("combinational",) + DELAY_TYPES[1:] + CONSTRAINT_TYPES
+            if kind not in known:
+                self.fail(arc.lines["timing_type"], f"timing_type {kind!r} is not one of {', '.join(known)}")
+            timing_type = None if kind == "combinational" else kind
+            if "sdf_cond" in arc.attributes and key[1] is None:
+                self.fail(arc.lines["sdf_cond"], f"pin {name} timing related to {key[0]} has sdf_cond without when")
+            if timing_type in CONSTRAINT_TYPES:
+                if any((t.related_pin, t.when, t.timing_type) == key + (timing_type,) for t in pin.timing):
+                    self.fail(arc.line, f"pin {name} has two {kind} timing groups related to {_related(key)}")
+                pin.timing.append(self.constraint(arc, name, key, timing_type, lu))
+                continue
+            for table in CONSTRAINT_TABLES:
+                if arc.children(table):
+                    self.fail(arc.children(table)[0].line, f"pin {name} {kind} timing related to {key[0]} has {table}")
             sense = self.text(arc, "timing_sense")
             if sense not in SENSES:
                 self.fail(arc.lines["timing_sense"], f"timing_sense {sense!r} is not one of {', '.join(SENSES)}")
-            self.expect(arc, "timing_type", "combinational")
-            if "sdf_cond" in arc.attributes and key[1] is None:
-                self.fail(arc.lines["sdf_cond"], f"pin {name} timing related to {key[0]} has sdf_cond without when")
-            if any((t.related_pin, t.when) == key for t in pin.timing):
+            if any((t.related_pin, t.when) == key and t.timing_type not in CONSTRAINT_TYPES for t in pin.timing):
                 self.fail(arc.line, f"pin {name} has two timing groups related to {_related(key)}")
             if key not in energies:
                 self.fail(arc.line, f"pin {name} has no internal_power related to {_related(key)}")
-            tables = {table: self.one_table(arc, table, delay) for table in DELAY_TABLES}
-            tables.update({table: self.one_table(energies[key], table, power) for table in POWER_TABLES})
-            pin.timing.append(Timing(related_pin=key[0], sense=sense, when=key[1],
+            tables = {table: self.one_table(arc, table, lu, DELAY_VARIABLES) for table in DELAY_TABLES}
+            tables.update({table: self.one_table(energies[key], table, power, POWER_VARIABLES)
+                           for table in POWER_TABLES})
+            pin.timing.append(Timing(related_pin=key[0], sense=sense, when=key[1], timing_type=timing_type,
                                      sdf_cond=arc.attributes.get("sdf_cond"), **tables))
         for key, energy in energies.items():
-            if not any((t.related_pin, t.when) == key for t in pin.timing):
+            if not any((t.related_pin, t.when) == key and t.timing_type not in CONSTRAINT_TYPES for t in pin.timing):
                 self.fail(energy.line, f"pin {name} has internal_power but no timing related to {_related(key)}")
         return pin
 
-    def one_table(self, group, name, templates):
+    def constraint(self, arc, name, key, timing_type, templates):
+        """Timing group of a setup, hold or pulse width constraint."""
+        if "timing_sense" in arc.attributes:
+            self.fail(arc.lines["timing_sense"], f"pin {name} {timing_type} related to {key[0]} has a timing_sense")
+        for table in DELAY_TABLES:
+            if arc.children(table):
+                self.fail(arc.children(table)[0].line, f"pin {name} {timing_type} related to {key[0]} has {table}")
+        role = "pulse_width" if timing_type == "min_pulse_width" else "constraint"
+        tables = {}
+        for table in CONSTRAINT_TABLES:
+            found = arc.children(table)
+            if len(found) > 1:
+                self.fail(found[1].line, f"pin {name} {timing_type} related to {key[0]} has a second {table}")
+            if found:
+                tables[table] = self.table(found[0], templates, ROLES[role][2])
+        if not tables:
+            self.fail(arc.line, f"pin {name} {timing_type} related to {key[0]} has neither rise_constraint "
+                                f"nor fall_constraint")
+        return Timing(related_pin=key[0], sense=None, when=key[1], sdf_cond=arc.attributes.get("sdf_cond"),
+                      timing_type=timing_type, **tables)
+
+    def one_table(self, group, name, templates, variables):
         found = group.children(name)
         if len(found) != 1:
             self.fail(group.line, f"{_title(group)} needs exactly one {name}, has {len(found)}")
-        return self.table(found[0], templates)
+        return self.table(found[0], templates, variables)
 
 
 def _related(key):
@@ -812,30 +1012,54 @@ def _kit_pin(path, cell, pin):
     return library, pin_group
 
 
-def kit_table(path, cell, pin, related_pin, table, when=None):
-    """One table of a kit arc; WHEN picks among conditional arcs of the same pins."""
+def _kit_templates(library):
+    return {g.args[0]: g for g in library.groups
+            if g.name in ("lu_table_template", "power_lut_template") and g.args}
+
+
+def kit_table(path, cell, pin, related_pin, table, when=None, timing_type=None):
+    """One table of a kit arc; WHEN picks among conditional arcs of the same pins, TIMING_TYPE among
+    constraints (setup_rising, hold_rising, min_pulse_width)."""
     if table not in KIT_TABLES:
         raise LibertyError(f"unknown table {table}; known are {', '.join(KIT_TABLES)}")
     library, pin_group = _kit_pin(path, cell, pin)
     owner = "internal_power" if table in POWER_TABLES else "timing"
     arcs = [g for g in pin_group.children(owner)
             if related_pin in g.attributes.get("related_pin", "").split() and g.children(table)]
+    if timing_type is not None:
+        arcs = [g for g in arcs if g.attributes.get("timing_type") == timing_type]
     if when is not None:
         arcs = [g for g in arcs if g.attributes.get("when") == when]
     elif len(arcs) > 1:
         plain = [g for g in arcs if "when" not in g.attributes]
         if len(plain) != 1:
-            conditions = ", ".join(g.attributes.get("when", "(none)") for g in arcs)
+            conditions = ", ".join(" ".join(filter(None, (g.attributes.get("timing_type"),
+                                                          f"when {g.attributes.get('when', '(none)')}")))
+                                   for g in arcs)
             raise LibertyError(f"{path}:{pin_group.line}: cell {cell} pin {pin} has {len(arcs)} {owner} "
-                               f"groups with {table} related to {related_pin}; pick one by when: {conditions}")
+                               f"groups with {table} related to {related_pin}; pick one by timing_type or "
+                               f"when: {conditions}")
         arcs = plain
     if not arcs:
         condition = f" when {when}" if when is not None else ""
-        raise LibertyError(f"{path}:{pin_group.line}: cell {cell} pin {pin} has no {table} "
+        kind = f" {timing_type}" if timing_type is not None else ""
+        raise LibertyError(f"{path}:{pin_group.line}: cell {cell} pin {pin} has no{kind} {table} "
                            f"related to {related_pin}{condition}")
-    templates = {g.args[0]: g for g in library.groups
-                 if g.name in ("lu_table_template", "power_lut_template") and g.args}
-    return _Reader(Path(path)).table(arcs[0].children(table)[0], templates)
+    return _Reader(Path(path)).table(arcs[0].children(table)[0], _kit_templates(library))
+
+
+def kit_pin_power(path, cell, pin, when=None):
+    """Internal energy of a kit input pin with its outputs still, from the group of condition WHEN."""
+    library, pin_group = _kit_pin(path, cell, pin)
+    groups = [g for g in pin_group.children("internal_power")
+              if "related_pin" not in g.attributes and g.attributes.get("when") == when]
+    if len(groups) != 1:
+        condition = "without a condition" if when is None else f"when {when}"
+        raise LibertyError(f"{path}:{pin_group.line}: cell {cell} pin {pin} has {len(groups)} internal_power "
+                           f"groups {condition}, not one")
+    reader = _Reader(Path(path))
+    tables = {name: reader.one_table(groups[0], name, _kit_templates(library), None) for name in POWER_TABLES}
+    return PinPower(when=when, **tables)
 
 
 def kit_pin_capacitance(path, cell, pin):
@@ -856,8 +1080,16 @@ def _segment(index, x):
     return i, i + 1, (x - index[i]) / (index[i + 1] - index[i])
 
 
-def lookup(table, transition, load):
-    """Bilinear value of TABLE at TRANSITION and LOAD, extrapolated linearly outside the grid."""
+def lookup(table, transition, load=None):
+    """Bilinear value of TABLE at TRANSITION and LOAD, extrapolated linearly outside the grid.
+
+    A table of index_1 only takes no LOAD.
+    """
+    if table.index_2 is None:
+        if load is not None:
+            raise ValueError("a table of index_1 only takes no second value")
+        i0, i1, u = _segment(table.index_1, transition)
+        return (1 - u) * table.values[i0] + u * table.values[i1]
     i0, i1, u = _segment(table.index_1, transition)
     j0, j1, t = _segment(table.index_2, load)
     v = table.values
@@ -865,7 +1097,9 @@ def lookup(table, transition, load):
             + u * (1 - t) * v[i1][j0] + u * t * v[i1][j1])
 
 
-def inside(table, transition, load):
+def inside(table, transition, load=None):
     """Whether TRANSITION and LOAD lie on or inside the grid of TABLE."""
+    if table.index_2 is None:
+        return table.index_1[0] <= transition <= table.index_1[-1]
     return (table.index_1[0] <= transition <= table.index_1[-1]
             and table.index_2[0] <= load <= table.index_2[-1])

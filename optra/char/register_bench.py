@@ -90,11 +90,21 @@ def latch_nets(cell):
 
 def stored_levels(cell, data):
     """Switch-level value of every net with CLK low, D at data and the state nets at the old value."""
-    states = sorted({net for device in cell.devices for net in (device.drain, device.gate, device.source)
-                     if STATE.fullmatch(net)})
+    return held_levels(cell, data, 1 - data)
+
+
+def state_nets(cell):
+    """The cell's state nets (state0, state1, ...) in name order."""
+    return sorted({net for device in cell.devices for net in (device.drain, device.gate, device.source)
+                   if STATE.fullmatch(net)})
+
+
+def held_levels(cell, data, stored):
+    """Switch-level value of every net with CLK low, D at data and the state nets at stored."""
+    states = state_nets(cell)
     if not states:
         raise char.CharError(f"{cell.path}: no state nets (state0, state1, ...) to hold the old value")
-    drivers = {**logic.RAIL_VALUES, CLOCK: 0, DATA: data, **{net: 1 - data for net in states}}
+    drivers = {**logic.RAIL_VALUES, CLOCK: 0, DATA: data, **{net: stored for net in states}}
     channels = logic._channels(cell)
     nets = sorted({net for device in cell.devices for net in (device.drain, device.gate, device.source)}
                   - set(drivers))
@@ -111,8 +121,8 @@ def stored_levels(cell, data):
                 if value is not None:
                     values[net] = value
                     changed = True
-    if values.get(OUTPUT) != 1 - data:
-        raise char.CharError(f"{cell.path}: the state nets at {1 - data} give {OUTPUT} = {values.get(OUTPUT)}")
+    if values.get(OUTPUT) != stored:
+        raise char.CharError(f"{cell.path}: the state nets at {stored} give {OUTPUT} = {values.get(OUTPUT)}")
     return values
 
 

@@ -1,0 +1,17 @@
+// Register model with three state registers whose Q follows state0 alone, for the forcing test: it must be refused.
+`timescale 1ns/1ps
+
+`celldefine
+module op_tmrdff_1 (CLK, D, Q);
+  input CLK;
+  input D;
+  output Q;
+
+  reg state0, state1, state2;
+
+  always @(posedge CLK) state0 <= D;
+  always @(posedge CLK) state1 <= D;
+  always @(posedge CLK) state2 <= D;
+  assign Q = state0;
+endmodule
+`endcelldefine
