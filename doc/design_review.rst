@@ -49,7 +49,7 @@ First review
      - op_tfiltdff_1's setup and hold lie outside a bisection bracket of fixed width, and a short hold pulse is removed by the filter.
      - medium
      - Brackets come from each cell's own delays, a bisection whose ends do not give one pass and one fail stops with an error, and the data input is held for one clock period before the edge.
-     - Pending as library:review:R7.
+     - tests/test_sequential.py (brackets that miss the root from either side stop with the cell, the constraint and both ends), and each register's bracket from its own CLK to Q. op_tfiltdff_1, whose filter delay needs the widest bracket, is not drawn yet, so the row stays pending as library:review:R7.
    * - R8
      - A voted Q that feeds every replica's enable mux lets one transient on Q overwrite all three replicas.
      - medium
@@ -89,7 +89,7 @@ The second review read the plan and the specification and ran no simulation. Eve
      - Setup, hold, recovery and removal judged on the voted Q accept a value at which one replica still misses the data.
      - high
      - A bisection step passes only if state0, state1 and state2 all settle, and CLK to Q is at most 10% above its value with ample setup and hold.
-     - Pending as library:review:S3.
+     - tests/test_sequential.py (a case with one slow replica, where the voted Q alone would accept a shorter setup) and op_tmrdff_1's constraints in signoff arcs.
    * - S4
      - The filter rows do not say which pulse polarity they apply, so a filter that only removes high pulses can pass.
      - medium
@@ -99,12 +99,12 @@ The second review read the plan and the specification and ran no simulation. Eve
      - A constraint taken at the middle input transition is optimistic for slow clock or data edges.
      - medium
      - Each cell's four extreme D and CLK transition pairs are scanned once, and CI bisects at the worst pair.
-     - Pending as library:review:S5.
+     - scans/op_tmrdff_1.toml, made by ``python -m optra scan`` outside CI with the cell's layout digest. ``make char`` bisects at the pair it found largest and stops on a stale, missing or garbled scan (tests/test_sequential.py).
    * - S6
      - Clock energy is missing from Liberty when Q does not change, so block power is too low.
      - medium
      - Input-pin internal power comes from runs with Q constant, and its CLK part is taken off the CLK to Q energy.
-     - Pending as library:review:S6.
+     - The internal power of CLK from runs with Q constant at D = 0 and D = 1 in lib/*.lib, signoff arcs on the input-pin energy, and tests/test_sequential.py, which compares the clock energy with a run of three clock cycles.
 
 Third review and the first block run
 ------------------------------------
@@ -139,7 +139,7 @@ OpenROAD's ``pin_access`` on a row of the first landed cells found T1. The other
      - Input-pin energy runs with Q constant stop at once under the "output settled" rule and miss switching inside the filters.
      - medium
      - Such runs stop when the supply current returns near leakage, never before the slowest internal path.
-     - Pending as library:review:T4.
+     - The input-pin runs of optra/char/sequential.py stop when the supply current is back within 1% of its peak and never before CLK to Q (tests/test_sequential.py), and signoff arcs on the input-pin energy.
    * - T5
      - Yosys merges replicas with equal inputs, so a 4-bit counter keeps 4 of its 12 flip-flops and each voter gets one net on all three inputs, while routed still passes.
      - high
@@ -169,27 +169,27 @@ An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup a
      - D drives the diffusion of the three master transmission gates directly, so the pin's capacitance depends on the latch state and noise on D reaches the latch.
      - high
      - Every input pin drives gates only. D reaches each replica's master through an inverter of that replica.
-     - Pending as library:review:P1. cells/op_tmrdff_1.cdl still feeds D to the transmission gates.
+     - cells/op_tmrdff_1.cdl feeds D to each replica's clocked input stage, whose devices D drives by their gates only (an inverter in front of the transmission gate found no layout within 85 sites). signoff lvs of op_tmrdff_1 against that CDL, and D's capacitance in signoff arcs.
    * - P2
      - Hold of a rising D is +67 ps (typical) and +95 ps (slow) at 0.0966 ns transitions, against -69 ps and -109 ps for sg13g2_dfrbp_1, because each replica's two clock inverters close the master late.
      - high
      - The D path is sized so that hold is no later than sg13g2_dfrbp_1's at the same transitions at every corner, and the setup it costs is stated.
-     - Pending as library:review:P2, until the hold bisection exists and is compared with the kit's table.
+     - The hold bisection of ``make char`` and tests/test_register_hold.py, which compares each hold of op_tmrdff_1 with sg13g2_dfrbp_1's at the same D and CLK transitions at both corners.
    * - P3
      - Q is pulled through stacks of two at the widths of sg13g2_dfrbp_1's single output inverter, so it has half that cell's drive.
      - medium
      - The mirror gate reads the storage nodes and drives an output inverter of NMOS 0.74 um and PMOS 1.12 um.
-     - tests/test_register_drive.py, a listed miss (misses:case:test_register_drive_matches_dfrbp_1), and pending as library:review:P3.
+     - tests/test_register_drive.py, which finds Q's weakest path to each rail as wide as sg13g2_dfrbp_1's, and the CLK to Q tables in signoff arcs.
    * - U1
      - A constraint written as a scalar is simulated by signoff at its own quick transitions. A value bisected at the worst pair of transitions is far too large there, so the cell is still clean 30% short of it and the arcs check fails. Block STA would also apply the worst value at every slew.
      - high
      - Each constraint is a one-point table whose index gives the D and CLK transitions it was bisected at.
-     - Pending as library:review:U1, until the register has Liberty constraints that signoff arcs simulates.
+     - op_tmrdff_1's setup and hold are one-point tables (lib/*.lib), which signoff arcs simulates at their own transitions.
    * - U2
      - The hold goal "at or below zero" cannot be met at the worst pair of transitions, where sg13g2_dfrbp_1 itself gives +115 ps (typical) for a falling D at D 0.01 ns and CLK 1.0 ns. One inverter on D moves the late edge by only about 20 ps.
      - medium
      - The goal is a hold no later than sg13g2_dfrbp_1's at the same pair of transitions and corner, and the D path is sized against the measured hold.
-     - Pending as library:review:U2.
+     - tests/test_register_hold.py, at the pair of transitions that scans/op_tmrdff_1.toml found largest for each hold.
    * - U3
      - The budget counted one 8 ns run for each register table point, where both Q edges are needed, left out the pulse-width bisections and used typical-length runs at the slow corner. Five registers drawn one after another take several minutes, and tests/test_layout.py drew every cell again.
      - medium
@@ -199,4 +199,4 @@ An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup a
      - With D inverted at each replica's input, feeding the voter from today's state nodes (the slave inverters' outputs) gives Q = !D.
      - low
      - state0 to state2 name the nodes that hold D's value after capture, which with D inverted are the slave's transmission-gate side, and the voter reads them.
-     - Pending as library:review:U4, until the register's D inverter is drawn and signoff logic runs on its Verilog model.
+     - signoff logic of op_tmrdff_1 at both corners, on its Verilog model and Liberty function.

@@ -15,7 +15,8 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 | `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
 | `make unit` | builds and runs the unit tests only |
 | `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners |
-| `make char` | extracts each combinational cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
+| `make char` | extracts every cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
+| `python -m optra scan op_tmrdff_1` | after `make`, bisects each constraint of a register at the four extreme pairs of D and CLK transitions and writes scans/NAME.toml with the cell's layout digest; run it and commit the file whenever the register's layout changes |
 | `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
 | `make budget` | chooses the maximum time step and ngspice's tolerances against a 1 ps reference, compares two starts of a register point, counts the ngspice runs, times characterisation on two cores and projects the whole library (doc/budget.md) |
 | `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
@@ -34,9 +35,9 @@ The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are com
 |---|---|---|---|
 | [op_mino3_1](doc/datasheets/op_mino3_1.md) | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 8 sites |
 | [op_maj3_1](doc/datasheets/op_maj3_1.md) | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
-| [op_tmrdff_1](doc/op_tmrdff_1.md) | Q = maj(state0, state1, state2), each a D flip-flop on the rising edge of CLK | three master-slave flip-flops of 20 devices each and op_mino3_1's mirror gate as voter | 77 sites |
+| [op_tmrdff_1](doc/op_tmrdff_1.md) ([datasheet](doc/datasheets/op_tmrdff_1.md)) | Q = maj(state0, state1, state2), each a D flip-flop on the rising edge of CLK | three master-slave flip-flops of 22 devices each, op_mino3_1's mirror gate on the storage nodes and an output inverter, NMOS 0.74 um, PMOS 1.12 um | 79 sites |
 
-op_tmrdff_1 has no Liberty, Verilog model or datasheet yet, because the characteriser handles combinational cells only (`make char` names the cells it characterises). The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
+The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
 
 ## Characterisation
 
@@ -53,6 +54,19 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 | Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and less the load's C vdd squared where VDD charges it |
 | Capacitance | charge over swing of a 0.06 ns ramp, the largest over the states of the other inputs |
 | Leakage | power of every source, the inputs included, in every input state |
+
+A register is characterised by its own jobs (optra/char/sequential.py), one ngspice process each, which Python drives run by run so that the bisections are steered from Python.
+
+| Register figure | Method |
+|---|---|
+| Start | the operating point with `.ic` on the latch nodes at the old state, which the CDL gives; doc/budget.md compares it with a start that clocks the state in |
+| CLK to Q | 7 x 7 tables of both Q edges over CLK transition and Q load, timing_type rising_edge |
+| Setup, hold | bisection to 1 ps on the D to CLK offset for each D edge. A step passes only if state0, state1 and state2 all end within 10% of the rail at the new value and CLK to Q is at most 10% above its value with ample margin. The bracket is the CLK to Q plus half of each ramp either side, and a bracket whose ends do not give one pass and one fail stops characterisation. Each constraint is a one-point table at the D and CLK transitions where scans/NAME.toml found it largest |
+| Pulse width | the same bisection on the high and the low width of CLK, written as min_pulse_width on CLK |
+| Energy | CLK with Q constant at D = 0 and D = 1 for both CLK edges, D with CLK low and high, each run stopped when the supply current is back within 1% of its peak and never before CLK to Q; the CLK part is taken out of the CLK to Q energy |
+| Leakage | every state of CLK, D and the stored value |
+
+`make char` stops when scans/NAME.toml is missing, cannot be read or names another layout digest than the one just drawn.
 
 The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment gives the reason. Verilog models are generated from the typical Liberty file, with the typical corner's delays at the middle grid point in their specify blocks. doc/datasheets/ holds one page for each cell with its kit composite's delay and energy read from the kit's own Liberty files. doc/budget.md gives the run counts, the time step study and the timing on two cores.
 
@@ -82,6 +96,7 @@ A cell too large for one order search is arranged group by group. A group holds 
 | signoff/ | optra.toml, the locked optra.limits.toml, and pending |
 | lef/, layout/ | committed LEF macros and layout digests |
 | lib/, verilog/ | committed Liberty files of both corners and Verilog models |
+| scans/ | each register's constraint scan at the extreme transition pairs, with the layout digest it was made on |
 | block/ | the counter's RTL, SDC and flow configuration, make_tracks.py, check_synth.py, sta_corners.tcl and picture.py |
 | doc/ | design_review.rst, budget.md, block.md, op_tmrdff_1.md, datasheets/ |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |

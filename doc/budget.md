@@ -15,6 +15,17 @@ One ngspice process runs one table: both input edges at each of the 49 grid poin
 
 Each transient stops once its output passes 99% of its swing, and a transient that runs to its 200 ns limit without doing so stops characterisation with an error. At both corners the two voters take 28 processes, 2448 transients and 32 operating points. build/budget/counts.csv lists every process with its counts, and `make budget` stops when the timed characterisation's own timing file reports other transient counts for any process.
 
+## The register's runs
+
+op_tmrdff_1 is characterised by nine ngspice processes a corner: one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold bisections, one for each of the two pulse widths, and one for the leakage of its eight states. `make char` on the working tree of this page's CDL (78 transistors, 79 sites), on all eight cores of the machine, gave these counts from build/char/timing.csv.
+
+| Corner | Transients | Simulated time (ns) | Core time (s) |
+|---|---|---|---|
+| typ_1p20V_25C | 274 | 604.5 | 311.0 |
+| slow_1p08V_125C | 273 | 743.7 | 376.1 |
+
+That is 547 transients, 16 operating points and 687 core seconds for both corners, about 6 minutes on two cores. A setup or hold bisection takes 16 or 17 transients and a pulse width 25 or 26, because each step stops once all three states and Q have settled. The scan of the four extreme pairs of transitions (`python -m optra scan op_tmrdff_1`, 40 bisections) runs outside CI.
+
 ## Simulator setting
 
 The reference runs with a maximum time step of 1 ps and a relative tolerance (reltol) of 1e-4, and with ngspice's default vntol (1 uV), abstol (1 pA) and trtol (7). Each candidate setting repeats the reference's work, which is:

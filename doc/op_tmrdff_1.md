@@ -11,15 +11,23 @@ op_tmrdff_1 is a triple-redundant D flip-flop in one cell. Three positive-edge m
 
 ## Circuit
 
-cells/op_tmrdff_1.cdl holds 70 transistors. Each replica has its own pair of clock inverters (ckn = !CLK, ckp = CLK), a master latch of a transmission gate with clocked-inverter feedback that is transparent while CLK is low, and a slave latch of the same kind that is transparent while CLK is high. The slave's inverter output is the storage node state0, state1 or state2. No node of one replica drives a device of another. The mirror voter reads the three slave nodes sn0 to sn2, which are the complements of state0 to state2, and drives Q directly, because !maj(!a, !b, !c) = maj(a, b, c).
+cells/op_tmrdff_1.cdl holds 78 transistors. Each replica has its own pair of clock inverters (ckn = !CLK, ckp = CLK). D enters the replica through a clocked inverter, which writes m = !D while CLK is low, so the D pin drives gates only and its capacitance does not depend on the latch state. The master inverter drives mb = D, which clocked-inverter feedback holds on m while CLK is high. The slave's transmission gate passes mb to the storage node state0, state1 or state2 while CLK is high, and the slave inverter (sn = !state) with clocked feedback keeps it while CLK is low. No node of one replica drives a device of another. The mirror voter reads state0 to state2 and drives qn = !maj(state0, state1, state2), and an output inverter drives Q.
 
 | Devices | NMOS | PMOS |
 |---|---|---|
-| Clock, latch and state inverters | 0.42 um | 0.64 um |
-| Transmission gates and feedback stacks | 0.42 um | 0.42 um |
+| ckn inverter | 0.96 um | 0.42 um |
+| ckp inverter | 0.42 um | 1.12 um |
+| Clocked input, data and clock devices | 0.30 um | 0.40 um |
+| Master inverter | 0.96 um | 1.24 um |
+| Master feedback | 0.64 um | 0.84 um |
+| Slave transmission gate and feedback | 0.42 um | 0.42 um |
+| Slave inverter | 0.42 um | 0.64 um |
 | Voter, stacks of two | 0.74 um | 1.12 um |
+| Output inverter | 0.74 um | 1.12 um |
 
-Every device has L = 0.13 um. The voter has the sizes of op_mino3_1. sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 drive their Q from a single inverter of the same widths, so Q of op_tmrdff_1, driven through stacks of two, has about half their drive (tests/test_register_drive.py, a listed miss in signoff/pending). A voter with every device doubled in two fingers found no trunk assignment in the register's arrangement.
+Every device has L = 0.13 um. The CDL gives the reason for each size. The sizes were chosen by bisecting setup and hold on the schematic and then on the extracted netlist at both corners, at the probe's transitions (0.0966 ns) and at the four extreme pairs of D and CLK transitions, against sg13g2_dfrbp_1's Liberty at the same transitions converted from 30/70 to 20/80 times as straight ramps. The skewed clock inverters start the master's close early, and the narrow clocked input and the large master inverter delay D, so that hold is no later than sg13g2_dfrbp_1's at every pair and both corners. The study that chose them ran outside the project with its own bench, and its figures are not part of any view. The characterised setup, hold and pulse widths are in the datasheet. The output inverter has the widths of sg13g2_dfrbp_1's Q inverter, and tests/test_register_drive.py compares the drive of the two.
+
+An inverter of each replica in front of its master's transmission gate, as the plan first described it, found no layout in six device orders within the 85 sites, and it moved the hold of a falling D at a slow CLK by too little. The clocked input merges that inverter and the gate into one stage.
 
 ## Layout
 
@@ -27,12 +35,12 @@ The generator orders the cell group by group. Each latch pairs the transmission 
 
 | Cell or composite | Width (sites) | Width (um) |
 |---|---|---|
-| op_tmrdff_1 | 77 | 36.96 |
+| op_tmrdff_1 | 79 | 37.92 |
 | Area goal of op_tmrdff_1 | 85 | 40.80 |
 | 3 x sg13g2_dfrbp_1 and the kit's smallest voter | 100 | 48.00 |
 | 3 x sg13g2_dfrbpq_1 and the kit's smallest voter | 94 | 45.12 |
 
-The width of op_tmrdff_1 is that of `make layout` on commit 336bf1c. Against the two kit composites it is 23% and 18% narrower. Note that the kit registers carry an asynchronous reset (RESET_B), and sg13g2_dfrbp_1 also a complementary output Q_N, which op_tmrdff_1 does not have, so the comparison favours op_tmrdff_1 by the devices those features need.
+The width of op_tmrdff_1 is that of `make layout` with the CDL of this page. Against the two kit composites it is 21% and 16% narrower. Note that the kit registers carry an asynchronous reset (RESET_B), and sg13g2_dfrbp_1 also a complementary output Q_N, which op_tmrdff_1 does not have, so the comparison favours op_tmrdff_1 by the devices those features need.
 
 ## Separation of replicas
 
@@ -40,11 +48,15 @@ A particle strike collects charge in the diffusion near its track, so one strike
 
 | Nodes compared | Smallest distance | Closest pair |
 |---|---|---|
-| state0, state1, state2 | 10.420 um | state0 and state2 |
-| every latch node (m, mb, sn, state) | 1.405 um | state0 and m2 |
+| state0, state1, state2 | 9.785 um | state1 and state2 |
+| every latch node (m, mb, sn, state) | 1.475 um | sn1 and m2 |
 
-These figures are from `python -m optra.separation op_tmrdff_1` after `make layout`, on commit 336bf1c. The closest pair of latch nodes lies where replica 0's state inverter meets replica 2's master latch. The layout does not yet keep a minimum distance between replicas, and no charge-collection simulation has been run, so whether 1.4 um is enough for the mission's particle environment is not known.
+These figures are from `python -m optra.separation op_tmrdff_1` after `make layout` with the CDL of this page. The layout does not keep a minimum distance between replicas, and no charge-collection simulation has been run, so whether 1.5 um is enough for the mission's particle environment is not known.
 
 ## Views and sign-off
 
-`signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef and original, and judges its area against the goal op_tmrdff_1.area_um2. op_tmrdff_1 has no Liberty, Verilog model or datasheet yet, because the characteriser handles combinational cells only. Its logic, liberty and arcs items, those views and its use in the routed block are rows of signoff/pending.
+`make char` characterises op_tmrdff_1 on its extracted netlist at both corners (see the user guide, Characterisation) and writes it into lib/*.lib with an ff group, CLK to Q tables, setup and hold as one-point tables and min_pulse_width on CLK. verilog/op_tmrdff_1.v is generated from the typical Liberty file. It keeps the three state registers state0, state1 and state2 and drives Q with their majority, so a testbench can force one or two of them (tests/test_forcing.py). doc/datasheets/op_tmrdff_1.md gives CLK to Q, setup, hold, pulse width and energy per cycle against the kit composite.
+
+The constraints are bisected at the pair of D and CLK transitions that scans/op_tmrdff_1.toml found largest for each one. That file holds the layout digest of the cell it was made on, so after a change of the layout you must run `python -m optra scan op_tmrdff_1` again and commit it, or `make char` stops. tests/test_register_hold.py compares each hold with sg13g2_dfrbp_1's at the same transitions and corner.
+
+`signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef, original, logic, liberty and arcs, and judges its area against the goal op_tmrdff_1.area_um2. Its use in the routed block is a row of signoff/pending. signoff arcs finds each min_pulse_width 4% to 5% short of the width at which its own run still fails, at both corners and for both pulses, so those four items are rows of signoff/pending too. The characteriser's pulse-width stimulus and signoff's differ in a way that has not been traced yet, and until it is, a block should keep CLK pulses at least 1.1 times the Liberty value.
