@@ -231,18 +231,12 @@ def pin_job(corner, cell):
     return Job(corner, cell, "pins", runs, "pins")
 
 
-def run_job(job):
-    """Write the deck, run ngspice in the job's folder and measure every run."""
-    from . import sequential
-    if job.kind in sequential.KINDS:
-        return sequential.run_job(job)
-    folder = ROOT / "build" / "char" / job.corner.name / job.cell / job.name
-    folder.mkdir(parents=True, exist_ok=True)
+def run_deck(folder, text):
+    """Run one deck in batch mode in its folder, one thread; return its log and wall seconds."""
     for old in folder.glob("*.dat"):
         old.unlink()
-    netlist = extracted(job.cell)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(deck(job, netlist, subckt_ports(netlist, job.cell)))
+    (folder / "deck.sp").write_text(text)
     started = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -252,6 +246,18 @@ def run_job(job):
     if result.returncode:
         raise CharError(f"{folder}/run.log: ngspice exited with {result.returncode}")
     measure.check_log(log, folder / "run.log")
+    return log, seconds
+
+
+def run_job(job):
+    """Write the deck, run ngspice in the job's folder and measure every run."""
+    from . import sequential
+    if job.kind in sequential.KINDS:
+        return sequential.run_job(job)
+    folder = ROOT / "build" / "char" / job.corner.name / job.cell / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = extracted(job.cell)
+    log, seconds = run_deck(folder, deck(job, netlist, subckt_ports(netlist, job.cell)))
     found = measure_table(job, folder) if job.kind == "table" else measure_pins(job, folder, log)
     found["_run"] = {"seconds": seconds, "simulated_ns": simulated_ns(folder, job)}
     return found

@@ -138,6 +138,19 @@ def axis_top(slowest):
     return float(f"{math.ceil(round(wanted / 10 ** exponent, 9)) * 10 ** exponent:.1g}")
 
 
+def capacitance_rows(inputs, cells, corners):
+    """Table rows of each input pin's capacitance at every corner, in fF."""
+    rows = []
+    for pin in inputs:
+        caps = []
+        for corner in corners:
+            mine = next(p for p in cells[corner].pins if p.name == pin.name)
+            caps.append(f"{mine.capacitance * 1000:.2f}" if mine.capacitance is not None else "")
+        kind = "input, clock" if pin.clock else pin.direction
+        rows.append(f"| {pin.name} | {kind} | " + " | ".join(caps) + " |")
+    return rows
+
+
 def svg_plot(name, series, loads):
     """Delay against load, one polyline per series of (label, colour, [ns])."""
     width, height, left, bottom, top, right = 620, 300, 60, 40, 20, 230
@@ -209,12 +222,7 @@ def page(name, libraries, command, width_sites):
         "| Pin | Direction | " + " | ".join(f"Capacitance, {c} (fF)" for c in corners) + " |",
         "|---|---|" + "---|" * len(corners),
     ]
-    for pin in inputs:
-        caps = []
-        for corner in corners:
-            mine = next(p for p in cells[corner].pins if p.name == pin.name)
-            caps.append(f"{mine.capacitance * 1000:.2f}" if mine.capacitance is not None else "")
-        lines.append(f"| {pin.name} | {pin.direction} | " + " | ".join(caps) + " |")
+    lines += capacitance_rows(inputs, cells, corners)
     lines += ["", "## Delay and transition", "",
               f"Slowest arc and side state at an input transition of {transition:g} ns (30% to 70%), "
               f"delay from 50% to 50%, transition from 30% to 70%.", "",
@@ -442,13 +450,7 @@ def register_page(name, libraries, command, width_sites):
         "| Pin | Direction | " + " | ".join(f"Capacitance, {c} (fF)" for c in corners) + " |",
         "|---|---|" + "---|" * len(corners),
     ]
-    for pin in inputs:
-        caps = []
-        for corner in corners:
-            mine = next(p for p in cells[corner].pins if p.name == pin.name)
-            caps.append(f"{mine.capacitance * 1000:.2f}" if mine.capacitance is not None else "")
-        kind = "input, clock" if pin.clock else "input"
-        lines.append(f"| {pin.name} | {kind} | " + " | ".join(caps) + " |")
+    lines += capacitance_rows(inputs, cells, corners)
 
     # CLK to Q against the kit composite
     lines += ["", "## Clock to output", "",

@@ -1,10 +1,7 @@
 """Register CLK to Q bench"""
 
 import bisect
-import os
 import re
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -252,19 +249,7 @@ def simulate(folder, text, transients):
     """Run a deck in folder with its Newton iterations counted; return the log, wall seconds and iterations."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.dat"):
-        old.unlink()
-    (folder / ".spiceinit").write_text(char.spiceinit())
-    (folder / "deck.sp").write_text(counted(text))
-    started = time.perf_counter()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    seconds = time.perf_counter() - started
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode:
-        raise char.CharError(f"{folder}/run.log: ngspice exited with {result.returncode}")
-    measure.check_log(log, folder / "run.log")
+    log, seconds = char.run_deck(folder, counted(text))
     return log, seconds, iterations(log, transients, folder / "run.log")
 
 
