@@ -128,6 +128,21 @@ def test_one_forced_state_keeps_q_and_two_change_it(mode, tmp_path):
     assert not faults
 
 
+@pytest.mark.parametrize("mode", FLAGS)
+def test_committed_model_keeps_q_against_one_forced_state(mode, tmp_path):
+    model = ROOT / "verilog" / "op_tmrdff_1.v"
+    print(f"\ncheck: iverilog {' '.join(FLAGS[mode])} on the committed {model.name}, written from lib/: forcing one "
+          f"of state0 to state2 keeps Q, forcing two changes it, at both stored values")
+    found, error = run_forcing(model, tmp_path, FLAGS[mode])
+    assert found is not None, error
+    for stored, lines in found.items():
+        print(f"  stored {stored}: " + "; ".join(lines))
+    faults = judge(found)
+    for fault in faults:
+        print(f"  fault: {fault}")
+    assert not faults
+
+
 BROKEN = [
     ("tmrdff_two_states.v", "Unable to bind"),
     ("tmrdff_q_from_state0.v", "forcing one state must leave Q"),
