@@ -142,16 +142,35 @@ def fifty_percent_width(wave, base):
     return inside[-1] - inside[0] + 0.001 if inside else 0.0
 
 
+def two_edges(base, start, width, transition, t):
+    """Level at t of an edge at start plus the opposite edge width later, each a straight ramp."""
+    full = char.ramp(transition)
+
+    def ramp(x):
+        return min(max(x / full, 0.0), 1.0)
+
+    return base + (1 - 2 * base) * (ramp(t - start) - ramp(t - start - width))
+
+
 @pytest.mark.parametrize("base", [0, 1], ids=["high", "low"])
-@pytest.mark.parametrize("width, transition", [(0.3, 0.01), (0.3, 0.2), (2.0, 1.0), (1.0, 1.0)])
-def test_pulse_keeps_its_width_at_fifty_percent(base, width, transition):
+@pytest.mark.parametrize("width, transition", [(0.3, 0.01), (0.3, 0.2), (2.0, 1.0), (1.0, 1.0), (2.5, 1.0),
+                                               (0.0, 1.0)])
+def test_pulse_is_two_edges_width_apart(base, width, transition):
     wave = sequential.pulse_wave(base, 0.02, width, transition)
-    measured = fifty_percent_width(wave, base)
-    shape = "trapezoid" if width > char.ramp(transition) else "triangle"
-    print(f"check: a {'high' if base == 0 else 'low'} pulse of {width} ns on {transition} ns ramps ({shape}) is "
-          f"{measured:.3f} ns wide at 50%")
-    assert measured == pytest.approx(width, abs=0.002)
+    full = char.ramp(transition)
+    worst = max(abs(sequential.level_at(wave, t / 1000) - two_edges(base, 0.02, width, transition, t / 1000))
+                for t in range(0, 8000))
+    shape = "trapezoid" if width >= full else "pulse that turns back"
+    print(f"check: a {'high' if base == 0 else 'low'} pulse of {width} ns on {transition} ns ramps ({shape}) is the "
+          f"sum of two edges {width} ns apart within {worst:.1e}")
+    assert worst < 1e-9
     assert len(sequential.padded(wave)) == sequential.POINTS
+    if width >= full:
+        assert fifty_percent_width(wave, base) == pytest.approx(width, abs=0.002)
+    else:
+        reached = max(abs(sequential.level_at(wave, t / 1000) - base) for t in range(0, 8000))
+        print(f"  it reaches {reached:.3f} of the swing, width over the full ramp {width / full:.3f}")
+        assert reached == pytest.approx(width / full, abs=1e-9)
 
 
 def test_wave_that_goes_back_or_has_too_many_points_fails():

@@ -18,8 +18,8 @@ module op_tmrdff_1 (CLK, D, Q);
     (posedge CLK => (Q : D)) = (0.406, 0.395);
     $setuphold(posedge CLK, posedge D, 0.541, -0.031);
     $setuphold(posedge CLK, negedge D, 0.595, 0.049);
-    $width(posedge CLK, 0.400);
-    $width(negedge CLK, 0.954);
+    $width(posedge CLK, 1.391);
+    $width(negedge CLK, 1.472);
   endspecify
 endmodule
 `endcelldefine

@@ -94,20 +94,26 @@ def ramp_wave(before, after, start, transition):
 
 
 def pulse_wave(base, start, width, transition):
-    """Breakpoints of a pulse away from base whose 50% points lie width apart.
+    """Breakpoints of a pulse away from base: an edge at start and the opposite edge width later.
 
-    A pulse no wider than its ramp turns back before the far rail, as a triangle with the same slopes, so
-    that its 50% width stays width.
+    The pulse is the sum of the two ramps, so the 50% points of its edges lie width apart, as in signoff's
+    pulse-width runs and in the kit's min_pulse_width at slow edges. A pulse narrower than its ramp turns back
+    before the far rail, holds the level it reached until the first ramp would have ended, and then returns.
     """
     if width < 0:
         raise char.CharError(f"pulse width {width:g} ns is negative")
     full = char.ramp(transition)
     other = 1 - base
+    if width == 0:
+        return [(0.0, base)]
     if width > full:
         return [(0.0, base), (start, base), (start + full, other), (start + width, other),
                 (start + width + full, base)]
-    peak = base + (other - base) * (full + width) / (2 * full)
-    return [(0.0, base), (start, base), (start + (full + width) / 2, peak), (start + width + full, base)]
+    if width == full:
+        return [(0.0, base), (start, base), (start + full, other), (start + 2 * full, base)]
+    reached = base + (other - base) * width / full
+    return [(0.0, base), (start, base), (start + width, reached), (start + full, reached),
+            (start + width + full, base)]
 
 
 def padded(wave):

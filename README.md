@@ -62,7 +62,7 @@ A register is characterised by its own jobs (optra/char/sequential.py), one ngsp
 | Start | the operating point with `.ic` on the latch nodes at the old state, which the CDL gives; doc/budget.md compares it with a start that clocks the state in |
 | CLK to Q | 7 x 7 tables of both Q edges over CLK transition and Q load, timing_type rising_edge |
 | Setup, hold | bisection to 1 ps on the D to CLK offset for each D edge. A step passes only if state0, state1 and state2 all end within 10% of the rail at the new value and CLK to Q is at most 10% above its value with ample margin. The bracket is the CLK to Q plus half of each ramp either side, and a bracket whose ends do not give one pass and one fail stops characterisation. Each constraint is a one-point table at the D and CLK transitions where scans/NAME.toml found it largest |
-| Pulse width | the same bisection on the high and the low width of CLK, written as min_pulse_width on CLK |
+| Pulse width | the same bisection on the high and the low width of CLK, written as min_pulse_width on CLK. A pulse is an edge and the opposite edge that far apart at their 50% points, summed, so a pulse narrower than its ramp turns back before the far rail, as in signoff's own pulse runs |
 | Energy | CLK with Q constant at D = 0 and D = 1 for both CLK edges, D with CLK low and high, each run stopped when the supply current is back within 1% of its peak and never before CLK to Q; the CLK part is taken out of the CLK to Q energy |
 | Leakage | every state of CLK, D and the stored value |
 

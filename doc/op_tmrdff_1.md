@@ -59,4 +59,4 @@ These figures are from `python -m optra.separation op_tmrdff_1` after `make layo
 
 The constraints are bisected at the pair of D and CLK transitions that scans/op_tmrdff_1.toml found largest for each one. That file holds the layout digest of the cell it was made on, so after a change of the layout you must run `python -m optra scan op_tmrdff_1` again and commit it, or `make char` stops. tests/test_register_hold.py compares each hold with sg13g2_dfrbp_1's at the same transitions and corner.
 
-`signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef, original, logic, liberty and arcs, and judges its area against the goal op_tmrdff_1.area_um2. Its use in the routed block is a row of signoff/pending. signoff arcs finds each min_pulse_width 4% to 5% short of the width at which its own run still fails, at both corners and for both pulses, so those four items are rows of signoff/pending too. The characteriser's pulse-width stimulus and signoff's differ in a way that has not been traced yet, and until it is, a block should keep CLK pulses at least 1.1 times the Liberty value.
+`signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef, original, logic, liberty and arcs, and judges its area against the goal op_tmrdff_1.area_um2. Its use in the routed block is a row of signoff/pending.

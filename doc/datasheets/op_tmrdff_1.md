@@ -47,14 +47,14 @@ Each constraint of op_tmrdff_1 is given at the D and CLK transitions it was foun
 | typ_1p20V_25C | setup | D falling | 1 | 0.01 | 0.5948 | 0.4752 |
 | typ_1p20V_25C | hold | D rising | 0.01 | 1 | -0.0309 | 0.0347 |
 | typ_1p20V_25C | hold | D falling | 0.01 | 1 | 0.0488 | 0.1502 |
-| typ_1p20V_25C | pulse width | CLK high | | 1 | 0.4000 | 2.4760 |
-| typ_1p20V_25C | pulse width | CLK low | | 1 | 0.9537 | 2.4760 |
+| typ_1p20V_25C | pulse width | CLK high | | 1 | 1.3914 | 2.4760 |
+| typ_1p20V_25C | pulse width | CLK low | | 1 | 1.4724 | 2.4760 |
 | slow_1p08V_125C | setup | D rising | 1 | 0.01 | 0.7818 | 0.6091 |
 | slow_1p08V_125C | setup | D falling | 1 | 0.01 | 0.8358 | 0.6530 |
 | slow_1p08V_125C | hold | D rising | 0.01 | 1 | -0.0281 | 0.0464 |
 | slow_1p08V_125C | hold | D falling | 0.01 | 1 | 0.0940 | 0.2215 |
-| slow_1p08V_125C | pulse width | CLK high | | 1 | 0.6432 | 2.4760 |
-| slow_1p08V_125C | pulse width | CLK low | | 1 | 1.2614 | 2.4760 |
+| slow_1p08V_125C | pulse width | CLK high | | 1 | 1.4858 | 2.4760 |
+| slow_1p08V_125C | pulse width | CLK low | | 1 | 1.5926 | 2.4760 |
 
 ## Energy per cycle
 
