@@ -113,26 +113,24 @@ def generated_model(folder):
     return model
 
 
-@pytest.mark.parametrize("mode", FLAGS)
-def test_one_forced_state_keeps_q_and_two_change_it(mode, tmp_path):
-    model = generated_model(tmp_path)
-    print(f"\ncheck: iverilog {' '.join(FLAGS[mode])} on the generated {model.name}: forcing one of state0 to state2 "
-          f"keeps Q, forcing two changes it, at both stored values")
-    found, error = run_forcing(model, tmp_path, FLAGS[mode])
-    assert found is not None, error
-    for stored, lines in found.items():
-        print(f"  stored {stored}: " + "; ".join(lines))
-    faults = judge(found)
-    for fault in faults:
-        print(f"  fault: {fault}")
-    assert not faults
+def committed_model(folder):
+    """The model that make views committed from lib/."""
+    return ROOT / "verilog" / "op_tmrdff_1.v"
 
 
+MODELS = {
+    "generated": ("the model written from a made-up Liberty file", generated_model),
+    "committed": ("the committed verilog/op_tmrdff_1.v, written from lib/", committed_model),
+}
+
+
+@pytest.mark.parametrize("source", MODELS)
 @pytest.mark.parametrize("mode", FLAGS)
-def test_committed_model_keeps_q_against_one_forced_state(mode, tmp_path):
-    model = ROOT / "verilog" / "op_tmrdff_1.v"
-    print(f"\ncheck: iverilog {' '.join(FLAGS[mode])} on the committed {model.name}, written from lib/: forcing one "
-          f"of state0 to state2 keeps Q, forcing two changes it, at both stored values")
+def test_one_forced_state_keeps_q_and_two_change_it(mode, source, tmp_path):
+    label, make_model = MODELS[source]
+    model = make_model(tmp_path)
+    print(f"\ncheck: iverilog {' '.join(FLAGS[mode])} on {label}: forcing one of state0 to state2 keeps Q, forcing "
+          f"two changes it, at both stored values")
     found, error = run_forcing(model, tmp_path, FLAGS[mode])
     assert found is not None, error
     for stored, lines in found.items():
