@@ -68,7 +68,7 @@ A register is characterised by its own jobs (optra/char/sequential.py), one ngsp
 
 `make char` stops when scans/NAME.toml is missing, cannot be read or names another layout digest than the one just drawn.
 
-The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment gives the reason. Verilog models are generated from the typical Liberty file, with the typical corner's delays at the middle grid point in their specify blocks. doc/datasheets/ holds one page for each cell with its kit composite's delay and energy read from the kit's own Liberty files. doc/budget.md gives the run counts, the time step study and the timing on two cores.
+The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment gives the reason. Verilog models are generated from the typical Liberty file, with the typical corner's delays at the middle grid point in their specify blocks. doc/datasheets/ holds one page for each cell with its kit composite's delay and energy read from the kit's own Liberty files. doc/budget.md gives the run counts, the study of the time step and tolerances, the comparison of register starts and the timing on two cores.
 
 ## Routed block
 
