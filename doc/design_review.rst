@@ -98,8 +98,8 @@ The second review read the plan and the specification and ran no simulation. Eve
    * - S5
      - A constraint taken at the middle input transition is optimistic for slow clock or data edges.
      - medium
-     - Each cell's four extreme D and CLK transition pairs are scanned once, and CI bisects at the worst pair.
-     - scans/op_tmrdff_1.toml, made by ``python -m optra scan`` outside CI with the cell's layout digest. ``make char`` bisects at the pair it found largest and stops on a stale, missing or garbled scan (tests/test_sequential.py).
+     - Each cell's four extreme D and CLK transition pairs within max_transition are scanned once, and CI confirms the value at the worst pair.
+     - scans/op_tmrdff_1.toml, made by ``python -m optra scan`` outside CI. ``make char`` confirms the value at the pair it found largest and stops on a missing or garbled scan and on a value that does not confirm (tests/test_sequential.py).
    * - S6
      - Clock energy is missing from Liberty when Q does not change, so block power is too low.
      - medium
@@ -171,7 +171,7 @@ An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup a
      - Every input pin drives gates only. D reaches each replica's master through an inverter of that replica.
      - cells/op_tmrdff_1.cdl feeds D to each replica's clocked input stage, whose devices D drives by their gates only (an inverter in front of the transmission gate found no layout within 85 sites). signoff lvs of op_tmrdff_1 against that CDL, and D's capacitance in signoff arcs.
    * - P2
-     - Hold of a rising D is +67 ps (typical) and +95 ps (slow) at 0.0966 ns transitions, against -69 ps and -109 ps for sg13g2_dfrbp_1, because each replica's two clock inverters close the master late.
+     - Hold of a rising D is +67 ps (typical) and +95 ps (slow) at 0.0966 ns transitions, against -77 ps and -119 ps for sg13g2_dfrbp_1 (the kit's table read at 1.5 times these transitions, because the kit measures slew from 20% to 80%), because each replica's two clock inverters close the master late.
      - high
      - The D path is sized so that hold is no later than sg13g2_dfrbp_1's at the same transitions at every corner, and the setup it costs is stated.
      - The hold bisection of ``make char`` and tests/test_register_hold.py, which compares each hold of op_tmrdff_1 with sg13g2_dfrbp_1's at the same D and CLK transitions at both corners.
@@ -186,10 +186,10 @@ An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup a
      - Each constraint is a one-point table whose index gives the D and CLK transitions it was bisected at.
      - op_tmrdff_1's setup and hold are one-point tables (lib/*.lib), which signoff arcs simulates at their own transitions.
    * - U2
-     - The hold goal "at or below zero" cannot be met at the worst pair of transitions, where sg13g2_dfrbp_1 itself gives +115 ps (typical) for a falling D at D 0.01 ns and CLK 1.0 ns. One inverter on D moves the late edge by only about 20 ps.
+     - The hold goal "at or below zero" cannot be met at the worst pair of transitions, where sg13g2_dfrbp_1 itself gives +149 ps (typical, its table read at 1.5 times the transitions) for a falling D at D 0.01 ns and CLK 1.0 ns. One inverter on D moves the late edge by only about 20 ps.
      - medium
      - The goal is a hold no later than sg13g2_dfrbp_1's at the same pair of transitions and corner, and the D path is sized against the measured hold.
-     - tests/test_register_hold.py, at the pair of transitions that scans/op_tmrdff_1.toml found largest for each hold.
+     - tests/test_register_hold.py, at every pair of transitions in scans/op_tmrdff_1.toml at both corners.
    * - U3
      - The budget counted one 8 ns run for each register table point, where both Q edges are needed, left out the pulse-width bisections and used typical-length runs at the slow corner. Five registers drawn one after another take several minutes, and tests/test_layout.py drew every cell again.
      - medium
@@ -200,3 +200,48 @@ An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup a
      - low
      - state0 to state2 name the nodes that hold D's value after capture, which with D inverted are the slave's transmission-gate side, and the voter reads them.
      - signoff logic of op_tmrdff_1 at both corners, on its Verilog model and Liberty function.
+
+Fifth review, after the register was characterised
+---------------------------------------------------
+
+A reading of the register characteriser found Q4 and Q5. An extracted-netlist probe of op_tmrdff_1 with the old state loaded by clock edges found Q3. A count of the run's own timing file found V1, and a reading of the requirements and the changed plan found V2 and V3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q3
+     - From a start loaded by clock edges, op_tmrdff_1 at its typical falling-D hold of 48.8 ps leaves state0 at the wrong value while Q is right, up to 4 ps past it. The ``.ic`` start that bisected it holds the latch nodes' charge differently.
+     - high
+     - Every setup, hold and pulse-width step starts from a clocked history: a CLK edge loads the old value, CLK stays high and then low for half a period each, and D holds its value before the edge under test for about a period.
+     - tests/test_sequential.py: the clocked steps' waveforms, and tests/cases/ic_start_hold.toml, a falling-D hold at D 0.01 ns and CLK 0.25 ns where the ``.ic`` start passes and the clocked history fails at -2 ps, and the scanned 1 ps passes with 0 ps failing. The sweeps of setup, hold and both pulse widths in their own decks with the clocked history agree with the scan within 3 ps.
+   * - Q4
+     - A register whose setup under the 10% push-out rule lies beyond CLK to Q plus half of each ramp stops with "the bracket ends do not give one fail and one pass".
+     - medium
+     - An end on the wrong side doubles the bracket, at most twice, before the bisection stops with the cell, the constraint and both ends.
+     - tests/test_sequential.py: made-up judges whose boundary lies below and above the first bracket, one beyond every widening, one that never passes, and a pulse width whose shortest pulse passes.
+   * - Q5
+     - No pin carries max_transition, so STA applies a constraint bisected at 1.0 ns to a 1.5 ns transition without a warning.
+     - medium
+     - Every input carries max_transition and every output max_capacitance (CLK and D of a register as in V2).
+     - tests/test_sta_limits.py, where OpenSTA reports a violation for 0.4 ns and 0.26 ns on D and none for 0.24 ns, and the Liberty tests of the limits.
+   * - V1
+     - Re-bisecting every constraint in CI takes 31 to 35 minutes of characterisation for ten cells, and pulse-width bisections carry 72% of the bisection time.
+     - high
+     - CI confirms each committed constraint with two runs from a clocked history (the value passes and 1 ps less fails) and does not bisect.
+     - tests/test_sequential.py (the confirmation in both directions, and ``make char``'s plan of confirmation jobs), and the two-core characterisation stage time in doc/budget.md.
+   * - V2
+     - A one-point constraint taken at the 1.0 ns extremes is applied by STA at every slew; read from the kit register's own tables it is 111 to 197 ps later in hold and 282 to 347 ps larger in setup than at 0.1 ns.
+     - high
+     - CLK and D carry max_transition 0.25 ns, and the scan's extreme pairs lie within that range. The register datasheet gives each constraint at the written pair and at 0.0966 ns beside sg13g2_dfrbp_1's.
+     - The Liberty limits (signoff liberty) and tests/test_sta_limits.py; tests/test_datasheet.py for the datasheet rows.
+   * - V3
+     - A scan keyed on the layout digest alone stays "fresh" after a bench change that moves every constraint, and nothing names the cause.
+     - medium
+     - The scan records digests of the extracted netlist, each corner's model section and the bench settings, and a confirmation that fails names the one that changed.
+     - tests/test_sequential.py: a failed confirmation with the netlist, a model section, the bench settings or nothing changed, and the digests of the bench settings and of each corner's models.

@@ -124,16 +124,17 @@ def _replace(path, data):
 
 def characterise(names, workers, build_dir):
     """Extract, simulate and write build/lib/*.lib and build/verilog/*.v."""
-    from .char import char, liberty, verilog
+    from .char import char, liberty, sequential, verilog
     corner_list = char.corners()
     char.extract(names)
     jobs = char.jobs_for(names, corner_list)
     runs = sum(len(job.runs) for job in jobs)
-    bisections = sum(1 for job in jobs if job.kind in ("constraint", "width"))
+    confirmations = sum(1 for job in jobs if job.kind in ("constraint", "width"))
     print(f"characterise {' '.join(names)}: {len(jobs)} ngspice runs, {runs} transients and operating points "
-          f"and {bisections} bisections, {workers} workers", flush=True)
+          f"and {confirmations} confirmations of scanned constraints, {workers} workers", flush=True)
     char.run_all(jobs, workers)
     char.write_timing(jobs, build_dir / "char" / "timing.csv")
+    sequential.check_confirmations(jobs, char.register_scans(names, corner_list), corner_list)
     lib_dir = build_dir / "lib"
     lib_dir.mkdir(parents=True, exist_ok=True)
     libraries = {}
@@ -148,7 +149,7 @@ def characterise(names, workers, build_dir):
 
 
 def views(lib_dir, lef_dir, out_dir):
-    """Datasheets from the committed Liberty files."""
+    """Datasheets from the committed Liberty files and register scans."""
     from .char import char, datasheet, liberty
     libraries = {}
     for corner in char.corners():
@@ -156,7 +157,7 @@ def views(lib_dir, lef_dir, out_dir):
         libraries[corner.name] = liberty.read(path)
     widths = {cell.name: round(char.lef_area(cell.name, lef_dir) / 3.78 / 0.48)
               for cell in next(iter(libraries.values())).cells}
-    datasheet.write(libraries, out_dir, VIEWS_COMMAND, widths)
+    datasheet.write(libraries, out_dir, VIEWS_COMMAND, widths, ROOT / "scans")
     print(f"  wrote datasheets in {out_dir}", flush=True)
     return 0
 

@@ -267,6 +267,12 @@ def test_mux_view_writes_conditional_groups(corner, mux_root):
     assert any(p > n for p, n in zip(positive.cell_rise.values[0], negative.cell_rise.values[0]))
     assert any(p < n for p, n in zip(positive.cell_rise.values[0], negative.cell_rise.values[0]))
 
+    print("check: every input carries max_transition at the largest transition, X max_capacitance at the largest load")
+    limits = {pin.name: (pin.max_transition, pin.max_capacitance) for pin in view.pins}
+    print(f"  {limits}")
+    assert limits == {"A0": (char.TRANSITIONS[-1], None), "A1": (char.TRANSITIONS[-1], None),
+                      "S": (char.TRANSITIONS[-1], None), "X": (None, char.LOADS[-1])}
+
     print("check: the Liberty text has when and sdf_cond in the timing groups and when in the energy groups")
     library = liberty.Library("optra_test", 1, corner.vdd, corner.temp, [view], "python -m optra char", "")
     text = liberty.write(library)

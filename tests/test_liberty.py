@@ -431,6 +431,41 @@ def test_register_round_trip_is_identical(tmp_path):
         assert template in first
 
 
+def register_with_limit(limit=0.25):
+    library = made_up_register()
+    library.cells[0].pins[1].max_transition = limit
+    return library
+
+
+def test_max_transition_round_trip(tmp_path):
+    print("\ncheck: max_transition on input D is written in its pin group and reads back; CLK and Q carry none")
+    first = liberty.write(register_with_limit())
+    path = tmp_path / "register.lib"
+    path.write_text(first)
+    again = liberty.read(path)
+    clock, data, q = again.cells[0].pins
+    print(f"  max_transition CLK {clock.max_transition}, D {data.max_transition}, Q {q.max_transition}")
+    assert (clock.max_transition, data.max_transition, q.max_transition) == (None, 0.25, None)
+    assert liberty.write(again) == first
+    group = first[first.index("    pin (D) {"):first.index("      timing () {", first.index("    pin (D) {"))]
+    assert group.endswith("      fall_capacitance : 0.00161;\n      max_transition : 0.25;\n")
+    assert first.count("max_transition") == 1
+
+
+def test_garbled_max_transition_is_refused(tmp_path):
+    text = liberty.write(register_with_limit())
+    old, new = "max_transition : 0.25;", "max_transition : fast;"
+    assert text.count(old) == 1
+    line = text[:text.index(old)].count("\n") + 1
+    path = tmp_path / "garbled_max_transition.lib"
+    path.write_text(text.replace(old, new))
+    print(f"\ncheck: {new} stops the reader with LibertyError at line {line}")
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"  read raised: {caught.value}")
+    assert str(caught.value) == f"{path}:{line}: max_transition is not a number: 'fast'"
+
+
 def test_committed_library_keeps_its_text():
     print("\ncheck: the committed Liberty files read and write back unchanged")
     for path in sorted((ROOT / "lib").glob("*.lib")):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.char import char, datasheet, liberty
+from optra.char import char, datasheet, liberty, sequential
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -45,3 +45,23 @@ def test_hold_no_later_than_dfrbp_1(corner):
         print(f"{corner} hold of a {edge} D at D {data:g} ns and CLK {clock:g} ns: op_tmrdff_1 {ours * 1000:.1f} ps, "
               f"sg13g2_dfrbp_1 {kit * 1000:.1f} ps")
         assert not later_than_kit(ours, kit)
+
+
+@pytest.mark.parametrize("corner", [c.name for c in char.corners()])
+def test_every_scanned_hold_no_later_than_dfrbp_1(corner):
+    corners = [c.name for c in char.corners()]
+    scan = sequential.read_scan(ROOT / "scans" / "op_tmrdff_1.toml", "op_tmrdff_1", corners)
+    holds = [point for point in scan.points if point["corner"] == corner and point["constraint"] == "hold_rising"]
+    print(f"\ncheck: every one of the {len(holds)} scanned holds at {corner} no later than sg13g2_dfrbp_1's at the "
+          f"same D and CLK transitions")
+    later = []
+    for point in holds:
+        edge, data, clock, ours = point["edge"], point["data_transition"], point["clock_transition"], point["value"]
+        kit = datasheet.kit_constraint("op_tmrdff_1", corner, "hold_rising", f"{edge}_constraint", data, clock)
+        verdict = "later" if later_than_kit(ours, kit) else "no later"
+        print(f"  hold of a {edge} D at D {data:g} ns and CLK {clock:g} ns: op_tmrdff_1 {ours * 1000:.1f} ps, "
+              f"sg13g2_dfrbp_1 {kit * 1000:.1f} ps, {verdict}")
+        if later_than_kit(ours, kit):
+            later.append(f"{edge} D at D {data:g} ns and CLK {clock:g} ns")
+    assert len(holds) == 10
+    assert not later, f"holds later than sg13g2_dfrbp_1's: {'; '.join(later)}"

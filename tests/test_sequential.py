@@ -38,27 +38,141 @@ def test_bisection_finds_a_known_root_to_one_ps(root):
     assert log[:2] == [0.5, -0.5] and len(log) == 12
 
 
-def test_resolution_is_one_ps():
+def test_result_passes_and_one_ps_less_fails():
     log = []
-    sequential.bisect_margin(step_judge(0.0301, log), 0.0, 0.1, "fake")
-    last_pass = min(m for m in log if m >= 0.0301)
-    last_fail = max(m for m in log if m < 0.0301)
-    print(f"check: the last passing and failing margins lie {(last_pass - last_fail) * 1e3:.4f} ps apart, "
-          f"no more than 1 ps and more than 0.5 ps")
-    assert 0.0005 < last_pass - last_fail <= 0.001 + 1e-12
+    found = sequential.bisect_margin(step_judge(0.0301, log), 0.0, 0.1, "fake")
+    print(f"check: the result {found * 1e3:.4f} ps lies on the 1 ps grid, and it and 1 ps less were both judged")
+    assert found == pytest.approx(0.031, abs=1e-12)
+    assert round(found * 1e3, 6) == round(found * 1e3)
+    assert any(m == pytest.approx(found - 0.001, abs=1e-12) for m in log)
+    print("check: every judged margin lies on the 1 ps grid")
+    assert all(abs(m * 1e3 - round(m * 1e3)) < 1e-6 for m in log)
 
 
-@pytest.mark.parametrize("root, words", [(-1.0, "-300.0 ps (passes"), (1.0, "300.0 ps (fails")],
-                         ids=["both_pass", "both_fail"])
-def test_bracket_that_misses_the_root_fails_naming_its_ends(root, words):
-    what = f"{CELL} setup_rising rise at typ_1p20V_25C with D transition 0.01 ns and CLK transition 1 ns"
-    print(f"check: a bracket from -300 to 300 ps with the root at {root * 1e3:g} ps stops, naming cell, "
-          f"constraint and both ends")
+@pytest.mark.parametrize("root", [-1.0, 1.0], ids=["below", "above"])
+def test_bracket_that_misses_the_root_widens(root):
+    log = []
+    found = sequential.bisect_margin(step_judge(root, log), -0.3, 0.3, "fake")
+    print(f"check: a bracket from -300 to 300 ps with the root at {root * 1e3:g} ps widens and finds it at "
+          f"{found * 1e3:.1f} ps after judging {', '.join(f'{m * 1e3:g}' for m in log[:4])} ps")
+    assert root <= found < root + sequential.RESOLUTION_NS
+    moved = min(log) if root < 0 else max(log)
+    print(f"check: only the wrong end moves, doubling the bracket each time, to {moved * 1e3:g} ps")
+    assert moved == pytest.approx(-2.1 if root < 0 else 2.1)
+
+
+@pytest.mark.parametrize("root, words", [(-10.0, "-2100.0 ps (passes"), (10.0, "2100.0 ps (fails")],
+                         ids=["always_passes", "never_passes"])
+def test_bracket_that_misses_after_every_widening_fails_naming_its_ends(root, words):
+    what = f"{CELL} setup_rising rise at typ_1p20V_25C with D transition 0.01 ns and CLK transition 0.25 ns"
+    print(f"check: with the root at {root * 1e3:g} ps, {sequential.WIDENINGS} widenings of -300 to 300 ps still "
+          f"miss it, and the bisection stops naming cell, constraint and both ends")
     with pytest.raises(char.CharError) as caught:
         sequential.bisect_margin(step_judge(root), -0.3, 0.3, what)
     text = str(caught.value)
     print(f"  {text}")
-    assert text.startswith(what) and words in text and "-300.0 ps" in text and " 300.0 ps" in text
+    assert text.startswith(what) and words in text and "do not give one fail and one pass after 2 widenings" in text
+
+
+def test_judge_that_never_passes_stops():
+    print("check: a judge that fails every margin stops after the widenings, whatever the bracket")
+    with pytest.raises(char.CharError, match="do not give one fail and one pass after 2 widenings"):
+        sequential.bisect_margin(lambda margin: (False, "never"), 0.001, 0.5, "fake width", floor=0.001)
+
+
+def test_fail_end_that_passes_at_the_floor_stops():
+    print("check: a pulse width whose shortest pulse passes cannot widen below the floor, and stops")
+    with pytest.raises(char.CharError, match="cannot go below 1.0 ps"):
+        sequential.bisect_margin(step_judge(-1.0), 0.001, 0.5, "fake width", floor=0.001)
+
+
+def test_reversed_verdicts_stop_at_once():
+    log = []
+    print("check: a pass end that fails with a fail end that passes stops without widening")
+    with pytest.raises(char.CharError, match="after 0 widenings"):
+        sequential.bisect_margin(lambda m: (log.append(m) or m < 0, "reversed"), -0.3, 0.3, "fake")
+    assert len(log) == 2
+
+
+# Confirmation of a scanned value
+
+def confirm(root, scanned):
+    job = sequential.constraint_job(char.Corner("typ_1p20V_25C", "tt", 1.2, 25), CELL, "hold_rising", "fall", 0.01,
+                                    0.25, scanned=scanned)
+    log = []
+    return sequential.settle_or_confirm(job, step_judge(root, log), -0.3, 0.3), log
+
+
+@pytest.mark.parametrize("scanned, confirmed", [(0.031, True), (0.030, False), (0.032, False)],
+                         ids=["exact", "value_fails", "one_ps_less_passes"])
+def test_confirmation_judges_the_value_and_one_ps_less(scanned, confirmed):
+    found, log = confirm(0.0305, scanned)
+    print(f"check: with the boundary at 30.5 ps, a scanned {scanned * 1e3:g} ps is "
+          f"{'confirmed' if confirmed else 'not confirmed'} in two runs: {found['at_value']}, {found['below']}")
+    assert found["confirmed"] is confirmed and found["value"] == scanned
+    assert log == [pytest.approx(scanned), pytest.approx(scanned - 0.001)]
+
+
+def scan_of(netlist="a" * 64, bench="b" * 64, models=None):
+    models = models or {corner: "c" * 64 for corner in CORNERS}
+    return sequential.Scan(CELL, netlist, bench, models, [], {})
+
+
+@pytest.mark.parametrize("changed, words", [
+    ("netlist", "the extracted netlist"), ("model", "the model section of typ_1p20V_25C"),
+    ("bench", "the bench settings"), ("none", "no digest")])
+def test_unconfirmed_value_names_the_digest_that_changed(changed, words):
+    found, _ = confirm(0.0305, 0.030)
+    job = sequential.constraint_job(char.Corner("typ_1p20V_25C", "tt", 1.2, 25), CELL, "hold_rising", "fall", 0.01,
+                                    0.25, scanned=0.030)
+    job.results = found
+    current = {"netlist": "a" * 64, "bench": "b" * 64, "models": {corner: "c" * 64 for corner in CORNERS}}
+    if changed == "netlist":
+        current["netlist"] = "d" * 64
+    elif changed == "model":
+        current["models"] = {"typ_1p20V_25C": "d" * 64, "slow_1p08V_125C": "c" * 64}
+    elif changed == "bench":
+        current["bench"] = "d" * 64
+    errors = sequential.confirmation_errors([job], {CELL: scan_of()}, {CELL: current})
+    print(f"check: with the {changed} digest changed, the failed confirmation says so")
+    print(f"  {errors[0]}")
+    assert len(errors) == 1 and words in errors[0]
+    assert "the scanned 30 ps fails" in errors[0] and "29 ps fails" in errors[0]
+    assert f"run python -m optra scan {CELL}" in errors[0]
+
+
+def test_confirmed_values_raise_nothing_and_missing_confirmation_fails():
+    job = sequential.constraint_job(char.Corner("typ_1p20V_25C", "tt", 1.2, 25), CELL, "setup_rising", "rise", 0.25,
+                                    0.01, scanned=0.031)
+    job.results, _ = confirm(0.0305, 0.031)
+    current = {"netlist": "d" * 64, "bench": "b" * 64, "models": {corner: "c" * 64 for corner in CORNERS}}
+    print("check: a confirmed value gives no error, even with a changed digest")
+    assert sequential.confirmation_errors([job], {CELL: scan_of()}, {CELL: current}) == []
+    print("check: a constraint job without a confirmation fails")
+    job.results = {"value": 0.031}
+    with pytest.raises(char.CharError, match="no confirmation"):
+        sequential.confirmation_errors([job], {CELL: scan_of()}, {CELL: current})
+
+
+def test_bench_digest_follows_each_setting():
+    settings = sequential.bench_settings()
+    base = sequential.bench_digest(settings)
+    print(f"check: the bench digest changes with each of the {len(settings)} settings")
+    for key, value in settings.items():
+        changed = dict(settings)
+        changed[key] = {**value, "reltol": 1e-4} if isinstance(value, dict) else value * 2 + 1
+        assert sequential.bench_digest(changed) != base, key
+    assert sequential.bench_digest() == base
+
+
+def test_model_digest_differs_between_corners():
+    typical, slow = char.corners()[:2]
+    print("check: the model digest of each corner covers its own section, so the two corners differ")
+    assert sequential.model_digest(typical) != sequential.model_digest(slow)
+    assert sequential.model_digest(typical) == sequential.model_digest(typical)
+    print("check: a corner whose section the model file lacks fails")
+    with pytest.raises(char.CharError, match="no section mos_nokit"):
+        sequential.model_digest(char.Corner("nokit", "nokit", 1.2, 25))
 
 
 def record(times, clock, q, states):
@@ -202,6 +316,55 @@ def test_constraint_step_places_d_against_clk(constraint, edge, expected, stored
     assert stimulus.tstop == pytest.approx(max(clock50, data[-1][0]) + 1.1 * 0.5)
 
 
+@pytest.mark.parametrize("constraint, edge, expected, stored", [
+    ("setup_rising", "rise", 1, 0), ("setup_rising", "fall", 0, 1),
+    ("hold_rising", "rise", 0, 1), ("hold_rising", "fall", 1, 0)])
+@pytest.mark.parametrize("margin", [-0.3, 0.05])
+def test_clocked_step_loads_the_old_value_first(constraint, edge, expected, stored, margin):
+    settle, half = 0.5, 2.0
+    stimulus, value, start = sequential.constraint_stimulus("s", constraint, edge, margin, 0.25, 0.01, settle, half)
+    ramp = char.ramp(0.01)
+    loaded = sequential.START_NS + ramp / 2
+    levels = [level for _, level in stimulus.clock]
+    print(f"check: {constraint} {edge} at {margin * 1e3:g} ps: CLK rises at {loaded:.4f} ns with D at the stored "
+          f"{stored}, falls {half:g} ns later and captures {half:g} ns after that")
+    assert levels == [0, 0, 1, 1, 0, 0, 1] and stimulus.stored == stored and value == expected
+    assert stimulus.data[0][1] == stored and sequential.level_at(stimulus.data, loaded + settle) == stored
+    assert start + ramp / 2 == pytest.approx(loaded + 2 * half)
+    assert stimulus.clock[3][0] + ramp / 2 == pytest.approx(loaded + half)
+    print("check: D holds its first value from the loaded value's settling until its edge under test")
+    first = 1 - (1 if edge == "rise" else 0)
+    edge_start = stimulus.data[-2][0]
+    assert sequential.level_at(stimulus.data, edge_start) == first
+    assert sequential.level_at(stimulus.data, edge_start - 0.5) == first
+    offset = edge_start + char.ramp(0.25) / 2 - (start + ramp / 2)
+    assert offset == pytest.approx(-margin if constraint == "setup_rising" else margin)
+    assert stimulus.tstop == pytest.approx(max(start + ramp, stimulus.data[-1][0]) + 1.1 * settle)
+
+
+def test_clocked_step_refuses_a_period_too_short_for_its_margin():
+    print("check: a setup margin that would move D before the loaded value settled stops with the half period")
+    with pytest.raises(char.CharError, match="a half period of 0.5 ns is too short"):
+        sequential.constraint_stimulus("s", "setup_rising", "rise", 0.9, 0.25, 0.01, 0.3, 0.5)
+
+
+@pytest.mark.parametrize("kind, levels", [("high", [0, 0, 1, 1, 0, 0, 1, 1, 0]), ("low", [0, 0, 1, 1, 0, 0, 1])])
+def test_clocked_pulse_follows_the_loading_edge(kind, levels):
+    settle, half, width = 0.4, 1.0, 0.3
+    stimulus, start = sequential.width_stimulus("w", kind, width, 0.01, 1, settle, half)
+    ramp = char.ramp(0.01)
+    print(f"check: a {kind} pulse of {width:g} ns comes {2 * half:g} ns after the edge that loads 0, with D at 1")
+    assert [level for _, level in stimulus.clock] == levels
+    assert start + ramp / 2 == pytest.approx(sequential.START_NS + ramp / 2 + 2 * half)
+    times = [start + k * 1e-4 for k in range(int((width + 2 * ramp) / 1e-4))]
+    above = [sequential.level_at(stimulus.clock, t) > 0.5 for t in times]
+    crossings = [t for t, a, b in zip(times[1:], above, above[1:]) if a != b]
+    print(f"  its 50% points lie {(crossings[1] - crossings[0]) * 1e3:.1f} ps apart")
+    assert len(crossings) == 2 and crossings[1] - crossings[0] == pytest.approx(width, abs=2e-4)
+    assert stimulus.stored == 0 and stimulus.data[-1][1] == 1 and stimulus.data[0][1] == 0
+    assert stimulus.tstop == pytest.approx(start + width + ramp + 1.1 * settle)
+
+
 # Supply current stop
 
 def supply(times, leakage, bursts):
@@ -234,27 +397,33 @@ def test_supply_stop_at_one_percent_of_the_peak():
 
 # Scan file
 
-def scan_text(points, cell=CELL, digest=DIGEST):
-    lines = [f'cell = "{cell}"', f'digest = "{digest}"']
-    for corner, constraint, edge, data, clock, value in points:
+DIGESTS = {"netlist": "1" * 64, "bench": "2" * 64, "models": {corner: "3" * 64 for corner in CORNERS}}
+
+
+def scan_text(points, cell=CELL, digests=DIGESTS):
+    lines = [f'cell = "{cell}"', f'netlist = "{digests["netlist"]}"', f'bench = "{digests["bench"]}"', "", "[models]"]
+    lines += [f'{corner} = "{digest}"' for corner, digest in digests["models"].items()]
+    for corner, constraint, edge, data, clock, value, written in points:
         lines += ["", "[[point]]", f'corner = "{corner}"', f'constraint = "{constraint}"', f'edge = "{edge}"']
         if data is not None:
             lines.append(f"data_transition = {data}")
-        lines += [f"clock_transition = {clock}", f"value = {value}"]
+        lines += [f"clock_transition = {clock}", f"value = {value}", f"written = {str(written).lower()}"]
     return "\n".join(lines) + "\n"
 
 
-def full_scan(worst=(1.0, 0.01), worst_clock=1.0):
+def full_scan(worst=(0.25, 0.01), worst_clock=0.25, corners=CORNERS):
+    """Every group, its worst extreme pair as given; the comparison pair is larger still, and never picked."""
     points = []
-    for corner in CORNERS:
-        for constraint, edge in sequential.CONSTRAINTS:
-            for data in sequential.EXTREMES:
-                for clock in sequential.EXTREMES:
-                    value = 0.1 if (data, clock) == worst else 0.05 - 0.01 * data
-                    points.append((corner, constraint, edge, data, clock, value))
-        for kind in sequential.WIDTHS:
-            for clock in sequential.EXTREMES:
-                points.append((corner, sequential.PULSE_WIDTH, kind, None, clock, 0.3 if clock == worst_clock else 0.2))
+    for corner in corners:
+        for constraint, edge in sequential.GROUPS:
+            width = constraint == sequential.PULSE_WIDTH
+            pick = (None, worst_clock) if width else worst
+            for pair in sequential.scan_pairs(constraint):
+                if pair[1] == sequential.COMPARISON:
+                    value = 0.9
+                else:
+                    value = 0.3 if pair == pick else round(0.05 + 0.01 * pair[1], 4)
+                points.append((corner, constraint, edge, pair[0], pair[1], value, pair == pick))
     return points
 
 
@@ -263,15 +432,25 @@ def test_scan_picks_the_worst_pair_in_either_order(tmp_path):
     for order in ("forward", "reversed"):
         points = full_scan()
         path.write_text(scan_text(points if order == "forward" else points[::-1]))
-        picks = sequential.read_scan(path, CELL, DIGEST, CORNERS)
-        print(f"check: points in {order} order pick D 1.0 ns with CLK 0.01 ns and the 1.0 ns CLK width")
-        assert all(picks[(c, k, e)] == (1.0, 0.01) for c in CORNERS for k, e in sequential.CONSTRAINTS)
-        assert all(picks[(c, sequential.PULSE_WIDTH, w)] == (None, 1.0) for c in CORNERS for w in sequential.WIDTHS)
+        picks = sequential.read_scan(path, CELL, CORNERS).picks
+        print(f"check: points in {order} order pick D 0.25 ns with CLK 0.01 ns and the 0.25 ns CLK width, "
+              f"not the larger comparison pair")
+        assert all(picks[(c, k, e)] == ((0.25, 0.01), 0.3) for c in CORNERS for k, e in sequential.CONSTRAINTS)
+        assert all(picks[(c, sequential.PULSE_WIDTH, w)] == ((None, 0.25), 0.3) for c in CORNERS
+                   for w in sequential.WIDTHS)
     print("check: another worst pair is picked just as well")
-    path.write_text(scan_text(full_scan((0.01, 1.0), 0.01)))
-    picks = sequential.read_scan(path, CELL, DIGEST, CORNERS)
-    assert picks[(CORNERS[1], "hold_rising", "fall")] == (0.01, 1.0)
-    assert picks[(CORNERS[0], sequential.PULSE_WIDTH, "low")] == (None, 0.01)
+    path.write_text(scan_text(full_scan((0.01, 0.25), 0.01)))
+    picks = sequential.read_scan(path, CELL, CORNERS).picks
+    assert picks[(CORNERS[1], "hold_rising", "fall")] == ((0.01, 0.25), 0.3)
+    assert picks[(CORNERS[0], sequential.PULSE_WIDTH, "low")] == ((None, 0.01), 0.3)
+
+
+def test_worst_of_two_unequal_values_in_both_orders():
+    print("check: the larger value wins whichever pair comes first, and equal values keep the first pair")
+    assert sequential.worst({"a": 1.0, "b": 2.0}, ["a", "b"]) == "b"
+    assert sequential.worst({"a": 2.0, "b": 1.0}, ["a", "b"]) == "a"
+    assert sequential.worst({"a": -0.02, "b": -0.01}, ["b", "a"]) == "b"
+    assert sequential.worst({"a": 1.0, "b": 1.0}, ["b", "a"]) == "b"
 
 
 def test_scan_written_and_read_back(tmp_path):
@@ -280,37 +459,70 @@ def test_scan_written_and_read_back(tmp_path):
     for k, job in enumerate(jobs):
         job.results = {"value": 0.001 * k}
     path = tmp_path / f"{CELL}.toml"
-    sequential.write_scan(path, CELL, DIGEST, jobs)
-    picks = sequential.read_scan(path, CELL, DIGEST, [corner.name])
-    print(f"check: {len(jobs)} scanned bisections written and read back; the last pair of each group is the worst")
-    assert len(jobs) == 20 and path.read_text().startswith("# Generated by python -m optra scan")
-    assert picks[(corner.name, "setup_rising", "rise")] == (1.0, 1.0)
-    assert picks[(corner.name, sequential.PULSE_WIDTH, "low")] == (None, 1.0)
+    digests = {**DIGESTS, "models": {corner.name: "3" * 64}}
+    sequential.write_scan(path, CELL, digests, jobs)
+    scan = sequential.read_scan(path, CELL, [corner.name])
+    print(f"check: {len(jobs)} scanned bisections written and read back with their digests; the last extreme pair "
+          f"of each group is the worst and is marked written")
+    assert len(jobs) == 26 and path.read_text().startswith("# Generated by python -m optra scan")
+    assert (scan.netlist, scan.bench, scan.models) == (digests["netlist"], digests["bench"], digests["models"])
+    assert scan.picks[(corner.name, "setup_rising", "rise")] == ((0.25, 0.25), 0.003)
+    assert scan.picks[(corner.name, sequential.PULSE_WIDTH, "low")] == ((None, 0.25), 0.025)
+    assert sum(point["written"] for point in scan.points) == 6
 
 
-def test_stale_scan_fails(tmp_path):
+def replaced(text, old, new, count=1):
+    assert old in text, old
+    return text.replace(old, new, count)
+
+
+GOOD = scan_text(full_scan(corners=CORNERS[:1]), digests={**DIGESTS, "models": {CORNERS[0]: "3" * 64}})
+GARBLED = [
+    ("not_toml", lambda t: replaced(t, 'cell = "op_tmrdff_1"', 'cell = "op_tmrdff_1'), "not a TOML file"),
+    ("missing_pair", lambda t: t.rsplit("[[point]]", 1)[0],
+     "no value of typ_1p20V_25C min_pulse_width low at the pair(s) (None, 0.25)"),
+    ("odd_transition", lambda t: replaced(t, "clock_transition = 0.0966", "clock_transition = 0.5"),
+     "transition 0.5 is not one of"),
+    ("text_value", lambda t: replaced(t, "value = 0.3\n", 'value = "0.3"\n'), "is not a number"),
+    ("nan_value", lambda t: replaced(t, "value = 0.3\n", "value = nan\n"), "value nan is not a number"),
+    ("inf_value", lambda t: replaced(t, "value = 0.3\n", "value = inf\n"), "value inf is not a number"),
+    ("boolean_value", lambda t: replaced(t, "value = 0.3\n", "value = true\n"), "value True is not a number"),
+    ("boolean_transition", lambda t: replaced(t, "data_transition = 0.01", "data_transition = true"),
+     "transition True is not one of"),
+    ("repeated_pair", lambda t: replaced(t, "data_transition = 0.01\nclock_transition = 0.25",
+                                         "data_transition = 0.01\nclock_transition = 0.01"), "repeats the pair"),
+    ("unknown_corner", lambda t: replaced(t, 'corner = "typ_1p20V_25C"', 'corner = "fast_1p32V_m40C"'),
+     "corner 'fast_1p32V_m40C' is not one of"),
+    ("unknown_constraint", lambda t: replaced(t, 'constraint = "setup_rising"', 'constraint = "recovery_rising"'),
+     "'recovery_rising' 'rise' is not a constraint"),
+    ("other_cell", lambda t: replaced(t, 'cell = "op_tmrdff_1"', 'cell = "op_maj3_1"'), "scan of cell 'op_maj3_1'"),
+    ("extra_key", lambda t: replaced(t, "written = false", 'written = false\nnote = "fast pair"'), "has keys"),
+    ("no_digest", lambda t: replaced(t, f'netlist = "{"1" * 64}"\n', ""), "keys bench, cell, models, point"),
+    ("short_digest", lambda t: replaced(t, f'bench = "{"2" * 64}"', 'bench = "22"'), "bench '22' is not a SHA-256"),
+    ("model_of_other_corner", lambda t: replaced(t, f'{CORNERS[0]} = "', 'slow_1p08V_125C = "'),
+     "[models] must give a digest for exactly the corners typ_1p20V_25C"),
+    ("written_on_a_smaller_pair", lambda t: replaced(replaced(t, "value = 0.3\nwritten = true",
+                                                               "value = 0.3\nwritten = false"),
+                                                      "value = 0.0525\nwritten = false", "value = 0.0525\nwritten = true"),
+     "marks [(0.01, 0.25)] written, but its worst extreme pair is (0.25, 0.01)"),
+    ("written_not_boolean", lambda t: replaced(t, "written = true", "written = 1"), "is not true or false"),
+]
+
+
+def test_good_scan_case_reads(tmp_path):
     path = tmp_path / "scan.toml"
-    path.write_text(scan_text(full_scan()))
-    print("check: a scan of another layout digest stops, naming both digests and the scan command")
-    with pytest.raises(char.CharError) as caught:
-        sequential.read_scan(path, CELL, "f" * 64, CORNERS)
-    print(f"  {caught.value}")
-    assert DIGEST in str(caught.value) and "f" * 64 in str(caught.value)
-    assert f"python -m optra scan {CELL}" in str(caught.value)
+    path.write_text(GOOD)
+    print("check: the scan that every garbled case starts from reads")
+    assert len(sequential.read_scan(path, CELL, CORNERS[:1]).picks) == 6
 
 
-@pytest.mark.parametrize("case, words", [
-    ("scan_garbled.toml", "not a TOML file"),
-    ("scan_missing_pair.toml", "no value of typ_1p20V_25C hold_rising fall"),
-    ("scan_odd_transition.toml", "transition 0.5 is not one of"),
-    ("scan_text_value.toml", "is not a number"),
-    ("scan_other_cell.toml", "scan of cell 'op_maj3_1'"),
-    ("scan_extra_key.toml", "has keys"),
-])
-def test_garbled_scan_fails(case, words):
+@pytest.mark.parametrize("case, edit, words", GARBLED, ids=[case for case, _, _ in GARBLED])
+def test_garbled_scan_fails(case, edit, words, tmp_path):
+    path = tmp_path / "scan.toml"
+    path.write_text(edit(GOOD))
     print(f"check: {case} stops with '{words}'")
     with pytest.raises(char.CharError) as caught:
-        sequential.read_scan(CASES / case, CELL, DIGEST, ["typ_1p20V_25C"])
+        sequential.read_scan(path, CELL, CORNERS[:1])
     print(f"  {caught.value}")
     assert words in str(caught.value)
 
@@ -318,24 +530,21 @@ def test_garbled_scan_fails(case, words):
 def test_missing_scan_names_the_command(tmp_path):
     print("check: a register without a scan file stops, naming the command that writes it")
     with pytest.raises(char.CharError, match=f"run python -m optra scan {CELL}"):
-        sequential.read_scan(tmp_path / "none.toml", CELL, DIGEST, CORNERS)
+        sequential.read_scan(tmp_path / "none.toml", CELL, CORNERS)
 
 
-def test_stale_scan_stops_make_char(tmp_path, monkeypatch):
-    digests = tmp_path / "digests.txt"
-    digests.write_text(f"# digests\n{CELL} {'e' * 64}\n")
-    (tmp_path / f"{CELL}.toml").write_text(scan_text(full_scan()))
-    monkeypatch.setattr(sequential, "LAYOUT_DIGESTS", digests)
+def test_make_char_confirms_the_written_values(tmp_path, monkeypatch):
+    (tmp_path / f"{CELL}.toml").write_text(scan_text(full_scan((0.01, 0.25), 0.01)))
     monkeypatch.setattr(sequential, "SCANS", tmp_path)
-    print("check: char.jobs_for, which make char runs first, refuses a register whose scan is stale")
-    with pytest.raises(char.CharError, match="digest"):
-        char.jobs_for([CELL], char.corners())
-    print("check: with the digest of the layout it plans two tables, six bisections and leakage at each corner")
-    digests.write_text(f"{CELL} {DIGEST}\n")
+    print("check: char.jobs_for plans two tables, six confirmations at the written pairs and leakage at each corner")
     jobs = char.jobs_for([CELL], char.corners())
     assert [job.kind for job in jobs] == (["edges"] * 2 + ["constraint"] * 4 + ["width"] * 2 + ["leakage"]) * 2
     hold = next(job for job in jobs if job.name.startswith("hold_fall"))
-    assert (hold.data_transition, hold.clock_transition) == (1.0, 0.01)
+    assert (hold.data_transition, hold.clock_transition, hold.scanned) == (0.01, 0.25, 0.3)
+    print("check: a garbled scan stops char.jobs_for before any simulation")
+    (tmp_path / f"{CELL}.toml").write_text(scan_text(full_scan()).replace("written = true", "written = false", 1))
+    with pytest.raises(char.CharError, match="marks"):
+        char.jobs_for([CELL], char.corners())
 
 
 # Latch levels
@@ -356,22 +565,26 @@ def test_start_levels_hold_the_stored_value(clock, data, stored):
 # Liberty view
 
 def made_up_jobs(corner):
-    picks = {(corner.name, constraint, edge): (1.0, 1.0 if edge == "fall" else 0.01)
+    picks = {(corner.name, constraint, edge): ((0.25, 0.25 if edge == "fall" else 0.01), 0.0)
              for constraint, edge in sequential.CONSTRAINTS}
-    picks |= {(corner.name, sequential.PULSE_WIDTH, kind): (None, 0.01) for kind in sequential.WIDTHS}
-    found = sequential.jobs(corner, CELL, picks)
+    picks |= {(corner.name, sequential.PULSE_WIDTH, kind): ((None, 0.01), 0.0) for kind in sequential.WIDTHS}
+    found = sequential.jobs(corner, CELL, sequential.Scan(CELL, "1" * 64, "2" * 64, {}, [], picks))
     values = {"setup_rising": 0.05, "hold_rising": -0.02, sequential.PULSE_WIDTH: 0.25}
     for job in found:
         if job.kind == "edges":
             letter = job.edge[0]
             job.results = {}
             for i in range(7):
+                # Rising and falling Q differ in every figure, so a swapped edge shows
+                rise = letter == "r"
                 for j in range(7):
-                    job.results[f"p{i}{j}{letter}"] = {"delay": 0.2 + 0.01 * i + 0.1 * j, "transition": 0.05,
-                                                       "energy": 0.050 + 0.001 * i}
-                job.results[f"c{i}r"] = {"energy": 0.022 if letter == "r" else 0.020,
-                                         "clock_charge": 0.012 if letter == "r" else 0.010, "data_charge": 0.0}
-                job.results[f"c{i}f"] = {"energy": 0.030, "clock_charge": -0.011, "data_charge": 0.0}
+                    job.results[f"p{i}{j}{letter}"] = {"delay": (0.2 if rise else 0.25) + 0.01 * i + 0.1 * j,
+                                                       "transition": 0.05 if rise else 0.07,
+                                                       "energy": (0.050 if rise else 0.060) + 0.001 * i}
+                job.results[f"c{i}r"] = {"energy": 0.022 if rise else 0.020,
+                                         "clock_charge": 0.012 if rise else 0.010, "data_charge": 0.0}
+                job.results[f"c{i}f"] = {"energy": 0.030 if rise else 0.033, "clock_charge": -0.011,
+                                         "data_charge": 0.0}
                 for clock in (0, 1):
                     sign = 1 if letter == "r" else -1
                     job.results[f"d{i}{letter}{clock}"] = {"energy": 0.01 + 0.005 * clock, "clock_charge": 0.0,
@@ -390,9 +603,13 @@ def test_register_view_from_made_up_results():
     clock_to_q = pins["Q"].timing[0]
     print("check: Q's energy is the switching energy less the clock-only energy at the same D and transition")
     assert clock_to_q.rise_power.values[3][2] == pytest.approx(0.053 - 0.022)
-    assert clock_to_q.fall_power.values[3][2] == pytest.approx(0.053 - 0.020)
+    assert clock_to_q.fall_power.values[3][2] == pytest.approx(0.063 - 0.020)
     assert clock_to_q.timing_type == "rising_edge" and clock_to_q.sense == "non_unate"
+    print("check: rising Q's tables come from the rising job and falling Q's from the falling one")
     assert clock_to_q.cell_rise.values[1][4] == pytest.approx(0.61)
+    assert clock_to_q.cell_fall.values[1][4] == pytest.approx(0.66)
+    assert clock_to_q.rise_transition.values[0][0] == pytest.approx(0.05)
+    assert clock_to_q.fall_transition.values[0][0] == pytest.approx(0.07)
     print("check: capacitance is charge over swing at 0.06 ns, the larger over the other input")
     assert pins["CLK"].rise_capacitance == pytest.approx(0.012 / 1.2)
     assert pins["D"].rise_capacitance == pytest.approx(0.02 / 1.2)
@@ -400,17 +617,32 @@ def test_register_view_from_made_up_results():
     print("check: one-point constraints indexed by the pair they were bisected at, widths on CLK")
     setup = next(t for t in pins["D"].timing if t.timing_type == "setup_rising")
     rise = setup.rise_constraint
-    assert (rise.index_1, rise.index_2, rise.values) == ([1.0], [0.01], [[0.05]])
-    assert setup.fall_constraint.index_2 == [1.0] and setup.fall_constraint.values == [[pytest.approx(0.06)]]
+    assert (rise.index_1, rise.index_2, rise.values) == ([0.25], [0.01], [[0.05]])
+    assert setup.fall_constraint.index_2 == [0.25] and setup.fall_constraint.values == [[pytest.approx(0.06)]]
     width = pins["CLK"].timing[0]
     assert width.timing_type == "min_pulse_width" and width.rise_constraint.values == [0.25]
     assert width.fall_constraint.values == [pytest.approx(0.26)] and pins["CLK"].clock
     print("check: CLK's group without a condition takes the larger of D = 0 and D = 1, and leakage has 8 states")
     assert [p.when for p in pins["CLK"].internal_power] == ["D*Q", "!D*!Q", None]
     assert pins["CLK"].internal_power[2].rise_power.values[0] == pytest.approx(0.022)
+    assert pins["CLK"].internal_power[2].fall_power.values[0] == pytest.approx(0.033)
     assert [when for when, _ in cell.leakage][:2] == ["!CLK*!D*!Q", "!CLK*!D*Q"] and len(cell.leakage) == 8
+    print("check: CLK and D carry the constrained max_transition, Q the largest load as max_capacitance")
+    limits = {name: (pin.max_transition, pin.max_capacitance) for name, pin in pins.items()}
+    print(f"  {limits}")
+    limit = sequential.CONSTRAINED_MAX_TRANSITION
+    assert limits == {"CLK": (limit, None), "D": (limit, None), "Q": (None, char.LOADS[-1])}
     text = liberty.write(liberty.Library("optra_test", 1, 1.2, 25, [cell], "test", "made up"))
     assert "ff (IQ,IQN)" in text and "timing_type : setup_rising;" in text
+    assert text.count(f"      max_transition : {limit:g};") == 2
+
+
+def test_larger_takes_each_point_from_either_table():
+    first = liberty.Table([0.01, 0.1], None, [1.0, 4.0])
+    second = liberty.Table([0.01, 0.1], None, [2.0, 3.0])
+    print("check: the larger table holds 2 and 4 whichever table comes first")
+    assert sequential.larger(first, second).values == [2.0, 4.0]
+    assert sequential.larger(second, first).values == [2.0, 4.0]
 
 
 def test_register_view_without_a_bisection_stops():
@@ -432,10 +664,57 @@ def test_timing_file_counts_the_transients_a_bisection_ran(tmp_path):
     assert path.read_text().splitlines()[1] == f"typ_1p20V_25C,{CELL},setup_rise_d0.01_clk0.01,{devices},13,3.500,9.250"
 
 
-# Second derivations in ngspice, at the typical corner's fastest pair of transitions
+# Second derivations in ngspice, at the typical corner and the committed scan's pairs
 
 SWEEP_STEP_NS = 0.002
 SWEEP_AFTER_NS = 0.8
+LOAD_NS = 0.1
+SCAN = ROOT / "scans" / f"{CELL}.toml"
+IC_CASE = CASES / "ic_start_hold.toml"
+
+
+def committed_scan():
+    return sequential.read_scan(SCAN, CELL, [corner.name for corner in char.corners()])
+
+
+def confirmed(corner, constraint, edge, data_transition, clock_transition, value):
+    """The product's confirmation of a scanned value, with the half period and reference of its history."""
+    job = sequential.constraint_job(corner, CELL, constraint, edge, data_transition, clock_transition, "test_",
+                                    scanned=value)
+    found = char.run_job(job)
+    (passed, pass_reason), (below, below_reason) = found["at_value"], found["below"]
+    print(f"  the product's clocked history has a half period of {found['half_period']:g} ns; {value * 1e3:.0f} ps "
+          f"{'passes' if passed else 'fails'} ({pass_reason}), {value * 1e3 - 1:.0f} ps "
+          f"{'passes' if below else 'fails'} ({below_reason})")
+    return found
+
+
+def history_clock(clock_transition, half, falls=True):
+    """CLK breakpoints of a loading edge at LOAD_NS, high for half and, with falls, low for half, and the 50%
+    point of the loading edge (ns)."""
+    full = char.ramp(clock_transition)
+    loaded = LOAD_NS + full / 2
+    clock = [(0.0, 0), (LOAD_NS, 0), (LOAD_NS + full, 1)]
+    if falls:
+        clock += [(loaded + half - full / 2, 1), (loaded + half + full / 2, 0)]
+    return clock, loaded
+
+
+def edge_points(before, after, middle, transition):
+    """Breakpoints of a straight edge whose 50% point is at middle (ns)."""
+    full = char.ramp(transition)
+    return [(middle - full / 2, before), (middle + full / 2, after)]
+
+
+def pulse_points(base, start, width, transition):
+    """Breakpoints of an edge away from base at start plus the edge back width later."""
+    full = char.ramp(transition)
+
+    def share(t):
+        return min(max(t / full, 0.0), 1.0)
+
+    times = sorted({round(t, 9) for t in (start, start + width, start + full, start + width + full)})
+    return [(t, base + (1 - 2 * base) * (share(t - start) - share(t - start - width))) for t in times]
 
 
 def sweep_margins(value, steps):
@@ -462,7 +741,7 @@ def sweep(corner, name, runs, tmp_path):
     states = register_bench.state_nets(cell)
     netlist = char.extracted(CELL)
     ports = char.subckt_ports(netlist, CELL)
-    width = max(len(clock) for _, clock, _, _ in runs)
+    width = max(len(wave) for _, clock, data, _ in runs for wave in (clock, data))
     params = {f"ct{k}": 0 for k in range(width)} | {f"cv{k}": 0 for k in range(width)}
     params |= {f"dt{k}": 0 for k in range(width)} | {f"dv{k}": 0 for k in range(width)}
     params |= {f"l{k}": 0 for k in range(len(latch))}
@@ -504,12 +783,15 @@ def sweep(corner, name, runs, tmp_path):
     return found
 
 
-def captured(wave, value, vdd, reference=None):
-    """Sweep judge: every state at the end within 10% of value and CLK to Q within 10% of the reference."""
+def captured(wave, value, vdd, reference=None, after=0.0):
+    """Sweep judge: every state at the end within 10% of value and CLK to Q, from the first rising CLK after
+    after (ns), within 10% of the reference."""
     times, clock, _, q, states, _ = wave
     if any(abs(s[-1] - value * vdd) > 0.1 * vdd for s in states):
         return False, None
-    clock50 = first_crossing(times, clock, vdd / 2, True, 0.0)
+    clock50 = first_crossing(times, clock, vdd / 2, True, after * 1e-9)
+    if clock50 is None:
+        return False, None
     q50 = first_crossing(times, q, vdd / 2, value == 1, clock50)
     if q50 is None:
         return False, None
@@ -517,9 +799,9 @@ def captured(wave, value, vdd, reference=None):
     return (reference is None or delay <= 1.1 * reference), delay
 
 
-def boundary(found, margins, value, vdd, reference):
+def boundary(found, margins, value, vdd, reference, after):
     """Smallest swept margin from which every larger margin passes; the sweep must hold a pass and a fail."""
-    verdicts = [captured(found[f"m{k}"], value, vdd, reference)[0] for k in range(len(margins))]
+    verdicts = [captured(found[f"m{k}"], value, vdd, reference, after)[0] for k in range(len(margins))]
     print("  " + " ".join(f"{m * 1e3:+.0f}{'+' if v else '-'}" for m, v in zip(margins, verdicts)))
     assert verdicts[-1] and not verdicts[0], "the sweep window holds no boundary"
     first = max(k for k, v in enumerate(verdicts) if not v) + 1
@@ -529,56 +811,136 @@ def boundary(found, margins, value, vdd, reference):
 @pytest.mark.parametrize("constraint, edge", [("setup_rising", "rise"), ("hold_rising", "fall")])
 def test_constraint_against_a_sweep_of_d_offsets(constraint, edge, tmp_path):
     corner = char.corners()[0]
-    job = sequential.constraint_job(corner, CELL, constraint, edge, 0.01, 0.01, "test_")
-    found = char.run_job(job)
-    value = found["value"]
-    print(f"\ncheck: bisected {constraint} {edge} {value * 1e3:.2f} ps in {found['_run']['transients']} transients")
+    (data_transition, clock_transition), value = committed_scan().picks[(corner.name, constraint, edge)]
+    print(f"\ncheck: the scan writes {constraint} {edge} {value * 1e3:.0f} ps at D {data_transition:g} ns and "
+          f"CLK {clock_transition:g} ns")
+    half = confirmed(corner, constraint, edge, data_transition, clock_transition, value)["half_period"]
 
-    # Sweep D's 50% point against CLK's in a deck of its own
+    # Load the old value, CLK high and low for half each, then the capturing edge
     new = 1 if edge == "rise" else 0
     expected = new if constraint == "setup_rising" else 1 - new
-    clock_start, ramp = 0.5, char.ramp(0.01)
-    clock = [(0.0, 0), (clock_start, 0), (clock_start + ramp, 1)]
+    loaded, first = 1 - expected, 1 - new
+    clock, loaded_at = history_clock(clock_transition, half)
+    capture = loaded_at + 2 * half
+    clock += edge_points(0, 1, capture, clock_transition)
+    after = capture - char.ramp(clock_transition) / 2
+
+    # D takes its first value as CLK starts to fall, once the loaded value has settled
+    falls = loaded_at + half - char.ramp(clock_transition) / 2
+    history = [(0.0, loaded)]
+    if first != loaded:
+        history += [(falls, loaded), (falls + char.ramp(data_transition), first)]
+    reference_data = [(0.0, loaded), (falls, loaded), (falls + char.ramp(data_transition), expected)]
+    runs = [("reference", clock, reference_data, loaded)]
+
+    # Sweep D's 50% point against CLK's in a deck of its own
     margins = sweep_margins(value, 5)
-    runs = [("reference", clock, [(0.0, expected)], 1 - expected)]
     for k, margin in enumerate(margins):
         offset = -margin if constraint == "setup_rising" else margin
-        start = clock_start + offset
-        runs.append((f"m{k}", clock, [(0.0, 1 - new), (start, 1 - new), (start + ramp, new)], 1 - expected))
-    waves = sweep(corner, job.name, runs, tmp_path)
-    reference = captured(waves["reference"], expected, corner.vdd)[1]
-    swept = boundary(waves, margins, expected, corner.vdd, reference)
-    print(f"check: the sweep in {SWEEP_STEP_NS * 1e3:g} ps steps passes from {swept * 1e3:.2f} ps, "
-          f"within {SWEEP_STEP_NS * 1e3 + 1:g} ps of the bisection")
+        data = history + edge_points(first, new, capture + offset, data_transition)
+        assert data[-2][0] > history[-1][0], f"D's edge at {margin * 1e3:.0f} ps starts before D's first edge ends"
+        runs.append((f"m{k}", clock, data, loaded))
+    waves = sweep(corner, f"{constraint}_{edge}", runs, tmp_path)
+    reference = captured(waves["reference"], expected, corner.vdd, after=after)[1]
+    print(f"  CLK to Q from this history with D long at {expected}: {reference * 1e12:.2f} ps")
+    swept = boundary(waves, margins, expected, corner.vdd, reference, after)
+    print(f"check: the sweep in {SWEEP_STEP_NS * 1e3:g} ps steps passes from {swept * 1e3:.0f} ps, "
+          f"within {SWEEP_STEP_NS * 1e3 + 1:g} ps of the scan's {value * 1e3:.0f} ps")
     assert abs(swept - value) <= SWEEP_STEP_NS + sequential.RESOLUTION_NS + 1e-9
 
 
-def test_pulse_width_against_a_sweep_of_widths(tmp_path):
+@pytest.mark.parametrize("kind", sequential.WIDTHS)
+def test_pulse_width_against_a_sweep_of_widths(kind, tmp_path):
     corner = char.corners()[0]
-    job = sequential.constraint_job(corner, CELL, sequential.PULSE_WIDTH, "high", None, 0.01, "test_")
-    found = char.run_job(job)
-    value = found["value"]
-    print(f"\ncheck: bisected high width of CLK {value * 1e3:.2f} ps in {found['_run']['transients']} transients")
+    (_, clock_transition), value = committed_scan().picks[(corner.name, sequential.PULSE_WIDTH, kind)]
+    print(f"\ncheck: the scan writes a {kind} width of CLK of {value * 1e3:.0f} ps at CLK {clock_transition:g} ns")
+    half = confirmed(corner, sequential.PULSE_WIDTH, kind, None, clock_transition, value)["half_period"]
     margins = sweep_margins(value, 3)
     count = len(margins)
-    ramp = char.ramp(0.01)
+
+    # The loading edge, then the pulse where the capturing edge of a full period would start; a high pulse
+    # follows a low phase and a low pulse the high phase
+    base = 0 if kind == "high" else 1
+    clock, loaded_at = history_clock(clock_transition, half, falls=kind == "high")
+    start = loaded_at + 2 * half - char.ramp(clock_transition) / 2
+    reference_clock, _ = history_clock(clock_transition, half)
+    reference_clock += edge_points(0, 1, loaded_at + 2 * half, clock_transition)
+    falls = loaded_at + half - char.ramp(clock_transition) / 2
+
+    # Each value captured after a history that loads the other one
     verdicts = {}
-    for stored in (0, 1):
-        runs = [("reference", [(0.0, 0), (0.1, 0), (0.1 + ramp, 1)], [(0.0, 1 - stored)], stored)]
+    for value_captured in (0, 1):
+        loaded = 1 - value_captured
+        data = [(0.0, loaded), (falls, loaded), (falls + char.ramp(0.01), value_captured)]
+        runs = [("reference", reference_clock, data, loaded)]
         for k, width in enumerate(margins):
-            runs.append((f"m{k}", [(0.0, 0), (0.1, 0), (0.1 + ramp, 1), (0.1 + width, 1), (0.1 + width + ramp, 0)],
-                         [(0.0, 1 - stored)], stored))
-        waves = sweep(corner, f"{job.name}_{stored}", runs, tmp_path)
-        reference = captured(waves["reference"], 1 - stored, corner.vdd)[1]
-        print(f"  capturing {1 - stored}:")
-        verdicts[stored] = [captured(waves[f"m{k}"], 1 - stored, corner.vdd, reference)[0] for k in range(count)]
-        print("  " + " ".join(f"{m * 1e3:.0f}{'+' if v else '-'}" for m, v in zip(margins, verdicts[stored])))
+            runs.append((f"m{k}", clock + pulse_points(base, start, width, clock_transition), data, loaded))
+        waves = sweep(corner, f"width_{kind}_{value_captured}", runs, tmp_path)
+        reference = captured(waves["reference"], value_captured, corner.vdd, after=start)[1]
+        verdicts[value_captured] = [captured(waves[f"m{k}"], value_captured, corner.vdd, reference, start)[0]
+                                    for k in range(count)]
+        print(f"  capturing {value_captured}, CLK to Q {reference * 1e12:.2f} ps from this history: "
+              + " ".join(f"{m * 1e3:.0f}{'+' if v else '-'}" for m, v in zip(margins, verdicts[value_captured])))
     both = [a and b for a, b in zip(verdicts[0], verdicts[1])]
     assert both[-1] and not both[0], "the sweep window holds no boundary"
     swept = margins[max(k for k, v in enumerate(both) if not v) + 1]
-    print(f"check: the sweep passes both values from {swept * 1e3:.2f} ps, within {SWEEP_STEP_NS * 1e3 + 1:g} ps of "
-          f"the bisection")
+    print(f"check: the sweep passes both values from {swept * 1e3:.0f} ps, within {SWEEP_STEP_NS * 1e3 + 1:g} ps "
+          f"of the scan's {value * 1e3:.0f} ps")
     assert abs(swept - value) <= SWEEP_STEP_NS + sequential.RESOLUTION_NS + 1e-9
+
+
+def ic_case():
+    """Constraint, pair and offset at which a step from the .ic start passes and one from the clocked history
+    fails."""
+    import tomllib
+
+    case = tomllib.loads(IC_CASE.read_text())
+    keys = {"constraint", "edge", "data_transition", "clock_transition", "offset"}
+    assert set(case) == keys, f"{IC_CASE}: keys {', '.join(sorted(case))}, expected {', '.join(sorted(keys))}"
+    return case
+
+
+def test_ic_start_passes_a_step_that_the_clocked_history_fails(tmp_path):
+    corner = char.corners()[0]
+    case = ic_case()
+    constraint, edge, offset = case["constraint"], case["edge"], case["offset"]
+    data_transition, clock_transition = case["data_transition"], case["clock_transition"]
+    values = {(point["data_transition"], point["clock_transition"]): point["value"]
+              for point in committed_scan().points
+              if (point["corner"], point["constraint"], point["edge"]) == (corner.name, constraint, edge)}
+    value = values[(data_transition, clock_transition)]
+    print(f"\ncheck: {constraint} {edge} at D {data_transition:g} ns and CLK {clock_transition:g} ns, step at "
+          f"{offset * 1e3:.0f} ps; the scan's value is {value * 1e3:.0f} ps")
+
+    # Confirm the scanned value, then judge one step from each start
+    job = sequential.constraint_job(corner, CELL, constraint, edge, data_transition, clock_transition, "test_ic_",
+                                    scanned=value)
+    new = 1 if edge == "rise" else 0
+    expected = new if constraint == "setup_rising" else 1 - new
+    verdicts = {}
+    with sequential.Session(job, tmp_path) as session:
+        found = sequential.run_constraint(session, job)
+        delay, settle = sequential.reference_run(session, "reference_ic", clock_transition, expected)
+        starts = {".ic start": (None, delay), "clocked history": (found["half_period"], found["reference"])}
+        for start, (half, reference) in starts.items():
+            stimulus, captures, edge_start = sequential.constraint_stimulus(
+                f"step_{'ic' if half is None else 'clocked'}", constraint, edge, offset, data_transition,
+                clock_transition, settle, half)
+            assert captures == expected
+            verdicts[start] = sequential.judge(session.transient(stimulus), expected, edge_start, reference,
+                                               session.vdd)
+
+    passed, reason = verdicts[".ic start"]
+    print(f"check: from the .ic start the step {'passes' if passed else 'fails'} ({reason})")
+    assert passed
+    passed, reason = verdicts["clocked history"]
+    print(f"check: from the clocked history with a half period of {found['half_period']:g} ns it "
+          f"{'passes' if passed else 'fails'} ({reason})")
+    assert not passed
+    (at_value, value_reason), (below, below_reason) = found["at_value"], found["below"]
+    print(f"check: the scan's {value * 1e3:.0f} ps {'passes' if at_value else 'fails'} ({value_reason}) and "
+          f"{value * 1e3 - 1:.0f} ps {'passes' if below else 'fails'} ({below_reason}), later than the step")
+    assert found["confirmed"] and value > offset
 
 
 def test_clock_energy_against_clock_cycles(tmp_path):

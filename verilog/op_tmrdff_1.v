@@ -16,10 +16,10 @@ module op_tmrdff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.406, 0.395);
-    $setuphold(posedge CLK, posedge D, 0.541, -0.031);
-    $setuphold(posedge CLK, negedge D, 0.595, 0.049);
-    $width(posedge CLK, 1.391);
-    $width(negedge CLK, 1.472);
+    $setuphold(posedge CLK, posedge D, 0.285, -0.033);
+    $setuphold(posedge CLK, negedge D, 0.338, 0.001);
+    $width(posedge CLK, 0.398);
+    $width(negedge CLK, 0.494);
   endspecify
 endmodule
 `endcelldefine

@@ -374,24 +374,26 @@ def _job_text(job):
 def jobs_for(cells, corner_list, step_ps=STEP_PS):
     """Every job, in a fixed order: corner, cell, tables of each arc and side state, then pins.
 
-    A register's jobs bisect each constraint at the transitions that its committed scan found worst, and the
-    scan must belong to the layout drawn now.
+    A register's constraint jobs confirm the values of its committed scan at the pairs the scan found worst.
     """
     from . import sequential
-    picks = {}
-    for name in cells:
-        if sequential.is_register(name):
-            picks[name] = sequential.read_scan(sequential.SCANS / f"{name}.toml", name,
-                                               sequential.layout_digest(name), [c.name for c in corner_list])
+    scans = register_scans(cells, corner_list)
     jobs = []
     for corner in corner_list:
         for name in cells:
-            if name in picks:
-                jobs += sequential.jobs(corner, name, picks[name], step_ps)
+            if name in scans:
+                jobs += sequential.jobs(corner, name, scans[name], step_ps)
                 continue
             jobs += [table_job(corner, name, arc, state, step_ps) for arc, state in arc_states(name)]
             jobs.append(pin_job(corner, name))
     return check_jobs(jobs)
+
+
+def register_scans(cells, corner_list):
+    """The committed scan of every register among cells."""
+    from . import sequential
+    return {name: sequential.read_scan(sequential.SCANS / f"{name}.toml", name, [c.name for c in corner_list])
+            for name in cells if sequential.is_register(name)}
 
 
 def run_all(jobs, workers):
@@ -459,7 +461,7 @@ def cell_view(name, jobs, area):
         rise = max(v["capacitance"] for k, v in pins_job.results.items() if k.startswith(f"c_{pin}_") and k.endswith("_r"))
         fall = max(v["capacitance"] for k, v in pins_job.results.items() if k.startswith(f"c_{pin}_") and k.endswith("_f"))
         pins.append(liberty.Pin(pin, "input", capacitance=max(rise, fall), rise_capacitance=rise,
-                                fall_capacitance=fall))
+                                fall_capacitance=fall, max_transition=TRANSITIONS[-1]))
     for output in cell.outputs:
         timing = []
         for arc in logic.arcs(cell.inputs, output, table[output]):
@@ -488,6 +490,7 @@ def lef_area(name, folder=ROOT / "lef"):
 
 
 def library(corner, cells, jobs, command=COMMAND):
+    from . import sequential
     mine = [j for j in jobs if j.corner == corner]
     # Take the area from the LEF just drawn, because the committed one is stale until make views
     views = [cell_view(name, mine, lef_area(name, ROOT / "build" / "lef")) for name in cells]
@@ -497,7 +500,13 @@ def library(corner, cells, jobs, command=COMMAND):
                f"slower of the side states that sensitise it, point by point, and so do its transitions and energies. "
                f"Energies are drawn from VDD from the input edge until the output settles within 1% of the "
                f"rail, less leakage and less the load's C vdd squared where VDD charges it. Leakage is the power "
-               f"of every source, the inputs' included, in each input state. " + INDEX_REASON)
+               f"of every source, the inputs' included, in each input state. " + INDEX_REASON
+               + f" Every input of a combinational cell carries a max_transition of {TRANSITIONS[-1]:g} ns, the "
+               f"largest transition index, and every output a max_capacitance of {LOADS[-1]:g} pF, the largest "
+               f"load. A register's CLK and D carry {sequential.CONSTRAINED_MAX_TRANSITION:g} ns, because each of "
+               f"their setup, hold and pulse width constraints is a one-point table, bisected at transitions "
+               f"from {sequential.EXTREMES[0]:g} to {sequential.EXTREMES[1]:g} ns, that STA applies at every slew "
+               f"up to that limit.")
     return liberty.Library(f"optra_{corner.name}", 1, corner.vdd, corner.temp, views, command, comment)
 
 

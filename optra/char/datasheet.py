@@ -4,7 +4,8 @@ import math
 from itertools import product
 from pathlib import Path
 
-from . import liberty, logic
+from . import liberty, logic, sequential
+from .char import CharError
 from ..tech import kit_root
 
 SITE = 0.48
@@ -374,6 +375,47 @@ def kit_pulse_width(name, corner, table, clock_transition):
     return liberty.lookup(kit, to_kit(clock_transition))
 
 
+def pair_text(pair):
+    data, clock = pair
+    return f"CLK {clock:g} ns" if data is None else f"D {data:g} ns and CLK {clock:g} ns"
+
+
+def scan_value(scan, corner, constraint, edge, pair):
+    """The scan's value of one constraint and edge at a (D, CLK transition) pair."""
+    for point in scan.points:
+        if ((point["corner"], point["constraint"], point["edge"]) == (corner, constraint, edge)
+                and (point.get("data_transition"), point["clock_transition"]) == pair):
+            return point["value"]
+    raise DatasheetError(f"scan of {scan.cell}: no value of {corner} {constraint} {edge} at {pair_text(pair)}")
+
+
+def checked_written(name, scan, corner, constraint, edge, pair, ours):
+    """Stop unless the Liberty value and its transitions are the scan's written pair and value."""
+    written_pair, written = scan.picks[(corner, constraint, edge)]
+    if pair != written_pair or not math.isclose(ours, written, rel_tol=0, abs_tol=1e-9):
+        raise DatasheetError(
+            f"{name} {corner} {constraint} {edge}: the Liberty file gives {ours:g} ns at {pair_text(pair)}, but the "
+            f"scan writes {written:g} ns at {pair_text(written_pair)}; characterise {name} from its scan (make char) "
+            f"and copy the views (make views)")
+
+
+def transition_limit(name, cells):
+    """The one max_transition of CLK and D at every corner, which must be the scan's slowest transition."""
+    limits = {pin.max_transition for cell in cells.values() for pin in cell.pins if pin.name in ("CLK", "D")}
+    if limits != {sequential.EXTREMES[-1]}:
+        found = " and ".join(sorted("none" if limit is None else f"{limit:g} ns" for limit in limits))
+        raise DatasheetError(f"{name}: CLK and D carry max_transition {found}; both must carry "
+                             f"{sequential.EXTREMES[-1]:g} ns, the scan's slowest transition, at every corner")
+    return sequential.EXTREMES[-1]
+
+
+def kit_slow_pulse_width(name, corner):
+    """The kit register's high pulse width at the two slowest CLK slews of its table: [(slew, ns)]."""
+    kit = liberty.kit_table(_kit_lib(corner), REGISTERS[name]["register"], "CLK", "CLK", "rise_constraint",
+                            timing_type="min_pulse_width")
+    return list(zip(kit.index_1, kit.values))[-2:]
+
+
 def kit_cycle_energy(name, corner, transition, load, vdd):
     """Kit composite's energy of a clock cycle with Q held and with Q toggling, pJ."""
     spec = REGISTERS[name]
@@ -408,8 +450,9 @@ def cycle_energy(cell, i, j):
     return held, held + data_edge + output
 
 
-def register_page(name, libraries, command, width_sites):
-    """Markdown datasheet of a triple-redundant register; libraries maps corner name to a Library, typical first."""
+def register_page(name, libraries, command, width_sites, scan):
+    """Markdown datasheet of a triple-redundant register; libraries maps corner name to a Library, typical first,
+    and scan is the register's sequential.Scan."""
     corners = list(libraries)
     cells = {corner: next(c for c in libraries[corner].cells if c.name == name) for corner in corners}
     typical = cells[corners[0]]
@@ -470,29 +513,59 @@ def register_page(name, libraries, command, width_sites):
             lines.append(f"| {corner} | {load * 1000:g} | {value(edge.cell_rise, MIDDLE, j):.4f} | "
                          f"{value(edge.cell_fall, MIDDLE, j):.4f} | {kit[True][0]:.4f} | {kit[False][0]:.4f} |")
 
-    # Setup, hold and pulse width at the transitions they were found at
+    # Setup, hold and pulse width at the written pair and at the comparison pair
+    limit = transition_limit(name, cells)
+    low, high = sequential.EXTREMES
     lines += ["", "## Setup, hold and pulse width", "",
-              f"Each constraint of {name} is given at the D and CLK transitions it was found at, and {register}'s "
-              f"at the same transitions. A negative hold lets D change before the CLK edge. The rise and fall "
-              f"pulse widths are the shortest high and low CLK pulses.", "",
-              "| Corner | Constraint | Edge | D transition (ns) | CLK transition (ns) | This cell (ns) | Kit (ns) |",
-              "|---|---|---|---|---|---|---|"]
+              f"Each setup, hold and pulse width of {name} in the Liberty file is a one-point table, which STA "
+              f"applies at any transition up to the register's max_transition of {limit:g} ns on CLK and D. The "
+              f"scan (scans/{name}.toml) bisects each constraint at the pairs of D and CLK transitions of {low:g} ns "
+              f"and {high:g} ns, the ends of that range, and the Liberty file holds the worst pair, marked written in "
+              f"the table. The scan also bisects each constraint with D and CLK at {sequential.COMPARISON:g} ns, "
+              f"marked comparison, so that you can set the cell beside {register} at a common transition. The kit's "
+              f"figures are {register}'s own tables at the same transitions.", "",
+              "A negative hold lets D change before the CLK edge. The rise and fall pulse widths are the shortest "
+              "high and low CLK pulses, and they have no D transition.", "",
+              "| Corner | Constraint | Edge | Pair | D transition (ns) | CLK transition (ns) | This cell (ns) | "
+              "Kit (ns) |",
+              "|---|---|---|---|---|---|---|---|"]
+    comparison = (sequential.COMPARISON, sequential.COMPARISON)
     for corner in corners:
         for kind, label in (("setup_rising", "setup"), ("hold_rising", "hold")):
             arc = _one(cells[corner], "D", kind)
-            for table, edge in (("rise_constraint", "D rising"), ("fall_constraint", "D falling")):
+            for table, edge, text in (("rise_constraint", "rise", "D rising"),
+                                      ("fall_constraint", "fall", "D falling")):
                 if getattr(arc, table) is None:
                     raise DatasheetError(f"{name}: {kind} of D has no {table}")
                 data, clock, ours = _middle_point(getattr(arc, table))
-                kit = kit_constraint(name, corner, kind, table, data, clock)
-                lines.append(f"| {corner} | {label} | {edge} | {data:g} | {clock:g} | {ours:.4f} | {kit:.4f} |")
-        arc = _one(cells[corner], "CLK", "min_pulse_width")
-        for table, edge in (("rise_constraint", "CLK high"), ("fall_constraint", "CLK low")):
+                checked_written(name, scan, corner, kind, edge, (data, clock), ours)
+                theirs = scan_value(scan, corner, kind, edge, comparison)
+                for pair, figure, row in (((data, clock), ours, "written"), (comparison, theirs, "comparison")):
+                    kit = kit_constraint(name, corner, kind, table, *pair)
+                    lines.append(f"| {corner} | {label} | {text} | {row} | {pair[0]:g} | {pair[1]:g} | "
+                                 f"{figure:.4f} | {kit:.4f} |")
+        arc = _one(cells[corner], "CLK", sequential.PULSE_WIDTH)
+        for table, edge, text in (("rise_constraint", "high", "CLK high"), ("fall_constraint", "low", "CLK low")):
             if getattr(arc, table) is None:
                 raise DatasheetError(f"{name}: min_pulse_width of CLK has no {table}")
             clock, _, ours = _middle_point(getattr(arc, table))
-            kit = kit_pulse_width(name, corner, table, clock)
-            lines.append(f"| {corner} | pulse width | {edge} | | {clock:g} | {ours:.4f} | {kit:.4f} |")
+            checked_written(name, scan, corner, sequential.PULSE_WIDTH, edge, (None, clock), ours)
+            theirs = scan_value(scan, corner, sequential.PULSE_WIDTH, edge, (None, sequential.COMPARISON))
+            for at, figure, row in ((clock, ours, "written"), (sequential.COMPARISON, theirs, "comparison")):
+                kit = kit_pulse_width(name, corner, table, at)
+                lines.append(f"| {corner} | pulse width | {text} | {row} | | {at:g} | {figure:.4f} | {kit:.4f} |")
+
+    # Kit pulse width at its slowest CLK, against a 20% to 80% slew that is 0.6 of a linear ramp's full swing
+    slow = kit_slow_pulse_width(name, corners[0])
+    ratio = sum(width / slew for slew, width in slow) / len(slow)
+    full_swing = 1 / (0.8 - 0.2)
+    (slew_a, width_a), (slew_b, width_b) = slow
+    lines += ["",
+              f"Note that {register}'s min_pulse_width at a slow CLK is the full swing of its ramp. Its {corners[0]} "
+              f"table gives {width_a:.4g} ns at a CLK slew of {slew_a:g} ns and {width_b:.4g} ns at {slew_b:g} ns, "
+              f"about {ratio:.2f} times the slew, which is close to the time a linear ramp takes from 0% to 100% "
+              f"when it takes the slew from 20% to 80% ({full_swing:.2f} times). A pulse-width comparison at a slow "
+              f"CLK is therefore not like for like."]
 
     # Energy per cycle
     load = grid.index_2[MIDDLE]
@@ -535,8 +608,9 @@ def register_plot(name, libraries):
     return svg_plot(name, series, first.index_2)
 
 
-def write(libraries, folder, command, widths):
-    """doc/datasheets/NAME.md and NAME.svg for every cell of the typical library."""
+def write(libraries, folder, command, widths, scans=sequential.SCANS):
+    """doc/datasheets/NAME.md and NAME.svg for every cell of the typical library; a register's constraints
+    come with its scan, scans/NAME.toml."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     typical = next(iter(libraries.values()))
@@ -546,7 +620,12 @@ def write(libraries, folder, command, widths):
         if cell.ff is not None:
             if cell.name not in REGISTERS:
                 raise DatasheetError(f"{cell.name}: no kit register composite given")
-            (folder / f"{cell.name}.md").write_text(register_page(cell.name, libraries, command, widths[cell.name]))
+            try:
+                scan = sequential.read_scan(Path(scans) / f"{cell.name}.toml", cell.name, list(libraries))
+            except CharError as error:
+                raise DatasheetError(str(error)) from None
+            (folder / f"{cell.name}.md").write_text(register_page(cell.name, libraries, command, widths[cell.name],
+                                                                  scan))
             (folder / f"{cell.name}.svg").write_text(register_plot(cell.name, libraries))
             continue
         (folder / f"{cell.name}.md").write_text(page(cell.name, libraries, command, widths[cell.name]))

@@ -54,6 +54,7 @@ class Pin:
     timing: list = field(default_factory=list)
     clock: bool = False
     internal_power: list = field(default_factory=list)   # PinPower groups of an input
+    max_transition: float = None    # ns, 30% to 70%
 
 
 @dataclass
@@ -551,6 +552,8 @@ def _pin_lines(cell, pin):
         lines.append(f"      function : {_quoted(pin.function, f'{cell.name} {pin.name} function')};")
     if pin.max_capacitance is not None:
         lines.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
+    if pin.max_transition is not None:
+        lines.append(f"      max_transition : {_number(pin.max_transition)};")
 
     # Write timing groups, then the energies of the delay arcs, then the pin's own energies
     for arc in pin.timing:
@@ -872,7 +875,7 @@ class _Reader:
     def pin(self, group, templates):
         name = self.single_name(group)
         self.only(group, ("clock", "direction", "capacitance", "rise_capacitance", "fall_capacitance", "function",
-                          "max_capacitance"), ("timing", "internal_power"))
+                          "max_capacitance", "max_transition"), ("timing", "internal_power"))
         direction = self.text(group, "direction")
         if direction not in ("input", "output"):
             self.fail(group.lines["direction"], f"pin {name} direction {direction!r} is neither input nor output")
@@ -886,6 +889,7 @@ class _Reader:
             fall_capacitance=self.optional_number(group, "fall_capacitance"),
             function=group.attributes.get("function"),
             max_capacitance=self.optional_number(group, "max_capacitance"),
+            max_transition=self.optional_number(group, "max_transition"),
             clock="clock" in group.attributes,
         )
         lu, power = templates["lu_table_template"], templates["power_lut_template"]

@@ -1,6 +1,8 @@
 """Register characterisation in ngspice"""
 
 import bisect
+import hashlib
+import json
 import math
 import os
 import subprocess
@@ -23,18 +25,33 @@ PULSE_WIDTH = "min_pulse_width"
 MARGIN = 0.1
 RESOLUTION_NS = 0.001
 CONSTRAINT_LOAD = 0.001
-EXTREMES = (0.01, 1.0)
+
+# The scan bisects at the extreme pairs within max_transition, and at one pair for the datasheet's comparison
+EXTREMES = (0.01, 0.25)
+COMPARISON = 0.0966
+SCAN_TRANSITIONS = (EXTREMES[0], COMPARISON, EXTREMES[1])
+
+# A bracket that misses the root doubles at most this often before the bisection stops
+WIDENINGS = 2
+
+# Clocked history: CLK high and low times rounded up to this grid, and D's ramp in pulse-width runs
+HISTORY_GRID_NS = 0.1
+WIDTH_DATA_TRANSITION = 0.01
+
+# Limit CLK and D to 0.25 ns (30% to 70%), which a block's clock tree and repaired data nets meet, because
+# each setup, hold and pulse width is a one-point table that STA applies at every slew up to max_transition.
+# The CLK to Q tables keep their full transition index.
+CONSTRAINED_MAX_TRANSITION = 0.25
 
 # Input-pin runs stop at 1% of the supply current's peak
 SUPPLY_SETTLE = 0.01
 
 # Breakpoints of each PWL source, padded past any run
-POINTS = 5
+POINTS = 10
 PAD_NS = 1000.0
 START_NS = char.START_PS / 1000
 
-# Scan files and the layout digests they must match
-LAYOUT_DIGESTS = char.ROOT / "build" / "layout" / "digests.txt"
+# Scan files
 SCANS = char.ROOT / "scans"
 SCAN_COMMAND = "python -m optra scan"
 
@@ -52,6 +69,7 @@ class Job:
     transitions: list = field(default_factory=lambda: list(char.TRANSITIONS))
     loads: list = field(default_factory=lambda: list(char.LOADS))
     runs: list = field(default_factory=list)    # char.Run of each run planned; a bisection plans none
+    scanned: float = None           # ns, the scan's value that a constraint or width job confirms
     step_ps: float = char.STEP_PS
     options: dict = field(default_factory=lambda: dict(char.OPTIONS))
     results: dict = field(default_factory=dict)
@@ -142,9 +160,9 @@ def level_at(wave, t):
 # ngspice session
 
 # Every run starts from an operating point with the old state held on the latch nets by .ic (the ic start of
-# doc/budget.md), which is a register that has held its value and D for long. Loading the state with a clock
-# edge instead costs 2.9 times the simulated time, and it differs only in the charge that the loading edge
-# leaves on nodes between two off devices: up to 7 ps on a falling Q at the slow corner, 0.24 ps on transitions.
+# doc/budget.md). Table and energy runs go on from there; constraint and pulse-width steps first load the
+# old state again with a clock edge, because the loading edge leaves other charge on nodes between two off
+# devices: up to 7 ps on a falling Q at the slow corner.
 def start_levels(cell, latch, clock, data, stored):
     """Latch nets at 0 ns: with CLK low the master follows D, with CLK high it holds the stored value."""
     levels = register_bench.held_levels(cell, data if clock == 0 else stored, stored)
@@ -413,26 +431,51 @@ def judge(record, expected, edge, reference, vdd):
     return True, f"CLK to Q {delay * 1e3:.2f} ps"
 
 
-def bisect_margin(judge_at, fail_end, pass_end, what, resolution=RESOLUTION_NS):
-    """Smallest passing margin to within resolution (ns) between a failing and a passing end.
+def bisect_margin(judge_at, fail_end, pass_end, what, resolution=RESOLUTION_NS, widenings=WIDENINGS, floor=None):
+    """Smallest passing margin on a grid of resolution (ns), bisected between a failing and a passing end.
 
-    judge_at(margin) gives (passed, reason). Both ends are judged first, and ends that do not give one pass
-    and one fail stop the bisection, because a bracket that misses the root would return one of its ends.
+    judge_at(margin) gives (passed, reason). Both ends are judged first. An end on the wrong side moves out to
+    double the bracket, at most widenings times and never below floor, and ends that then still do not give
+    one fail and one pass stop the bisection, because a bracket that misses the root would return one of its
+    ends. The result passes and the margin one grid step below it fails, so two runs confirm it later.
     """
-    passed, pass_reason = judge_at(pass_end)
-    failed, fail_reason = judge_at(fail_end)
-    if not passed or failed:
-        raise char.CharError(
-            f"{what}: the bracket ends {fail_end * 1e3:.1f} ps ({'passes' if failed else 'fails'}: {fail_reason}) "
-            f"and {pass_end * 1e3:.1f} ps ({'passes' if passed else 'fails'}: {pass_reason}) do not give one "
-            f"fail and one pass")
-    while abs(pass_end - fail_end) > resolution * (1 + 1e-9):
-        middle = (pass_end + fail_end) / 2
-        if judge_at(middle)[0]:
-            pass_end = middle
+    low = math.floor(fail_end / resolution + 1e-6)
+    high = math.ceil(pass_end / resolution - 1e-6)
+    lowest = None if floor is None else math.ceil(floor / resolution - 1e-6)
+    judged = {}
+
+    def at(k):
+        if k not in judged:
+            judged[k] = judge_at(round(k * resolution, 9))
+        return judged[k]
+
+    def ends_text(count):
+        (passed, pass_reason), (failed, fail_reason) = at(high), at(low)
+        return (f"{what}: the bracket ends {low * resolution * 1e3:.1f} ps ({'passes' if failed else 'fails'}: "
+                f"{fail_reason}) and {high * resolution * 1e3:.1f} ps ({'passes' if passed else 'fails'}: "
+                f"{pass_reason}) do not give one fail and one pass after {count} widenings")
+
+    for count in range(widenings + 1):
+        passed, failed = at(high)[0], at(low)[0]
+        if passed and not failed:
+            break
+        if count == widenings or (failed and not passed):
+            raise char.CharError(ends_text(count))
+        if not passed:
+            high = low + 2 * (high - low)
+            continue
+        if lowest is not None and low <= lowest:
+            raise char.CharError(ends_text(count) + f", and the fail end cannot go below {floor * 1e3:.1f} ps")
+        low = high - 2 * (high - low)
+        if lowest is not None:
+            low = max(low, lowest)
+    while high - low > 1:
+        middle = (high + low) // 2
+        if at(middle)[0]:
+            high = middle
         else:
-            fail_end = middle
-    return pass_end
+            low = middle
+    return round(high * resolution, 9)
 
 
 # Benches
@@ -447,7 +490,7 @@ def settled_at(times, values, level, band):
 
 def reference_run(session, name, clock_transition, value):
     """CLK to Q, and the time by which Q and every state have settled within SETTLE of the rail (ns, both
-    from CLK's 50% point), with the data long at value.
+    from CLK's 50% point), with the data long at value, from the operating point.
 
     The states can settle after Q, so the run goes on past Q's settling, twice as long each time that is
     not enough.
@@ -471,32 +514,122 @@ def reference_run(session, name, clock_transition, value):
         stimulus.tstop = min(2 * stimulus.tstop, char.TSTOP_NS)
 
 
-def constraint_stimulus(name, constraint, edge, margin, data_transition, clock_transition, settle):
+# Clocked history. Every step starts as a register in a block does: a CLK edge loads the old value, CLK stays
+# high and then low for half a period each, and D holds the value before its edge under test for about a
+# period. An operating point with .ic on the latch nets leaves other charge on the nodes between two off
+# devices, which moved a typical hold by several ps for one replica.
+
+def half_period(settle, clock_transition, data_transition, reach=0.0):
+    """CLK high and low time (ns) of the clocked history, on HISTORY_GRID_NS.
+
+    CLK falls only after the loaded value has settled, and the period leaves room for a D edge reach (ns)
+    before the capturing edge after D's first edge has ended.
+    """
+    clock_ramp, data_ramp = char.ramp(clock_transition), char.ramp(data_transition)
+    settled = (1 + MARGIN) * settle
+    need = max(clock_ramp + settled, (reach + 1.5 * data_ramp + settled) / 2)
+    return math.ceil(need / HISTORY_GRID_NS - 1e-6) * HISTORY_GRID_NS
+
+
+def loading_clock(clock_transition, half, falls=True):
+    """CLK breakpoints of the loading edge, high for half and, with falls, low for half after it, and the
+    loading edge's 50% point (ns)."""
+    clock_ramp = char.ramp(clock_transition)
+    loaded_at = START_NS + clock_ramp / 2
+    wave = [(0.0, 0), (START_NS, 0), (START_NS + clock_ramp, 1)]
+    if falls:
+        wave += [(loaded_at + half - clock_ramp / 2, 1), (loaded_at + half + clock_ramp / 2, 0)]
+    return wave, loaded_at
+
+
+def capture_stimulus(name, value, clock_transition, settle, half, data_transition=WIDTH_DATA_TRANSITION):
+    """A capture of value with D at value for about a period before the capturing edge, and that edge's start."""
+    clock_ramp, data_ramp = char.ramp(clock_transition), char.ramp(data_transition)
+    clock, loaded_at = loading_clock(clock_transition, half)
+    capture = loaded_at + 2 * half
+    clock += [(capture - clock_ramp / 2, 0), (capture + clock_ramp / 2, 1)]
+    settled = loaded_at + (1 + MARGIN) * settle
+    data = [(0.0, 1 - value), (settled, 1 - value), (settled + data_ramp, value)]
+    return Stimulus(name, clock, data, 1 - value, CONSTRAINT_LOAD, settle=bool(value)), capture - clock_ramp / 2
+
+
+def clocked_reference(session, name, clock_transition, value, settle, half):
+    """CLK to Q (ns) of a capture of value from the clocked history, with D long at value."""
+    stimulus, edge = capture_stimulus(name, value, clock_transition, settle, half)
+    record = session.transient(stimulus)
+    where = f"{session.folder}/{name}.dat"
+    reached = record.q[-1] >= (1 - char.SETTLE) * session.vdd if value else record.q[-1] <= char.SETTLE * session.vdd
+    if not reached:
+        raise char.CharError(f"{where}: {OUTPUT} did not settle within {stimulus.tstop:g} ns")
+    try:
+        return measure.delay(record.time, record.clock, record.q, session.vdd, True, bool(value),
+                             after=edge * 1e-9) * 1e9
+    except measure.MeasureError as error:
+        raise char.CharError(f"{where}: {error}") from None
+
+
+def constraint_stimulus(name, constraint, edge, margin, data_transition, clock_transition, settle, half=None):
     """A setup or hold step: the stimulus, the value to capture and the start of the capturing edge (ns).
 
-    D holds its first value from the operating point on, which is longer than any clock period before the edge.
+    With half (ns) the step has the clocked history; without it, it starts from the operating point, and D
+    holds its first value from there on.
     """
     new = 1 if edge == "rise" else 0
     setup = constraint == "setup_rising"
     offset = -margin if setup else margin
     clock_ramp, data_ramp = char.ramp(clock_transition), char.ramp(data_transition)
-
-    # Place the earlier ramp at the start
-    shift = START_NS - min(-clock_ramp / 2, offset - data_ramp / 2)
-    clock_start, data_start = shift - clock_ramp / 2, shift + offset - data_ramp / 2
-    tstop = max(shift, data_start + data_ramp) + (1 + MARGIN) * settle
     expected = new if setup else 1 - new
-    stimulus = Stimulus(name, ramp_wave(0, 1, clock_start, clock_transition),
-                        ramp_wave(1 - new, new, data_start, data_transition), 1 - expected, CONSTRAINT_LOAD, tstop)
-    return stimulus, expected, clock_start
+    if half is None:
+        shift = START_NS - min(-clock_ramp / 2, offset - data_ramp / 2)
+        clock_start, data_start = shift - clock_ramp / 2, shift + offset - data_ramp / 2
+        tstop = max(shift, data_start + data_ramp) + (1 + MARGIN) * settle
+        stimulus = Stimulus(name, ramp_wave(0, 1, clock_start, clock_transition),
+                            ramp_wave(1 - new, new, data_start, data_transition), 1 - expected, CONSTRAINT_LOAD,
+                            tstop)
+        return stimulus, expected, clock_start
+
+    # Load the old value, then take D to its first value once that has settled (hold only)
+    loaded, first = 1 - expected, 1 - new
+    clock, loaded_at = loading_clock(clock_transition, half)
+    capture = loaded_at + 2 * half
+    clock += [(capture - clock_ramp / 2, 0), (capture + clock_ramp / 2, 1)]
+    settled = loaded_at + (1 + MARGIN) * settle
+    data = [(0.0, loaded)]
+    if first != loaded:
+        data += [(settled, loaded), (settled + data_ramp, first)]
+        settled += data_ramp
+
+    # D's edge under test
+    start = capture + offset - data_ramp / 2
+    if start <= settled:
+        raise char.CharError(f"{name}: D's edge at {start:.4f} ns would start before the loaded value and D's first "
+                             f"value have settled at {settled:.4f} ns; a half period of {half:g} ns is too short")
+    data += [(start, first), (start + data_ramp, new)]
+    tstop = max(capture + clock_ramp / 2, start + data_ramp) + (1 + MARGIN) * settle
+    return Stimulus(name, clock, data, loaded, CONSTRAINT_LOAD, tstop), expected, capture - clock_ramp / 2
 
 
-def width_stimulus(name, kind, width, clock_transition, value, settle):
-    """A pulse width step that must capture value at the rising edge of (high) or after (low) the pulse."""
+def width_stimulus(name, kind, width, clock_transition, value, settle, half=None):
+    """A pulse width step that must capture value at the rising edge of (high) or after (low) the pulse, and
+    the start of the pulse (ns).
+
+    With half (ns) the step has the clocked history; without it, it starts from the operating point.
+    """
     base = 0 if kind == "high" else 1
-    tstop = START_NS + width + char.ramp(clock_transition) + (1 + MARGIN) * settle
-    return Stimulus(name, pulse_wave(base, START_NS, width, clock_transition), [(0.0, value)], 1 - value,
-                    CONSTRAINT_LOAD, tstop)
+    clock_ramp = char.ramp(clock_transition)
+    if half is None:
+        tstop = START_NS + width + clock_ramp + (1 + MARGIN) * settle
+        return Stimulus(name, pulse_wave(base, START_NS, width, clock_transition), [(0.0, value)], 1 - value,
+                        CONSTRAINT_LOAD, tstop), START_NS
+
+    # Load the old value; a high pulse follows a low phase, a low pulse the high phase
+    clock, loaded_at = loading_clock(clock_transition, half, falls=kind == "high")
+    start = loaded_at + 2 * half - clock_ramp / 2
+    clock += pulse_wave(base, start, width, clock_transition)[1:]
+    settled = loaded_at + (1 + MARGIN) * settle
+    data = [(0.0, 1 - value), (settled, 1 - value), (settled + char.ramp(WIDTH_DATA_TRANSITION), value)]
+    tstop = start + width + clock_ramp + (1 + MARGIN) * settle
+    return Stimulus(name, clock, data, 1 - value, CONSTRAINT_LOAD, tstop), start
 
 
 def describe(job):
@@ -507,47 +640,67 @@ def describe(job):
             f"{job.data_transition:g} ns and CLK transition {job.clock_transition:g} ns")
 
 
+def settle_or_confirm(job, judge_at, fail_end, pass_end, floor=None):
+    """Bisect from the bracket, or, with a scanned value, judge that value and 1 ps less."""
+    if job.scanned is None:
+        return {"value": bisect_margin(judge_at, fail_end, pass_end, describe(job), floor=floor)}
+    passed, pass_reason = judge_at(job.scanned)
+    below, below_reason = judge_at(round(job.scanned - RESOLUTION_NS, 9))
+    return {"value": job.scanned, "confirmed": passed and not below,
+            "at_value": [passed, pass_reason], "below": [below, below_reason]}
+
+
 def run_constraint(session, job):
-    """Bisect setup or hold of one D edge on the offset between D's and CLK's 50% points."""
+    """Bisect setup or hold of one D edge on the offset between D's and CLK's 50% points, or confirm it."""
     new = 1 if job.edge == "rise" else 0
     captured = new if job.constraint == "setup_rising" else 1 - new
-    reference, settle = reference_run(session, "reference", job.clock_transition, captured)
+    delay, settle = reference_run(session, "reference", job.clock_transition, captured)
 
-    # Bracket from the cell's own CLK to Q and both ramps
-    half = reference + (char.ramp(job.clock_transition) + char.ramp(job.data_transition)) / 2
+    # Bracket from the cell's own CLK to Q and both ramps; the period leaves room for every widening
+    half_bracket = delay + (char.ramp(job.clock_transition) + char.ramp(job.data_transition)) / 2
+    half = half_period(settle, job.clock_transition, job.data_transition, half_bracket * 2 ** WIDENINGS)
+    reference = clocked_reference(session, "reference_clocked", job.clock_transition, captured, settle, half)
     steps = []
 
     def judge_at(margin):
         name = f"step{len(steps)}"
         stimulus, expected, edge = constraint_stimulus(name, job.constraint, job.edge, margin,
-                                                        job.data_transition, job.clock_transition, settle)
+                                                        job.data_transition, job.clock_transition, settle, half)
         passed, reason = judge(session.transient(stimulus), expected, edge, reference, session.vdd)
         steps.append({"name": name, "margin": margin, "passed": passed, "reason": reason})
         return passed, reason
 
-    value = bisect_margin(judge_at, -half, half, describe(job))
-    return {"value": value, "reference": reference, "bracket": [-half, half], "steps": steps}
+    found = settle_or_confirm(job, judge_at, -half_bracket, half_bracket)
+    return {**found, "reference": reference, "half_period": half, "bracket": [-half_bracket, half_bracket],
+            "steps": steps}
 
 
 def run_width(session, job):
-    """Bisect the high or low width of CLK; a step passes only when both values are captured."""
-    references = {value: reference_run(session, f"reference{value}", job.clock_transition, value) for value in (1, 0)}
-    pass_end = 2 * max(delay for delay, _ in references.values()) + char.ramp(job.clock_transition)
+    """Bisect the high or low width of CLK, or confirm it; a step passes only when both values are captured."""
+    settles = {value: reference_run(session, f"reference{value}", job.clock_transition, value) for value in (1, 0)}
+    settle = max(s for _, s in settles.values())
+    half = half_period(settle, job.clock_transition, WIDTH_DATA_TRANSITION)
+    references = {value: clocked_reference(session, f"reference_clocked{value}", job.clock_transition, value, settle,
+                                           half)
+                  for value in (1, 0)}
+    pass_end = 2 * max(delay for delay, _ in settles.values()) + char.ramp(job.clock_transition)
     steps = []
 
     def judge_at(width):
-        for value, (reference, settle) in references.items():
+        for value, reference in references.items():
             name = f"step{len(steps)}"
-            stimulus = width_stimulus(name, job.edge, width, job.clock_transition, value, settle)
-            passed, reason = judge(session.transient(stimulus), value, START_NS, reference, session.vdd)
+            stimulus, edge = width_stimulus(name, job.edge, width, job.clock_transition, value, settle, half)
+            passed, reason = judge(session.transient(stimulus), value, edge, reference, session.vdd)
             steps.append({"name": name, "margin": width, "value": value, "passed": passed, "reason": reason})
             if not passed:
                 return False, f"D = {value}: {reason}"
         return True, reason
 
-    value = bisect_margin(judge_at, 0.0, pass_end, describe(job))
-    return {"value": value, "reference": max(delay for delay, _ in references.values()),
-            "bracket": [0.0, pass_end], "steps": steps}
+    # The shortest pulse is one grid step: with no pulse at all, CLK stays high for the rest of a low-pulse
+    # run, and ngspice 45 stops such a run at its end with "Timestep too small"
+    found = settle_or_confirm(job, judge_at, RESOLUTION_NS, pass_end, floor=RESOLUTION_NS)
+    return {**found, "reference": max(references.values()), "half_period": half, "bracket": [RESOLUTION_NS, pass_end],
+            "steps": steps}
 
 
 def quiet_run(session, name, clock, data, stored, start, floor):
@@ -655,23 +808,28 @@ def edges_runs(transitions, loads, edge):
     return [char.Run(name, {}) for name in names]
 
 
-def constraint_job(corner, cell, constraint, edge, data_transition, clock_transition, prefix="", step_ps=char.STEP_PS):
+def constraint_job(corner, cell, constraint, edge, data_transition, clock_transition, prefix="", step_ps=char.STEP_PS,
+                   scanned=None):
     if constraint == PULSE_WIDTH:
         name = f"{prefix}width_{edge}_clk{clock_transition:g}"
-        return Job(corner, cell, name, "width", edge, constraint, None, clock_transition, step_ps=step_ps)
+        return Job(corner, cell, name, "width", edge, constraint, None, clock_transition, step_ps=step_ps,
+                   scanned=scanned)
     name = f"{prefix}{constraint.split('_')[0]}_{edge}_d{data_transition:g}_clk{clock_transition:g}"
-    return Job(corner, cell, name, "constraint", edge, constraint, data_transition, clock_transition, step_ps=step_ps)
+    return Job(corner, cell, name, "constraint", edge, constraint, data_transition, clock_transition, step_ps=step_ps,
+               scanned=scanned)
 
 
-def jobs(corner, cell, picks, step_ps=char.STEP_PS):
-    """Every job of a register at one corner, in a fixed order; picks gives the transitions of each constraint."""
+def jobs(corner, cell, scan, step_ps=char.STEP_PS):
+    """Every job of a register at one corner, in a fixed order; each constraint job confirms the scan's value
+    at its worst pair."""
     found = []
     for edge in ("rise", "fall"):
         found.append(Job(corner, cell, f"clk_q_{edge}", "edges", edge,
                          runs=edges_runs(char.TRANSITIONS, char.LOADS, edge), step_ps=step_ps))
-    for constraint, edge in CONSTRAINTS + tuple((PULSE_WIDTH, kind) for kind in WIDTHS):
-        data_transition, clock_transition = picks[(corner.name, constraint, edge)]
-        found.append(constraint_job(corner, cell, constraint, edge, data_transition, clock_transition, step_ps=step_ps))
+    for constraint, edge in GROUPS:
+        (data_transition, clock_transition), value = scan.picks[(corner.name, constraint, edge)]
+        found.append(constraint_job(corner, cell, constraint, edge, data_transition, clock_transition,
+                                    step_ps=step_ps, scanned=value))
     leakage = [char.Run(f"leak{c}{d}{s}", {}, op=True) for c in (0, 1) for d in (0, 1) for s in (0, 1)]
     found.append(Job(corner, cell, "leakage", "leakage", runs=leakage, step_ps=step_ps))
     return found
@@ -679,51 +837,123 @@ def jobs(corner, cell, picks, step_ps=char.STEP_PS):
 
 # Scan of the extreme transition pairs
 
+GROUPS = CONSTRAINTS + tuple((PULSE_WIDTH, kind) for kind in WIDTHS)
+
+
+@dataclass
+class Scan:
+    cell: str
+    netlist: str                    # SHA-256 of the extracted netlist
+    bench: str                      # SHA-256 of the bench settings
+    models: dict                    # corner name -> SHA-256 of its model section and the files it includes
+    points: list                    # {corner, constraint, edge, data_transition, clock_transition, value, written}
+    picks: dict                     # (corner, constraint, edge) -> ((D, CLK transition), value) of the worst pair
+
+
+def scan_pairs(constraint, extremes_only=False):
+    """(D, CLK transition) pairs that the scan bisects; a pulse width has no D transition."""
+    if constraint == PULSE_WIDTH:
+        clocks = EXTREMES if extremes_only else SCAN_TRANSITIONS
+        return [(None, c) for c in clocks]
+    pairs = [(d, c) for d in EXTREMES for c in EXTREMES]
+    return pairs if extremes_only else pairs + [(COMPARISON, COMPARISON)]
+
+
 def scan_jobs(cell, corner_list, step_ps=char.STEP_PS):
-    """Each constraint at the four extreme pairs of D and CLK transitions, and each width at both CLK ones."""
-    found = []
-    for corner in corner_list:
-        for constraint, edge in CONSTRAINTS:
-            for data_transition in EXTREMES:
-                for clock_transition in EXTREMES:
-                    found.append(constraint_job(corner, cell, constraint, edge, data_transition, clock_transition,
-                                                "scan_", step_ps))
-        for kind in WIDTHS:
-            for clock_transition in EXTREMES:
-                found.append(constraint_job(corner, cell, PULSE_WIDTH, kind, None, clock_transition, "scan_", step_ps))
-    return found
+    """Each constraint and width at every pair of the scan."""
+    return [constraint_job(corner, cell, constraint, edge, data, clock, "scan_", step_ps)
+            for corner in corner_list for constraint, edge in GROUPS for data, clock in scan_pairs(constraint)]
 
 
-def layout_digest(cell, path=None):
-    """The cell's digest in the digests file that make layout writes."""
-    path = Path(path or LAYOUT_DIGESTS)
-    if not path.is_file():
-        raise char.CharError(f"{path}: not found; run make layout")
+def netlist_digest(cell):
+    return hashlib.sha256(char.extracted(cell).read_bytes()).hexdigest()
+
+
+def model_digest(corner):
+    """SHA-256 of the corner's section of the model file and of every file that section includes."""
+    path = Path(char.models(corner).split()[1])
+    section = f"mos_{corner.process}".lower()
+    lines, inside = [], False
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] == cell:
-            return words[1]
-    raise char.CharError(f"{path}: no digest of {cell}; run make layout")
+        if words[:2] and words[0].lower() == ".lib" and words[1:2] and words[1].lower() == section:
+            inside = True
+        if inside:
+            lines.append(line)
+        if inside and words[:1] and words[0].lower() == ".endl":
+            break
+    else:
+        raise char.CharError(f"{path}: no section {section} that ends with .ENDL")
+    digest = hashlib.sha256("\n".join(lines).encode())
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".include":
+            included = path.parent / words[1].strip("'\"")
+            if not included.is_file():
+                raise char.CharError(f"{path}: section {section} includes {included}, which is not found")
+            digest.update(included.read_bytes())
+    return digest.hexdigest()
 
 
-def write_scan(path, cell, digest, done, command=SCAN_COMMAND):
-    """The scan file: every bisected value of the extreme pairs, with the layout digest it belongs to."""
-    lines = [f"# Generated by {command} {cell}: setup, hold and pulse widths bisected at the extreme D and CLK "
-             f"transitions ({EXTREMES[0]:g} and {EXTREMES[1]:g} ns) on the layout of the digest below. The "
-             f"characteriser bisects each constraint at the pair whose value here is largest.",
-             f'cell = "{cell}"', f'digest = "{digest}"']
+def bench_settings():
+    """Every setting of the constraint benches that moves a bisected value."""
+    return {"step_ps": char.STEP_PS, "options": char.OPTIONS, "start_ps": char.START_PS, "settle": char.SETTLE,
+            "tstop_ns": char.TSTOP_NS, "margin": MARGIN, "resolution_ns": RESOLUTION_NS, "load_pf": CONSTRAINT_LOAD,
+            "widenings": WIDENINGS, "history_grid_ns": HISTORY_GRID_NS,
+            "width_data_transition_ns": WIDTH_DATA_TRANSITION}
+
+
+def bench_digest(settings=None):
+    text = json.dumps(bench_settings() if settings is None else settings, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def current_digests(cell, corner_list):
+    """The digests that a scan of the cell made now would carry."""
+    return {"netlist": netlist_digest(cell), "bench": bench_digest(),
+            "models": {corner.name: model_digest(corner) for corner in corner_list}}
+
+
+def write_scan(path, cell, digests, done, command=SCAN_COMMAND):
+    """The scan file: every bisected value, its worst extreme pair marked written, and the digests."""
+    values = {}
     for job in done:
+        values.setdefault((job.corner.name, job.constraint, job.edge), {})[
+            (job.data_transition, job.clock_transition)] = job.results["value"]
+    lines = [f"# Generated by {command} {cell}: setup, hold and pulse widths bisected from a clocked history at the "
+             f"extreme D and CLK transitions ({EXTREMES[0]:g} and {EXTREMES[1]:g} ns) and at {COMPARISON:g} ns. "
+             f"The characteriser writes the largest value of the extreme pairs (written = true) and confirms it "
+             f"with two runs; the digests name the extracted netlist, the model sections and the bench settings "
+             f"that the values belong to.",
+             f'cell = "{cell}"', f'netlist = "{digests["netlist"]}"', f'bench = "{digests["bench"]}"', "", "[models]"]
+    lines += [f'{corner} = "{digest}"' for corner, digest in digests["models"].items()]
+    for job in done:
+        group = values[(job.corner.name, job.constraint, job.edge)]
+        pick = worst(group, scan_pairs(job.constraint, extremes_only=True))
+        pair = (job.data_transition, job.clock_transition)
         lines += ["", "[[point]]", f'corner = "{job.corner.name}"', f'constraint = "{job.constraint}"',
                   f'edge = "{job.edge}"']
         if job.data_transition is not None:
             lines.append(f"data_transition = {job.data_transition:g}")
-        lines += [f"clock_transition = {job.clock_transition:g}", f"value = {job.results['value']:.4f}"]
+        lines += [f"clock_transition = {job.clock_transition:g}", f"value = {job.results['value']:.3f}",
+                  f"written = {'true' if pair == pick else 'false'}"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_scan(path, cell, digest, corner_names):
-    """Worst pair of each corner and constraint, {(corner, constraint, edge): (D, CLK transition)}."""
+def _digest_value(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, str) or len(value) != 64 or any(c not in "0123456789abcdef" for c in value):
+        raise char.CharError(f"{where}: {key} {value!r} is not a SHA-256 digest")
+    return value
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def read_scan(path, cell, corner_names):
+    """The scan of a register, every group complete and its written pair the worst of the extreme pairs."""
     path = Path(path)
     again = f"run {SCAN_COMMAND} {cell} and commit {path.name}"
     if not path.is_file():
@@ -732,55 +962,72 @@ def read_scan(path, cell, digest, corner_names):
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise char.CharError(f"{path}: not a TOML file ({error})") from None
-    if table.get("cell") != cell:
-        raise char.CharError(f"{path}: scan of cell {table.get('cell')!r}, not {cell}")
-    if table.get("digest") != digest:
-        raise char.CharError(f"{path}: scanned on layout digest {table.get('digest')!r}, but {cell} is now drawn with "
-                             f"digest {digest}; {again}")
-    points = table.get("point")
+    expected = {"cell", "netlist", "bench", "models", "point"}
+    if set(table) != expected:
+        raise char.CharError(f"{path}: keys {', '.join(sorted(table))}, expected {', '.join(sorted(expected))}")
+    if table["cell"] != cell:
+        raise char.CharError(f"{path}: scan of cell {table['cell']!r}, not {cell}; {again}")
+    netlist, bench = _digest_value(table, "netlist", path), _digest_value(table, "bench", path)
+    models = table["models"]
+    if not isinstance(models, dict) or set(models) != set(corner_names):
+        raise char.CharError(f"{path}: [models] must give a digest for exactly the corners {', '.join(corner_names)}")
+    models = {corner: _digest_value(models, corner, f"{path}: [models]") for corner in corner_names}
+    points = table["point"]
     if not isinstance(points, list) or not points:
         raise char.CharError(f"{path}: no [[point]] tables")
 
     # Collect the values of each group
-    groups = {}
+    groups, written = {}, {}
     for number, point in enumerate(points, 1):
         where = f"{path}: point {number}"
         if not isinstance(point, dict):
             raise char.CharError(f"{where} is not a table")
         constraint, edge = point.get("constraint"), point.get("edge")
+        if (constraint, edge) not in GROUPS:
+            raise char.CharError(f"{where}: {constraint!r} {edge!r} is not a constraint of the register")
         width = constraint == PULSE_WIDTH
-        keys = {"corner", "constraint", "edge", "clock_transition", "value"} | (set() if width else {"data_transition"})
+        keys = {"corner", "constraint", "edge", "clock_transition", "value", "written"} | (
+            set() if width else {"data_transition"})
         if set(point) != keys:
             raise char.CharError(f"{where} has keys {', '.join(sorted(point))}, expected {', '.join(sorted(keys))}")
-        if (constraint, edge) not in CONSTRAINTS and not (width and edge in WIDTHS):
-            raise char.CharError(f"{where}: {constraint!r} {edge!r} is not a constraint of the register")
         if point["corner"] not in corner_names:
             raise char.CharError(f"{where}: corner {point['corner']!r} is not one of {', '.join(corner_names)}")
         pair = (None if width else point["data_transition"], point["clock_transition"])
         for value in [v for v in pair if v is not None]:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value not in EXTREMES:
-                raise char.CharError(f"{where}: transition {value!r} is not one of {EXTREMES[0]:g} and {EXTREMES[1]:g}")
+            if not _number(value) or value not in SCAN_TRANSITIONS:
+                raise char.CharError(f"{where}: transition {value!r} is not one of "
+                                     f"{', '.join(f'{t:g}' for t in SCAN_TRANSITIONS)}")
+        if pair not in scan_pairs(constraint):
+            raise char.CharError(f"{where}: the pair {pair} is not one that the scan bisects")
         value = point["value"]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not _number(value):
             raise char.CharError(f"{where}: value {value!r} is not a number")
-        group = groups.setdefault((point["corner"], constraint, edge), {})
+        if not isinstance(point["written"], bool):
+            raise char.CharError(f"{where}: written {point['written']!r} is not true or false")
+        key = (point["corner"], constraint, edge)
+        group = groups.setdefault(key, {})
         if pair in group:
-            raise char.CharError(f"{where} repeats the pair {pair} of {point['corner']} {constraint} {edge}")
+            raise char.CharError(f"{where} repeats the pair {pair} of {' '.join(key)}")
         group[pair] = value
+        if point["written"]:
+            written.setdefault(key, []).append(pair)
 
-    # Every group complete, and its worst pair picked
+    # Every group complete, and its written pair the worst extreme one
     picks = {}
     for corner in corner_names:
-        for constraint, edge in CONSTRAINTS + tuple((PULSE_WIDTH, kind) for kind in WIDTHS):
-            width = constraint == PULSE_WIDTH
-            pairs = [(None, c) for c in EXTREMES] if width else [(d, c) for d in EXTREMES for c in EXTREMES]
-            group = groups.get((corner, constraint, edge), {})
-            missing = [pair for pair in pairs if pair not in group]
+        for constraint, edge in GROUPS:
+            key = (corner, constraint, edge)
+            group = groups.get(key, {})
+            missing = [pair for pair in scan_pairs(constraint) if pair not in group]
             if missing:
-                raise char.CharError(f"{path}: no value of {corner} {constraint} {edge} at the pair(s) "
+                raise char.CharError(f"{path}: no value of {' '.join(key)} at the pair(s) "
                                      f"{', '.join(map(str, missing))}")
-            picks[(corner, constraint, edge)] = worst(group, pairs)
-    return picks
+            pick = worst(group, scan_pairs(constraint, extremes_only=True))
+            if written.get(key) != [pick]:
+                raise char.CharError(f"{path}: {' '.join(key)} marks {written.get(key, [])} written, but its worst "
+                                     f"extreme pair is {pick}")
+            picks[key] = (pick, group[pick])
+    return Scan(cell, netlist, bench, models, [dict(p) for p in points], picks)
 
 
 def worst(group, pairs):
@@ -792,20 +1039,62 @@ def worst(group, pairs):
     return best
 
 
+def changed_digests(scan, current, corner):
+    """Names of the inputs whose digest differs between a scan and now."""
+    changed = []
+    if scan.netlist != current["netlist"]:
+        changed.append("the extracted netlist")
+    if scan.models.get(corner) != current["models"].get(corner):
+        changed.append(f"the model section of {corner}")
+    if scan.bench != current["bench"]:
+        changed.append("the bench settings")
+    return changed
+
+
+def confirmation_errors(found, scans, current):
+    """One text for each constraint job whose scanned value does not pass, or whose value 1 ps less passes."""
+    errors = []
+    for job in found:
+        if job.kind not in ("constraint", "width"):
+            continue
+        results = job.results
+        if "confirmed" not in results:
+            raise char.CharError(f"{describe(job)}: no confirmation of the scanned value")
+        if results["confirmed"]:
+            continue
+        (passed, pass_reason), (below, below_reason) = results["at_value"], results["below"]
+        changed = changed_digests(scans[job.cell], current[job.cell], job.corner.name)
+        value = job.scanned * 1e3
+        errors.append(
+            f"{describe(job)}: the scanned {value:.0f} ps {'passes' if passed else 'fails'} ({pass_reason}) and "
+            f"{value - RESOLUTION_NS * 1e3:.0f} ps {'passes' if below else 'fails'} ({below_reason}); changed since "
+            f"the scan: {', '.join(changed) if changed else 'no digest'}; run {SCAN_COMMAND} {job.cell} and commit "
+            f"scans/{job.cell}.toml")
+    return errors
+
+
+def check_confirmations(found, scans, corner_list):
+    """Stop with every constraint whose scanned value did not confirm."""
+    current = {cell: current_digests(cell, corner_list) for cell in scans}
+    errors = confirmation_errors(found, scans, current)
+    if errors:
+        raise char.CharError("scanned constraints not confirmed:\n  " + "\n  ".join(errors))
+
+
 def scan(cells, workers, corner_list=None, out=SCANS, command=SCAN_COMMAND):
-    """Bisect every constraint at the extreme pairs and write scans/NAME.toml for each register."""
+    """Bisect every constraint at the scan's pairs and write scans/NAME.toml for each register."""
     corner_list = corner_list or char.corners()
     for cell in cells:
         if not is_register(cell):
             raise char.CharError(f"{cell} is not a register; only registers have constraints to scan")
     char.extract(cells)
     for cell in cells:
-        digest = layout_digest(cell)
+        digests = current_digests(cell, corner_list)
         found = scan_jobs(cell, corner_list)
         print(f"scan {cell}: {len(found)} bisections, {workers} workers", flush=True)
         char.run_all(found, workers)
         path = Path(out) / f"{cell}.toml"
-        write_scan(path, cell, digest, found, command)
+        write_scan(path, cell, digests, found, command)
         print(f"  wrote {path}", flush=True)
     return 0
 
@@ -902,10 +1191,11 @@ def cell_view(name, jobs, area):
         if pin == CLOCK:
             pins.append(liberty.Pin(pin, "input", capacitance=max(clock_rise, clock_fall), rise_capacitance=clock_rise,
                                     fall_capacitance=clock_fall, clock=True, timing=[width],
-                                    internal_power=clock_power))
+                                    internal_power=clock_power, max_transition=CONSTRAINED_MAX_TRANSITION))
         elif pin == DATA:
             pins.append(liberty.Pin(pin, "input", capacitance=max(data_rise, data_fall), rise_capacitance=data_rise,
-                                    fall_capacitance=data_fall, timing=[setup, hold], internal_power=data_power))
+                                    fall_capacitance=data_fall, timing=[setup, hold], internal_power=data_power,
+                                    max_transition=CONSTRAINED_MAX_TRANSITION))
         else:
             raise char.CharError(f"{cell.path}: input {pin} has no register bench")
     if cell.outputs != [OUTPUT]:
@@ -932,12 +1222,14 @@ def bisection(jobs, cell, constraint, edge):
 
 
 CELL_COMMENT = (
-    "Each run starts from an operating point with the old state held on the latch nodes. CLK to Q energies "
-    "are the supply energy until Q settles within 1% of the rail, less leakage, less the CLK edge's energy "
-    "with Q still at the same D and CLK transition (CLK's internal power), and less the load's C vdd squared "
-    "where VDD charges it. Input-pin energies run until the supply current falls back to within 1% of its peak "
-    "above leakage and never before CLK to Q; D's runs keep the stored value equal to D before its edge. "
-    f"Setup, hold and pulse widths are bisected to {RESOLUTION_NS * 1000:g} ps at {CONSTRAINT_LOAD * 1000:g} fF "
-    "on Q, at the pair of D and CLK transitions that a scan of the extreme pairs found worst (the indices of "
-    "each one-point table). A step passes only when state0, state1 and state2 all end within 10% of the rail "
-    "at the expected value and CLK to Q is at most 10% above its value with ample margin.")
+    "Table and energy runs start from an operating point with the old state held on the latch nodes. CLK to Q "
+    "energies are the supply energy until Q settles within 1% of the rail, less leakage, less the CLK edge's "
+    "energy with Q still at the same D and CLK transition (CLK's internal power), and less the load's C vdd "
+    "squared where VDD charges it. Input-pin energies run until the supply current falls back to within 1% of "
+    "its peak above leakage and never before CLK to Q; D's runs keep the stored value equal to D before its "
+    f"edge. Setup, hold and pulse widths are bisected to {RESOLUTION_NS * 1000:g} ps at "
+    f"{CONSTRAINT_LOAD * 1000:g} fF on Q, at the pair of D and CLK transitions that a scan of the extreme pairs "
+    "within max_transition found worst (the indices of each one-point table), and every step starts with a "
+    "CLK edge that loads the old value. A step passes only when state0, state1 and state2 all end within 10% "
+    "of the rail at the expected value and CLK to Q is at most 10% above its value with ample margin. Each "
+    "value was confirmed by two runs: it passes and 1 ps less fails.")

@@ -16,7 +16,7 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 | `make unit` | builds and runs the unit tests only |
 | `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners |
 | `make char` | extracts every cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
-| `python -m optra scan op_tmrdff_1` | after `make`, bisects each constraint of a register at the four extreme pairs of D and CLK transitions and writes scans/NAME.toml with the cell's layout digest; run it and commit the file whenever the register's layout changes |
+| `python -m optra scan op_tmrdff_1` | after `make`, bisects each constraint of a register at the four extreme pairs of D and CLK transitions (0.01 and 0.25 ns) and at 0.0966 ns, and writes scans/NAME.toml with digests of the extracted netlist, each corner's model section and the bench settings; run it outside CI and commit the file whenever `make char` says that a scanned value no longer confirms |
 | `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
 | `make budget` | chooses the maximum time step and ngspice's tolerances against a 1 ps reference, compares two starts of a register point, counts the ngspice runs, times characterisation on two cores and projects the whole library (doc/budget.md) |
 | `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
@@ -59,14 +59,17 @@ A register is characterised by its own jobs (optra/char/sequential.py), one ngsp
 
 | Register figure | Method |
 |---|---|
-| Start | the operating point with `.ic` on the latch nodes at the old state, which the CDL gives; doc/budget.md compares it with a start that clocks the state in |
+| Start | the operating point with `.ic` on the latch nodes at the old state, which the CDL gives; doc/budget.md compares it with a start that clocks the state in. Every setup, hold and pulse-width step then loads the old state again with a CLK edge, as a register in a block has it |
 | CLK to Q | 7 x 7 tables of both Q edges over CLK transition and Q load, timing_type rising_edge |
-| Setup, hold | bisection to 1 ps on the D to CLK offset for each D edge. A step passes only if state0, state1 and state2 all end within 10% of the rail at the new value and CLK to Q is at most 10% above its value with ample margin. The bracket is the CLK to Q plus half of each ramp either side, and a bracket whose ends do not give one pass and one fail stops characterisation. Each constraint is a one-point table at the D and CLK transitions where scans/NAME.toml found it largest |
-| Pulse width | the same bisection on the high and the low width of CLK, written as min_pulse_width on CLK. A pulse is an edge and the opposite edge that far apart at their 50% points, summed, so a pulse narrower than its ramp turns back before the far rail, as in signoff's own pulse runs |
+| Setup, hold | bisection on a 1 ps grid of the D to CLK offset for each D edge. Each step is a clocked history: a CLK edge loads the old value, CLK stays high and then low for half a period each, and D holds the value before its edge under test for about a period. A step passes only if state0, state1 and state2 all end within 10% of the rail at the new value and CLK to Q is at most 10% above its value with ample margin. The bracket is the CLK to Q plus half of each ramp either side; an end on the wrong side doubles the bracket, at most twice, and a bracket that still does not give one pass and one fail stops the bisection |
+| Scan and confirmation | `python -m optra scan` bisects every constraint at the four extreme pairs of D and CLK transitions within max_transition and at 0.0966 ns, outside CI. `make char` writes each constraint as a one-point table at the pair where the scan found it largest, after two runs confirm the scanned value (it passes and 1 ps less fails); when one does not confirm, it stops with the constraint, both results, the digests that changed since the scan and the command to run |
+| Pulse width | the same bisection on the high and the low width of CLK, written as min_pulse_width on CLK. A pulse is an edge and the opposite edge that far apart at their 50% points, summed, so a pulse narrower than its ramp turns back before the far rail, as in signoff's own pulse runs. The shortest pulse tried is 1 ps |
 | Energy | CLK with Q constant at D = 0 and D = 1 for both CLK edges, D with CLK low and high, each run stopped when the supply current is back within 1% of its peak and never before CLK to Q; the CLK part is taken out of the CLK to Q energy |
 | Leakage | every state of CLK, D and the stored value |
 
-`make char` stops when scans/NAME.toml is missing, cannot be read or names another layout digest than the one just drawn.
+`make char` stops when scans/NAME.toml is missing or cannot be read, and when a scanned value does not confirm.
+
+CLK and D carry max_transition 0.25 ns, because STA applies each one-point constraint at every slew up to max_transition, and a block's clock tree and repaired data nets meet 0.25 ns. The CLK to Q tables keep the full index, the inputs of the other cells carry max_transition at the largest index, and every output carries max_capacitance at the largest load.
 
 The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment gives the reason. Verilog models are generated from the typical Liberty file, with the typical corner's delays at the middle grid point in their specify blocks. doc/datasheets/ holds one page for each cell with its kit composite's delay and energy read from the kit's own Liberty files. doc/budget.md gives the run counts, the study of the time step and tolerances, the comparison of register starts and the timing on two cores.
 

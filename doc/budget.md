@@ -17,14 +17,14 @@ Each transient stops once its output passes 99% of its swing, and a transient th
 
 ## The register's runs
 
-op_tmrdff_1 is characterised by nine ngspice processes a corner: one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold bisections, one for each of the two pulse widths, and one for the leakage of its eight states. `make char` on the working tree of this page's CDL (78 transistors, 79 sites), on all eight cores of the machine, gave these counts from build/char/timing.csv.
+op_tmrdff_1 is characterised by nine ngspice processes a corner: one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold constraints, one for each of the two pulse widths, and one for the leakage of its eight states. A constraint process does not bisect. It confirms the committed scan's value with two steps from a clocked history (the value passes and 1 ps less fails), after the reference runs that give CLK to Q with ample margin and the settling time. `make char` on the working tree of the clocked-history change (78 transistors, 79 sites), on all eight cores of the machine, gave these counts from build/char/timing.csv.
 
-| Corner | Transients | Simulated time (ns) | Core time (s) |
-|---|---|---|---|
-| typ_1p20V_25C | 274 | 604.5 | 311.0 |
-| slow_1p08V_125C | 273 | 743.7 | 376.1 |
+| Corner | Transients | Simulated time (ns) | Core time (s) | Of which constraints (s) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 200 | 351.2 | 231.9 | 77.7 |
+| slow_1p08V_125C | 201 | 472.9 | 215.3 | 77.0 |
 
-That is 547 transients, 16 operating points and 687 core seconds for both corners, about 6 minutes on two cores. A setup or hold bisection takes 16 or 17 transients and a pulse width 25 or 26, because each step stops once all three states and Q have settled. The scan of the four extreme pairs of transitions (`python -m optra scan op_tmrdff_1`, 40 bisections) runs outside CI.
+That is 401 transients, 16 operating points and 447 core seconds for both corners. A setup or hold confirmation takes 5 or 6 transients and a pulse width 10 or 11, where a bisection took 16 or 17 and 25 or 26, so the constraints cost 155 core seconds instead of about 390. The scan (`python -m optra scan op_tmrdff_1`, 52 bisections at the four extreme pairs and at 0.0966 ns) runs outside CI. It took 4 min 37 s on six workers of the same machine, 25 core minutes.
 
 ## Simulator setting
 

@@ -57,6 +57,6 @@ These figures are from `python -m optra.separation op_tmrdff_1` after `make layo
 
 `make char` characterises op_tmrdff_1 on its extracted netlist at both corners (see the user guide, Characterisation) and writes it into lib/*.lib with an ff group, CLK to Q tables, setup and hold as one-point tables and min_pulse_width on CLK. verilog/op_tmrdff_1.v is generated from the typical Liberty file. It keeps the three state registers state0, state1 and state2 and drives Q with their majority, so a testbench can force one or two of them (tests/test_forcing.py). doc/datasheets/op_tmrdff_1.md gives CLK to Q, setup, hold, pulse width and energy per cycle against the kit composite.
 
-The constraints are bisected at the pair of D and CLK transitions that scans/op_tmrdff_1.toml found largest for each one. That file holds the layout digest of the cell it was made on, so after a change of the layout you must run `python -m optra scan op_tmrdff_1` again and commit it, or `make char` stops. tests/test_register_hold.py compares each hold with sg13g2_dfrbp_1's at the same transitions and corner.
+Each constraint is written at the pair of D and CLK transitions, up to the 0.25 ns max_transition of CLK and D, that scans/op_tmrdff_1.toml found largest for it. `make char` confirms every scanned value with two runs from a clocked history (it passes and 1 ps less fails). When a value does not confirm, `make char` stops and names the digest that changed since the scan (extracted netlist, model section or bench settings), and you must run `python -m optra scan op_tmrdff_1` again and commit the file. tests/test_register_hold.py compares each hold of the scan with sg13g2_dfrbp_1's at the same transitions and corner.
 
 `signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef, original, logic, liberty and arcs, and judges its area against the goal op_tmrdff_1.area_um2. Its use in the routed block is a row of signoff/pending.

@@ -39,22 +39,38 @@ CLK to Q at a CLK transition of 0.12 ns (30% to 70%), delay from 50% to 50%. The
 
 ## Setup, hold and pulse width
 
-Each constraint of op_tmrdff_1 is given at the D and CLK transitions it was found at, and sg13g2_dfrbp_1's at the same transitions. A negative hold lets D change before the CLK edge. The rise and fall pulse widths are the shortest high and low CLK pulses.
+Each setup, hold and pulse width of op_tmrdff_1 in the Liberty file is a one-point table, which STA applies at any transition up to the register's max_transition of 0.25 ns on CLK and D. The scan (scans/op_tmrdff_1.toml) bisects each constraint at the pairs of D and CLK transitions of 0.01 ns and 0.25 ns, the ends of that range, and the Liberty file holds the worst pair, marked written in the table. The scan also bisects each constraint with D and CLK at 0.0966 ns, marked comparison, so that you can set the cell beside sg13g2_dfrbp_1 at a common transition. The kit's figures are sg13g2_dfrbp_1's own tables at the same transitions.
 
-| Corner | Constraint | Edge | D transition (ns) | CLK transition (ns) | This cell (ns) | Kit (ns) |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | setup | D rising | 1 | 0.01 | 0.5412 | 0.4159 |
-| typ_1p20V_25C | setup | D falling | 1 | 0.01 | 0.5948 | 0.4752 |
-| typ_1p20V_25C | hold | D rising | 0.01 | 1 | -0.0309 | 0.0347 |
-| typ_1p20V_25C | hold | D falling | 0.01 | 1 | 0.0488 | 0.1502 |
-| typ_1p20V_25C | pulse width | CLK high | | 1 | 1.3914 | 2.4760 |
-| typ_1p20V_25C | pulse width | CLK low | | 1 | 1.4724 | 2.4760 |
-| slow_1p08V_125C | setup | D rising | 1 | 0.01 | 0.7818 | 0.6091 |
-| slow_1p08V_125C | setup | D falling | 1 | 0.01 | 0.8358 | 0.6530 |
-| slow_1p08V_125C | hold | D rising | 0.01 | 1 | -0.0281 | 0.0464 |
-| slow_1p08V_125C | hold | D falling | 0.01 | 1 | 0.0940 | 0.2215 |
-| slow_1p08V_125C | pulse width | CLK high | | 1 | 1.4858 | 2.4760 |
-| slow_1p08V_125C | pulse width | CLK low | | 1 | 1.5926 | 2.4760 |
+A negative hold lets D change before the CLK edge. The rise and fall pulse widths are the shortest high and low CLK pulses, and they have no D transition.
+
+| Corner | Constraint | Edge | Pair | D transition (ns) | CLK transition (ns) | This cell (ns) | Kit (ns) |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | setup | D rising | written | 0.25 | 0.01 | 0.2850 | 0.2271 |
+| typ_1p20V_25C | setup | D rising | comparison | 0.0966 | 0.0966 | 0.1650 | 0.1337 |
+| typ_1p20V_25C | setup | D falling | written | 0.25 | 0.01 | 0.3380 | 0.2442 |
+| typ_1p20V_25C | setup | D falling | comparison | 0.0966 | 0.0966 | 0.2180 | 0.1284 |
+| typ_1p20V_25C | hold | D rising | written | 0.01 | 0.25 | -0.0330 | -0.0170 |
+| typ_1p20V_25C | hold | D rising | comparison | 0.0966 | 0.0966 | -0.1100 | -0.0766 |
+| typ_1p20V_25C | hold | D falling | written | 0.01 | 0.25 | 0.0010 | 0.0420 |
+| typ_1p20V_25C | hold | D falling | comparison | 0.0966 | 0.0966 | -0.0630 | -0.0465 |
+| typ_1p20V_25C | pulse width | CLK high | written | | 0.25 | 0.3980 | 0.6418 |
+| typ_1p20V_25C | pulse width | CLK high | comparison | | 0.0966 | 0.2230 | 0.2997 |
+| typ_1p20V_25C | pulse width | CLK low | written | | 0.25 | 0.4940 | 0.6473 |
+| typ_1p20V_25C | pulse width | CLK low | comparison | | 0.0966 | 0.4020 | 0.3140 |
+| slow_1p08V_125C | setup | D rising | written | 0.25 | 0.01 | 0.4160 | 0.3364 |
+| slow_1p08V_125C | setup | D rising | comparison | 0.0966 | 0.0966 | 0.2740 | 0.2154 |
+| slow_1p08V_125C | setup | D falling | written | 0.25 | 0.01 | 0.4900 | 0.3444 |
+| slow_1p08V_125C | setup | D falling | comparison | 0.0966 | 0.0966 | 0.3540 | 0.1963 |
+| slow_1p08V_125C | hold | D rising | written | 0.01 | 0.25 | -0.0710 | -0.0378 |
+| slow_1p08V_125C | hold | D rising | comparison | 0.0966 | 0.0966 | -0.1660 | -0.1189 |
+| slow_1p08V_125C | hold | D falling | written | 0.01 | 0.25 | -0.0030 | 0.0596 |
+| slow_1p08V_125C | hold | D falling | comparison | 0.0966 | 0.0966 | -0.0860 | -0.0608 |
+| slow_1p08V_125C | pulse width | CLK high | written | | 0.25 | 0.4330 | 0.6600 |
+| slow_1p08V_125C | pulse width | CLK high | comparison | | 0.0966 | 0.3580 | 0.3475 |
+| slow_1p08V_125C | pulse width | CLK low | written | | 0.25 | 0.6870 | 0.6710 |
+| slow_1p08V_125C | pulse width | CLK low | comparison | | 0.0966 | 0.6440 | 0.3762 |
+
+Note that sg13g2_dfrbp_1's min_pulse_width at a slow CLK is the full swing of its ramp. Its typ_1p20V_25C table gives 2.085 ns at a CLK slew of 1.263 ns and 4.138 ns at 2.5074 ns, about 1.65 times the slew, which is close to the time a linear ramp takes from 0% to 100% when it takes the slew from 20% to 80% (1.67 times). A pulse-width comparison at a slow CLK is therefore not like for like.
 
 ## Energy per cycle
 
