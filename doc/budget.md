@@ -17,7 +17,7 @@ Each transient stops once its output passes 99% of its swing, and a transient th
 
 ## The register's runs
 
-op_tmrdff_1 is characterised by nine ngspice processes a corner: one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold constraints, one for each of the two pulse widths, and one for the leakage of its eight states. A constraint process does not bisect. It confirms the committed scan's value with two steps from a clocked history (the value passes and 1 ps less fails), after the reference runs that give CLK to Q with ample margin and the settling time. `make char` on the working tree of the clocked-history change (78 transistors, 79 sites), on all eight cores of the machine, gave these counts from build/char/timing.csv.
+op_tmrdff_1 is characterised by nine ngspice processes a corner: one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold constraints, one for each of the two pulse widths, and one for the leakage of its eight states. A constraint process does not bisect. It confirms the committed scan's value with two steps from a clocked history (the value passes and 1 ps less fails), after the reference runs that give CLK to Q with ample margin and the settling time. `make char` on the working tree of commit d7a16a1 (78 transistors, 79 sites), on all eight cores of the machine, gave these counts from build/char/timing.csv.
 
 | Corner | Transients | Simulated time (ns) | Core time (s) | Of which constraints (s) |
 |---|---|---|---|---|
