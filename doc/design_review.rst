@@ -204,7 +204,7 @@ An ngspice probe of op_tmrdff_1's extracted netlist (function, CLK to Q, setup a
 Fifth review, after the register was characterised
 ---------------------------------------------------
 
-A reading of the register characteriser found Q4 and Q5. An extracted-netlist probe of op_tmrdff_1 with the old state loaded by clock edges found Q3. A count of the run's own timing file found V1, and a reading of the requirements and the changed plan found V2 and V3.
+A reading of the register characteriser found Q1, Q2, Q4 and Q5. An extracted-netlist probe of op_tmrdff_1 with the old state loaded by clock edges found Q3. A count of the run's own timing file found V1, and a reading of the requirements and the changed plan found V2 to V4.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +215,16 @@ A reading of the register characteriser found Q4 and Q5. An extracted-netlist pr
      - Severity
      - Fix
      - Covered by
+   * - Q1
+     - A table run stops once the output passes 99% of its swing, so VDD has delivered 0.99 C vdd squared to the load, and the whole C vdd squared was taken off. An RC charging 0.3 pF at 1.2 V with no other current gave -4.3 fJ where 0 is right.
+     - high
+     - Only the charge that VDD delivered into the load before the run stopped, times vdd, is taken off, in the voters' tables, the register's CLK to Q tables and the register bench of ``make budget``.
+     - tests/test_measure.py: a synthetic RC record that charges 0.3 pF to 99% gives 0 within 0.01 fJ (taking off the whole C vdd squared gives -4.32 fJ), and one with 2 fC drawn beside it gives 2.4 fJ. signoff arcs on the energy of every cell.
+   * - Q2
+     - No run has D change while CLK is high, so the write of the three masters at the next CLK fall is in no Liberty group.
+     - medium
+     - A run of each CLK transition has CLK fall after D moved away from Q while CLK was high, and its energy is CLK's fall_power in the states where the next state differs from Q.
+     - tests/test_sequential.py: the CLK groups of a made-up view, and a run of several clock cycles with D toggling against the sum of the Liberty energies of its events, within 5%.
    * - Q3
      - From a start loaded by clock edges, op_tmrdff_1 at its typical falling-D hold of 48.8 ps leaves state0 at the wrong value while Q is right, up to 4 ps past it. The ``.ic`` start that bisected it holds the latch nodes' charge differently.
      - high
@@ -245,3 +255,8 @@ A reading of the register characteriser found Q4 and Q5. An extracted-netlist pr
      - medium
      - The scan records digests of the extracted netlist, each corner's model section and the bench settings, and a confirmation that fails names the one that changed.
      - tests/test_sequential.py: a failed confirmation with the netlist, a model section, the bench settings or nothing changed, and the digests of the bench settings and of each corner's models.
+   * - V4
+     - Master-write conditions on D and Q alone charge a write where none happens (op_tmrdfe_1 with DE = 0, op_tmrsdff_1 in scan shift, op_tmrdfr_1 in reset) and miss one where SCD differs from Q.
+     - medium
+     - CLK's conditions come from each register's next-state function, and each pin's groups cover every state of the other inputs and Q exactly once.
+     - tests/test_sequential.py: the states that write for the next-state functions of op_tmrdff_1, an enabled register and a scan register, and the coverage of every pin's groups in a made-up view.

@@ -324,3 +324,29 @@ def test_mux_split_tables_in_ngspice(corner, mux_root, monkeypatch):
             assert figures["out_rising"] == ((run.levels["S"] == (0, 1)) == rises_with_s)
             assert 0 < figures["delay"] < 1 and 0 < figures["transition"] < 1
         assert found["p01r"]["delay"] > found["p00r"]["delay"]
+
+
+def voter_run(corner, job_name, run_name, suffix):
+    """One run of one voter table job, in a folder of its own."""
+    job = next(job for job in char.jobs_for(["op_maj3_1"], [corner]) if job.name == job_name)
+    job.runs = [run for run in job.runs if run.name == run_name]
+    job.name = f"{job.name}_{suffix}"
+    return job
+
+
+def test_operating_point_by_gmin_stepping_leaves_no_iteration_error(corner, monkeypatch):
+    print("\ncheck: op_maj3_1's falling X from A with B = 0 and C = 1 runs clean when its operating point goes "
+          "straight to gmin stepping")
+    found = char.run_job(voter_run(corner, "A_X_B0_C1", "p00f", "test_noopiter"))
+    assert found["p00f"]["delay"] > 0
+    print(f"  delay {found['p00f']['delay'] * 1e3:.2f} ps")
+    print("check: with a first Newton attempt, which fails there before gmin stepping converges, the stop at 99% "
+          "reports 'Too many iterations without convergence', which fails the run")
+    monkeypatch.setattr(char, "GMIN_FIRST", False)
+    job = voter_run(corner, "A_X_B0_C1", "p00f", "test_newton_first")
+    with pytest.raises(measure.MeasureError) as caught:
+        char.run_job(job)
+    print(f"  {caught.value}")
+    assert "Too many iterations without convergence" in str(caught.value)
+    log = (char.ROOT / "build" / "char" / corner.name / "op_maj3_1" / job.name / "run.log").read_text()
+    assert "Dynamic gmin stepping completed" in log

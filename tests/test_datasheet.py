@@ -7,9 +7,9 @@ import pytest
 
 from optra.char import char, datasheet, liberty, sequential
 from optra.char.datasheet import DatasheetError
-from optra.char.liberty import Table
+from optra.char.liberty import PinPower, Table
 from optra.tech import kit_root
-from test_liberty import made_up_register
+from test_liberty import made_up_register, pin_energy
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python -m optra views"
@@ -26,6 +26,11 @@ LABELS = {("setup_rising", "rise"): ("setup", "D rising"), ("setup_rising", "fal
           ("min_pulse_width", "high"): ("pulse width", "CLK high"),
           ("min_pulse_width", "low"): ("pulse width", "CLK low")}
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint", "high": "rise_constraint", "low": "fall_constraint"}
+
+# Made-up CLK energies at zero transition, (rise, fall) in pJ: the hold states keep Q, the write states' fall
+# writes the masters and their rise is the clock part of CLK to Q
+CLOCK_ENERGY = {"!D*!Q": (0.0061, 0.0071), "!D*Q": (0.0062, 0.0095), "D*!Q": (0.0064, 0.0091),
+                "D*Q": (0.0063, 0.0073), None: (0.0064, 0.0095)}
 
 
 def scan_values():
@@ -71,6 +76,8 @@ def register_libraries(values=None):
         library.name = f"optra_{corner}"
         clock, data, _ = library.cells[0].pins
         clock.max_transition = data.max_transition = sequential.CONSTRAINED_MAX_TRANSITION
+        clock.internal_power = [PinPower(pin_energy(rise), pin_energy(fall), when)
+                                for when, (rise, fall) in CLOCK_ENERGY.items()]
         for timing in clock.timing + data.timing:
             for (constraint, edge), table in [(key, TABLES[key[1]]) for key in GROWTH if key[0] == timing.timing_type]:
                 group = values[(corner, constraint, edge)]
@@ -115,15 +122,60 @@ def test_register_page_against_the_kit_register(tmp_path):
     first = rows(text, "Clock to output")[0]
     assert first[:4] == [CORNERS[0], "5", f"{edge.cell_rise.values[3][1]:.4f}", f"{edge.cell_fall.values[3][1]:.4f}"]
 
-    print("check: the kit's cycle with Q held is three times sg13g2_dfrbp_1's CLK energy")
-    lib = kit_root() / datasheet.KIT_LIB.format(corner=CORNERS[0])
-    clock = liberty.kit_pin_power(lib, "sg13g2_dfrbp_1", "CLK")
-    held = 3 * (liberty.lookup(clock.rise_power, 0.18) + liberty.lookup(clock.fall_power, 0.18))
+    print("check: the energy table has a row for each corner, toggling above held")
+    energy = rows(text, "Energy per cycle")
+    assert len(energy) == 2
+    assert all(float(row[3]) > float(row[1]) and float(row[4]) > float(row[2]) for row in energy)
+
+
+def test_energy_per_cycle_by_hand(tmp_path):
+    text = datasheet.register_page(NAME, register_libraries(), COMMAND, 77, read_scan(tmp_path))
     energy = rows(text, "Energy per cycle")[0]
-    print(f"  {energy}, three kit CLK energies {held * 1000:.2f} fJ")
-    assert energy[2] == f"{held * 1000:.2f}"
-    assert float(energy[4]) > float(energy[2])
-    assert len(rows(text, "Energy per cycle")) == 2
+    print(f"\ncheck: the typical row {energy} against figures worked by hand at 0.12 ns and 35 fF")
+
+    # Made-up pin energies grow by 0.0021 pJ per ns, so by 0.000252 pJ at 0.12 ns
+    slope = 0.0021 * 0.12
+    held = (0.0063 + slope) + (0.0073 + slope)
+    data_edge = ((0.0011 + slope) + (0.0012 + slope)) / 2
+    clock_fall = ((0.0095 + slope) + (0.0091 + slope)) / 2
+    clock_rise = ((0.0062 + slope) + (0.0064 + slope)) / 2
+    position = 1.234567e-7 * (7 * 3 + 3)
+    q_rise = 0.0041 + 0.0012 * 0.12 + 0.011 * 0.035 + position
+    q_fall = 0.0047 + 0.0011 * 0.12 + 0.012 * 0.035 + position
+    toggling = data_edge + clock_fall + clock_rise + (q_rise + q_fall) / 2
+    print(f"  Q held: CLK rise {(0.0063 + slope) * 1000:.3f} fJ and fall {(0.0073 + slope) * 1000:.3f} fJ, both at "
+          f"D = Q = 1, {held * 1000:.3f} fJ")
+    print(f"  Q toggling: D with CLK high {data_edge * 1000:.3f} fJ, write fall {clock_fall * 1000:.3f} fJ, "
+          f"write rise {clock_rise * 1000:.3f} fJ, Q arc {(q_rise + q_fall) / 2 * 1000:.3f} fJ, "
+          f"{toggling * 1000:.3f} fJ")
+    assert float(energy[1]) == pytest.approx(held * 1000, abs=0.005)
+    assert float(energy[3]) == pytest.approx(toggling * 1000, abs=0.005)
+
+    print("check: the kit's Q held is three times sg13g2_dfrbp_1's larger hold state at each CLK edge")
+    lib = kit_root() / datasheet.KIT_LIB.format(corner=CORNERS[0])
+    holds = [liberty.kit_pin_power(lib, "sg13g2_dfrbp_1", "CLK", when)
+             for when in ("(D * RESET_B * Q * !Q_N)", "(!D * RESET_B * !Q * Q_N)")]
+    kit_held = 3 * (max(liberty.lookup(g.rise_power, 0.18) for g in holds)
+                    + max(liberty.lookup(g.fall_power, 0.18) for g in holds))
+    print(f"  three kit hold cycles {kit_held * 1000:.2f} fJ")
+    assert energy[2] == f"{kit_held * 1000:.2f}"
+
+    print("check: the text says the toggling cycle changes D while CLK is high and names the kit's D group")
+    assert "D changes once while CLK is high" in text
+    assert "The master write falls on the CLK fall that follows" in text
+    assert 'its D energy is that of the group with condition "CLK"' in text
+    assert "sg13g2_dfrbp_1 gives 0 for the CLK rise where D differs from Q" in text
+
+
+def test_clock_groups_that_hold_in_one_state_stop(tmp_path):
+    print("\ncheck: a second CLK group that holds at D = 1, Q = 0 stops the datasheet")
+    libraries = register_libraries()
+    libraries[CORNERS[0]].cells[0].pins[0].internal_power.append(PinPower(pin_energy(0.0065), pin_energy(0.0075),
+                                                                          "D"))
+    with pytest.raises(DatasheetError) as caught:
+        datasheet.register_page(NAME, libraries, COMMAND, 77, read_scan(tmp_path))
+    print(f"  register_page raised: {caught.value}")
+    assert "pin CLK has 2 internal_power groups that hold at D = 1, Q = 0 (D*!Q, D), not one" in str(caught.value)
 
 
 def test_constraints_at_the_written_and_comparison_pairs(tmp_path):
@@ -227,8 +279,8 @@ def test_kit_clock_to_q_takes_the_slowest_voter_path(order, monkeypatch):
 
 
 MISSING = [
-    ("no_plain_clock_energy", lambda cell: cell.pins[0].internal_power.pop(),
-     "pin CLK has no internal_power group without a condition"),
+    ("no_write_clock_energy", lambda cell: cell.pins[0].internal_power.pop(2),
+     "pin CLK has no internal_power group that holds at D = 1, Q = 0"),
     ("no_hold", lambda cell: cell.pins[1].timing.pop(), "pin D has 0 hold_rising groups without a condition"),
     ("no_fall_setup", lambda cell: setattr(cell.pins[1].timing[0], "fall_constraint", None),
      "setup_rising of D has no fall_constraint"),

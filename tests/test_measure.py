@@ -1,5 +1,6 @@
 """Waveform measurement tests on synthetic data"""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from optra.char.measure import (
     crossing,
     delay,
     integral,
+    load_energy,
     parse_echo,
     read_wrdata,
     settled,
@@ -188,6 +190,58 @@ def test_switching_energy_less_leakage():
     assert energy == pytest.approx(VDD * 1e-3 * 2e-9 - 1e-5 * VDD * 2e-9)
 
 
+def charging_record(load, extra_charge=0.0, tau=50e-12, settle=0.01, step=0.1e-12):
+    """A load charged to VDD through a resistor, stopped once it passes 99% of the swing, with the supply
+    current of the charge and, from 100 ps to 200 ps, extra_charge (C) spread evenly."""
+    start = 20e-12
+    times, output, current = [], [], []
+    t = 0.0
+    while True:
+        rising = t >= start
+        v = VDD * (1 - math.exp(-(t - start) / tau)) if rising else 0.0
+        i = load * VDD / tau * math.exp(-(t - start) / tau) if rising else 0.0
+        if 100e-12 <= t <= 200e-12:
+            i += extra_charge / 100e-12
+        times.append(t)
+        output.append(v)
+        current.append(i)
+        if v >= (1 - settle) * VDD and t > 200e-12:
+            return times, output, current, start
+        t += step
+
+
+def test_load_share_of_a_stopped_charge_leaves_nothing():
+    load = 0.3e-12
+    times, output, current, start = charging_record(load)
+    drawn = switching_energy(times, current, VDD, start, times[-1])
+    internal = drawn - load_energy(times, output, VDD, load, start)
+    whole = drawn - load * VDD * VDD
+    print(f"\ncheck: an RC that charges 0.3 pF at 1.2 V and stops at 99% leaves {internal * 1e15:.4f} fJ, within "
+          f"0.01 fJ of 0; taking off the whole C vdd squared would leave {whole * 1e15:.2f} fJ")
+    assert abs(internal) < 0.01e-15
+    assert whole == pytest.approx(-0.01 * load * VDD * VDD, rel=0.02)
+
+
+def test_load_share_keeps_an_extra_charge():
+    load, extra = 0.3e-12, 2e-15
+    times, output, current, start = charging_record(load, extra)
+    internal = switching_energy(times, current, VDD, start, times[-1]) - load_energy(times, output, VDD, load, start)
+    print(f"\ncheck: 2 fC drawn beside the load's charge gives {internal * 1e15:.4f} fJ, against 2 fC x 1.2 V = "
+          f"2.4 fJ")
+    assert internal == pytest.approx(extra * VDD, abs=0.01e-15)
+
+
+def test_load_share_from_a_start_inside_the_record_only():
+    times, output, _, start = charging_record(1e-15)
+    print("\ncheck: a start outside the record, or a garbled load, fails")
+    with pytest.raises(MeasureError, match="outside the record"):
+        load_energy(times, output, VDD, 1e-15, times[-1] + 1e-12)
+    with pytest.raises(MeasureError):
+        load_energy(times, output, VDD, float("nan"), start)
+    print("check: the share counts only the output's rise after the start")
+    assert load_energy([0.0, 1.0, 2.0], [0.3, 0.6, 1.2], VDD, 1e-12, 1.0) == pytest.approx(1e-12 * VDD * 0.6)
+
+
 # wrdata files
 
 def test_read_wrdata_good_file():
@@ -288,6 +342,7 @@ ERROR_LINES = [
     ("timestep", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-25: trouble with node out"),
     ("measure", "Error: measure  m1  when(WHEN) : out of interval"),
     ("fatal", "Fatal error: cannot allocate"),
+    ("iterations", "doAnalyses: Too many iterations without convergence"),
 ]
 
 

@@ -2,11 +2,12 @@
 
 import math
 import subprocess
+from itertools import product
 from pathlib import Path
 
 import pytest
 
-from optra.char import char, liberty, register_bench, sequential
+from optra.char import char, liberty, logic, register_bench, sequential
 from optra.netlist import read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -585,6 +586,8 @@ def made_up_jobs(corner):
                                          "clock_charge": 0.012 if rise else 0.010, "data_charge": 0.0}
                 job.results[f"c{i}f"] = {"energy": 0.030 if rise else 0.033, "clock_charge": -0.011,
                                          "data_charge": 0.0}
+                job.results[f"w{i}"] = {"energy": 0.041 if rise else 0.038, "clock_charge": -0.011,
+                                        "data_charge": 0.0}
                 for clock in (0, 1):
                     sign = 1 if letter == "r" else -1
                     job.results[f"d{i}{letter}{clock}"] = {"energy": 0.01 + 0.005 * clock, "clock_charge": 0.0,
@@ -622,10 +625,18 @@ def test_register_view_from_made_up_results():
     width = pins["CLK"].timing[0]
     assert width.timing_type == "min_pulse_width" and width.rise_constraint.values == [0.25]
     assert width.fall_constraint.values == [pytest.approx(0.26)] and pins["CLK"].clock
-    print("check: CLK's group without a condition takes the larger of D = 0 and D = 1, and leakage has 8 states")
-    assert [p.when for p in pins["CLK"].internal_power] == ["D*Q", "!D*!Q", None]
-    assert pins["CLK"].internal_power[2].rise_power.values[0] == pytest.approx(0.022)
-    assert pins["CLK"].internal_power[2].fall_power.values[0] == pytest.approx(0.033)
+    print("check: leakage has 8 states")
+    groups = {p.when: p for p in pins["CLK"].internal_power}
+    assert list(groups) == ["!D*!Q", "!D*Q", "D*!Q", "D*Q", None]
+    print("check: where D equals Q both CLK edges keep Q; where it differs the fall writes the masters and the "
+          "rise holds the clock part taken out of Q's energy")
+    figures = {when: (group.rise_power.values[0], group.fall_power.values[0]) for when, group in groups.items()}
+    assert figures["D*Q"] == (pytest.approx(0.022), pytest.approx(0.030))
+    assert figures["!D*!Q"] == (pytest.approx(0.020), pytest.approx(0.033))
+    assert figures["D*!Q"] == (pytest.approx(0.022), pytest.approx(0.041))
+    assert figures["!D*Q"] == (pytest.approx(0.020), pytest.approx(0.038))
+    print("check: the group without a condition holds the largest of each edge")
+    assert figures[None] == (pytest.approx(0.022), pytest.approx(0.041))
     assert [when for when, _ in cell.leakage][:2] == ["!CLK*!D*!Q", "!CLK*!D*Q"] and len(cell.leakage) == 8
     print("check: CLK and D carry the constrained max_transition, Q the largest load as max_capacitance")
     limits = {name: (pin.max_transition, pin.max_capacitance) for name, pin in pins.items()}
@@ -635,6 +646,48 @@ def test_register_view_from_made_up_results():
     text = liberty.write(liberty.Library("optra_test", 1, 1.2, 25, [cell], "test", "made up"))
     assert "ff (IQ,IQN)" in text and "timing_type : setup_rising;" in text
     assert text.count(f"      max_transition : {limit:g};") == 2
+
+
+def covered_once(groups, names):
+    """Each assignment of names as text, with the number of conditioned groups whose when holds there."""
+    counts = {}
+    for bits in product((0, 1), repeat=len(names)):
+        values = dict(zip(names, bits))
+        key = " ".join(f"{name}={bit}" for name, bit in values.items())
+        counts[key] = sum(logic.expression_value(group.when, values) for group in groups if group.when)
+    return counts
+
+
+def test_every_pin_groups_cover_each_input_and_state_once():
+    corner = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    cell = sequential.cell_view(CELL, made_up_jobs(corner), 139.7)
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    for pin in cell.pins:
+        if not pin.internal_power:
+            continue
+        names = [name for name in inputs if name != pin.name] + ["Q"]
+        counts = covered_once(pin.internal_power, names)
+        print(f"check: {pin.name}'s groups cover each state of {', '.join(names)} once: {counts}")
+        assert set(counts.values()) == {1}
+        assert sum(group.when is None for group in pin.internal_power) == 1
+
+
+@pytest.mark.parametrize("next_state, writes", [
+    ("D", {"D=0 Q=1", "D=1 Q=0"}),
+    ("(DE*D)+(!DE*IQ)", {"D=0 DE=1 Q=1", "D=1 DE=1 Q=0"}),
+    ("(SCE*SCD)+(!SCE*D)", {"D=0 SCD=0 SCE=0 Q=1", "D=0 SCD=1 SCE=1 Q=0", "D=1 SCD=0 SCE=0 Q=0",
+                            "D=1 SCD=0 SCE=1 Q=1", "D=1 SCD=1 SCE=0 Q=0", "D=0 SCD=0 SCE=1 Q=1",
+                            "D=0 SCD=1 SCE=0 Q=1", "D=1 SCD=1 SCE=1 Q=0"}),
+], ids=["dff", "enable", "scan"])
+def test_clock_states_follow_the_next_state_function(next_state, writes):
+    inputs = ["CLK"] + sorted({name for name in ("D", "DE", "SCD", "SCE") if name in next_state})
+    states = sequential.clock_states(inputs, next_state)
+    found = {" ".join(f"{pin}={bit}" for pin, bit in state) for state, write in states if write}
+    print(f"check: with next state {next_state} the clock edges write in {sorted(found)}")
+    assert found == writes
+    print("check: the states cover every input but CLK and Q exactly once")
+    names = [pin for pin in inputs if pin != "CLK"] + ["Q"]
+    assert sorted(tuple(bit for _, bit in state) for state, _ in states) == list(product((0, 1), repeat=len(names)))
 
 
 def test_larger_takes_each_point_from_either_table():
@@ -733,9 +786,9 @@ def first_crossing(times, values, level, rising, after):
     return None
 
 
-def sweep(corner, name, runs, tmp_path):
-    """A batch deck of its own: each run is (label, CLK breakpoints, D breakpoints, stored value), in ns and levels;
-    returns label -> (times, clk, d, q, states, supply)."""
+def sweep(corner, name, runs, tmp_path, load=sequential.CONSTRAINT_LOAD):
+    """A batch deck of its own: each run is (label, CLK breakpoints, D breakpoints, stored value), in ns and levels,
+    with load (pF) on Q; returns label -> (times, clk, d, q, states, supply)."""
     cell = read_cell(ROOT / "cells" / f"{CELL}.cdl")
     latch = register_bench.latch_nets(cell)
     states = register_bench.state_nets(cell)
@@ -753,7 +806,7 @@ def sweep(corner, name, runs, tmp_path):
     lines = [f"{CELL} {name}", char.models(corner), f".include {netlist}",
              ".param " + " ".join(f"{key}={value}" for key, value in params.items()), f".temp {corner.temp:g}",
              char.option_line(char.OPTIONS), f"VDD n_vdd 0 {corner.vdd}", "VSS n_vss 0 0", f"VCLK n_clk 0 {source('c')}",
-             f"VD n_d 0 {source('d')}", f"CQ n_q 0 {sequential.CONSTRAINT_LOAD}p",
+             f"VD n_d 0 {source('d')}", f"CQ n_q 0 {load}p",
              "X1 " + " ".join(f"n_{p.lower()}" for p in ports) + f" {CELL}",
              ".ic " + " ".join(f"v({register_bench.node(net, ports)})={{l{k}}}" for k, net in enumerate(latch)),
              ".control"]
@@ -972,6 +1025,97 @@ def test_clock_energy_against_clock_cycles(tmp_path):
     print(f"check: three clock cycles draw {per_cycle * 1e3:.2f} fJ each against {per_edge * 1e3:.2f} fJ from the "
           f"two edges, within 5%")
     assert per_cycle == pytest.approx(per_edge, rel=0.05)
+
+
+TOGGLE_LIB_DIR = ROOT / "lib"
+TOGGLE_TRANSITION = 0.06
+TOGGLE_LOAD = 0.005
+
+
+def grid_position(index, value):
+    found = [k for k, v in enumerate(index) if math.isclose(v, value, rel_tol=1e-9)]
+    assert found, f"{value:g} is no point of the index {index}"
+    return found[0]
+
+
+def group_at(pin, values):
+    """The one internal_power group of pin whose condition holds at values."""
+    found = [g for g in pin.internal_power if g.when is not None and logic.expression_value(g.when, values)]
+    assert len(found) == 1, f"pin {pin.name}: {len(found)} groups hold at {values}"
+    return found[0]
+
+
+def test_toggling_cycles_against_the_liberty_events(tmp_path):
+    corner = char.corners()[0]
+    path = TOGGLE_LIB_DIR / f"optra_{corner.name}.lib"
+    cell = next(c for c in liberty.read(path).cells if c.name == CELL)
+    pins = {pin.name: pin for pin in cell.pins}
+    arc = next(t for t in pins["Q"].timing if t.timing_type == "rising_edge")
+    i = grid_position(arc.rise_power.index_1, TOGGLE_TRANSITION)
+    j = grid_position(arc.rise_power.index_2, TOGGLE_LOAD)
+    print(f"\ncheck: {path} at CLK and D {TOGGLE_TRANSITION:g} ns and Q {TOGGLE_LOAD * 1e3:g} fF, grid point "
+          f"({i}, {j})")
+
+    # Five 2 ns cycles from Q = 0 and D = 1; D toggles a quarter period after each CLK rise
+    ramp, half, cycles = char.ramp(TOGGLE_TRANSITION), 1.0, 5
+    starts = [0.1 + 2 * half * k for k in range(cycles + 1)]
+    clock, data, level = [(0.0, 0)], [(0.0, 1)], 1
+    for start in starts[:-1]:
+        clock += [(start, 0), (start + ramp, 1), (start + half, 1), (start + half + ramp, 0)]
+        data += edge_points(level, 1 - level, start + ramp / 2 + half / 2, TOGGLE_TRANSITION)
+        level = 1 - level
+    clock.append((starts[-1], 0))
+    waves = sweep(corner, "toggling", [("toggling", clock, data, 0)], tmp_path, load=TOGGLE_LOAD)
+    times, _, _, q, states, supply = waves["toggling"]
+
+    # Check that Q and every state end each cycle at the value just captured
+    for k in range(cycles):
+        end = next(n for n, t in enumerate(times) if t >= starts[k + 1] * 1e-9)
+        expected = (1 - k % 2) * corner.vdd
+        assert all(abs(wave[end] - expected) < 0.1 * corner.vdd for wave in [q] + states), f"cycle {k} kept Q"
+
+    def drawn(begin, end):
+        """Supply energy from begin to end (ns) less the current it ends at, pJ."""
+        window = [(t, current) for t, current in zip(times, supply) if begin * 1e-9 <= t <= end * 1e-9]
+        leakage = window[-1][1]
+        return corner.vdd * 1e12 * sum((t1 - t0) * ((i0 + i1) / 2 - leakage)
+                                       for (t0, i0), (t1, i1) in zip(window, window[1:]))
+
+    # Each cycle after the first two, in three parts that each end settled: CLK rise, D edge, CLK fall
+    vdd_squared = corner.vdd * corner.vdd
+    simulated, events, old = [], [], []
+    for k in range(2, cycles):
+        bounds = [starts[k], starts[k] + half / 2, starts[k] + half, starts[k + 1]]
+        simulated.append(sum(drawn(begin, end) for begin, end in zip(bounds, bounds[1:])))
+
+        # D = d and Q = 1 - d before the CLK rise, so Q moves to d and D leaves d while CLK is high
+        d = 1 - k % 2
+        rise = group_at(pins["CLK"], {"D": d, "Q": 1 - d})
+        fall = group_at(pins["CLK"], {"D": 1 - d, "Q": d})
+        data_group = group_at(pins["D"], {"CLK": 1, "Q": d})
+        figures = {
+            f"CLK rise in {rise.when}": rise.rise_power.values[i],
+            f"Q {'rising' if d else 'falling'} arc": (arc.rise_power if d else arc.fall_power).values[i][j],
+            "load C vdd squared": TOGGLE_LOAD * vdd_squared if d else 0.0,
+            f"D {'falling' if d else 'rising'} in {data_group.when}":
+                (data_group.fall_power if d else data_group.rise_power).values[i],
+            f"CLK fall in {fall.when}": fall.fall_power.values[i],
+        }
+        events.append(sum(figures.values()))
+
+        # The old count: both CLK edges from the larger hold state, so with no master write
+        holds = [group_at(pins["CLK"], {"D": v, "Q": v}) for v in (0, 1)]
+        old_clock = max(g.rise_power.values[i] for g in holds) + max(g.fall_power.values[i] for g in holds)
+        old.append(events[-1] - figures[f"CLK rise in {rise.when}"] - figures[f"CLK fall in {fall.when}"] + old_clock)
+        print(f"  cycle {k}: " + ", ".join(f"{name} {value * 1e3:.2f} fJ" for name, value in figures.items())
+              + f"; Liberty {events[-1] * 1e3:.2f} fJ, simulated {simulated[-1] * 1e3:.2f} fJ")
+
+    per_cycle, liberty_cycle, old_cycle = (sum(v) / len(v) for v in (simulated, events, old))
+    print(f"check: three toggling cycles draw {per_cycle * 1e3:.2f} fJ each against {liberty_cycle * 1e3:.2f} fJ "
+          f"from the Liberty events ({(liberty_cycle / per_cycle - 1) * 100:+.1f}%), within 5%")
+    print(f"  the old count, CLK from the larger hold state with no master write, gives {old_cycle * 1e3:.2f} fJ "
+          f"({(old_cycle / per_cycle - 1) * 100:+.1f}%)")
+    assert liberty_cycle == pytest.approx(per_cycle, rel=0.05)
 
 
 def test_deck_that_ngspice_refuses_fails_and_leaves_no_process(monkeypatch):

@@ -31,6 +31,7 @@ INDEX_REASON = (
 # within 1%, with a 1 ps step at reltol 1e-4 (doc/budget.md)
 STEP_PS = 5
 OPTIONS = {"reltol": 3e-3, "vntol": 1e-5, "abstol": 1e-10, "trtol": 7}
+GMIN_FIRST = True
 START_PS = 20
 SETTLE = 0.01
 TSTOP_NS = 200
@@ -184,9 +185,18 @@ def deck(job, netlist, ports):
     return "\n".join(lines)
 
 
-def option_line(options):
-    """Simulator options as a netlist card, because reset drops the options set by a control line."""
-    return ".options " + " ".join(f"{name}={value:g}" for name, value in options.items())
+def option_line(options, gmin_first=None):
+    """Simulator options as a netlist card, because reset drops the options set by a control line.
+
+    Operating points of transients go straight to gmin stepping (noopiter). A first Newton attempt that
+    fails leaves ngspice's iteration-limit code behind even when gmin stepping then converges, and the
+    `stop when` of the transient then reports "Too many iterations without convergence" for a run that
+    converged. A deck of operating points alone that picks a stored state by .nodeset keeps the Newton
+    attempt, because gmin stepping ignores .nodeset.
+    """
+    first = GMIN_FIRST if gmin_first is None else gmin_first
+    return (".options " + " ".join(f"{name}={value:g}" for name, value in options.items())
+            + (" noopiter" if first else ""))
 
 
 def table_job(corner, cell, arc, state, step_ps=STEP_PS, transitions=TRANSITIONS, loads=LOADS, suffix=""):
@@ -307,7 +317,7 @@ def measure_table(job, folder):
         try:
             energy = measure.switching_energy(t, supply, vdd, start, t[-1], supply[0])
             if out_rising:
-                energy -= run.load * 1e-12 * vdd * vdd
+                energy -= measure.load_energy(t, vout, vdd, run.load * 1e-12, start)
             found[run.name] = {
                 "delay": measure.delay(t, vin, vout, vdd, in_rising, out_rising, after=start) * 1e9,
                 "transition": measure.transition(t, vout, vdd, out_rising, after=start) * 1e9,
@@ -494,12 +504,13 @@ def library(corner, cells, jobs, command=COMMAND):
     mine = [j for j in jobs if j.corner == corner]
     # Take the area from the LEF just drawn, because the committed one is stale until make views
     views = [cell_view(name, mine, lef_area(name, ROOT / "build" / "lef")) for name in cells]
-    settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items())
+    settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items()) + (", noopiter" if GMIN_FIRST else "")
     comment = (f"OPTRA cells characterised on the netlists of signoff extract, ngspice with cornerMOSlv.lib "
                f"mos_{corner.process}, maximum time step {STEP_PS} ps, {settings}. Each arc's tables hold the "
                f"slower of the side states that sensitise it, point by point, and so do its transitions and energies. "
                f"Energies are drawn from VDD from the input edge until the output settles within 1% of the "
-               f"rail, less leakage and less the load's C vdd squared where VDD charges it. Leakage is the power "
+               f"rail, less leakage and less the charge that VDD delivered into the load before the run stopped, "
+               f"times vdd, where VDD charges it. Leakage is the power "
                f"of every source, the inputs' included, in each input state. " + INDEX_REASON
                + f" Every input of a combinational cell carries a max_transition of {TRANSITIONS[-1]:g} ns, the "
                f"largest transition index, and every output a max_capacitance of {LOADS[-1]:g} pF, the largest "

@@ -308,12 +308,65 @@ def _one(cell, pin, timing_type):
     return found[0]
 
 
-def _plain_energy(cell, pin):
-    """The internal_power group without a condition of an input pin."""
-    found = [e for p in cell.pins if p.name == pin for e in p.internal_power if e.when is None]
-    if len(found) != 1:
-        raise DatasheetError(f"{cell.name}: pin {pin} has no internal_power group without a condition")
+def _state_text(values):
+    return ", ".join(f"{pin} = {bit}" for pin, bit in values.items())
+
+
+def _holds(when, values, where):
+    try:
+        return logic.expression_value(when, values)
+    except logic.LogicError as error:
+        raise DatasheetError(f"{where}: condition {when} at {_state_text(values)}: {error}") from None
+
+
+def _group_at(groups, values, where, plain=False):
+    """The one internal_power group whose condition holds at VALUES; with PLAIN, the group without a condition
+    where no condition holds."""
+    found = [g for g in groups if g.when is not None and _holds(g.when, values, where)]
+    if not found and plain:
+        found = [g for g in groups if g.when is None]
+    if not found:
+        raise DatasheetError(f"{where} has no internal_power group that holds at {_state_text(values)}")
+    if len(found) > 1:
+        conditions = ", ".join(g.when for g in found)
+        raise DatasheetError(f"{where} has {len(found)} internal_power groups that hold at {_state_text(values)} "
+                             f"({conditions}), not one")
     return found[0]
+
+
+def _pin_groups(cell, pin):
+    return [e for p in cell.pins if p.name == pin for e in p.internal_power]
+
+
+def _cycles(clock, data, side, energy, where, plain_data=False):
+    """Internal energy of a held cycle and of the CLK and D edges of a toggling cycle, pJ.
+
+    clock and data are the CLK and D groups, side(q) gives the values of the pins other than CLK and D at a
+    stored Q, and energy reads one table at the cycle's transition. The held cycle takes the larger hold state
+    at each CLK edge. The toggling cycle changes D while CLK is high, then writes the masters on the CLK fall
+    and moves Q on the CLK rise, each edge the mean of its two write states.
+    """
+    hold, write = [], []
+    for d, q in product((0, 1), repeat=2):
+        group = _group_at(clock, {"D": d, **side(q)}, f"{where}: pin CLK")
+        (hold if d == q else write).append((energy(group.rise_power), energy(group.fall_power)))
+    held = max(rise for rise, _ in hold) + max(fall for _, fall in hold)
+    clock_edges = sum(rise + fall for rise, fall in write) / 2
+
+    # D rises from a stored 0 and falls from a stored 1
+    data_edges = [energy(getattr(_group_at(data, {"CLK": 1, **side(q)}, f"{where}: pin D", plain_data), table))
+                  for q, table in ((0, "rise_power"), (1, "fall_power"))]
+    return held, clock_edges + sum(data_edges) / 2
+
+
+def _kit_side(q):
+    """Kit register pins other than CLK and D at a stored Q, out of reset."""
+    return {"RESET_B": 1, "Q": q, "Q_N": 1 - q}
+
+
+def kit_pin_groups(corner, register, pin):
+    """Every internal_power group of a kit input pin with its outputs still, as PinPower."""
+    return liberty.kit_pin_groups(_kit_lib(corner), register, pin)
 
 
 def _middle_point(table):
@@ -421,33 +474,36 @@ def kit_cycle_energy(name, corner, transition, load, vdd):
     spec = REGISTERS[name]
     lib = _kit_lib(corner)
     slew = to_kit(transition)
-    clock = liberty.kit_pin_power(lib, spec["register"], "CLK")
-    data = liberty.kit_pin_power(lib, spec["register"], "D")
-    held = 3 * (liberty.lookup(clock.rise_power, slew) + liberty.lookup(clock.fall_power, slew))
-    data_edge = 3 * (liberty.lookup(data.rise_power, slew) + liberty.lookup(data.fall_power, slew)) / 2
+    register = spec["register"]
+    held, edges = _cycles(kit_pin_groups(corner, register, "CLK"), kit_pin_groups(corner, register, "D"),
+                          _kit_side, lambda table: liberty.lookup(table, slew), register, plain_data=True)
     flops = 0.0
     for pin in spec["inputs"]:
         stage_load = voter_load(spec, corner, pin)
-        edges = [liberty.lookup(liberty.kit_table(lib, spec["register"], "Q", "CLK", f"{edge}_power"), slew, stage_load)
-                 for edge in ("rise", "fall")]
-        flops += sum(edges) / 2 + stage_load * vdd * vdd / 2
+        arcs = [liberty.lookup(liberty.kit_table(lib, register, "Q", "CLK", f"{edge}_power"), slew, stage_load)
+                for edge in ("rise", "fall")]
+        flops += sum(arcs) / 2 + stage_load * vdd * vdd / 2
     voter = []
     for rising in (True, False):
         figures = [max(path_figures(corner, path, transition, load, rising, vdd)
                        for path in COMPOSITES[spec["voter"]]["paths"][pin]) for pin in spec["inputs"]]
         voter.append(max(figures)[1])
-    return held, held + data_edge + flops + sum(voter) / 2
+    return 3 * held, 3 * edges + flops + sum(voter) / 2
+
+
+def kit_data_condition(name, corner):
+    """Condition of the kit register's D group that a toggling cycle uses, None for the group without one."""
+    register = REGISTERS[name]["register"]
+    return _group_at(kit_pin_groups(corner, register, "D"), {"CLK": 1, **_kit_side(0)}, f"{register}: pin D",
+                     plain=True).when
 
 
 def cycle_energy(cell, i, j):
     """Energy of a clock cycle with Q held and with Q toggling, pJ, at grid point (i, j) of CLK to Q."""
-    clock = _plain_energy(cell, "CLK")
-    data = _plain_energy(cell, "D")
-    edge = _one(cell, "Q", "rising_edge")
-    held = clock.rise_power.values[i] + clock.fall_power.values[i]
-    data_edge = (data.rise_power.values[i] + data.fall_power.values[i]) / 2
-    output = (edge.rise_power.values[i][j] + edge.fall_power.values[i][j]) / 2
-    return held, held + data_edge + output
+    held, edges = _cycles(_pin_groups(cell, "CLK"), _pin_groups(cell, "D"), lambda q: {"Q": q},
+                          lambda table: table.values[i], cell.name)
+    arc = _one(cell, "Q", "rising_edge")
+    return held, edges + (arc.rise_power.values[i][j] + arc.fall_power.values[i][j]) / 2
 
 
 def register_page(name, libraries, command, width_sites, scan):
@@ -474,7 +530,9 @@ def register_page(name, libraries, command, width_sites, scan):
         f"({', '.join(voter_cells)}).",
         "",
         f"The kit has no flip-flop without reset, so the composite uses {register}, which carries RESET_B and Q_N "
-        f"that {name} lacks. The composite's figures are those of the kit's groups without a condition.",
+        f"that {name} lacks. The composite's timing and its Q energies are those of the kit's groups without a "
+        f"condition. Its CLK and D energies are those of the groups whose condition holds with RESET_B high and "
+        f"Q_N the inverse of Q.",
         "",
         "## Function",
         "",
@@ -569,13 +627,28 @@ def register_page(name, libraries, command, width_sites, scan):
 
     # Energy per cycle
     load = grid.index_2[MIDDLE]
+    condition = kit_data_condition(name, corners[0])
+    kit_data = (f'its D energy is that of the group with condition "{condition}"' if condition is not None else
+                "its D energy is that of the group without a condition, because no condition holds with CLK high")
+    kit_clock = kit_pin_groups(corners[0], register, "CLK")
+    writes = [_group_at(kit_clock, {"D": d, **_kit_side(1 - d)}, f"{register}: pin CLK") for d in (0, 1)]
+    whole_rise = all(v == 0 for group in writes for v in group.rise_power.values)
     lines += ["", "## Energy per cycle", "",
-              f"A cycle is one rising and one falling CLK edge at {transition:g} ns. With Q held, it is the CLK pin's "
-              f"energy with no output moving. With Q toggling, it adds one D edge and one Q edge at "
-              f"{load * 1000:g} fF, each the mean of its rising and falling edge. The kit composite counts three "
-              f"{register} (each Q loaded by the voter pins it drives, with that net charged on its rising edge) "
-              f"and the slowest voter path, as {spec['voter']}'s datasheet does. Energies are internal, without the "
-              f"load's C vdd squared.", "",
+              f"A cycle is one rising and one falling CLK edge at {transition:g} ns. Every CLK and D energy is that "
+              f"of the pin's group whose condition holds in the state before the edge.", "",
+              "In the Q held columns, D equals Q, so neither CLK edge moves Q. Each CLK edge takes the larger of its "
+              "energies with D and Q at 0 and with D and Q at 1.", "",
+              f"In the Q toggling columns, D changes once while CLK is high, so the D edge writes no master and "
+              f"takes the energy of D's group with CLK high. The master write falls on the CLK fall that follows, "
+              f"and the next CLK rise moves Q. The cycle adds the D edge, the CLK fall and the CLK rise in the state "
+              f"where D differs from Q, and the CLK to Q energy at {load * 1000:g} fF. Each of the four is the mean "
+              f"of the cycle in which D rises and the one in which it falls.", "",
+              f"The kit composite counts three {register} in the same way, and {kit_data}. Each Q is loaded by the "
+              f"voter pins it drives, with that net charged on its rising edge, and the slowest voter path is added "
+              f"as {spec['voter']}'s datasheet does."
+              + (f" Note that {register} gives 0 for the CLK rise where D differs from Q, because its CLK to Q "
+                 f"energy holds the whole rise." if whole_rise else "")
+              + " Energies are internal, without the load's C vdd squared.", "",
               "| Corner | Q held, this cell (fJ) | Q held, kit (fJ) | Q toggling, this cell (fJ) | "
               "Q toggling, kit (fJ) | Leakage, mean (pW) | Leakage, range (pW) |",
               "|---|---|---|---|---|---|---|"]

@@ -1066,6 +1066,27 @@ def kit_pin_power(path, cell, pin, when=None):
     return PinPower(when=when, **tables)
 
 
+def kit_pin_groups(path, cell, pin):
+    """Every internal_power group of a kit input pin with its outputs still, as PinPower; a scalar table
+    becomes a table of one point."""
+    library, pin_group = _kit_pin(path, cell, pin)
+    reader, templates = _Reader(Path(path)), _kit_templates(library)
+    found = []
+    for group in pin_group.children("internal_power"):
+        if "related_pin" in group.attributes:
+            continue
+        tables = {}
+        for name in POWER_TABLES:
+            table = group.children(name)
+            if table and table[0].args == ["scalar"]:
+                values, line = table[0].complex_attribute("values")
+                tables[name] = Table([0.0], None, reader.numbers(values[0], line, "values"))
+            else:
+                tables[name] = reader.one_table(group, name, templates, None)
+        found.append(PinPower(when=group.attributes.get("when"), **tables))
+    return found
+
+
 def kit_pin_capacitance(path, cell, pin):
     """Capacitance of an input pin of a kit cell, pF."""
     _, pin_group = _kit_pin(path, cell, pin)

@@ -15,6 +15,7 @@ LOG_ERRORS = (
     r"no such vector",
     r"not available or has zero length",
     r"timestep too small",
+    r"too many iterations without convergence",
     r"due to error",
     r"aborted",
 )
@@ -219,6 +220,25 @@ def switching_energy(times, supply_current, vdd, start, stop, leakage_current=0.
     _finite(leakage_current, "leakage_current")
     charge = integral(times, supply_current, start, stop)
     return vdd * charge - leakage_current * vdd * (stop - start)
+
+
+def load_energy(times, output, vdd, load, start):
+    """Energy that the supply delivered into a grounded load capacitance (F) from start to the end of the
+    record: load times vdd times the output's rise over that time.
+
+    Call it only for a rising output. A run that stops at 99% of the swing has delivered 0.99 C vdd
+    squared, so taking off the whole C vdd squared would leave a large load's energy negative.
+    """
+    _rail(vdd)
+    _finite(load, "load")
+    if not times or start < times[0] or start > times[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the record")
+    k = bisect.bisect_right(times, start) - 1
+    if k + 1 < len(times) and times[k + 1] > times[k]:
+        before = output[k] + (output[k + 1] - output[k]) * (start - times[k]) / (times[k + 1] - times[k])
+    else:
+        before = output[k]
+    return load * vdd * (output[-1] - before)
 
 
 def parse_echo(text, names):

@@ -218,7 +218,7 @@ def measure_point(bench, point, path):
     leakage = supply[max(0, bisect.bisect_right(t, start) - 1)]
     energy = measure.switching_energy(t, supply, vdd, start, t[-1], leakage)
     if point.rising:
-        energy -= point.load * 1e-12 * vdd * vdd
+        energy -= measure.load_energy(t, q, vdd, point.load * 1e-12, start)
     return {
         "delay": measure.delay(t, clock, q, vdd, True, point.rising, after=start) * 1e9,
         "transition": measure.transition(t, q, vdd, point.rising, after=start) * 1e9,

@@ -9,12 +9,14 @@ import subprocess
 import time
 import tomllib
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 from . import char, liberty, logic, measure, register_bench
 from ..netlist import read_cell
 
 CLOCK, DATA, OUTPUT = register_bench.CLOCK, register_bench.DATA, register_bench.OUTPUT
+FLIP_FLOP = liberty.FlipFlop(DATA, CLOCK)
 KINDS = ("edges", "leakage", "constraint", "width")
 CONSTRAINTS = (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall"))
 WIDTHS = ("high", "low")
@@ -189,7 +191,7 @@ def deck(job, netlist, ports, latch):
         f".include {netlist}",
         ".param " + " ".join(f"{name}={value}" for name, value in values.items()),
         f".temp {corner.temp:g}",
-        char.option_line(job.options),
+        char.option_line(job.options, gmin_first=False if job.kind == "leakage" else None),
         "VDD n_vdd 0 {vdd}",
         "VSS n_vss 0 0",
         "VCLK n_clk 0 PWL(" + " ".join(f"{{ct{k}}} {{cv{k}}}" for k in range(POINTS)) + ")",
@@ -381,7 +383,7 @@ def table_point(record, stimulus, vdd, where):
     try:
         energy = measure.switching_energy(t, record.supply, vdd, start, t[-1], leakage_current(record, start))
         if rising:
-            energy -= stimulus.load * 1e-12 * vdd * vdd
+            energy -= measure.load_energy(t, q, vdd, stimulus.load * 1e-12, start)
         return {
             "delay": measure.delay(t, record.clock, q, vdd, True, rising, after=start) * 1e9,
             "transition": measure.transition(t, q, vdd, rising, after=start) * 1e9,
@@ -763,6 +765,10 @@ def run_edges(session, job):
             found[f"d{i}{letter}{clock}"] = quiet_run(session, f"d{i}{letter}{clock}", [(0.0, clock)],
                                                       ramp_wave(1 - new, new, START_NS, transition), 1 - new,
                                                       START_NS, floor)
+
+        # CLK falls after D moved away from the stored value while CLK was high, so the masters take D
+        found[f"w{i}"] = quiet_run(session, f"w{i}", ramp_wave(1, 0, START_NS, transition), [(0.0, new)], 1 - new,
+                                   START_NS, floor)
     return found
 
 
@@ -804,7 +810,7 @@ def edges_runs(transitions, loads, edge):
     letter = edge[0]
     names = [f"p{i}{j}{letter}" for i in range(len(transitions)) for j in range(len(loads))]
     for i in range(len(transitions)):
-        names += [f"c{i}r", f"c{i}f", f"d{i}{letter}0", f"d{i}{letter}1"]
+        names += [f"c{i}r", f"c{i}f", f"d{i}{letter}0", f"d{i}{letter}1", f"w{i}"]
     return [char.Run(name, {}) for name in names]
 
 
@@ -897,7 +903,8 @@ def model_digest(corner):
 
 def bench_settings():
     """Every setting of the constraint benches that moves a bisected value."""
-    return {"step_ps": char.STEP_PS, "options": char.OPTIONS, "start_ps": char.START_PS, "settle": char.SETTLE,
+    return {"step_ps": char.STEP_PS, "options": char.OPTIONS, "gmin_first": char.GMIN_FIRST,
+            "start_ps": char.START_PS, "settle": char.SETTLE,
             "tstop_ns": char.TSTOP_NS, "margin": MARGIN, "resolution_ns": RESOLUTION_NS, "load_pf": CONSTRAINT_LOAD,
             "widenings": WIDENINGS, "history_grid_ns": HISTORY_GRID_NS,
             "width_data_transition_ns": WIDTH_DATA_TRANSITION}
@@ -1116,6 +1123,26 @@ def larger(first, second):
     return liberty.Table(list(first.index_1), None, [max(a, b) for a, b in zip(first.values, second.values)])
 
 
+def largest(tables):
+    """Point by point, the largest of tables of index_1 only."""
+    found = tables[0]
+    for table in tables[1:]:
+        found = larger(found, table)
+    return found
+
+
+def clock_states(inputs, next_state):
+    """(state, writes) for every state of the inputs other than CLK and of Q, in a fixed order: writes is
+    true where the next-state function differs from Q, so the next clock edges change the state."""
+    names = [pin for pin in inputs if pin != CLOCK] + [OUTPUT]
+    found = []
+    for bits in product((0, 1), repeat=len(names)):
+        values = dict(zip(names, bits))
+        following = logic.expression_value(next_state, {**values, "IQ": values[OUTPUT]})
+        found.append((tuple(zip(names, bits)), following != values[OUTPUT]))
+    return found
+
+
 def cell_view(name, jobs, area):
     """Liberty cell of a register at one corner from its jobs' results."""
     cell = read_cell(char.ROOT / "cells" / f"{name}.cdl")
@@ -1152,11 +1179,16 @@ def cell_view(name, jobs, area):
         results = edges[edge].results
         return liberty.Table(list(transitions), None, [results[run.format(i=i)][key] for i in range(len(transitions))])
 
-    # CLK edges with Q still, at D = 1 (Q = 1) and D = 0 (Q = 0); the group without a condition takes the larger
-    clock_power = [liberty.PinPower(row("rise", "c{i}r"), row("rise", "c{i}f"), when=f"{DATA}*{OUTPUT}"),
-                   liberty.PinPower(row("fall", "c{i}r"), row("fall", "c{i}f"), when=f"!{DATA}*!{OUTPUT}")]
-    clock_power.append(liberty.PinPower(larger(clock_power[0].rise_power, clock_power[1].rise_power),
-                                        larger(clock_power[0].fall_power, clock_power[1].fall_power)))
+    # CLK edges in every state of D and Q. Where the next state equals Q, neither edge moves Q. Where it
+    # differs, the CLK fall writes the masters, and the CLK rise keeps only its clock part here, because
+    # the rest is Q's arc energy. The group without a condition takes the largest.
+    clock_power = []
+    for state, writes in clock_states(cell.inputs, FLIP_FLOP.next_state):
+        job = {1: "rise", 0: "fall"}[dict(state)[DATA]]
+        clock_power.append(liberty.PinPower(row(job, "c{i}r"), row(job, "w{i}" if writes else "c{i}f"),
+                                            when=logic.when(state)))
+    clock_power.append(liberty.PinPower(largest([group.rise_power for group in clock_power]),
+                                        largest([group.fall_power for group in clock_power])))
 
     # D edges with CLK high and low, the stored value equal to D before its edge
     data_power = [liberty.PinPower(row("rise", "d{i}r1"), row("fall", "d{i}f1"), when=CLOCK),
@@ -1206,7 +1238,7 @@ def cell_view(name, jobs, area):
     leakage_job = find_job(jobs, name, "leakage")
     leakage = [(logic.when(((CLOCK, c), (DATA, d), (OUTPUT, s))), leakage_job.results[f"leak{c}{d}{s}"]["leakage"])
                for c in (0, 1) for d in (0, 1) for s in (0, 1)]
-    return liberty.Cell(name, area, leakage, pins, comment=CELL_COMMENT, ff=liberty.FlipFlop(DATA, CLOCK))
+    return liberty.Cell(name, area, leakage, pins, comment=CELL_COMMENT, ff=FLIP_FLOP)
 
 
 def bisection(jobs, cell, constraint, edge):
@@ -1224,10 +1256,13 @@ def bisection(jobs, cell, constraint, edge):
 CELL_COMMENT = (
     "Table and energy runs start from an operating point with the old state held on the latch nodes. CLK to Q "
     "energies are the supply energy until Q settles within 1% of the rail, less leakage, less the CLK edge's "
-    "energy with Q still at the same D and CLK transition (CLK's internal power), and less the load's C vdd "
-    "squared where VDD charges it. Input-pin energies run until the supply current falls back to within 1% of "
-    "its peak above leakage and never before CLK to Q; D's runs keep the stored value equal to D before its "
-    f"edge. Setup, hold and pulse widths are bisected to {RESOLUTION_NS * 1000:g} ps at "
+    "energy with Q still at the same D and CLK transition (CLK's internal power), and less the charge that VDD "
+    "delivered into the load before the run stopped, times vdd, where VDD charges it. Input-pin energies run "
+    "until the supply current falls back to within 1% of its peak above leakage and never before CLK to Q; D's "
+    "runs keep the stored value equal to D before its edge. CLK's groups follow the next-state function: where "
+    "it equals Q, both CLK edges leave Q still; where it differs, the CLK fall writes D into the three masters "
+    "and the CLK rise holds the clock part of the CLK to Q energy. "
+    f"Setup, hold and pulse widths are bisected to {RESOLUTION_NS * 1000:g} ps at "
     f"{CONSTRAINT_LOAD * 1000:g} fF on Q, at the pair of D and CLK transitions that a scan of the extreme pairs "
     "within max_transition found worst (the indices of each one-point table), and every step starts with a "
     "CLK edge that loads the old value. A step passes only when state0, state1 and state2 all end within 10% "

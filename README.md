@@ -51,7 +51,8 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 | Side states | every state of the other inputs that sensitises the arc; each table holds the slower, point by point |
 | Non-unate arcs | one timing group of each sense, conditioned on its side state with `when` and `sdf_cond` (for a multiplexer's select, `!A0*A1` rising and `A0*!A1` falling), and a group without a condition, as the kit writes sg13g2_mux2_1. The group without a condition holds the slower of the two at every point |
 | Time step, tolerances | 5 ps at most, reltol 3e-3, vntol 10 uV, abstol 100 pA, as `make budget` chose; each transient stops once the output is within 1% of its rail |
-| Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and less the load's C vdd squared where VDD charges it |
+| Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and, where VDD charges the load, less the charge that VDD delivered into it before the run stopped, times vdd |
+| Operating points | found by gmin stepping from the start (`.options noopiter`), because a failed first Newton attempt makes ngspice report "Too many iterations without convergence" when a later `stop when` ends the transient; a run whose log holds that line stops characterisation |
 | Capacitance | charge over swing of a 0.06 ns ramp, the largest over the states of the other inputs |
 | Leakage | power of every source, the inputs included, in every input state |
 
@@ -64,7 +65,7 @@ A register is characterised by its own jobs (optra/char/sequential.py), one ngsp
 | Setup, hold | bisection on a 1 ps grid of the D to CLK offset for each D edge. Each step is a clocked history: a CLK edge loads the old value, CLK stays high and then low for half a period each, and D holds the value before its edge under test for about a period. A step passes only if state0, state1 and state2 all end within 10% of the rail at the new value and CLK to Q is at most 10% above its value with ample margin. The bracket is the CLK to Q plus half of each ramp either side; an end on the wrong side doubles the bracket, at most twice, and a bracket that still does not give one pass and one fail stops the bisection |
 | Scan and confirmation | `python -m optra scan` bisects every constraint at the four extreme pairs of D and CLK transitions within max_transition and at 0.0966 ns, outside CI. `make char` writes each constraint as a one-point table at the pair where the scan found it largest, after two runs confirm the scanned value (it passes and 1 ps less fails); when one does not confirm, it stops with the constraint, both results, the digests that changed since the scan and the command to run |
 | Pulse width | the same bisection on the high and the low width of CLK, written as min_pulse_width on CLK. A pulse is an edge and the opposite edge that far apart at their 50% points, summed, so a pulse narrower than its ramp turns back before the far rail, as in signoff's own pulse runs. The shortest pulse tried is 1 ps |
-| Energy | CLK with Q constant at D = 0 and D = 1 for both CLK edges, D with CLK low and high, each run stopped when the supply current is back within 1% of its peak and never before CLK to Q; the CLK part is taken out of the CLK to Q energy |
+| Energy | CLK with Q constant at D = 0 and D = 1 for both CLK edges, the CLK fall after D moved away from Q while CLK was high (the write of the three masters), D with CLK low and high, each run stopped when the supply current is back within 1% of its peak and never before CLK to Q; the CLK part is taken out of the CLK to Q energy. CLK's groups take their `when` conditions from the register's next-state function: where it equals Q both CLK edges leave Q still, and where it differs the CLK fall writes the masters and the CLK rise holds the clock part of the CLK to Q energy. Each pin's groups cover every state of the other inputs and Q exactly once, and the group without a condition holds the largest |
 | Leakage | every state of CLK, D and the stored value |
 
 `make char` stops when scans/NAME.toml is missing or cannot be read, and when a scanned value does not confirm.

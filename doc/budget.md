@@ -107,18 +107,18 @@ A whole `signoff run signoff/optra.toml` on commit 7d055c2, with that commit's L
 
 ## CI on two cores
 
-`taskset -c 0,1 bash .ci/run` on a fresh clone, with an empty HOME and CI=true, passed on each of these commits. Commit 7a6038a drew every cell three times and ran the unit tests on one core. Commit d05cbe8 draws each cell once and runs the unit tests on two workers. Commit 2a15de0 adds the characterisation of op_tmrdff_1 and its tests. Other work ran on the machine's other six cores during the d05cbe8 and 2a15de0 runs.
+`taskset -c 0,1 bash .ci/run` on a fresh clone, with an empty HOME and CI=true, passed on each of these commits. Commit 7a6038a drew every cell three times and ran the unit tests on one core. Commit d05cbe8 draws each cell once and runs the unit tests on two workers. Commit 2a15de0 adds the characterisation of op_tmrdff_1 and its tests. Commit 354f257 confirms the register's scanned constraints in two runs each from a clocked history instead of bisecting them. Other work ran on the machine's other six cores during the d05cbe8, 2a15de0 and 354f257 runs.
 
-| Stage | 7a6038a (s) | d05cbe8 (s) | 2a15de0 (s) |
-|---|---|---|---|
-| python environment | 17 | 28 | 27 |
-| layout | 48 | 76 | 69 |
-| routed block (`make block`, with the flow on two cores) | 71 | 105 | 99 |
-| characterisation | 153 for both voters, with a second drawing of 44 | 202 for both voters, with no drawing | 607 for both voters and op_tmrdff_1 |
-| datasheets | 3 | 3 | 4 |
-| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing | 464 on two workers |
-| `signoff run` | 147 | 125 | 300 |
-| Total | 887 | 813 | 1570 |
+| Stage | 7a6038a (s) | d05cbe8 (s) | 2a15de0 (s) | 354f257 (s) |
+|---|---|---|---|---|
+| python environment | 17 | 28 | 27 | 21 |
+| layout | 48 | 76 | 69 | 49 |
+| routed block (`make block`, with the flow on two cores) | 71 | 105 | 99 | 71 |
+| characterisation | 153 for both voters, with a second drawing of 44 | 202 for both voters, with no drawing | 607 for both voters and op_tmrdff_1 | 301 for both voters and op_tmrdff_1 |
+| datasheets | 3 | 3 | 4 | 2 |
+| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing | 464 on two workers | 236 on two workers |
+| `signoff run` | 147 | 125 | 300 | 139 |
+| Total | 887 | 813 | 1570 | 819 |
 
 Each cell is now drawn once, and the layout stage is as long as the register's own drawing, which no second core can shorten. In the d05cbe8 run the listed miss test_density_at_capacity_routes took about 110 s and test_register_that_does_not_fit_stops about 70 s of the unit tests, each on one worker. That run missed the target of 12 minutes for the three cells by 93 s. The routed block, characterisation and the unit tests each took longer than in the 7a6038a run for the same work, which suggests that the load on the other cores slowed the two cores in use, but that has not been measured. In the 2a15de0 run op_tmrdff_1's characterisation took about 400 s of the stage, and its tests that run ngspice and its logic, arcs and fault checks lengthened the unit tests and `signoff run`. The run stays within the 60 minutes of CI at 26 minutes.
 

@@ -45,8 +45,8 @@ Internal energy of the slowest arc at 0.12 ns and 35 fF, and leakage over every 
 
 | Corner | Rise energy (fJ) | Fall energy (fJ) | Leakage, mean (pW) | Leakage, range (pW) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 5.65 | 16.73 | 223.9 | 195.3 to 264.6 |
-| slow_1p08V_125C | 4.82 | 13.44 | 958.1 | 633.5 to 1449.5 |
+| typ_1p20V_25C | 6.15 | 16.73 | 223.9 | 195.3 to 264.6 |
+| slow_1p08V_125C | 5.20 | 13.44 | 958.1 | 633.5 to 1449.5 |
 
 ## Against the kit composite
 
@@ -54,12 +54,12 @@ The kit composite's figures are read from the kit's typical and slow Liberty fil
 
 | Corner | Input | Load (fF) | Delay, this cell (ns) | Delay, kit (ns) | Energy, this cell (fJ) | Energy, kit (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | 35 | 0.2387 | 0.3360 | 20.13 | 19.80 |
-| typ_1p20V_25C | B | 35 | 0.2396 | 0.3361 | 20.52 | 17.17 |
-| typ_1p20V_25C | C | 35 | 0.2319 | 0.2673 | 18.07 | 14.66 |
-| slow_1p08V_125C | A | 35 | 0.3456 | 0.5092 | 16.50 | 15.81 |
-| slow_1p08V_125C | B | 35 | 0.3537 | 0.5026 | 16.89 | 13.66 |
-| slow_1p08V_125C | C | 35 | 0.3358 | 0.4107 | 14.80 | 11.46 |
+| typ_1p20V_25C | A | 35 | 0.2387 | 0.3360 | 20.61 | 19.80 |
+| typ_1p20V_25C | B | 35 | 0.2396 | 0.3361 | 20.99 | 17.17 |
+| typ_1p20V_25C | C | 35 | 0.2319 | 0.2673 | 18.57 | 14.66 |
+| slow_1p08V_125C | A | 35 | 0.3456 | 0.5092 | 16.89 | 15.81 |
+| slow_1p08V_125C | B | 35 | 0.3537 | 0.5026 | 17.28 | 13.66 |
+| slow_1p08V_125C | C | 35 | 0.3358 | 0.4107 | 15.19 | 11.46 |
 
 Energies are the sum of the rising and falling output edges; delays are the slower edge.
 

@@ -45,8 +45,8 @@ Internal energy of the slowest arc at 0.12 ns and 35 fF, and leakage over every 
 
 | Corner | Rise energy (fJ) | Fall energy (fJ) | Leakage, mean (pW) | Leakage, range (pW) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 10.76 | 0.67 | 154.1 | 103.0 to 217.4 |
-| slow_1p08V_125C | 8.58 | 0.77 | 602.1 | 107.6 to 1263.3 |
+| typ_1p20V_25C | 11.26 | 0.67 | 154.1 | 103.0 to 217.4 |
+| slow_1p08V_125C | 8.98 | 0.77 | 602.1 | 107.6 to 1263.3 |
 
 ## Against the kit composite
 
@@ -54,12 +54,12 @@ The kit composite's figures are read from the kit's typical and slow Liberty fil
 
 | Corner | Input | Load (fF) | Delay, this cell (ns) | Delay, kit (ns) | Energy, this cell (fJ) | Energy, kit (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | 35 | 0.3146 | 0.4037 | 10.26 | 25.28 |
-| typ_1p20V_25C | B | 35 | 0.3109 | 0.4026 | 10.04 | 23.59 |
-| typ_1p20V_25C | C | 35 | 0.3022 | 0.3300 | 7.22 | 8.95 |
-| slow_1p08V_125C | A | 35 | 0.4617 | 0.6128 | 8.60 | 20.00 |
-| slow_1p08V_125C | B | 35 | 0.4623 | 0.6061 | 8.35 | 18.57 |
-| slow_1p08V_125C | C | 35 | 0.4418 | 0.4745 | 6.06 | 7.25 |
+| typ_1p20V_25C | A | 35 | 0.3146 | 0.4037 | 10.77 | 25.28 |
+| typ_1p20V_25C | B | 35 | 0.3109 | 0.4026 | 10.54 | 23.59 |
+| typ_1p20V_25C | C | 35 | 0.3022 | 0.3300 | 7.71 | 8.95 |
+| slow_1p08V_125C | A | 35 | 0.4617 | 0.6128 | 9.00 | 20.00 |
+| slow_1p08V_125C | B | 35 | 0.4623 | 0.6061 | 8.75 | 18.57 |
+| slow_1p08V_125C | C | 35 | 0.4418 | 0.4745 | 6.46 | 7.25 |
 
 Energies are the sum of the rising and falling output edges; delays are the slower edge.
 

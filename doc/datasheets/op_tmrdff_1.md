@@ -3,7 +3,7 @@
 
 op_tmrdff_1 holds three D flip-flops, state0, state1 and state2, that each take D on the rising edge of CLK, and drives Q with their majority. It is 79 sites wide (143.338 um2), against 100 sites for its kit composite of three sg13g2_dfrbp_1 and the voter of op_maj3_1's datasheet (sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1).
 
-The kit has no flip-flop without reset, so the composite uses sg13g2_dfrbp_1, which carries RESET_B and Q_N that op_tmrdff_1 lacks. The composite's figures are those of the kit's groups without a condition.
+The kit has no flip-flop without reset, so the composite uses sg13g2_dfrbp_1, which carries RESET_B and Q_N that op_tmrdff_1 lacks. The composite's timing and its Q energies are those of the kit's groups without a condition. Its CLK and D energies are those of the groups whose condition holds with RESET_B high and Q_N the inverse of Q.
 
 ## Function
 
@@ -74,12 +74,18 @@ Note that sg13g2_dfrbp_1's min_pulse_width at a slow CLK is the full swing of it
 
 ## Energy per cycle
 
-A cycle is one rising and one falling CLK edge at 0.12 ns. With Q held, it is the CLK pin's energy with no output moving. With Q toggling, it adds one D edge and one Q edge at 35 fF, each the mean of its rising and falling edge. The kit composite counts three sg13g2_dfrbp_1 (each Q loaded by the voter pins it drives, with that net charged on its rising edge) and the slowest voter path, as op_maj3_1's datasheet does. Energies are internal, without the load's C vdd squared.
+A cycle is one rising and one falling CLK edge at 0.12 ns. Every CLK and D energy is that of the pin's group whose condition holds in the state before the edge.
+
+In the Q held columns, D equals Q, so neither CLK edge moves Q. Each CLK edge takes the larger of its energies with D and Q at 0 and with D and Q at 1.
+
+In the Q toggling columns, D changes once while CLK is high, so the D edge writes no master and takes the energy of D's group with CLK high. The master write falls on the CLK fall that follows, and the next CLK rise moves Q. The cycle adds the D edge, the CLK fall and the CLK rise in the state where D differs from Q, and the CLK to Q energy at 35 fF. Each of the four is the mean of the cycle in which D rises and the one in which it falls.
+
+The kit composite counts three sg13g2_dfrbp_1 in the same way, and its D energy is that of the group with condition "CLK". Each Q is loaded by the voter pins it drives, with that net charged on its rising edge, and the slowest voter path is added as op_maj3_1's datasheet does. Note that sg13g2_dfrbp_1 gives 0 for the CLK rise where D differs from Q, because its CLK to Q energy holds the whole rise. Energies are internal, without the load's C vdd squared.
 
 | Corner | Q held, this cell (fJ) | Q held, kit (fJ) | Q toggling, this cell (fJ) | Q toggling, kit (fJ) | Leakage, mean (pW) | Leakage, range (pW) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 92.77 | 93.17 | 184.88 | 217.11 | 1051.4 | 995.3 to 1158.8 |
-| slow_1p08V_125C | 75.34 | 74.30 | 149.71 | 172.90 | 4981.5 | 3922.6 to 6081.9 |
+| typ_1p20V_25C | 92.77 | 93.42 | 177.10 | 212.93 | 1051.4 | 995.3 to 1158.8 |
+| slow_1p08V_125C | 75.34 | 77.24 | 143.40 | 159.19 | 4981.5 | 3922.6 to 6081.9 |
 
 ## Clock to output against load
 
