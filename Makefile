@@ -25,7 +25,7 @@ venv: $(VENV)
 # netlist comes first, so that the longest draw starts first.
 CELLS ?= $(basename $(notdir $(shell ls -S cells/*.cdl)))
 LAYOUT_INPUTS = tech/sg13g2_rules.toml tech/row.toml tech/block_grid.toml $(wildcard optra/layout/*.py) \
-	optra/netlist.py optra/tech.py optra/geometry.py optra/__main__.py
+	optra/netlist.py optra/tech.py optra/geometry.py
 DRAWN = $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/layout/$(cell).diffusion.txt \
 	build/layout/$(cell).pickle build/layout/$(cell).digest)
 
@@ -44,17 +44,31 @@ layout: $(VENV)
 	     || { $(PYTHON) -m optra layout --digests; exit 1; }; } \
 	&& echo "stage layout: $$(( $$(date +%s) - start )) s"
 
-# Extract, simulate both corners and write build/lib and build/verilog. A register's constraints are bisected
-# at the transitions of its committed scan (scans/NAME.toml), which must carry the digest of the layout drawn
-# now; after a layout change run `python -m optra scan NAME` and commit the file.
+# Extract, simulate both corners and write build/extracted, build/lib and build/verilog. A register's
+# constraints are bisected at the transitions of its committed scan (scans/NAME.toml), which must carry the
+# digest of the layout drawn now; after a layout change run `python -m optra scan NAME` and commit the file.
 CHAR_CELLS = op_maj3_1 op_mino3_1 op_tmrdff_1
+CORNERS = typ_1p20V_25C slow_1p08V_125C
+CHAR_INPUTS = $(foreach cell,$(CHAR_CELLS),build/gds/$(cell).gds) $(wildcard scans/*.toml cells/*.cdl optra/char/*.py) \
+	signoff/optra.limits.toml optra/netlist.py optra/tech.py
+CHARACTERISED = $(foreach corner,$(CORNERS),build/lib/optra_$(corner).lib) \
+	$(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice build/verilog/$(cell).v)
 
-char: layout
+$(CHARACTERISED) &: $(CHAR_INPUTS) | $(VENV)
 	@start=$$(date +%s) && $(PYTHON) -m optra char $(CHAR_CELLS) && echo "stage characterisation: $$(( $$(date +%s) - start )) s"
 
+# Draw with every core first; the sub-make then only compares the times of the drawings
+char: layout
+	@$(MAKE) -s --no-print-directory $(CHARACTERISED)
+
 # Datasheets from the committed Liberty files
-datasheets: $(VENV)
+DATASHEET_INPUTS = $(wildcard lib/*.lib lef/*.lef scans/*.toml optra/char/*.py) optra/netlist.py optra/tech.py
+DATASHEETS = $(foreach cell,$(CHAR_CELLS),build/datasheets/$(cell).md build/datasheets/$(cell).svg)
+
+$(DATASHEETS) &: $(DATASHEET_INPUTS) | $(VENV)
 	@start=$$(date +%s) && $(PYTHON) -m optra views --out build/datasheets && echo "stage datasheets: $$(( $$(date +%s) - start )) s"
+
+datasheets: $(DATASHEETS)
 
 # Simulator setting study, register starts, run counts, a characterisation on two cores and the projection
 budget: layout
@@ -79,11 +93,13 @@ BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG
 	WORK_HOME=$(abspath $(BLOCK_DIR))/work OPTRA_ROOT=$(CURDIR) OPTRA_LEFS="$(OPTRA_LEFS)" \
 	OPTRA_GDS="$(OPTRA_GDS)" OPTRA_TYP_LIB=$(OPTRA_TYP_LIB) OPTRA_TRACKS=$(abspath $(BLOCK_DIR))/make_tracks.tcl \
 	NUM_CORES=$(shell nproc)
+BLOCK_INPUTS = $(filter-out %/__pycache__,$(wildcard block/*)) $(wildcard lef/*.lef lib/*.lib) tech/block_grid.toml \
+	$(patsubst $(CURDIR)/%,%,$(OPTRA_LEFS) $(OPTRA_GDS) $(OPTRA_TYP_LIB) $(OPTRA_SLOW_LIB))
+ROUTED = $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(foreach corner,$(CORNERS),$(BLOCK_DIR)/sta_$(corner).txt)
 
-block:
+# Route again only when an input is newer, and then from an empty work folder
+$(ROUTED) &: $(BLOCK_INPUTS) | $(VENV)
 	@rm -f $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/6_final.spef
-	@for file in $(OPTRA_LEFS) $(OPTRA_GDS) $(OPTRA_TYP_LIB) $(OPTRA_SLOW_LIB); do \
-	  [ -f $$file ] || { echo "error: $$file not found; the block needs every OPTRA cell's LEF, GDS and Liberty" >&2; exit 1; }; done
 	@mkdir -p $(BLOCK_DIR) && rm -rf $(BLOCK_DIR)/work
 	@start=$$(date +%s) \
 	&& $(PYTHON) block/make_tracks.py > $(BLOCK_DIR)/make_tracks.tcl \
@@ -93,11 +109,19 @@ block:
 	&& cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/ \
 	|| { tail -n 30 $(BLOCK_DIR)/*.log >&2; exit 1; }; \
 	echo "stage block: $$(( $$(date +%s) - start )) s"
-	@for corner in typ_1p20V_25C slow_1p08V_125C; do \
+	@for corner in $(CORNERS); do \
 	  CORNER_LIBS="$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$$corner.lib $(CURDIR)/lib/optra_$$corner.lib" \
 	  RESULTS=$(BLOCK_RESULTS) sta -no_init -exit block/sta_corners.tcl > $(BLOCK_DIR)/sta_$$corner.txt 2>&1 \
 	  || { tail -n 20 $(BLOCK_DIR)/sta_$$corner.txt >&2; exit 1; }; \
 	  echo "  $$corner: $$(grep -E '^worst slack' $(BLOCK_DIR)/sta_$$corner.txt | tr '\n' ' ')"; done
+
+# Check the committed views before anything is drawn. A missing one also removes the routed block, so that no
+# stale block is signed off. The sub-make draws the block's cells when they are out of date.
+block:
+	@for file in $(OPTRA_LEFS) $(OPTRA_TYP_LIB) $(OPTRA_SLOW_LIB); do \
+	  [ -f $$file ] || { echo "error: $$file not found; the block needs every OPTRA cell's LEF and Liberty" >&2; \
+	  rm -f $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/6_final.spef; exit 1; }; done
+	@$(MAKE) -s --no-print-directory $(ROUTED)
 
 # Picture of the routed block for doc/block.md
 picture: $(VENV)
@@ -113,8 +137,9 @@ unit: layout
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool not found" >&2; exit 1; }; done
 
-# Unit tests, then the sign-off run; each prints its time
-test: tools layout
+# Unit tests, then the sign-off run; each prints its time. The unit tests read build/extracted, and the sign-off
+# run reads build/lib, build/datasheets and the routed block, so each of those is made first when out of date.
+test: tools layout block char datasheets
 	@start=$$(date +%s) && $(PYTEST) && echo "stage unit tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run signoff/optra.toml -v && echo "stage signoff run: $$(( $$(date +%s) - start )) s"
 

@@ -1,7 +1,10 @@
 """Rectangles and the generator's own spacing check"""
 
+from bisect import bisect_left, bisect_right
 from collections import defaultdict
 from dataclasses import dataclass
+from itertools import accumulate
+from operator import attrgetter
 
 
 @dataclass(frozen=True)
@@ -15,8 +18,16 @@ class Rect:
     owner: int = None
 
     def moved(self, dx, owner=None):
-        return Rect(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net,
-                    self.owner if owner is None else owner)
+        # Copy the fields past the slow __init__ of a frozen dataclass: every round of spacing repair moves
+        # every shape
+        rect = object.__new__(Rect)
+        fields = rect.__dict__
+        fields.update(self.__dict__)
+        fields["x0"] = self.x0 + dx
+        fields["x1"] = self.x1 + dx
+        if owner is not None:
+            fields["owner"] = owner
+        return rect
 
     @property
     def width(self):
@@ -73,28 +84,73 @@ def check_spacing(rects, same_layer, cross_layer):
     by_layer = defaultdict(list)
     for rect in rects:
         by_layer[rect.layer].append(rect)
+    ordered = {}
+
+    def order(layer):
+        if layer not in ordered:
+            ordered[layer] = XOrdered(by_layer[layer])
+        return ordered[layer]
+
     faults = []
     for layer, (space, rule) in same_layer.items():
-        faults += _sweep(by_layer[layer], by_layer[layer], space, rule, same=True)
+        faults += _sweep(by_layer[layer], order(layer), space, rule, same=True)
     for (first, second), (space, rule) in cross_layer.items():
-        faults += _sweep(by_layer[first], by_layer[second], space, rule, same=False)
+        faults += _sweep(by_layer[first], order(second), space, rule, same=False)
     return faults
+
+
+class XOrdered:
+    """Rectangles in x order, their boxes, and the running maximum of their right edges."""
+
+    def __init__(self, rects):
+        self.rects = sorted(rects, key=attrgetter("x0"))
+        self.boxes = [(r.x0, r.y0, r.x1, r.y1) for r in self.rects]
+        self.starts = [box[0] for box in self.boxes]
+        self.reach = list(accumulate((box[2] for box in self.boxes), max))
+
+    def near(self, x0, x1, margin):
+        """The rectangles that may reach within margin of the x range, in x order."""
+        first = bisect_left(self.reach, x0 - margin)
+        last = bisect_right(self.starts, x1 + margin)
+        return self.rects[first:last]
 
 
 def _sweep(left, right, space, rule, same):
     faults = []
-    right_sorted = sorted(right, key=lambda r: r.x0)
-    for index_a, a in enumerate(sorted(left, key=lambda r: r.x0) if same else left):
-        pool = right_sorted[index_a + 1:] if same else right_sorted
-        for b in pool:
-            if b.x0 > a.x1 + space:
-                break
-            if b.x1 < a.x0 - space:
+    rects, boxes, starts = right.rects, right.boxes, right.starts
+    if same:
+        # One list on both sides, so each shape meets only the shapes after it in x order
+        pairs = ((a, range(k + 1, bisect_right(starts, a.x1 + space))) for k, a in enumerate(rects))
+    else:
+        # Skip the leading shapes that all end too far left of a shape
+        pairs = ((a, range(bisect_left(right.reach, a.x0 - space), bisect_right(starts, a.x1 + space)))
+                 for a in left)
+    for a, pool in pairs:
+        ax0, ay0, ax1, ay1 = a.x0, a.y0, a.x1, a.y1
+        net = a.net if same else None
+        for k in pool:
+            bx0, by0, bx1, by1 = boxes[k]
+            # Either gap alone at the space keeps the pair apart
+            dx = ax0 - bx1 if ax0 - bx1 > bx0 - ax1 else bx0 - ax1
+            if dx >= space:
                 continue
-            distance = gap(a, b)
-            if distance >= space:
+            dy = ay0 - by1 if ay0 - by1 > by0 - ay1 else by0 - ay1
+            if dy >= space:
                 continue
-            if same and a.net is not None and a.net == b.net and overlap_length(a, b) > 0:
-                continue
+            if dx > 0 and dy > 0:
+                distance = (dx * dx + dy * dy) ** 0.5
+                if distance >= space:
+                    continue
+            else:
+                distance = dx if dx > dy else dy
+                if distance < 0:
+                    distance = 0
+            b = rects[k]
+            # Shapes of one net that share an edge or an area are one shape (overlap_length above zero)
+            if net is not None and net == b.net and dx <= 0 and dy <= 0:
+                ox = (ax1 if ax1 < bx1 else bx1) - (ax0 if ax0 > bx0 else bx0)
+                oy = (ay1 if ay1 < by1 else by1) - (ay0 if ay0 > by0 else by0)
+                if ox >= 0 and oy >= 0 and (ox > 0 or oy > 0):
+                    continue
             faults.append(Violation(rule, a, b, distance, space))
     return faults

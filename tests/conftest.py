@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 PREFIX = "misses:case:"
 # The longest tests, longest first; they run first, so that no worker starts one of them near the end
-LONGEST = ("test_density_at_capacity_routes", "test_register_that_does_not_fit_stops", "test_entry_changes_a_cell")
+LONGEST = ("test_pulse_width_against_a_sweep_of_widths", "test_constraint_against_a_sweep_of_d_offsets",
+           "test_ic_start_passes_a_step_that_the_clocked_history_fails", "test_toggling_cycles_against_the_liberty_events",
+           "test_clock_energy_against_clock_cycles", "test_alter_gives_the_reset_results", "test_entry_changes_a_cell")
 
 
 def listed_misses():

@@ -133,7 +133,7 @@ def test_reservation_keeps_metal2_off_adjacent_tracks(tech):
 
 
 def test_cell_without_access_leaves_no_gds(tmp_path, capsys):
-    from optra.__main__ import layout
+    from optra.layout.build import layout
     tech = Tech(grid_path=CASES / "grid_nine_pin_tracks.toml")
     stale = tmp_path / "gds" / "nand2.gds"
     stale.parent.mkdir()

@@ -472,3 +472,59 @@ def test_arranged_orders_are_whole_and_best_first(tech):
         assert placed(order) == sorted(f.name for f in fingers)
         diffusion.columns_from_order(order, netlist.ports)
     assert None not in values and values == sorted(values)
+
+
+def test_descend_with_known_values_takes_the_same_path():
+    variants = toy_variants(5)
+    target, directions = [3, 0, 4, 2, 1], {0: True, 1: False, 2: True, 3: False, 4: True}
+    fresh, again = [], []
+    known = {}
+    first = arrange.descend([0, 1, 2, 3, 4], {k: 0 for k in range(5)}, variants,
+                            toy_measure(target, directions, fresh), 40, known)
+    second = arrange.descend([0, 1, 2, 3, 4], {k: 0 for k in range(5)}, variants,
+                             toy_measure(target, directions, again), 40, known)
+    plain = arrange.descend([0, 1, 2, 3, 4], {k: 0 for k in range(5)}, variants, toy_measure(target, directions), 40)
+    print(f"\ncheck: a descent of 40 evaluations measures {len(fresh)} arrangements, the same descent again "
+          f"{len(again)}, and both end where one without known values does: {plain}")
+    assert first == second == plain
+    assert 1 <= len(fresh) <= 40 and not again
+
+
+REGISTERS = (ROOT / "cells" / "op_tmrdff_1.cdl", ROOT / "tests" / "cases" / "tmrdff_two_clock_pairs.cdl")
+
+
+@pytest.fixture(scope="module", params=REGISTERS, ids=lambda path: path.stem)
+def register(request, tech):
+    """Netlist, fingers, groups and group variants of a register."""
+    netlist = read_cell(request.param)
+    fingers = diffusion.fold(netlist.devices, tech.max_finger)
+    groups = diffusion.clusters(fingers, netlist.inputs)
+    return netlist, fingers, groups, arrange.group_variants(groups)
+
+
+def test_parts_give_the_columns_of_the_gate_order(register):
+    netlist, fingers, groups, variants = register
+    parts = arrange.Parts(variants, netlist.ports, {f.gate for f in fingers})
+    starts = [list(range(len(groups)))] + diffusion.group_sequences(groups, arrange.SEEDS)
+    arrangements = []
+    for sequence in starts:
+        picks = {index: 0 for index in range(len(groups))}
+        arrangements += [(sequence, picks)] + list(arrange.moves(sequence, picks, variants))
+    print(f"\ncheck: {netlist.name}: the columns put together from each group's variants equal those of the gate "
+          f"order, for {len(arrangements)} arrangements around the descents' starts")
+    for sequence, picks in arrangements:
+        steps = arrange.assemble(sequence, variants, picks)
+        assert parts.columns(sequence, picks) == diffusion.plain_columns(steps, netlist.ports)
+
+
+def test_groups_of_one_shape_share_their_orders(register):
+    netlist, _, groups, variants = register
+    shapes = [arrange._shape(group)[0] for group in groups]
+    repeats = sorted({shapes.index(shape): index for index, shape in enumerate(shapes)
+                      if shapes.index(shape) != index}.values())
+    print(f"\ncheck: {netlist.name}: {len(set(shapes))} shapes among {len(groups)} groups; the last group of each "
+          f"repeated shape ({repeats}) keeps the orders its own search keeps")
+    assert repeats
+    for index in repeats:
+        own = arrange._best_orders(groups[index], arrange.VARIANTS)
+        assert [arrange._key(order) for order in variants[index][::2]] == [arrange._key(order) for order in own]

@@ -1,5 +1,6 @@
 # Budget arithmetic, setting choice and register bench
 
+import csv
 from pathlib import Path
 
 import pytest
@@ -87,7 +88,7 @@ def test_options_are_a_netlist_card_that_reset_keeps():
     print("check: the options stand before .control as .options, because reset drops a control line's options")
     card = [k for k, line in enumerate(lines) if line.startswith(".options")]
     assert len(card) == 1 and card[0] < lines.index(".control")
-    assert lines[card[0]] == char.option_line(char.OPTIONS)
+    assert lines[card[0]] == char.option_line(char.OPTIONS, gmin_first=char.GMIN_FIRST)
     assert not [line for line in lines if line.startswith("option ")]
 
 
@@ -400,3 +401,322 @@ def test_start_rows_take_the_worst_point_in_either_order():
     print("check: a corner without a clocked start fails")
     with pytest.raises(budget.BudgetError, match="no clocked start"):
         budget.start_rows([settled])
+
+
+# Projection of the whole CI from made-up files
+
+TIMING = CASES / "budget_timing.csv"
+REPORT = CASES / "budget_report.json"
+CI_LOG = CASES / "budget_ci.log"
+PENDING = CASES / "budget_pending.txt"
+
+# Core seconds a transistor of one job in the made-up timing file: a voter table at 0.01 s per transistor and
+# ns over its mean 150 ns, the pins at 1 ns a transient, and the register's kinds at 0.005 s over their means
+TABLE, PINS, FILTER_TABLE, FILTER_PINS = 0.01 * 150, 0.01 * 24, 0.01 * (150 + 98), 0.01 * 2
+REFERENCES, EDGES, CONFIRMATION, WIDTH, LEAKAGE = 0.005 * 10, 0.005 * 100, 0.005 * 8, 0.005 * 16, 0.01
+MEASURED_CORE = 12 + 2.88 + 20 + 2.4 + 5 + 40 + 60 + 4 + 4 + 8 + 1
+PROJECTED_CELLS = {
+    "op_maj3_2": 14 * (6 * TABLE + PINS),
+    "op_maj3_4": 18 * (6 * TABLE + PINS),
+    "op_tfilt_1": 14 * (FILTER_TABLE + FILTER_PINS),
+    "op_tmrdfr_1": 100 * (REFERENCES + 3 * EDGES + 6 * CONFIRMATION + 3 * WIDTH + LEAKAGE),
+    "op_tmrdfe_1": 150 * (REFERENCES + 2 * EDGES + 8 * CONFIRMATION + 2 * WIDTH + LEAKAGE),
+    "op_tmrsdff_1": 118 * (REFERENCES + 2 * EDGES + 12 * CONFIRMATION + 2 * WIDTH + LEAKAGE),
+    "op_tfiltdff_1": 124 * (REFERENCES + 2 * EDGES + 4 * CONFIRMATION + 2 * WIDTH + LEAKAGE),
+}
+TOTAL_CORE = MEASURED_CORE + sum(PROJECTED_CELLS.values())
+
+
+def made_up_projection(stages=None, total=None):
+    found, found_total = budget.read_stages(CI_LOG)
+    stages = dict(found, **(stages or {}))
+    if total is None:
+        total = sum(stages.values()) + found_total - sum(found.values())
+    return budget.ci_projection(budget.read_timing(TIMING), stages, total, budget.read_report(REPORT), 4)
+
+
+def stage_of(result, name):
+    return next(row for row in result["stages"] if row[0] == name)
+
+
+def test_job_kinds_from_their_names():
+    names = {"references": "references", "clk_q_rise": "edges", "clk_q_fall": "edges",
+             "setup_rise_d0.25_clk0.01": "confirmation", "hold_fall_d0.01_clk0.25": "confirmation",
+             "width_low_clk0.25": "width", "leakage": "leakage", "pins": "pins", "C_Y_A1_B0": "table"}
+    print("check: references, clk_q_*, setup_* and hold_*, width_*, leakage and pins name their kinds, others are "
+          "voter tables")
+    assert {name: budget.job_kind(name) for name in names} == names
+
+
+def test_plan_confirmations_add_up_to_its_constraints():
+    plan = {row[0]: row[5] for row in budget.PLAN if row[2] == "register"}
+    print("check: each register's confirmations and pulse widths add up to the plan's constraints, 45 a corner")
+    assert {name: sum(groups.values()) for name, groups in budget.CONFIRMATIONS.items()} == plan
+    assert sum(plan.values()) == 45
+    print("check: a register whose confirmations differ from the plan stops the projection")
+    row = ("op_tmrdff_1", 82, "register", 1, 0, 7)
+    with pytest.raises(budget.BudgetError, match="do not add up"):
+        budget.planned_cell(row, budget.kind_sums(budget.read_timing(TIMING)), "typ")
+
+
+def test_register_runs_are_counted_from_the_timing_file(tmp_path):
+    runs = budget.register_runs(budget.read_timing(TIMING))
+    print("check: 10 reference runs, 2 confirmations in 4 runs, 1 pulse width in 4 runs, and clk_q_fall's 85th "
+          "transient is an energy re-run")
+    assert runs == {"op_tmrdff_1": {"references": 10, "confirmations": 2, "confirmation_runs": 4, "widths": 1,
+                                    "width_runs": 4, "reruns": 1}}
+    print("check: a reruns column is taken as it stands")
+    path = tmp_path / "timing.csv"
+    path.write_text(HEADER.strip() + ",reruns\ntyp,op_r,clk_q_rise,10,90,1.0,1.0,2\n")
+    assert budget.register_runs(budget.read_timing(path))["op_r"]["reruns"] == 2
+    print("check: an edges job with fewer transients than its table and energy runs stops the projection")
+    path.write_text(HEADER + "typ,op_r,clk_q_rise,10,83,1.0,1.0\n")
+    with pytest.raises(budget.BudgetError, match="fewer than its 84"):
+        budget.register_runs(budget.read_timing(path))
+
+
+def test_characterisation_worked_by_hand():
+    result = made_up_projection()
+    cells = {name: (source, seconds) for name, source, _, _, seconds in result["cells"]}
+    print("check: the three cells of the timing file enter with their measured core seconds")
+    assert cells["op_maj3_1"] == ("measured", pytest.approx(14.88))
+    assert cells["op_tmrdff_1"] == ("measured", pytest.approx(122.0))
+    for name, seconds in PROJECTED_CELLS.items():
+        print(f"check: {name} projects to {seconds:.2f} core s")
+        assert cells[name] == ("projected", pytest.approx(seconds))
+    stage = 100 * TOTAL_CORE / MEASURED_CORE
+    print(f"check: {TOTAL_CORE:.2f} core s scaled by 200 / {MEASURED_CORE:.2f} give {stage:.1f} s on two cores")
+    assert result["scale"] == pytest.approx(200 / MEASURED_CORE)
+    assert stage_of(result, "characterisation")[2] == pytest.approx(stage)
+
+
+def test_each_stage_worked_by_hand():
+    result = made_up_projection()
+    signoff = 50 * 187.5 / 79.8
+    expected = {"python environment": 10, "layout": 3 * 40, "routed block": 60, "datasheets": 2,
+                "unit tests": 90 * 10 / 3, "signoff run": signoff, "other steps": 3}
+    print("check: the python environment, routed block and datasheets stay as measured, and 3 s of the total lie "
+          "outside the stages")
+    print("check: five registers take three drawings one after another on two cores, 120 s")
+    print("check: the unit tests grow by ten cells over the three with their own tests, 300 s")
+    print(f"check: signoff run grows by 187.5 check seconds over 79.8, {signoff:.1f} s")
+    for name, seconds in expected.items():
+        assert stage_of(result, name)[1:3] == (pytest.approx(budget.read_stages(CI_LOG)[0].get(name, 3)),
+                                                pytest.approx(seconds))
+    total = sum(expected.values()) + 100 * TOTAL_CORE / MEASURED_CORE
+    print(f"check: the whole CI projects to {total:.1f} s, measured 355 s")
+    assert stage_of(result, "total")[1:3] == (355, pytest.approx(total))
+
+
+def test_signoff_checks_worked_by_hand():
+    rows = {name: (measured, projected) for name, measured, projected, _ in
+            budget.signoff_projection(budget.read_report(REPORT), budget.library_cells(), 4)}
+    print("check: drc names two cells and grows five times, lvs names three and grows by ten over three")
+    assert rows["drc"] == (10.0, pytest.approx(50.0))
+    assert rows["lvs"] == (3.0, pytest.approx(10.0))
+    print("check: liberty counts the cells of its items and not its corner items")
+    assert rows["liberty"] == (3.0, pytest.approx(10.0))
+    print("check: routed and abutment stay as measured, and three faults grow to four")
+    assert rows["routed"] == (20.0, 20.0) and rows["abutment"] == (10.0, 10.0)
+    assert rows["faults"] == (12.0, pytest.approx(16.0))
+    assert sum(p for _, p in rows.values()) == pytest.approx(187.5)
+    assert sum(m for m, _ in rows.values()) == pytest.approx(79.8)
+
+
+def test_pending_faults_count():
+    print("check: the made-up pending list names one fault to come")
+    assert budget.pending_faults(PENDING) == 1
+
+
+def test_stage_lines_of_ci_and_make(tmp_path):
+    stages, total = budget.read_stages(CI_LOG)
+    print("check: .ci/run's column line wins over make's repeated layout lines, and make's line stands alone for "
+          "the unit tests")
+    assert stages == {"python environment": 10, "layout": 40, "routed block": 60, "characterisation": 100,
+                      "datasheets": 2, "unit tests": 90, "signoff run": 50}
+    assert total == 355
+    print("check: a first make line counts when .ci/run wrote none, and seconds may carry decimals")
+    path = tmp_path / "ci.log"
+    path.write_text(CI_LOG.read_text().replace("stage layout                         40 s\n", "")
+                    .replace("stage layout: 40 s", "stage layout: 41.5 s"))
+    assert budget.read_stages(path)[0]["layout"] == 41.5
+
+
+@pytest.mark.parametrize("change, message", [
+    (("stage characterisation              100 s", "stage characterisation              100"), "cannot read the stage"),
+    (("stage datasheets                      2 s", "stage datasheets                      two s"),
+     "cannot read the stage"),
+    (("total 355 s", "total 355"), "cannot read the total"),
+    (("total 355 s", ""), "no total line"),
+    (("stage datasheets                      2 s", ""), "no line for the stage datasheets"),
+    (("total 355 s", "total 300 s"), "more than the total"),
+])
+def test_stage_log_garbled(tmp_path, change, message):
+    path = tmp_path / "ci.log"
+    path.write_text(CI_LOG.read_text().replace(*change))
+    print(f"check: {change[1] or 'a log without ' + change[0]!r} stops the projection")
+    with pytest.raises(budget.BudgetError, match=message):
+        stages, total = budget.read_stages(path)
+        budget.ci_projection(budget.read_timing(TIMING), stages, total, budget.read_report(REPORT), 4)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"name": "optra"}', 'no "checks"'),
+    ('{"checks": {}}', 'no "checks"'),
+    ("[1, 2]", 'no "checks"'),
+    ('{"checks": {"drc": {"items": []}}}', "drc has no seconds"),
+    ('{"checks": {"drc": {"seconds": 1, "items": [{"status": "pass"}]}}}', "drc has no seconds or an item"),
+    ('{"checks": ', "not JSON"),
+])
+def test_report_garbled(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    print(f"check: the report {text} stops the projection")
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.read_report(path)
+
+
+def test_report_checks_that_cannot_be_scaled():
+    checks = budget.read_report(REPORT)
+    cells = budget.library_cells()
+    print("check: a check of neither kind, a missing check, a per-cell check without a cell and a fault check "
+          "without a fault stop the projection")
+    with pytest.raises(budget.BudgetError, match="check timing: neither"):
+        budget.signoff_projection(dict(checks, timing={"seconds": 1.0, "items": []}), cells, 4)
+    with pytest.raises(budget.BudgetError, match="no check drc"):
+        budget.signoff_projection({k: v for k, v in checks.items() if k != "drc"}, cells, 4)
+    with pytest.raises(budget.BudgetError, match="check pex: no item names a cell"):
+        budget.signoff_projection(dict(checks, pex={"seconds": 1.0, "items": ["typ/opensta"]}), cells, 4)
+    with pytest.raises(budget.BudgetError, match="no fault"):
+        budget.signoff_projection(dict(checks, faults={"seconds": 1.0, "items": []}), cells, 4)
+
+
+@pytest.mark.parametrize("reader", [budget.read_timing, budget.read_stages, budget.read_report,
+                                    budget.pending_faults])
+def test_missing_file(tmp_path, reader):
+    print(f"check: {reader.__name__} of a missing file stops the projection")
+    with pytest.raises(budget.BudgetError, match="file not found"):
+        reader(tmp_path / "missing")
+
+
+def test_timing_file_without_what_the_plan_needs(tmp_path):
+    path = tmp_path / "timing.csv"
+    lines = TIMING.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if "width_" not in line))
+    print("check: a timing file without a width job cannot project the planned registers")
+    with pytest.raises(budget.BudgetError, match="no width job at typ"):
+        made_up_projection_from(path)
+    path.write_text("".join(line for line in lines if "op_tmrdff_1" not in line))
+    print("check: a timing file without a register cannot project the layout or the registers")
+    with pytest.raises(budget.BudgetError, match="no register|no register references job"):
+        made_up_projection_from(path)
+    path.write_text("".join(line for line in lines if "op_mino3_1" not in line))
+    print("check: a voter of the library that is neither measured nor planned stops the projection")
+    with pytest.raises(budget.BudgetError, match="op_mino3_1 is neither"):
+        made_up_projection_from(path)
+
+
+def made_up_projection_from(timing):
+    stages, total = budget.read_stages(CI_LOG)
+    return budget.ci_projection(budget.read_timing(timing), stages, total, budget.read_report(REPORT), 4)
+
+
+def test_whole_ci_just_past_60_minutes():
+    base = stage_of(made_up_projection(), "total")[2]
+    for extra, expected in [(0.5, "over"), (0.0, "within"), (-0.5, "within")]:
+        environment = 60 * 60 + extra - (base - 10)
+        result = made_up_projection({"python environment": environment})
+        print(f"check: a whole CI of {stage_of(result, 'total')[2]:.1f} s is {expected} the 60 minutes")
+        assert stage_of(result, "total")[2] == pytest.approx(3600 + extra)
+        assert f"{expected} the 60 minutes of CI" in budget.verdict_lines(result)[0]
+
+
+def test_characterisation_just_past_25_minutes():
+    for seconds, expected in [(1500.5, "over"), (1499.5, "within")]:
+        result = made_up_projection({"characterisation": seconds * MEASURED_CORE / TOTAL_CORE})
+        print(f"check: characterisation of {seconds} s on two cores is {expected} the target of 25 minutes")
+        assert stage_of(result, "characterisation")[2] == pytest.approx(seconds)
+        assert f"{expected} the target of 25 minutes" in budget.verdict_lines(result)[1]
+    print("check: exactly 60 and 25 minutes are within, a second more is over")
+    assert budget.verdict(3600, 60) == "within" and budget.verdict(3601, 60) == "over"
+    assert budget.verdict(1500, 25) == "within" and budget.verdict(1501, 25) == "over"
+
+
+def test_scale_is_stated():
+    line = budget.verdict_lines(made_up_projection())[2]
+    print(f"check: the output says how the timing file was scaled: {line}")
+    assert f"{MEASURED_CORE:.0f} core seconds are scaled by {200 / MEASURED_CORE:.3f}" in line
+    assert "200 core seconds of the measured characterisation stage (100 s on 2 cores)" in line
+
+
+def test_command_writes_its_files_and_the_doc(tmp_path, capsys):
+    doc = tmp_path / "budget.md"
+    doc.write_text(f"# Budget\n\nBefore.\n\n{budget.DOC_START}\n\nold text\n\n{budget.DOC_END}\n\nAfter.\n")
+    code = budget.projection_main(["--timing", str(TIMING), "--stages", str(CI_LOG), "--report", str(REPORT),
+                                   "--pending", str(PENDING), "--out", str(tmp_path / "out"), "--doc", str(doc)])
+    printed = capsys.readouterr().out
+    print(printed)
+    print("check: the command prints the stage table and both verdicts, and writes three CSV files and the text")
+    assert code == 0
+    assert "4 faults" in printed and "characterisation" in printed and "the 60 minutes of CI" in printed
+    for name in ("ci_projection.csv", "char_projection.csv", "signoff_projection.csv", "ci_projection.md"):
+        assert (tmp_path / "out" / name).is_file()
+    with open(tmp_path / "out" / "ci_projection.csv") as handle:
+        rows = {row["stage"]: row for row in csv.DictReader(handle)}
+    assert float(rows["unit tests"]["projected_s"]) == pytest.approx(300.0)
+    print("check: the doc's marked text is replaced and the rest is kept")
+    text = doc.read_text()
+    assert "old text" not in text and text.startswith("# Budget\n\nBefore.") and text.endswith("After.\n")
+    assert (tmp_path / "out" / "ci_projection.md").read_text() in text
+    print("check: a second run gives the same document")
+    budget.projection_main(["--timing", str(TIMING), "--stages", str(CI_LOG), "--report", str(REPORT),
+                            "--pending", str(PENDING), "--out", str(tmp_path / "out"), "--doc", str(doc)])
+    assert doc.read_text() == text
+
+
+def test_command_stops_on_a_bad_input(tmp_path, capsys):
+    code = budget.projection_main(["--timing", str(TIMING), "--stages", str(tmp_path / "none.log"), "--report",
+                                   str(REPORT), "--pending", str(PENDING), "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(f"check: a missing stage log ends the command with 2 and {error.strip()}")
+    assert code == 2 and "file not found" in error
+    print("check: a document without the markers is not written")
+    doc = tmp_path / "budget.md"
+    doc.write_text("# Budget\n")
+    with pytest.raises(budget.BudgetError, match="no single pair"):
+        budget.replace_doc(doc, "text\n")
+    assert doc.read_text() == "# Budget\n"
+
+
+def test_command_with_the_timing_file_alone(capsys):
+    code = budget.projection_main(["--timing", str(TIMING)])
+    printed = capsys.readouterr().out
+    print(printed)
+    seconds = TOTAL_CORE / 2
+    print(f"check: without a stage log the characterisation is {seconds / 60:.1f} minutes, not scaled")
+    assert code == 0 and f"{seconds / 60:.1f} minutes on two cores" in printed and "not scaled" in printed
+    assert "op_tmrdff_1 ran 10 reference runs" in printed
+    print("check: a stage log without a report is refused")
+    with pytest.raises(SystemExit):
+        budget.projection_main(["--timing", str(TIMING), "--stages", str(CI_LOG)])
+
+
+def test_kind_costs_and_scaled_cells_in_the_text():
+    rows = budget.read_timing(TIMING)
+    result = made_up_projection()
+    text = budget.markdown(result, budget.kind_sums(rows), budget.register_runs(rows))
+    print("check: the voter tables cost 10 ms per transistor and ns, the edges 5 ms, the leakage 10 ms a transistor")
+    assert "| voter table | typ | 2 | 196 | 32.0 | 300.0 | 10.00 |" in text
+    assert "| edges | typ | 2 | 169 | 100.0 | 200.0 | 5.00 |" in text
+    assert "| leakage | typ | 1 | 0 | 1.0 | 0.0 | 10.0 ms per transistor |" in text
+    scaled = PROJECTED_CELLS["op_maj3_2"] * 200 / MEASURED_CORE
+    print(f"check: op_maj3_2's {PROJECTED_CELLS['op_maj3_2']:.0f} core s scale to {scaled:.0f}")
+    assert f"| op_maj3_2 | projected | 14 | 7 | {PROJECTED_CELLS['op_maj3_2']:.0f} | {scaled:.0f} |" in text
+    print("check: the register's runs are counted in the text, one of them in the singular")
+    assert "op_tmrdff_1 ran 10 reference runs, 2 setup and hold confirmations in 4 runs, 1 pulse width in 4 runs " \
+           "and 1 energy re-run at all corners." in text
+    registers = 122 + sum(PROJECTED_CELLS[name] for name in ("op_tmrdfr_1", "op_tmrdfe_1", "op_tmrsdff_1",
+                                                              "op_tfiltdff_1"))
+    print(f"check: the registers take {registers:.1f} of {TOTAL_CORE:.1f} core s, {registers / TOTAL_CORE:.0%}")
+    assert budget.register_share(result) == pytest.approx(registers / TOTAL_CORE)
+    assert f"The registers take {registers / TOTAL_CORE:.0%} of the library's core seconds." in text

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from optra.char import char, datasheet, liberty, logic, measure, verilog
+from optra.char import char, datasheet, liberty, logic, measure, simulator, verilog
 from optra.netlist import read_cell
+from optra.tech import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -86,7 +87,7 @@ def test_garbled_leakage_echo_fails(corner, tmp_path):
 
 
 def test_kit_composite_matches_hand_calculation():
-    lib = char.kit_root() / datasheet.KIT_LIB.format(corner="typ_1p20V_25C")
+    lib = kit_root() / datasheet.KIT_LIB.format(corner="typ_1p20V_25C")
     rise = liberty.kit_table(lib, "sg13g2_a22oi_1", "Y", "B1", "cell_rise")
     fall = liberty.kit_table(lib, "sg13g2_a22oi_1", "Y", "B1", "cell_fall")
     transition = rise.index_1[1] / 1.5
@@ -121,6 +122,7 @@ def mux_root(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "mux2.cdl").write_text((CASES / "mux2.cdl").read_text())
     monkeypatch.setattr(char, "ROOT", tmp_path)
+    monkeypatch.setattr(simulator, "ROOT", tmp_path)
     return tmp_path
 
 
@@ -350,3 +352,43 @@ def test_operating_point_by_gmin_stepping_leaves_no_iteration_error(corner, monk
     assert "Too many iterations without convergence" in str(caught.value)
     log = (char.ROOT / "build" / "char" / corner.name / "op_maj3_1" / job.name / "run.log").read_text()
     assert "Dynamic gmin stepping completed" in log
+
+
+def test_alter_gives_the_reset_results(corner):
+    job = next(job for job in char.jobs_for(["op_maj3_1"], [corner]) if job.name == "B_X_A1_C0")
+    job.runs = [run for run in job.runs if run.name in ("p00r", "p00f", "p36r", "p36f")]
+    found = {}
+    for reparse in (True, False):
+        job.name = f"B_X_A1_C0_test_{'reset' if reparse else 'alter'}"
+        found[reparse] = char.run_job(job, reparse)
+    print("\ncheck: four table points of op_maj3_1 agree to 1e-6 whether each run resets or alters its sources")
+    for run in job.runs:
+        for figure in ("delay", "transition", "energy"):
+            reset, alter = found[True][run.name][figure], found[False][run.name][figure]
+            print(f"  {run.name} {figure}: {reset:.9g} and {alter:.9g}")
+            assert alter == pytest.approx(reset, rel=1e-6, abs=1e-12)
+    deck = char.deck(job, char.extracted("op_maj3_1"), char.subckt_ports(char.extracted("op_maj3_1"), "op_maj3_1"))
+    print("check: the deck that alters its sources never resets")
+    assert "\nreset\n" not in deck and deck.count("alter @vb[pwl]") == 4
+
+
+def imported_modules(name):
+    """Modules of optra.char that a module of optra.char imports."""
+    import ast
+    tree = ast.parse((char.ROOT / "optra" / "char" / f"{name}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found |= {alias.name for alias in node.names} if node.module is None else {node.module}
+    return found
+
+
+def test_shared_modules_sit_below_the_characteriser():
+    layers = {"simulator": {"measure"}, "register_bench": {"logic", "measure", "simulator"},
+              "sequential": {"liberty", "logic", "measure", "register_bench", "simulator"}}
+    for name, allowed in layers.items():
+        found = imported_modules(name)
+        print(f"check: optra.char.{name} imports {', '.join(sorted(found))}, none of them above it")
+        assert found <= allowed and "char" not in found
+    print("check: optra.char.char imports sequential and simulator from above")
+    assert {"sequential", "simulator"} <= imported_modules("char")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from optra.__main__ import layout
+from optra.layout.build import layout
 from optra.layout import place, route
 from optra.layout.cell import synthesise
 from optra.geometry import gap

@@ -1,4 +1,4 @@
-"""Layout targets of the Makefile and the unit test run"""
+"""Layout, stage and test targets of the Makefile and the unit test run"""
 
 import os
 import pickle
@@ -18,7 +18,14 @@ CASES = ROOT / "tests" / "cases"
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.cdl"))
 DRAW = re.compile(r"^\S+ -m optra layout (\S+)$")
 INPUTS = ["tech/sg13g2_rules.toml", "tech/row.toml", "tech/block_grid.toml", "optra/layout/route.py",
-          "optra/netlist.py", "optra/tech.py", "optra/geometry.py", "optra/__main__.py"]
+          "optra/layout/build.py", "optra/netlist.py", "optra/tech.py", "optra/geometry.py"]
+SOURCES = ["Makefile", "pyproject.toml", "optra", "cells", "tech", "block", "lef", "lib", "scans", "signoff"]
+
+# Each step that make test can run, by the command that make -n prints for it
+STEPS = {"draw": re.compile(r" -m optra layout (?!--digests)"), "block": re.compile(r" block/check_synth\.py "),
+         "characterisation": re.compile(r" -m optra char "), "datasheets": re.compile(r" -m optra views "),
+         "unit tests": re.compile(r" -m pytest "), "signoff run": re.compile(r"\bsignoff run signoff/")}
+BUILT = ("draw", "block", "characterisation", "datasheets")
 
 
 def outputs(name):
@@ -32,6 +39,17 @@ def age(path, seconds):
     os.utime(path, (moment, moment))
 
 
+def link_venv(root):
+    """A virtual environment of links to the running one, so that make never installs into the real one."""
+    venv = root / ".venv"
+    (venv / "bin").mkdir(parents=True)
+    (venv / "bin" / "python").symlink_to(sys.executable)
+    if sys.prefix != sys.base_prefix:
+        shutil.copy(Path(sys.prefix) / "pyvenv.cfg", venv / "pyvenv.cfg")
+        (venv / "lib").symlink_to(Path(sys.prefix) / "lib")
+    (venv / ".installed").touch()
+
+
 @pytest.fixture
 def tree(tmp_path):
     """A copy of what the layout targets read, with every cell drawn after its inputs and nothing drawn for real."""
@@ -41,15 +59,7 @@ def tree(tmp_path):
     shutil.copytree(ROOT / "tech", root / "tech")
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(ROOT / name, root / name)
-
-    # A virtual environment of links to the running one, so that make never installs into the real one
-    venv = root / ".venv"
-    (venv / "bin").mkdir(parents=True)
-    (venv / "bin" / "python").symlink_to(sys.executable)
-    if sys.prefix != sys.base_prefix:
-        shutil.copy(Path(sys.prefix) / "pyvenv.cfg", venv / "pyvenv.cfg")
-        (venv / "lib").symlink_to(Path(sys.prefix) / "lib")
-    (venv / ".installed").touch()
+    link_venv(root)
 
     # Inputs an hour old, drawings half an hour, digests.txt a little younger
     for path in [root / "Makefile", root / "pyproject.toml", *(root / "optra").rglob("*.py"),
@@ -79,6 +89,20 @@ def planned(root, *arguments):
     return drawn, "--digests" in steps
 
 
+def planned_test(root):
+    """Steps that make test would run, each with the line of make -n test where it first appears."""
+    result = subprocess.run(["make", "-n", "--no-print-directory", "test"], cwd=root, capture_output=True,
+                            text=True, timeout=120, env=make_environment())
+    assert result.returncode == 0, result.stdout + result.stderr
+    steps = {}
+    for number, line in enumerate(result.stdout.splitlines()):
+        for step, pattern in STEPS.items():
+            if step not in steps and pattern.search(line.strip()):
+                steps[step] = number
+    print(f"  make -n test in {root}: {', '.join(sorted(steps, key=steps.get)) or 'nothing'}")
+    return steps
+
+
 def test_unchanged_tree_redraws_nothing(tree):
     print("\ncheck: with every drawing newer than its inputs, make layout draws nothing and leaves digests.txt")
     assert planned(tree) == ([], False)
@@ -99,6 +123,42 @@ def test_touched_generator_input_redraws_every_cell(tree, relative):
     print(f"\ncheck: a newer {relative} redraws every cell")
     age(tree / relative, 0)
     assert planned(tree) == (CELLS, True)
+
+
+def test_touched_command_line_redraws_nothing(tree):
+    print("\ncheck: a newer optra/__main__.py, the command line, redraws no cell")
+    age(tree / "optra" / "__main__.py", 0)
+    assert planned(tree) == ([], False)
+
+
+def test_fresh_tree_plans_every_stage(tmp_path):
+    root = tmp_path / "fresh"
+    root.mkdir()
+    for name in SOURCES:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, root / name)
+    link_venv(root)
+
+    print("\ncheck: in a tree without build/, make -n test plans the draws, the block, characterisation and the "
+          "datasheets, all before the unit tests and the sign-off run")
+    steps = planned_test(root)
+    missing = [step for step in STEPS if step not in steps]
+    assert not missing, f"make -n test plans no {', '.join(missing)}"
+    assert max(steps[step] for step in BUILT) < steps["unit tests"] < steps["signoff run"], steps
+
+
+def test_built_tree_plans_no_stage():
+    print("\ncheck: in the repository after make layout, block, char and datasheets, make -n test plans no draw, "
+          "no block run, no characterisation and no datasheets")
+    steps = planned_test(ROOT)
+    stale = [step for step in BUILT if step in steps]
+    if stale:
+        pytest.fail(f"make -n test in {ROOT} plans {', '.join(stale)}: build/ is missing or older than its inputs; "
+                    "run make test, or make layout block char datasheets, before the unit tests", pytrace=False)
+    assert "unit tests" in steps and "signoff run" in steps, steps
 
 
 def test_named_cells_redraw_alone(tree):
@@ -138,7 +198,7 @@ def test_failed_cells_leave_nothing(tree):
 
 
 def test_garbled_digest_file_fails(tree):
-    from optra.__main__ import collect_digests
+    from optra.layout.build import collect_digests
     from optra.layout.cell import LayoutError
 
     (tree / "build" / "layout" / "op_maj3_1.digest").write_text("drawn\n")

@@ -14,6 +14,9 @@ from optra.tech import Tech, TechError, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+# Nodes of each trunk assignment in channel_at_capacity: a tenth of route.SEARCH_NODES, which finds no
+# assignment either
+CASE_SEARCH_NODES = 200
 
 
 @pytest.fixture(scope="module")
@@ -61,8 +64,16 @@ def test_density_at_capacity_routes(tech):
     gate_columns = [k for k, c in enumerate(rows.columns) if isinstance(c, diffusion.GateColumn)]
     assert all(rows.gate_tracks(k) == [1, 2, 3, 4, 5] for k in gate_columns)
 
-    print("check: synthesise lays the cell out with a trunk for every crossing net")
-    layout = cell.synthesise(netlist, tech)
+    print(f"check: synthesise lays the cell out with a trunk for every crossing net, searching {CASE_SEARCH_NODES} "
+          "nodes for each trunk assignment")
+    try:
+        layout = cell.synthesise(netlist, tech, search_nodes=CASE_SEARCH_NODES)
+    except cell.LayoutError as error:
+        # The listed miss: no assignment of the fourteen trunks that the capacity check counts
+        message = str(error)
+        print(f"  synthesise raised: {message}")
+        assert f"no trunk assignment fits the channel (channel density {used} of capacity {room};" in message
+        pytest.fail(f"no trunk assignment within {CASE_SEARCH_NODES} search nodes: {message}")
     trunks = {name: (layout.choices[name].layer, layout.choices[name].track) for name in crossing}
     print(f"  {layout.sites} sites, {layout.width / 1000:.2f} um; trunks {trunks}")
     assert layout.width > 0

@@ -1,7 +1,11 @@
 """Characterisation budget"""
 
+import argparse
 import csv
+import json
+import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -9,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import char, register_bench
+from . import char, register_bench, sequential
 from ..netlist import read_cell
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -382,20 +386,30 @@ def timed_run(out):
 
 
 def read_timing(timing_path):
-    """Rows of a timing file, each checked for numbers."""
+    """Rows of a timing file, each checked for numbers; lines that begin with # before the header are skipped.
+
+    A reruns column, when the file has one, gives the energy runs that a job simulated again.
+    """
     if not Path(timing_path).is_file():
         raise BudgetError(f"{timing_path}: file not found")
     rows = []
     with open(timing_path) as handle:
-        for number, row in enumerate(csv.DictReader(handle), 2):
-            if None in row or None in row.values():
-                raise BudgetError(f"{timing_path}:{number}: cannot read {dict(row)}")
-            try:
-                rows.append({"corner": row["corner"], "cell": row["cell"], "job": row["job"],
-                             "transistors": int(row["transistors"]), "transients": int(row["transients"]),
-                             "seconds": float(row["seconds"]), "simulated_ns": float(row["simulated_ns"])})
-            except (KeyError, TypeError, ValueError):
-                raise BudgetError(f"{timing_path}:{number}: cannot read {dict(row)}") from None
+        lines = handle.read().splitlines()
+    skipped = 0
+    while skipped < len(lines) and lines[skipped].startswith("#"):
+        skipped += 1
+    for number, row in enumerate(csv.DictReader(lines[skipped:]), skipped + 2):
+        if None in row or None in row.values():
+            raise BudgetError(f"{timing_path}:{number}: cannot read {dict(row)}")
+        try:
+            found = {"corner": row["corner"], "cell": row["cell"], "job": row["job"],
+                     "transistors": int(row["transistors"]), "transients": int(row["transients"]),
+                     "seconds": float(row["seconds"]), "simulated_ns": float(row["simulated_ns"])}
+            if "reruns" in row:
+                found["reruns"] = int(row["reruns"])
+        except (KeyError, TypeError, ValueError):
+            raise BudgetError(f"{timing_path}:{number}: cannot read {dict(row)}") from None
+        rows.append(found)
     if not rows:
         raise BudgetError(f"{timing_path}: no timed run")
     return rows
@@ -483,6 +497,472 @@ def write_projection(rows, voter_minutes, path):
         writer.writerow(["voters measured", "", "", "", f"{voter_minutes:.2f}"])
         for name, devices, transients, steps, minutes in rows:
             writer.writerow([name, devices, transients, steps, f"{minutes:.2f}"])
+
+
+# Projection of the whole CI from measured files
+
+CI_MINUTES = 60
+CI_CORES = 2
+STAGES = ("python environment", "layout", "routed block", "characterisation", "datasheets", "unit tests",
+          "signoff run")
+STAGE_LINE = re.compile(r"stage (?P<name>.*?\S)(?P<made>:)?\s+(?P<seconds>\d+(?:\.\d+)?) s")
+TOTAL_LINE = re.compile(r"total (?P<seconds>\d+(?:\.\d+)?) s")
+CELL_CHECKS = ("drc", "lvs", "pex", "lef", "original", "logic", "liberty", "arcs")
+LIBRARY_CHECKS = ("routed", "abutment", "rebuilt", "lock", "goals", "spec")
+FAULT_CHECK = "faults"
+PENDING_FAULT = "library:fault:"
+JOB_KINDS = {"table": "voter table", "pins": "voter pins", "references": "register references", "edges": "edges",
+             "confirmation": "confirmation", "width": "width", "leakage": "leakage"}
+
+# Confirmations a corner of each register: setup and hold of both D edges, the same of DE, SCD and SCE,
+# recovery and removal, and the pulse widths of CLK and RESET_B
+CONFIRMATIONS = {
+    "op_tmrdff_1": {"D": 4, "width": 2},
+    "op_tmrdfr_1": {"D": 4, "recovery and removal": 2, "width": 3},
+    "op_tmrdfe_1": {"D": 4, "DE": 4, "width": 2},
+    "op_tmrsdff_1": {"D": 4, "SCD": 4, "SCE": 4, "width": 2},
+    "op_tfiltdff_1": {"D": 4, "width": 2},
+}
+DOC_START = "<!-- python -m optra.char.budget --doc writes the text from here -->"
+DOC_END = "<!-- to here -->"
+
+
+def job_kind(name):
+    """Kind of a characterisation job from its name in the timing file."""
+    if name in ("references", "pins", "leakage"):
+        return name
+    if name in ("clk_q_rise", "clk_q_fall"):
+        return "edges"
+    if name.startswith(("setup_", "hold_")):
+        return "confirmation"
+    if name.startswith("width_"):
+        return "width"
+    return "table"
+
+
+def library_cells():
+    return [*VOTERS, *(row[0] for row in PLAN)]
+
+
+def kind_sums(rows):
+    """Jobs, transistors, transients, core seconds, transistor ns and simulated ns of each job kind and corner."""
+    sums = {}
+    for r in rows:
+        found = sums.setdefault((job_kind(r["job"]), r["corner"]), dict.fromkeys(
+            ("jobs", "transistors", "transients", "seconds", "transistor_ns", "simulated_ns"), 0))
+        found["jobs"] += 1
+        found["transistors"] += r["transistors"]
+        found["transients"] += r["transients"]
+        found["seconds"] += r["seconds"]
+        found["transistor_ns"] += r["transistors"] * r["simulated_ns"]
+        found["simulated_ns"] += r["simulated_ns"]
+    return sums
+
+
+def job_seconds(sums, kind, corner, devices, transients=None, extra_ns=0.0):
+    """Core seconds of one job of a kind at a corner for a cell of so many transistors.
+
+    The job costs the kind's measured core seconds per transistor and simulated ns, times the kind's mean
+    simulated ns a job (or a transient, times transients) plus extra_ns. The leakage job simulates no time and
+    costs its measured core seconds per transistor.
+    """
+    found = sums.get((kind, corner))
+    if not found:
+        raise BudgetError(f"the timing file has no {JOB_KINDS[kind]} job at {corner} to project from")
+    if not found["simulated_ns"]:
+        return found["seconds"] / found["transistors"] * devices
+    if transients is None:
+        length = found["simulated_ns"] / found["jobs"]
+    else:
+        length = found["simulated_ns"] / found["transients"] * transients
+    return found["seconds"] / found["transistor_ns"] * devices * (length + extra_ns)
+
+
+def planned_cell(row, sums, corner):
+    """Jobs and core seconds of one cell of the plan at one corner."""
+    name, devices, kind, both, one, constraints = row
+    if kind == "register":
+        groups = CONFIRMATIONS.get(name, {})
+        if sum(groups.values()) != constraints:
+            raise BudgetError(f"{name}: the confirmations {groups} do not add up to the plan's {constraints}")
+        widths = groups.get("width", 0)
+        counts = {"references": 1, "edges": 2 * both + one, "confirmation": constraints - widths, "width": widths,
+                  "leakage": 1}
+        return sum(counts.values()), sum(n * job_seconds(sums, k, corner, devices) for k, n in counts.items())
+
+    # Each filter transient lasts longer than a voter's by the filter delay
+    extra = 2 * POINTS * FILTER_EXTRA_NS if kind == "filter" else 0.0
+    seconds = (both + one) * job_seconds(sums, "table", corner, devices, extra_ns=extra)
+    seconds += job_seconds(sums, "pins", corner, devices, transients=PIN_RUNS[kind])
+    return both + one + 1, seconds
+
+
+def char_projection(rows):
+    """Each cell of the library and every other cell of the timing file: measured or projected, transistors, jobs
+    a corner and core seconds at all corners of the timing file."""
+    sums = kind_sums(rows)
+    corners = list(dict.fromkeys(r["corner"] for r in rows))
+    measured = {}
+    for r in rows:
+        found = measured.setdefault(r["cell"], {"transistors": r["transistors"], "jobs": 0, "seconds": 0.0})
+        found["jobs"] += 1
+        found["seconds"] += r["seconds"]
+    plan = {row[0]: row for row in PLAN}
+    cells = []
+    for name in dict.fromkeys([*library_cells(), *measured]):
+        if name in measured:
+            found = measured[name]
+            cells.append((name, "measured", found["transistors"], found["jobs"] / len(corners), found["seconds"]))
+        elif name in plan:
+            planned = [planned_cell(plan[name], sums, corner) for corner in corners]
+            cells.append((name, "projected", plan[name][1], planned[0][0], sum(s for _, s in planned)))
+        else:
+            raise BudgetError(f"{name} is neither in the timing file nor in the plan")
+    return cells
+
+
+def register_runs(rows):
+    """Reference runs, confirmation and width jobs with their runs, and energy re-runs of each register in the
+    timing file, over all its corners.
+
+    Without a reruns column the re-runs are the transients of an edges job beyond its table points and energy
+    runs, since a Session counts every transient it simulates.
+    """
+    planned = {edge: len(sequential.edges_runs(char.TRANSITIONS, char.LOADS, edge)) for edge in ("rise", "fall")}
+    found = {}
+    for r in rows:
+        kind = job_kind(r["job"])
+        if kind not in ("references", "edges", "confirmation", "width"):
+            continue
+        cell = found.setdefault(r["cell"], dict.fromkeys(
+            ("references", "confirmations", "confirmation_runs", "widths", "width_runs", "reruns"), 0))
+        if kind == "references":
+            cell["references"] += r["transients"]
+        elif kind == "confirmation":
+            cell["confirmations"] += 1
+            cell["confirmation_runs"] += r["transients"]
+        elif kind == "width":
+            cell["widths"] += 1
+            cell["width_runs"] += r["transients"]
+        else:
+            runs = planned[r["job"].rsplit("_", 1)[1]]
+            reruns = r.get("reruns", r["transients"] - runs)
+            if reruns < 0:
+                raise BudgetError(f"{r['corner']} {r['cell']} {r['job']}: {r['transients']} transients, fewer than "
+                                  f"its {runs} table points and energy runs")
+            cell["reruns"] += reruns
+    return found
+
+
+def read_stages(path):
+    """Two-core wall seconds of each CI stage, and of the whole run, from a CI log.
+
+    .ci/run writes a stage's name in a column and make writes it with a colon; .ci/run's line wins, and the
+    first of make's otherwise, because make repeats the layout stage within later stages.
+    """
+    if not Path(path).is_file():
+        raise BudgetError(f"{path}: file not found")
+    written, made, total = {}, {}, None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.rstrip()
+        if line.startswith("stage "):
+            match = STAGE_LINE.fullmatch(line)
+            if not match:
+                raise BudgetError(f"{path}:{number}: cannot read the stage line {line!r}")
+            (made if match["made"] else written).setdefault(match["name"], float(match["seconds"]))
+        elif line.startswith("total "):
+            match = TOTAL_LINE.fullmatch(line)
+            if not match:
+                raise BudgetError(f"{path}:{number}: cannot read the total line {line!r}")
+            total = float(match["seconds"])
+    stages = {}
+    for name in STAGES:
+        if name not in written and name not in made:
+            raise BudgetError(f"{path}: no line for the stage {name}")
+        stages[name] = written.get(name, made.get(name))
+    if total is None:
+        raise BudgetError(f"{path}: no total line, so the run did not finish")
+    return stages, total
+
+
+def read_report(path):
+    """Seconds and item names of each check of a sign-off report."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{path}: file not found")
+    try:
+        data = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("checks"), dict) or not data["checks"]:
+        raise BudgetError(f"{path}: no \"checks\"")
+    checks = {}
+    for name, check in data["checks"].items():
+        try:
+            checks[name] = {"seconds": float(check["seconds"]), "items": [item["name"] for item in check["items"]]}
+        except (KeyError, TypeError, ValueError):
+            raise BudgetError(f"{path}: check {name} has no seconds or an item without a name") from None
+    return checks
+
+
+def pending_faults(path):
+    """Faults of the library that signoff/pending lists as not built yet."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{path}: file not found")
+    return sum(1 for line in Path(path).read_text().splitlines() if line.startswith(PENDING_FAULT))
+
+
+def signoff_projection(checks, cells, faults):
+    """Measured and projected seconds of each check, with its scale.
+
+    A per-cell check scales by the library's cells over the cells its items name, a fault check by the number
+    of faults, and a check of the whole library stays as measured.
+    """
+    missing = [name for name in (*CELL_CHECKS, *LIBRARY_CHECKS, FAULT_CHECK) if name not in checks]
+    if missing:
+        raise BudgetError(f"the report has no check {', '.join(missing)}")
+    rows = []
+    for name, check in checks.items():
+        seconds = check["seconds"]
+        if name in CELL_CHECKS:
+            named = {part for item in check["items"] for part in item.split("/") if part in cells}
+            if not named:
+                raise BudgetError(f"check {name}: no item names a cell of the library, so it cannot be scaled")
+            rows.append((name, seconds, seconds * len(cells) / len(named), f"{len(named)} cells to {len(cells)}"))
+        elif name in LIBRARY_CHECKS:
+            rows.append((name, seconds, seconds, "whole library"))
+        elif name == FAULT_CHECK:
+            if not check["items"]:
+                raise BudgetError(f"check {name}: no fault to scale by")
+            rows.append((name, seconds, seconds * faults / len(check["items"]),
+                         f"{len(check['items'])} faults to {faults}"))
+        else:
+            raise BudgetError(f"check {name}: neither a per-cell nor a whole-library check; add it to CELL_CHECKS "
+                              "or LIBRARY_CHECKS")
+    return rows
+
+
+def verdict(seconds, minutes):
+    return "within" if seconds <= minutes * 60 else "over"
+
+
+def ci_projection(rows, stages, total, checks, faults):
+    """Each CI stage measured and projected on two cores (s) with the basis of its projection, and the
+    characterisation per cell, the sign-off checks and the scale of the timing file behind them."""
+    cells = char_projection(rows)
+    library = library_cells()
+    measured_core = sum(r["seconds"] for r in rows)
+    projected_core = sum(cell[-1] for cell in cells)
+    if not measured_core:
+        raise BudgetError("the timing file has no core seconds to scale")
+    scale = stages["characterisation"] * CI_CORES / measured_core
+
+    # Drawings run in parallel, one a core, and each register is drawn in the measured register's time
+    registers = sum(1 for row in PLAN if row[2] == "register")
+    measured_registers = len({r["cell"] for r in rows if job_kind(r["job"]) == "references"})
+    if not measured_registers:
+        raise BudgetError("the timing file has no register to take the drawing time from")
+    rounds = math.ceil(registers / CI_CORES)
+    drawing = stages["layout"] / math.ceil(measured_registers / CI_CORES)
+
+    # Unit tests grow with the cells that have their own tests
+    tested = len({r["cell"] for r in rows})
+
+    check_rows = signoff_projection(checks, library, faults)
+    checked = sum(row[1] for row in check_rows)
+    if not checked:
+        raise BudgetError("the report's checks took no time to scale from")
+    projected_checks = sum(row[2] for row in check_rows)
+
+    projected = {
+        "python environment": (stages["python environment"], "as measured"),
+        "layout": (rounds * drawing, f"{rounds} register drawings of {drawing:.0f} s one after another, "
+                                     f"{registers} registers on {CI_CORES} cores"),
+        "routed block": (stages["routed block"], "as measured, assumed to grow little"),
+        "characterisation": (scale * projected_core / CI_CORES,
+                             f"{projected_core:.0f} core s at the timing file's costs, scaled by {scale:.3f}, "
+                             f"on {CI_CORES} cores"),
+        "datasheets": (stages["datasheets"], "as measured, assumed to grow little"),
+        "unit tests": (stages["unit tests"] * len(library) / tested,
+                       f"as measured, times {len(library)} cells over the {tested} with their own tests"),
+        "signoff run": (stages["signoff run"] * projected_checks / checked,
+                        f"as measured, times {projected_checks:.0f} check seconds over {checked:.0f}"),
+    }
+    other = total - sum(stages.values())
+    if other < -len(STAGES):
+        raise BudgetError(f"the stages add up to {sum(stages.values()):.0f} s, more than the total of {total:.0f} s")
+    stage_rows = [(name, stages[name], *projected[name]) for name in STAGES]
+    stage_rows.append(("other steps", other, other, "as measured"))
+    stage_rows.append(("total", total, sum(row[2] for row in stage_rows), ""))
+    return {"stages": stage_rows, "cells": cells, "checks": check_rows, "scale": scale,
+            "measured_core": measured_core, "projected_core": projected_core}
+
+
+# Output of the projection
+
+def minutes_text(seconds):
+    return f"{seconds / 60:.1f} minutes"
+
+
+def counted(number, word, words):
+    return f"{number} {word if number == 1 else words}"
+
+
+def register_share(result):
+    """Share of the registers in the core seconds of the library's characterisation."""
+    kinds = {row[0]: row[2] for row in PLAN}
+    registers = sum(c[-1] for c in result["cells"] if kinds.get(c[0]) == "register")
+    return registers / result["projected_core"]
+
+
+def runs_text(cell, found):
+    return (f"{cell} ran {counted(found['references'], 'reference run', 'reference runs')}, "
+            f"{counted(found['confirmations'], 'setup or hold confirmation', 'setup and hold confirmations')} in "
+            f"{counted(found['confirmation_runs'], 'run', 'runs')}, "
+            f"{counted(found['widths'], 'pulse width', 'pulse widths')} in "
+            f"{counted(found['width_runs'], 'run', 'runs')} and "
+            f"{counted(found['reruns'], 'energy re-run', 'energy re-runs')} at all corners.")
+
+
+def verdict_lines(result):
+    """Sentences on the whole CI against 60 minutes and characterisation against 25 minutes, and on the scale."""
+    stage = {row[0]: row for row in result["stages"]}
+    total, characterisation = stage["total"][2], stage["characterisation"][2]
+    measured = stage["characterisation"][1]
+    return [
+        f"The whole CI projects to {minutes_text(total)} on two cores, {verdict(total, CI_MINUTES)} the "
+        f"{CI_MINUTES} minutes of CI.",
+        f"Characterisation projects to {minutes_text(characterisation)} on two cores, "
+        f"{verdict(characterisation, TARGET_MINUTES)} the target of {TARGET_MINUTES} minutes.",
+        f"The timing file's {result['measured_core']:.0f} core seconds are scaled by {result['scale']:.3f} to match "
+        f"the {measured * CI_CORES:.0f} core seconds of the measured characterisation stage ({measured:.0f} s on "
+        f"{CI_CORES} cores), because the timing file was taken on other cores under another load.",
+    ]
+
+
+def markdown(result, sums, runs):
+    """Tables and sentences of the projection as doc/budget.md gives them."""
+    lines = ["| Stage | Measured (s) | Projected (s) | Basis |", "|---|---|---|---|"]
+    lines += [f"| {name} | {measured:.0f} | {projected:.0f} | {basis} |"
+              for name, measured, projected, basis in result["stages"]]
+    lines += ["", " ".join(verdict_lines(result)), ""]
+    lines += ["| Job kind | Corner | Jobs | Transients | Core seconds | Simulated ns | ms per transistor and ns |",
+              "|---|---|---|---|---|---|---|"]
+    for (kind, corner), found in sums.items():
+        cost_text = (f"{found['seconds'] / found['transistor_ns'] * 1e3:.2f}" if found["simulated_ns"] else
+                     f"{found['seconds'] / found['transistors'] * 1e3:.1f} ms per transistor")
+        lines.append(f"| {JOB_KINDS[kind]} | {corner} | {found['jobs']} | {found['transients']} | "
+                     f"{found['seconds']:.1f} | {found['simulated_ns']:.1f} | {cost_text} |")
+    lines.append("")
+    lines += [runs_text(cell, found) for cell, found in runs.items()]
+    lines += ["", "| Cell | Source | Transistors | Jobs a corner | Core seconds, all corners | Scaled to the stage |",
+              "|---|---|---|---|---|---|"]
+    lines += [f"| {name} | {source} | {devices} | {jobs:g} | {seconds:.0f} | {seconds * result['scale']:.0f} |"
+              for name, source, devices, jobs, seconds in result["cells"]]
+    lines += ["", f"The registers take {register_share(result):.0%} of the library's core seconds.", ""]
+    lines += ["| Check | Measured (s) | Projected (s) | Scale |", "|---|---|---|---|"]
+    lines += [f"| {name} | {measured:.1f} | {projected:.1f} | {rule} |"
+              for name, measured, projected, rule in result["checks"]]
+    return "\n".join(lines) + "\n"
+
+
+def write_ci(result, sums, runs, out):
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / "ci_projection.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["stage", "measured_s", "projected_s", "basis"])
+        writer.writerows([name, f"{m:.1f}", f"{p:.1f}", basis] for name, m, p, basis in result["stages"])
+    with open(out / "char_projection.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "source", "transistors", "jobs_a_corner", "core_seconds", "scaled_core_seconds"])
+        writer.writerows([name, source, devices, f"{jobs:g}", f"{seconds:.1f}", f"{seconds * result['scale']:.1f}"]
+                         for name, source, devices, jobs, seconds in result["cells"])
+    with open(out / "signoff_projection.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["check", "measured_s", "projected_s", "scaled_by"])
+        writer.writerows([name, f"{m:.1f}", f"{p:.1f}", rule] for name, m, p, rule in result["checks"])
+    text = markdown(result, sums, runs)
+    (out / "ci_projection.md").write_text(text)
+    return text
+
+
+def replace_doc(path, text):
+    """Put text between the markers of a document, in place of what they held."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{path}: file not found")
+    document = Path(path).read_text()
+    if document.count(DOC_START) != 1 or document.count(DOC_END) != 1 or \
+            document.index(DOC_START) > document.index(DOC_END):
+        raise BudgetError(f"{path}: no single pair of the lines {DOC_START} and {DOC_END}")
+    head, rest = document.split(DOC_START)
+    _, tail = rest.split(DOC_END)
+    Path(path).write_text(f"{head}{DOC_START}\n\n{text}\n{DOC_END}{tail}")
+
+
+def print_ci(result, runs):
+    for cell, found in runs.items():
+        print(f"  {runs_text(cell, found)}", flush=True)
+    for name, source, devices, jobs, seconds in result["cells"]:
+        print(f"  {source} {name}: {devices} transistors, {jobs:g} jobs a corner, {seconds:.0f} core s, "
+              f"{seconds * result['scale']:.0f} scaled", flush=True)
+    print(f"  registers: {register_share(result):.0%} of the core seconds", flush=True)
+    for name, measured, projected, rule in result["checks"]:
+        print(f"  check {name}: {measured:.1f} s measured, {projected:.1f} s projected ({rule})", flush=True)
+    print(f"  {'stage':<20} {'measured s':>10} {'projected s':>11}  basis", flush=True)
+    for name, measured, projected, basis in result["stages"]:
+        print(f"  {name:<20} {measured:>10.0f} {projected:>11.0f}  {basis}", flush=True)
+    for line in verdict_lines(result):
+        print(f"  {line}", flush=True)
+
+
+def projection_main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m optra.char.budget",
+                                     description="Project the whole CI of the planned library from measured files")
+    parser.add_argument("--timing", type=Path, required=True, help="timing file of a characterisation")
+    parser.add_argument("--stages", type=Path, help="log of a two-core CI run with its stage lines")
+    parser.add_argument("--report", type=Path, help="report.json of a signoff run")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending",
+                        help="pending list whose fault rows count as faults to come")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "budget")
+    parser.add_argument("--doc", type=Path, help="document whose marked text the projection replaces")
+    args = parser.parse_args(argv)
+    if (args.stages is None) != (args.report is None):
+        parser.error("give --stages and --report together")
+    if args.doc and not args.stages:
+        parser.error("--doc needs the whole CI, so give --stages and --report")
+    try:
+        rows = read_timing(args.timing)
+        print(f"budget: projection from {args.timing}", flush=True)
+        sums = kind_sums(rows)
+        runs = register_runs(rows)
+        if args.stages is None:
+            for cell, found in runs.items():
+                print(f"  {runs_text(cell, found)}", flush=True)
+            cells = char_projection(rows)
+            seconds = sum(cell[-1] for cell in cells) / CI_CORES
+            for name, source, devices, jobs, core in cells:
+                print(f"  {source} {name}: {devices} transistors, {jobs:g} jobs a corner, {core:.0f} core s",
+                      flush=True)
+            print(f"  characterisation projects to {minutes_text(seconds)} on two cores from the timing file's own "
+                  f"core seconds, not scaled to a CI stage, {verdict(seconds, TARGET_MINUTES)} the target of "
+                  f"{TARGET_MINUTES} minutes", flush=True)
+            return 0
+        stages, total = read_stages(args.stages)
+        checks = read_report(args.report)
+        faults = len(checks.get(FAULT_CHECK, {}).get("items", [])) + pending_faults(args.pending)
+        print(f"  stages from {args.stages}, checks from {args.report}, {faults} faults with those pending in "
+              f"{args.pending}", flush=True)
+        result = ci_projection(rows, stages, total, checks, faults)
+        text = write_ci(result, sums, runs, args.out)
+        print_ci(result, runs)
+        print(f"  wrote {args.out}/ci_projection.csv, char_projection.csv, signoff_projection.csv and "
+              "ci_projection.md", flush=True)
+        if args.doc:
+            replace_doc(args.doc, text)
+            print(f"  wrote the projection into {args.doc}", flush=True)
+    except BudgetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 def main(out):
@@ -577,3 +1057,7 @@ def main(out):
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(projection_main())

@@ -1,68 +1,25 @@
 """Characterisation of extracted cells in ngspice"""
 
-import os
-import subprocess
-import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import liberty, logic, measure
+from . import liberty, logic, measure, sequential, verilog
+from .simulator import (CAP_LOAD, CAP_SETTLE_NS, CAP_TRANSITION, LOADS, OPTIONS, ROOT, SETTLE, START_PS, STEP_PS,
+                        TRANSITIONS, TSTOP_NS, CharError, Corner, Run, corners, extract, extracted, models,
+                        option_line, ramp, run_deck, subckt_ports)
 from ..netlist import read_cell
-from ..tech import kit_root
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "optra.limits.toml"
-CONFIG = ROOT / "signoff" / "optra.toml"
 COMMAND = "python -m optra char"
 
-# Index values, ns and pF
-TRANSITIONS = [0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0]
-LOADS = [0.001, 0.005, 0.015, 0.035, 0.075, 0.15, 0.3]
+# Operating points of the combinational decks go straight to gmin stepping (simulator.option_line)
+GMIN_FIRST = True
 INDEX_REASON = (
     "Input transitions are 30% to 70% times of a straight ramp from 0.01 ns (a 25 ps full swing, faster than "
     "any kit driver at its lightest load) to 1.0 ns (a slow net at the edge of what a block keeps); loads run "
     "from 1 fF (one small gate input) to 0.3 pF (the kit's max_capacitance for its X1 cells). Both are spaced "
     "by about a factor of two, so that linear interpolation follows the bend of the delay at light loads.")
-
-# Cheapest simulator setting whose delays and transitions agree within 0.5 ps, and whose energies agree
-# within 1%, with a 1 ps step at reltol 1e-4 (doc/budget.md)
-STEP_PS = 5
-OPTIONS = {"reltol": 3e-3, "vntol": 1e-5, "abstol": 1e-10, "trtol": 7}
-GMIN_FIRST = True
-START_PS = 20
-SETTLE = 0.01
-TSTOP_NS = 200
-CAP_TRANSITION = 0.06
-CAP_LOAD = 0.005
-CAP_SETTLE_NS = 3.0
-
-
-class CharError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-@dataclass
-class Run:
-    """One transient or operating point of a deck."""
-    name: str
-    levels: dict                 # pin -> (before, after), 0 or 1
-    transition: float = 0.0      # ns, 30% to 70%
-    load: float = 0.0            # pF
-    watch: tuple = None          # (output, rising): stop once settled
-    tstop: float = TSTOP_NS      # ns
-    op: bool = False
-    vectors: tuple = ()
 
 
 @dataclass
@@ -79,61 +36,12 @@ class Job:
     options: dict = field(default_factory=lambda: dict(OPTIONS))
 
 
-def corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in table.get("corner", [])]
-    if not found:
-        raise CharError(f"{path}: no [[corner]]")
-    return found
+def deck(job, netlist, ports, reparse=False):
+    """ngspice deck of one job: every run in one control loop.
 
-
-def models(corner):
-    path = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    if not path.is_file():
-        raise CharError(f"{path}: file not found")
-    return f".lib {path} mos_{corner.process}"
-
-
-def spiceinit():
-    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-    if not osdi.is_file():
-        raise CharError(f"{osdi}: file not found")
-    return f"set ngbehavior=hsa\nset num_threads=1\nosdi '{osdi}'\n"
-
-
-def extract(cells, config=CONFIG, folder=ROOT / "build" / "extracted"):
-    """Run signoff extract for the cells; return the netlist of each, or stop naming a missing one."""
-    result = subprocess.run(["signoff", "extract", str(config), *cells, "--to", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    if result.returncode:
-        raise CharError(f"signoff extract failed: {result.stdout}{result.stderr}".strip())
-    return {cell: extracted(cell, folder) for cell in cells}
-
-
-def extracted(cell, folder=ROOT / "build" / "extracted"):
-    path = Path(folder) / f"{cell}.spice"
-    if not path.is_file():
-        raise CharError(f"{path}: extracted netlist not found")
-    return path
-
-
-def subckt_ports(path, cell):
-    """Port order of the extracted subcircuit."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharError(f"{path}: no .subckt {cell}")
-
-
-def ramp(transition):
-    """Full swing time of a straight ramp whose 30% to 70% time is transition."""
-    return transition / 0.4
-
-
-def deck(job, netlist, ports):
-    """ngspice deck of one job: every run in one control loop."""
+    Each run changes the input sources and the load with `alter`, because `reset` parses the deck and the
+    kit's models again; with reparse, each run sets parameters and resets instead, as a reference.
+    """
     corner = job.corner
     cell = read_cell(ROOT / "cells" / f"{job.cell}.cdl")
     params = ["vdd", "tfull", "cload"] + [f"{p.lower()}{k}" for p in cell.inputs for k in (0, 1)]
@@ -149,7 +57,7 @@ def deck(job, netlist, ports):
         f".include {netlist}",
         ".param " + " ".join(f"{name}={values[name]:.6g}" for name in params),
         f".temp {corner.temp:g}",
-        option_line(job.options),
+        option_line(job.options, gmin_first=GMIN_FIRST),
         "VDD n_vdd 0 {vdd}",
         "VSS n_vss 0 0",
     ]
@@ -163,13 +71,23 @@ def deck(job, netlist, ports):
     lines += [".control", "set num_threads=1"]
     for run in job.runs:
         lines += [f"* {run.name}"]
-        lines.append(f"alterparam tfull={ramp(run.transition) if run.transition else 1e-3:.6g}n")
-        lines.append(f"alterparam cload={run.load:.6g}p")
-        for pin in cell.inputs:
-            before, after = run.levels[pin]
-            lines.append(f"alterparam {pin.lower()}0={before * corner.vdd:.6g}")
-            lines.append(f"alterparam {pin.lower()}1={after * corner.vdd:.6g}")
-        lines += ["reset", "delete all"]
+        full = ramp(run.transition) if run.transition else 1e-3
+        if reparse:
+            lines.append(f"alterparam tfull={full:.6g}n")
+            lines.append(f"alterparam cload={run.load:.6g}p")
+            for pin in cell.inputs:
+                before, after = run.levels[pin]
+                lines.append(f"alterparam {pin.lower()}0={before * corner.vdd:.6g}")
+                lines.append(f"alterparam {pin.lower()}1={after * corner.vdd:.6g}")
+            lines.append("reset")
+        else:
+            for pin in cell.outputs:
+                lines.append(f"alter c{pin.lower()} = {run.load:.6g}p")
+            for pin in cell.inputs:
+                before, after = (level * corner.vdd for level in run.levels[pin])
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {before:.6g} {START_PS}p {before:.6g} "
+                             f"{START_PS * 1e-12 + full * 1e-9:.12g} {after:.6g} ]")
+        lines.append("delete all")
         if run.op:
             lines.append("op")
             for source in ["vdd"] + [f"v{pin.lower()}" for pin in cell.inputs]:
@@ -183,20 +101,6 @@ def deck(job, netlist, ports):
         lines.append(f"wrdata {run.name}.dat " + " ".join(run.vectors))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def option_line(options, gmin_first=None):
-    """Simulator options as a netlist card, because reset drops the options set by a control line.
-
-    Operating points of transients go straight to gmin stepping (noopiter). A first Newton attempt that
-    fails leaves ngspice's iteration-limit code behind even when gmin stepping then converges, and the
-    `stop when` of the transient then reports "Too many iterations without convergence" for a run that
-    converged. A deck of operating points alone that picks a stored state by .nodeset keeps the Newton
-    attempt, because gmin stepping ignores .nodeset.
-    """
-    first = GMIN_FIRST if gmin_first is None else gmin_first
-    return (".options " + " ".join(f"{name}={value:g}" for name, value in options.items())
-            + (" noopiter" if first else ""))
 
 
 def table_job(corner, cell, arc, state, step_ps=STEP_PS, transitions=TRANSITIONS, loads=LOADS, suffix=""):
@@ -241,33 +145,14 @@ def pin_job(corner, cell):
     return Job(corner, cell, "pins", runs, "pins")
 
 
-def run_deck(folder, text):
-    """Run one deck in batch mode in its folder, one thread; return its log and wall seconds."""
-    for old in folder.glob("*.dat"):
-        old.unlink()
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(text)
-    started = time.perf_counter()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    seconds = time.perf_counter() - started
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode:
-        raise CharError(f"{folder}/run.log: ngspice exited with {result.returncode}")
-    measure.check_log(log, folder / "run.log")
-    return log, seconds
-
-
-def run_job(job):
+def run_job(job, reparse=False):
     """Write the deck, run ngspice in the job's folder and measure every run."""
-    from . import sequential
     if job.kind in sequential.KINDS:
-        return sequential.run_job(job)
+        return sequential.run_job(job, reparse)
     folder = ROOT / "build" / "char" / job.corner.name / job.cell / job.name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = extracted(job.cell)
-    log, seconds = run_deck(folder, deck(job, netlist, subckt_ports(netlist, job.cell)))
+    log, seconds = run_deck(folder, deck(job, netlist, subckt_ports(netlist, job.cell), reparse))
     found = measure_table(job, folder) if job.kind == "table" else measure_pins(job, folder, log)
     found["_run"] = {"seconds": seconds, "simulated_ns": simulated_ns(folder, job)}
     return found
@@ -386,7 +271,6 @@ def jobs_for(cells, corner_list, step_ps=STEP_PS):
 
     A register's constraint jobs confirm the values of its committed scan at the pairs the scan found worst.
     """
-    from . import sequential
     scans = register_scans(cells, corner_list)
     jobs = []
     for corner in corner_list:
@@ -401,20 +285,45 @@ def jobs_for(cells, corner_list, step_ps=STEP_PS):
 
 def register_scans(cells, corner_list):
     """The committed scan of every register among cells."""
-    from . import sequential
     return {name: sequential.read_scan(sequential.SCANS / f"{name}.toml", name, [c.name for c in corner_list])
             for name in cells if sequential.is_register(name)}
 
 
 def run_all(jobs, workers):
-    """Run jobs in a pool of workers; results come back in the jobs' own order."""
+    """Run jobs in a pool of workers; results come back in the jobs' own order.
+
+    A register's references jobs run first, because its constraint and width jobs share their results.
+    """
+    first = [job for job in jobs if job.kind == "references"]
+    later = [job for job in jobs if job.kind != "references"]
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for job, results in zip(jobs, pool.map(run_job, jobs)):
-            job.results = results
-            points = results["_run"].get("ops", sum(1 for run in job.runs if run.op))
-            print(f"  {job.corner.name} {job.cell} {job.name}: {transients(job)} transients"
-                  + (f" and {points} operating points" if points else ""), flush=True)
+        for batch in (first, later):
+            if batch is later:
+                sequential.share_references(jobs)
+            for job, results in zip(batch, pool.map(run_job, batch)):
+                job.results = results
+                points = results["_run"].get("ops", sum(1 for run in job.runs if run.op))
+                print(f"  {job.corner.name} {job.cell} {job.name}: {transients(job)} transients"
+                      + (f" and {points} operating points" if points else ""), flush=True)
     return jobs
+
+
+def scan(cells, workers, corner_list=None, out=sequential.SCANS, command=sequential.SCAN_COMMAND):
+    """Bisect every constraint at the scan's pairs and write scans/NAME.toml for each register."""
+    corner_list = corner_list or corners()
+    for cell in cells:
+        if not sequential.is_register(cell):
+            raise CharError(f"{cell} is not a register; only registers have constraints to scan")
+    extract(cells)
+    for cell in cells:
+        digests = sequential.current_digests(cell, corner_list)
+        found = sequential.scan_jobs(cell, corner_list)
+        print(f"scan {cell}: {len(found)} bisections, {workers} workers", flush=True)
+        run_all(found, workers)
+        path = Path(out) / f"{cell}.toml"
+        sequential.write_scan(path, cell, digests, found, command)
+        print(f"  wrote {path}", flush=True)
+    return 0
 
 
 def grid_table(results, edge, figure, transitions=TRANSITIONS, loads=LOADS):
@@ -459,7 +368,6 @@ def group_timing(name, arc, sense, states, condition, by_state):
 
 def cell_view(name, jobs, area):
     """Liberty cell of one corner from its jobs' results."""
-    from . import sequential
     if sequential.is_register(name):
         return sequential.cell_view(name, jobs, area)
     cell = read_cell(ROOT / "cells" / f"{name}.cdl")
@@ -500,14 +408,14 @@ def lef_area(name, folder=ROOT / "lef"):
 
 
 def library(corner, cells, jobs, command=COMMAND):
-    from . import sequential
     mine = [j for j in jobs if j.corner == corner]
     # Take the area from the LEF just drawn, because the committed one is stale until make views
     views = [cell_view(name, mine, lef_area(name, ROOT / "build" / "lef")) for name in cells]
-    settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items()) + (", noopiter" if GMIN_FIRST else "")
+    settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items())
     comment = (f"OPTRA cells characterised on the netlists of signoff extract, ngspice with cornerMOSlv.lib "
-               f"mos_{corner.process}, maximum time step {STEP_PS} ps, {settings}. Each arc's tables hold the "
-               f"slower of the side states that sensitise it, point by point, and so do its transitions and energies. "
+               f"mos_{corner.process}, maximum time step {STEP_PS} ps, {settings}. Operating points of the "
+               f"combinational cells go straight to gmin stepping (noopiter). Each arc's tables "
+               f"hold the slower of the side states that sensitise it, point by point, and so do its transitions and energies. "
                f"Energies are drawn from VDD from the input edge until the output settles within 1% of the "
                f"rail, less leakage and less the charge that VDD delivered into the load before the run stopped, "
                f"times vdd, where VDD charges it. Leakage is the power "
@@ -532,11 +440,36 @@ def write_timing(jobs, path):
     """Wall seconds and simulated time of every ngspice run, for the budget."""
     path.parent.mkdir(parents=True, exist_ok=True)
     transistors = {}
-    lines = ["corner,cell,job,transistors,transients,seconds,simulated_ns"]
+    lines = ["corner,cell,job,transistors,transients,seconds,simulated_ns,reruns"]
     for job in jobs:
         if job.cell not in transistors:
             transistors[job.cell] = len(read_cell(ROOT / "cells" / f"{job.cell}.cdl").devices)
         run = job.results["_run"]
         lines.append(f"{job.corner.name},{job.cell},{job.name},{transistors[job.cell]},{transients(job)},"
-                     f"{run['seconds']:.3f},{run['simulated_ns']:.3f}")
+                     f"{run['seconds']:.3f},{run['simulated_ns']:.3f},{run.get('reruns', 0)}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def characterise(names, workers, build_dir, command=COMMAND):
+    """Extract, simulate and write build/lib/*.lib and build/verilog/*.v."""
+    corner_list = corners()
+    extract(names)
+    jobs = jobs_for(names, corner_list)
+    runs = sum(len(job.runs) for job in jobs)
+    confirmations = sum(1 for job in jobs if job.kind in ("constraint", "width"))
+    print(f"characterise {' '.join(names)}: {len(jobs)} ngspice runs, {runs} transients and operating points "
+          f"and {confirmations} confirmations of scanned constraints, {workers} workers", flush=True)
+    run_all(jobs, workers)
+    write_timing(jobs, build_dir / "char" / "timing.csv")
+    sequential.check_confirmations(jobs, register_scans(names, corner_list), corner_list)
+    lib_dir = build_dir / "lib"
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    libraries = {}
+    for corner in corner_list:
+        libraries[corner.name] = library(corner, names, jobs, command)
+        path = lib_dir / f"optra_{corner.name}.lib"
+        path.write_text(liberty.write(libraries[corner.name]))
+        print(f"  wrote {path}", flush=True)
+    typical = libraries[corner_list[0].name]
+    verilog.write(typical, command, build_dir / "verilog")
+    return 0

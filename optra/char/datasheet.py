@@ -5,9 +5,10 @@ from itertools import product
 from pathlib import Path
 
 from . import liberty, logic, sequential
-from .char import CharError
+from .char import CharError, corners, lef_area
 from ..tech import kit_root
 
+VIEWS_COMMAND = "python -m optra views"
 SITE = 0.48
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -703,3 +704,16 @@ def write(libraries, folder, command, widths, scans=sequential.SCANS):
             continue
         (folder / f"{cell.name}.md").write_text(page(cell.name, libraries, command, widths[cell.name]))
         (folder / f"{cell.name}.svg").write_text(plot(cell.name, libraries))
+
+
+def views(lib_dir, lef_dir, out_dir, scans, command=VIEWS_COMMAND):
+    """Datasheets from the committed Liberty files and register scans."""
+    libraries = {}
+    for corner in corners():
+        path = lib_dir / f"optra_{corner.name}.lib"
+        libraries[corner.name] = liberty.read(path)
+    widths = {cell.name: round(lef_area(cell.name, lef_dir) / 3.78 / 0.48)
+              for cell in next(iter(libraries.values())).cells}
+    write(libraries, out_dir, command, widths, scans)
+    print(f"  wrote datasheets in {out_dir}", flush=True)
+    return 0

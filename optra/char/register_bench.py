@@ -7,7 +7,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from . import char, logic, measure
+from . import logic, measure, simulator
 from ..netlist import RAILS, read_cell
 
 CLOCK = "CLK"
@@ -34,13 +34,13 @@ class Point:
 
 @dataclass
 class Bench:
-    corner: char.Corner
+    corner: simulator.Corner
     cell: str
     name: str
     start: str
     points: list
-    step_ps: float = char.STEP_PS
-    options: dict = field(default_factory=lambda: dict(char.OPTIONS))
+    step_ps: float = simulator.STEP_PS
+    options: dict = field(default_factory=lambda: dict(simulator.OPTIONS))
     results: dict = field(default_factory=dict)
 
 
@@ -54,7 +54,7 @@ def grid_points(transitions, loads):
 def check_pins(cell):
     missing = [pin for pin, kind in ((CLOCK, "I"), (DATA, "I"), (OUTPUT, "O")) if cell.directions.get(pin) != kind]
     if missing:
-        raise char.CharError(f"{cell.path}: no {', '.join(missing)} pin of the register bench")
+        raise simulator.CharError(f"{cell.path}: no {', '.join(missing)} pin of the register bench")
 
 
 def latch_nets(cell):
@@ -100,7 +100,7 @@ def held_levels(cell, data, stored):
     """Switch-level value of every net with CLK low, D at data and the state nets at stored."""
     states = state_nets(cell)
     if not states:
-        raise char.CharError(f"{cell.path}: no state nets (state0, state1, ...) to hold the old value")
+        raise simulator.CharError(f"{cell.path}: no state nets (state0, state1, ...) to hold the old value")
     drivers = {**logic.RAIL_VALUES, CLOCK: 0, DATA: data, **{net: stored for net in states}}
     channels = logic._channels(cell)
     nets = sorted({net for device in cell.devices for net in (device.drain, device.gate, device.source)}
@@ -119,7 +119,7 @@ def held_levels(cell, data, stored):
                     values[net] = value
                     changed = True
     if values.get(OUTPUT) != stored:
-        raise char.CharError(f"{cell.path}: the state nets at {stored} give {OUTPUT} = {values.get(OUTPUT)}")
+        raise simulator.CharError(f"{cell.path}: the state nets at {stored} give {OUTPUT} = {values.get(OUTPUT)}")
     return values
 
 
@@ -130,17 +130,17 @@ def node(net, ports):
 
 def edge_start(bench, point):
     """Start of the CLK edge under test, ns."""
-    start = char.START_PS / 1000
+    start = simulator.START_PS / 1000
     return start + point.high + point.low if bench.start == "clocked" else start
 
 
 def deck(bench, netlist, ports):
     """ngspice deck of one bench: every point in one control loop."""
     corner = bench.corner
-    cell = read_cell(char.ROOT / "cells" / f"{bench.cell}.cdl")
+    cell = read_cell(simulator.ROOT / "cells" / f"{bench.cell}.cdl")
     check_pins(cell)
     if bench.start not in STARTS:
-        raise char.CharError(f"{bench.name}: start {bench.start!r} is not one of {', '.join(STARTS)}")
+        raise simulator.CharError(f"{bench.name}: start {bench.start!r} is not one of {', '.join(STARTS)}")
 
     # Old state of each point on the latch nodes, or on every net that resolves for a start without an op
     levels = {rising: stored_levels(cell, int(rising)) for rising in (True, False)}
@@ -153,24 +153,24 @@ def deck(bench, netlist, ports):
         held = []
     for net in held:
         if net not in levels[False] or net not in levels[True]:
-            raise char.CharError(f"{cell.path}: latch net {net} has no logic level with the old state held")
+            raise simulator.CharError(f"{cell.path}: latch net {net} has no logic level with the old state held")
 
     def values(point):
-        found = {"tfull": f"{char.ramp(point.transition):.6g}n", "cload": f"{point.load:.6g}p",
+        found = {"tfull": f"{simulator.ramp(point.transition):.6g}n", "cload": f"{point.load:.6g}p",
                  "high": f"{point.high:.6g}n", "low": f"{point.low:.6g}n",
                  "dold": f"{(1 - point.rising) * corner.vdd:.6g}", "dnew": f"{point.rising * corner.vdd:.6g}"}
         found.update({f"l{k}": f"{levels[point.rising][net] * corner.vdd:.6g}" for k, net in enumerate(held)})
         return found
 
     first = values(bench.points[0])
-    start = f"{char.START_PS}p"
+    start = f"{simulator.START_PS}p"
     lines = [
         f"{bench.cell} {bench.name} at {corner.name}",
-        char.models(corner),
+        simulator.models(corner),
         f".include {netlist}",
         f".param vdd={corner.vdd:g} " + " ".join(f"{name}={value}" for name, value in first.items()),
         f".temp {corner.temp:g}",
-        char.option_line(bench.options),
+        simulator.option_line(bench.options),
         "VDD n_vdd 0 {vdd}",
         "VSS n_vss 0 0",
     ]
@@ -193,10 +193,10 @@ def deck(bench, netlist, ports):
         lines.append(f"* {point.name}")
         lines += [f"alterparam {name}={value}" for name, value in values(point).items()]
         lines += ["reset", "delete all"]
-        level = (1 - char.SETTLE) * corner.vdd if point.rising else char.SETTLE * corner.vdd
+        level = (1 - simulator.SETTLE) * corner.vdd if point.rising else simulator.SETTLE * corner.vdd
         lines.append(f"stop when v(n_q) {'>' if point.rising else '<'} {level:.6g} "
                      f"when time > {edge_start(bench, point):.6g}n")
-        lines.append(f"tran 1p {char.TSTOP_NS:g}n 0 {bench.step_ps:g}p" + (" uic" if bench.start == "uic" else ""))
+        lines.append(f"tran 1p {simulator.TSTOP_NS:g}n 0 {bench.step_ps:g}p" + (" uic" if bench.start == "uic" else ""))
         lines.append(f"wrdata {point.name}.dat v(n_clk) v(n_q) i(vdd)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -209,9 +209,9 @@ def measure_point(bench, point, path):
     data = measure.read_wrdata(path, names)
     t, clock, q = data["time"], data["v(n_clk)"], data["v(n_q)"]
     supply = [-i for i in data["i(vdd)"]]
-    reached = q[-1] >= (1 - char.SETTLE) * vdd if point.rising else q[-1] <= char.SETTLE * vdd
+    reached = q[-1] >= (1 - simulator.SETTLE) * vdd if point.rising else q[-1] <= simulator.SETTLE * vdd
     if not reached:
-        raise char.CharError(f"{path}: {OUTPUT} did not settle within {char.TSTOP_NS} ns")
+        raise simulator.CharError(f"{path}: {OUTPUT} did not settle within {simulator.TSTOP_NS} ns")
     start = edge_start(bench, point) * 1e-9
 
     # Take leakage from the last sample before the edge under test
@@ -241,7 +241,7 @@ def iterations(log, transients, path):
     """Sum of the Newton iterations that ngspice printed, one count for each transient."""
     found = [int(match) for match in ITERATIONS.findall(log)]
     if len(found) != transients:
-        raise char.CharError(f"{path}: {len(found)} iteration counts for {transients} transients")
+        raise simulator.CharError(f"{path}: {len(found)} iteration counts for {transients} transients")
     return sum(found)
 
 
@@ -249,14 +249,14 @@ def simulate(folder, text, transients):
     """Run a deck in folder with its Newton iterations counted; return the log, wall seconds and iterations."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log, seconds = char.run_deck(folder, counted(text))
+    log, seconds = simulator.run_deck(folder, counted(text))
     return log, seconds, iterations(log, transients, folder / "run.log")
 
 
 def run(bench, folder):
     """Write the deck, run ngspice in folder and measure every point."""
-    netlist = char.extracted(bench.cell)
-    text = deck(bench, netlist, char.subckt_ports(netlist, bench.cell))
+    netlist = simulator.extracted(bench.cell)
+    text = deck(bench, netlist, simulator.subckt_ports(netlist, bench.cell))
     _, seconds, count = simulate(folder, text, len(bench.points))
     found = {point.name: measure_point(bench, point, Path(folder) / f"{point.name}.dat") for point in bench.points}
     found["_run"] = {"seconds": seconds, "simulated_ns": sum(r["simulated_ns"] for r in found.values()),

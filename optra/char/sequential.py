@@ -12,12 +12,12 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import char, liberty, logic, measure, register_bench
+from . import liberty, logic, measure, register_bench, simulator
 from ..netlist import read_cell
 
 CLOCK, DATA, OUTPUT = register_bench.CLOCK, register_bench.DATA, register_bench.OUTPUT
 FLIP_FLOP = liberty.FlipFlop(DATA, CLOCK)
-KINDS = ("edges", "leakage", "constraint", "width")
+KINDS = ("edges", "leakage", "constraint", "width", "references")
 CONSTRAINTS = (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall"))
 WIDTHS = ("high", "low")
 PULSE_WIDTH = "min_pulse_width"
@@ -51,16 +51,16 @@ SUPPLY_SETTLE = 0.01
 # Breakpoints of each PWL source, padded past any run
 POINTS = 10
 PAD_NS = 1000.0
-START_NS = char.START_PS / 1000
+START_NS = simulator.START_PS / 1000
 
 # Scan files
-SCANS = char.ROOT / "scans"
+SCANS = simulator.ROOT / "scans"
 SCAN_COMMAND = "python -m optra scan"
 
 
 @dataclass
 class Job:
-    corner: char.Corner
+    corner: simulator.Corner
     cell: str
     name: str
     kind: str                       # edges, leakage, constraint, width
@@ -68,12 +68,13 @@ class Job:
     constraint: str = None          # setup_rising, hold_rising or min_pulse_width
     data_transition: float = None   # ns
     clock_transition: float = None  # ns
-    transitions: list = field(default_factory=lambda: list(char.TRANSITIONS))
-    loads: list = field(default_factory=lambda: list(char.LOADS))
-    runs: list = field(default_factory=list)    # char.Run of each run planned; a bisection plans none
+    transitions: list = field(default_factory=lambda: list(simulator.TRANSITIONS))
+    loads: list = field(default_factory=lambda: list(simulator.LOADS))
+    runs: list = field(default_factory=list)    # simulator.Run of each run planned; a bisection plans none
     scanned: float = None           # ns, the scan's value that a constraint or width job confirms
-    step_ps: float = char.STEP_PS
-    options: dict = field(default_factory=lambda: dict(char.OPTIONS))
+    references: dict = None         # the references job's results at this job's CLK transition
+    step_ps: float = simulator.STEP_PS
+    options: dict = field(default_factory=lambda: dict(simulator.OPTIONS))
     results: dict = field(default_factory=dict)
 
 
@@ -84,7 +85,7 @@ class Stimulus:
     data: list
     stored: int                     # value of the state nets at 0 ns
     load: float = CONSTRAINT_LOAD   # pF on Q
-    tstop: float = char.TSTOP_NS    # ns
+    tstop: float = simulator.TSTOP_NS    # ns
     settle: bool = None             # stop once Q has settled rising (True) or falling (False)
 
 
@@ -102,7 +103,7 @@ class Record:
 
 def is_register(name):
     """True for a cell with CLK, D and Q pins and state nets."""
-    cell = read_cell(char.ROOT / "cells" / f"{name}.cdl")
+    cell = read_cell(simulator.ROOT / "cells" / f"{name}.cdl")
     return CLOCK in cell.inputs and bool(register_bench.state_nets(cell))
 
 
@@ -110,7 +111,7 @@ def is_register(name):
 
 def ramp_wave(before, after, start, transition):
     """Breakpoints of a straight ramp from before to after that starts at start (ns)."""
-    return [(0.0, before), (start, before), (start + char.ramp(transition), after)]
+    return [(0.0, before), (start, before), (start + simulator.ramp(transition), after)]
 
 
 def pulse_wave(base, start, width, transition):
@@ -121,8 +122,8 @@ def pulse_wave(base, start, width, transition):
     before the far rail, holds the level it reached until the first ramp would have ended, and then returns.
     """
     if width < 0:
-        raise char.CharError(f"pulse width {width:g} ns is negative")
-    full = char.ramp(transition)
+        raise simulator.CharError(f"pulse width {width:g} ns is negative")
+    full = simulator.ramp(transition)
     other = 1 - base
     if width == 0:
         return [(0.0, base)]
@@ -139,12 +140,12 @@ def pulse_wave(base, start, width, transition):
 def padded(wave):
     """The wave with POINTS breakpoints, the last level held at times past any run."""
     if not wave or wave[0][0] != 0:
-        raise char.CharError(f"wave {wave} does not begin at 0 ns")
+        raise simulator.CharError(f"wave {wave} does not begin at 0 ns")
     if len(wave) > POINTS:
-        raise char.CharError(f"wave {wave} has more than {POINTS} breakpoints")
+        raise simulator.CharError(f"wave {wave} has more than {POINTS} breakpoints")
     for (t0, _), (t1, _) in zip(wave, wave[1:]):
         if t1 <= t0:
-            raise char.CharError(f"wave {wave} does not move forward in time at {t1:g} ns")
+            raise simulator.CharError(f"wave {wave} does not move forward in time at {t1:g} ns")
     last = wave[-1][1]
     return list(wave) + [(PAD_NS + k, last) for k in range(POINTS - len(wave))]
 
@@ -170,7 +171,7 @@ def start_levels(cell, latch, clock, data, stored):
     levels = register_bench.held_levels(cell, data if clock == 0 else stored, stored)
     missing = [net for net in latch if net not in levels]
     if missing:
-        raise char.CharError(f"{cell.path}: latch nets {', '.join(missing)} have no logic level with CLK = {clock}, "
+        raise simulator.CharError(f"{cell.path}: latch nets {', '.join(missing)} have no logic level with CLK = {clock}, "
                              f"D = {data} and the state nets at {stored}")
     return [levels[net] for net in latch]
 
@@ -187,11 +188,11 @@ def deck(job, netlist, ports, latch):
     nodes = [register_bench.node(net, ports) for net in latch]
     lines = [
         f"{job.cell} {job.name} at {corner.name}",
-        char.models(corner),
+        simulator.models(corner),
         f".include {netlist}",
         ".param " + " ".join(f"{name}={value}" for name, value in values.items()),
         f".temp {corner.temp:g}",
-        char.option_line(job.options, gmin_first=False if job.kind == "leakage" else None),
+        simulator.option_line(job.options),
         "VDD n_vdd 0 {vdd}",
         "VSS n_vss 0 0",
         "VCLK n_clk 0 PWL(" + " ".join(f"{{ct{k}}} {{cv{k}}}" for k in range(POINTS)) + ")",
@@ -211,18 +212,22 @@ def deck(job, netlist, ports, latch):
 class Session:
     """One ngspice process in pipe mode that runs every transient and operating point of a job."""
 
-    def __init__(self, job, folder):
+    def __init__(self, job, folder, reparse=False):
         self.job = job
+        self.reparse = reparse
+        self.start = None
+        self.resets = 0
+        self.reruns = 0
         self.vdd = job.corner.vdd
         self.folder = Path(folder)
-        self.cell = read_cell(char.ROOT / "cells" / f"{job.cell}.cdl")
+        self.cell = read_cell(simulator.ROOT / "cells" / f"{job.cell}.cdl")
         register_bench.check_pins(self.cell)
         self.latch = register_bench.latch_nets(self.cell)
         self.states = register_bench.state_nets(self.cell)
         if not self.states or not self.latch:
-            raise char.CharError(f"{self.cell.path}: no state nets or latch nets for the register benches")
-        netlist = char.extracted(job.cell)
-        ports = char.subckt_ports(netlist, job.cell)
+            raise simulator.CharError(f"{self.cell.path}: no state nets or latch nets for the register benches")
+        netlist = simulator.extracted(job.cell)
+        ports = simulator.subckt_ports(netlist, job.cell)
         self.state_nodes = [register_bench.node(net, ports) for net in self.states]
         self.vectors = (["v(n_clk)", "v(n_d)", "v(n_q)", "i(vdd)", "i(vclk)", "i(vd)"]
                         + [f"v({node})" for node in self.state_nodes])
@@ -236,7 +241,7 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         for old in self.folder.glob("*.dat"):
             old.unlink()
-        (self.folder / ".spiceinit").write_text(char.spiceinit())
+        (self.folder / ".spiceinit").write_text(simulator.spiceinit())
         (self.folder / "deck.sp").write_text(deck(job, netlist, ports, self.latch))
         self.log = (self.folder / "run.log").open("w")
         self.started = time.perf_counter()
@@ -247,8 +252,8 @@ class Session:
         # Wait for the deck to load; a deck that ngspice refuses leaves no process behind
         try:
             self.command([])
-        except char.CharError:
-            self.__exit__(char.CharError, None, None)
+        except simulator.CharError:
+            self.__exit__(simulator.CharError, None, None)
             raise
 
     def __enter__(self):
@@ -271,7 +276,7 @@ class Session:
             self.process.stdin.write("".join(f"{line}\n" for line in lines + [f"echo {marker}"]))
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise char.CharError(f"{where}: ngspice stopped before command {self.count}") from None
+            raise simulator.CharError(f"{where}: ngspice stopped before command {self.count}") from None
         output = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -279,12 +284,12 @@ class Session:
                 break
             output.append(line)
         else:
-            raise char.CharError(f"{where}: ngspice stopped during command {self.count}")
+            raise simulator.CharError(f"{where}: ngspice stopped during command {self.count}")
         text = "".join(output)
         try:
             measure.check_log(text, f"{where}, command {self.count}, line")
         except measure.MeasureError as error:
-            raise char.CharError(str(error)) from None
+            raise simulator.CharError(str(error)) from None
         return text
 
     def close(self):
@@ -297,32 +302,42 @@ class Session:
         self.log.write(rest or "")
         self.log.close()
         if self.process.returncode:
-            raise char.CharError(f"{self.folder}/run.log: ngspice exited with {self.process.returncode}")
+            raise simulator.CharError(f"{self.folder}/run.log: ngspice exited with {self.process.returncode}")
 
     def seconds(self):
         return time.perf_counter() - self.started
 
     def summary(self):
         return {"seconds": self.seconds(), "simulated_ns": self.simulated_ns, "transients": self.transients,
-                "ops": self.ops}
+                "ops": self.ops, "resets": self.resets, "reruns": self.reruns}
 
     def _settings(self, clock, data, stored, load):
+        """Control lines that set a run's start, sources and load.
+
+        The latch levels of .ic are parameters, which only `reset` applies, and `reset` parses the deck and
+        the kit's models again, so it runs only when the start changes. The sources and the load change by
+        `alter`. With reparse, every run resets, as a reference.
+        """
         key = (round(clock[0][1]), round(data[0][1]), stored)
         if key not in self.levels:
             self.levels[key] = start_levels(self.cell, self.latch, *key)
-        values = {"cload": f"{load:.6g}p"}
-        for prefix, wave in (("c", clock), ("d", data)):
-            for k, (t, level) in enumerate(padded(wave)):
-                values[f"{prefix}t{k}"] = f"{t * 1e-9:.12g}"
-                values[f"{prefix}v{k}"] = f"{level * self.vdd:.6g}"
-        values.update({f"l{k}": f"{level * self.vdd:.6g}" for k, level in enumerate(self.levels[key])})
-        return [f"alterparam {name}={value}" for name, value in values.items()] + ["reset", "delete all"]
+        lines = []
+        if key != self.start or self.reparse:
+            lines += [f"alterparam l{k}={level * self.vdd:.6g}" for k, level in enumerate(self.levels[key])]
+            lines.append("reset")
+            self.start = key
+            self.resets += 1
+        lines.append(f"alter cq = {load:.6g}p")
+        for source, wave in (("vclk", clock), ("vd", data)):
+            points = " ".join(f"{t * 1e-9:.12g} {level * self.vdd:.6g}" for t, level in padded(wave))
+            lines.append(f"alter @{source}[pwl] = [ {points} ]")
+        return lines + ["delete all"]
 
     def transient(self, stimulus):
         """Run one transient and return its record."""
         lines = self._settings(stimulus.clock, stimulus.data, stimulus.stored, stimulus.load)
         if stimulus.settle is not None:
-            level = (1 - char.SETTLE) * self.vdd if stimulus.settle else char.SETTLE * self.vdd
+            level = (1 - simulator.SETTLE) * self.vdd if stimulus.settle else simulator.SETTLE * self.vdd
             lines.append(f"stop when v(n_q) {'>' if stimulus.settle else '<'} {level:.6g} "
                          f"when time > {START_NS:.6g}n")
         lines.append(f"tran 1p {stimulus.tstop:.6g}n 0 {self.job.step_ps:g}p")
@@ -332,7 +347,7 @@ class Session:
         try:
             data = measure.read_wrdata(path, self.vectors)
         except measure.MeasureError as error:
-            raise char.CharError(str(error)) from None
+            raise simulator.CharError(str(error)) from None
         self.transients += 1
         self.simulated_ns += data["time"][-1] * 1e9
         return Record(data["time"], data["v(n_clk)"], data["v(n_d)"], data["v(n_q)"],
@@ -353,7 +368,7 @@ class Session:
         try:
             values = measure.parse_echo(text, names)
         except measure.MeasureError as error:
-            raise char.CharError(f"{self.folder}/run.log: {error}") from None
+            raise simulator.CharError(f"{self.folder}/run.log: {error}") from None
         self.ops += 1
         return values
 
@@ -364,7 +379,7 @@ def leakage_current(record, start):
     """Supply current at the last sample before start (s)."""
     k = bisect.bisect_right(record.time, start) - 1
     if k < 0:
-        raise char.CharError(f"no sample before {start * 1e9:g} ns to take the leakage from")
+        raise simulator.CharError(f"no sample before {start * 1e9:g} ns to take the leakage from")
     return record.supply[k]
 
 
@@ -376,9 +391,9 @@ def table_point(record, stimulus, vdd, where):
     """CLK to Q delay and Q transition (ns), and energy less leakage and the load's charge (pJ)."""
     rising = stimulus.settle
     t, q = record.time, record.q
-    reached = q[-1] >= (1 - char.SETTLE) * vdd if rising else q[-1] <= char.SETTLE * vdd
+    reached = q[-1] >= (1 - simulator.SETTLE) * vdd if rising else q[-1] <= simulator.SETTLE * vdd
     if not reached:
-        raise char.CharError(f"{where}: {OUTPUT} did not settle within {stimulus.tstop:g} ns")
+        raise simulator.CharError(f"{where}: {OUTPUT} did not settle within {stimulus.tstop:g} ns")
     start = START_NS * 1e-9
     try:
         energy = measure.switching_energy(t, record.supply, vdd, start, t[-1], leakage_current(record, start))
@@ -390,7 +405,7 @@ def table_point(record, stimulus, vdd, where):
             "energy": energy * 1e12,
         }
     except measure.MeasureError as error:
-        raise char.CharError(f"{where}: {error}") from None
+        raise simulator.CharError(f"{where}: {error}") from None
 
 
 def supply_stop(times, supply, start, earliest, share=SUPPLY_SETTLE):
@@ -402,7 +417,7 @@ def supply_stop(times, supply, start, earliest, share=SUPPLY_SETTLE):
     """
     first = bisect.bisect_right(times, start)
     if first == 0 or first >= len(times):
-        raise char.CharError(f"the record from {times[0]:g} s to {times[-1]:g} s does not span the edge at {start:g} s")
+        raise simulator.CharError(f"the record from {times[0]:g} s to {times[-1]:g} s does not span the edge at {start:g} s")
     leakage = supply[first - 1]
     peak_at = max(range(first, len(times)), key=lambda k: abs(supply[k] - leakage))
     peak = abs(supply[peak_at] - leakage)
@@ -462,12 +477,12 @@ def bisect_margin(judge_at, fail_end, pass_end, what, resolution=RESOLUTION_NS, 
         if passed and not failed:
             break
         if count == widenings or (failed and not passed):
-            raise char.CharError(ends_text(count))
+            raise simulator.CharError(ends_text(count))
         if not passed:
             high = low + 2 * (high - low)
             continue
         if lowest is not None and low <= lowest:
-            raise char.CharError(ends_text(count) + f", and the fail end cannot go below {floor * 1e3:.1f} ps")
+            raise simulator.CharError(ends_text(count) + f", and the fail end cannot go below {floor * 1e3:.1f} ps")
         low = high - 2 * (high - low)
         if lowest is not None:
             low = max(low, lowest)
@@ -498,7 +513,7 @@ def reference_run(session, name, clock_transition, value):
     not enough.
     """
     vdd = session.vdd
-    clock = START_NS + char.ramp(clock_transition) / 2
+    clock = START_NS + simulator.ramp(clock_transition) / 2
     stimulus = Stimulus(name, ramp_wave(0, 1, START_NS, clock_transition), [(0.0, value)], 1 - value,
                         CONSTRAINT_LOAD, settle=bool(value))
     where = f"{session.folder}/{name}.dat"
@@ -508,12 +523,12 @@ def reference_run(session, name, clock_transition, value):
     while True:
         record = session.transient(stimulus)
         waves = [record.q] + list(record.states.values())
-        times = [settled_at(record.time, wave, value * vdd, char.SETTLE * vdd) for wave in waves]
+        times = [settled_at(record.time, wave, value * vdd, simulator.SETTLE * vdd) for wave in waves]
         if None not in times:
             return delay, max(times) * 1e9 - clock
-        if stimulus.tstop >= char.TSTOP_NS:
-            raise char.CharError(f"{where}: {OUTPUT} and the states did not settle within {char.TSTOP_NS} ns")
-        stimulus.tstop = min(2 * stimulus.tstop, char.TSTOP_NS)
+        if stimulus.tstop >= simulator.TSTOP_NS:
+            raise simulator.CharError(f"{where}: {OUTPUT} and the states did not settle within {simulator.TSTOP_NS} ns")
+        stimulus.tstop = min(2 * stimulus.tstop, simulator.TSTOP_NS)
 
 
 # Clocked history. Every step starts as a register in a block does: a CLK edge loads the old value, CLK stays
@@ -527,7 +542,7 @@ def half_period(settle, clock_transition, data_transition, reach=0.0):
     CLK falls only after the loaded value has settled, and the period leaves room for a D edge reach (ns)
     before the capturing edge after D's first edge has ended.
     """
-    clock_ramp, data_ramp = char.ramp(clock_transition), char.ramp(data_transition)
+    clock_ramp, data_ramp = simulator.ramp(clock_transition), simulator.ramp(data_transition)
     settled = (1 + MARGIN) * settle
     need = max(clock_ramp + settled, (reach + 1.5 * data_ramp + settled) / 2)
     return math.ceil(need / HISTORY_GRID_NS - 1e-6) * HISTORY_GRID_NS
@@ -536,7 +551,7 @@ def half_period(settle, clock_transition, data_transition, reach=0.0):
 def loading_clock(clock_transition, half, falls=True):
     """CLK breakpoints of the loading edge, high for half and, with falls, low for half after it, and the
     loading edge's 50% point (ns)."""
-    clock_ramp = char.ramp(clock_transition)
+    clock_ramp = simulator.ramp(clock_transition)
     loaded_at = START_NS + clock_ramp / 2
     wave = [(0.0, 0), (START_NS, 0), (START_NS + clock_ramp, 1)]
     if falls:
@@ -546,7 +561,7 @@ def loading_clock(clock_transition, half, falls=True):
 
 def capture_stimulus(name, value, clock_transition, settle, half, data_transition=WIDTH_DATA_TRANSITION):
     """A capture of value with D at value for about a period before the capturing edge, and that edge's start."""
-    clock_ramp, data_ramp = char.ramp(clock_transition), char.ramp(data_transition)
+    clock_ramp, data_ramp = simulator.ramp(clock_transition), simulator.ramp(data_transition)
     clock, loaded_at = loading_clock(clock_transition, half)
     capture = loaded_at + 2 * half
     clock += [(capture - clock_ramp / 2, 0), (capture + clock_ramp / 2, 1)]
@@ -560,14 +575,14 @@ def clocked_reference(session, name, clock_transition, value, settle, half):
     stimulus, edge = capture_stimulus(name, value, clock_transition, settle, half)
     record = session.transient(stimulus)
     where = f"{session.folder}/{name}.dat"
-    reached = record.q[-1] >= (1 - char.SETTLE) * session.vdd if value else record.q[-1] <= char.SETTLE * session.vdd
+    reached = record.q[-1] >= (1 - simulator.SETTLE) * session.vdd if value else record.q[-1] <= simulator.SETTLE * session.vdd
     if not reached:
-        raise char.CharError(f"{where}: {OUTPUT} did not settle within {stimulus.tstop:g} ns")
+        raise simulator.CharError(f"{where}: {OUTPUT} did not settle within {stimulus.tstop:g} ns")
     try:
         return measure.delay(record.time, record.clock, record.q, session.vdd, True, bool(value),
                              after=edge * 1e-9) * 1e9
     except measure.MeasureError as error:
-        raise char.CharError(f"{where}: {error}") from None
+        raise simulator.CharError(f"{where}: {error}") from None
 
 
 def constraint_stimulus(name, constraint, edge, margin, data_transition, clock_transition, settle, half=None):
@@ -579,7 +594,7 @@ def constraint_stimulus(name, constraint, edge, margin, data_transition, clock_t
     new = 1 if edge == "rise" else 0
     setup = constraint == "setup_rising"
     offset = -margin if setup else margin
-    clock_ramp, data_ramp = char.ramp(clock_transition), char.ramp(data_transition)
+    clock_ramp, data_ramp = simulator.ramp(clock_transition), simulator.ramp(data_transition)
     expected = new if setup else 1 - new
     if half is None:
         shift = START_NS - min(-clock_ramp / 2, offset - data_ramp / 2)
@@ -604,7 +619,7 @@ def constraint_stimulus(name, constraint, edge, margin, data_transition, clock_t
     # D's edge under test
     start = capture + offset - data_ramp / 2
     if start <= settled:
-        raise char.CharError(f"{name}: D's edge at {start:.4f} ns would start before the loaded value and D's first "
+        raise simulator.CharError(f"{name}: D's edge at {start:.4f} ns would start before the loaded value and D's first "
                              f"value have settled at {settled:.4f} ns; a half period of {half:g} ns is too short")
     data += [(start, first), (start + data_ramp, new)]
     tstop = max(capture + clock_ramp / 2, start + data_ramp) + (1 + MARGIN) * settle
@@ -618,7 +633,7 @@ def width_stimulus(name, kind, width, clock_transition, value, settle, half=None
     With half (ns) the step has the clocked history; without it, it starts from the operating point.
     """
     base = 0 if kind == "high" else 1
-    clock_ramp = char.ramp(clock_transition)
+    clock_ramp = simulator.ramp(clock_transition)
     if half is None:
         tstop = START_NS + width + clock_ramp + (1 + MARGIN) * settle
         return Stimulus(name, pulse_wave(base, START_NS, width, clock_transition), [(0.0, value)], 1 - value,
@@ -629,7 +644,7 @@ def width_stimulus(name, kind, width, clock_transition, value, settle, half=None
     start = loaded_at + 2 * half - clock_ramp / 2
     clock += pulse_wave(base, start, width, clock_transition)[1:]
     settled = loaded_at + (1 + MARGIN) * settle
-    data = [(0.0, 1 - value), (settled, 1 - value), (settled + char.ramp(WIDTH_DATA_TRANSITION), value)]
+    data = [(0.0, 1 - value), (settled, 1 - value), (settled + simulator.ramp(WIDTH_DATA_TRANSITION), value)]
     tstop = start + width + clock_ramp + (1 + MARGIN) * settle
     return Stimulus(name, clock, data, 1 - value, CONSTRAINT_LOAD, tstop), start
 
@@ -652,16 +667,48 @@ def settle_or_confirm(job, judge_at, fail_end, pass_end, floor=None):
             "at_value": [passed, pass_reason], "below": [below, below_reason]}
 
 
+def run_references(session, job):
+    """CLK to Q with ample margin and the settling time at each CLK transition of the job, for both values,
+    from the operating point; the clocked history's half period; and CLK to Q of a capture from that history.
+
+    Every constraint and pulse width of one corner and CLK transition shares these runs. The half period
+    leaves room for a D edge at the slowest D transition anywhere within the widest bracket.
+    """
+    found = {}
+    for clock_transition in job.transitions:
+        delays, settles = {}, {}
+        for value in (1, 0):
+            delays[value], settles[value] = reference_run(session, f"reference{value}_clk{clock_transition:g}",
+                                                          clock_transition, value)
+        settle = max(settles.values())
+        half_bracket = max(delays.values()) + (simulator.ramp(clock_transition) + simulator.ramp(EXTREMES[-1])) / 2
+        half = half_period(settle, clock_transition, EXTREMES[-1], half_bracket * 2 ** WIDENINGS)
+        clocked = {value: clocked_reference(session, f"clocked{value}_clk{clock_transition:g}", clock_transition, value,
+                                            settle, half)
+                   for value in (1, 0)}
+        found[clock_transition] = {"delay": delays, "settle": settle, "half_period": half, "reference": clocked}
+    return found
+
+
+def shared(job):
+    """The references of a constraint or width job's CLK transition."""
+    if not job.references:
+        raise simulator.CharError(f"{describe(job)}: no references; the references job of {job.corner.name} must run "
+                                  f"first")
+    return job.references
+
+
 def run_constraint(session, job):
     """Bisect setup or hold of one D edge on the offset between D's and CLK's 50% points, or confirm it."""
     new = 1 if job.edge == "rise" else 0
     captured = new if job.constraint == "setup_rising" else 1 - new
-    delay, settle = reference_run(session, "reference", job.clock_transition, captured)
+    references = shared(job)
+    settle, half = references["settle"], references["half_period"]
+    reference = references["reference"][captured]
 
-    # Bracket from the cell's own CLK to Q and both ramps; the period leaves room for every widening
-    half_bracket = delay + (char.ramp(job.clock_transition) + char.ramp(job.data_transition)) / 2
-    half = half_period(settle, job.clock_transition, job.data_transition, half_bracket * 2 ** WIDENINGS)
-    reference = clocked_reference(session, "reference_clocked", job.clock_transition, captured, settle, half)
+    # Bracket from the cell's own CLK to Q and both ramps
+    half_bracket = (references["delay"][captured]
+                    + (simulator.ramp(job.clock_transition) + simulator.ramp(job.data_transition)) / 2)
     steps = []
 
     def judge_at(margin):
@@ -679,20 +726,17 @@ def run_constraint(session, job):
 
 def run_width(session, job):
     """Bisect the high or low width of CLK, or confirm it; a step passes only when both values are captured."""
-    settles = {value: reference_run(session, f"reference{value}", job.clock_transition, value) for value in (1, 0)}
-    settle = max(s for _, s in settles.values())
-    half = half_period(settle, job.clock_transition, WIDTH_DATA_TRANSITION)
-    references = {value: clocked_reference(session, f"reference_clocked{value}", job.clock_transition, value, settle,
-                                           half)
-                  for value in (1, 0)}
-    pass_end = 2 * max(delay for delay, _ in settles.values()) + char.ramp(job.clock_transition)
+    references = shared(job)
+    settle, half = references["settle"], references["half_period"]
+    pass_end = 2 * max(references["delay"].values()) + simulator.ramp(job.clock_transition)
     steps = []
 
     def judge_at(width):
-        for value, reference in references.items():
+        for value in (1, 0):
             name = f"step{len(steps)}"
             stimulus, edge = width_stimulus(name, job.edge, width, job.clock_transition, value, settle, half)
-            passed, reason = judge(session.transient(stimulus), value, edge, reference, session.vdd)
+            passed, reason = judge(session.transient(stimulus), value, edge, references["reference"][value],
+                                   session.vdd)
             steps.append({"name": name, "margin": width, "value": value, "passed": passed, "reason": reason})
             if not passed:
                 return False, f"D = {value}: {reason}"
@@ -701,32 +745,34 @@ def run_width(session, job):
     # The shortest pulse is one grid step: with no pulse at all, CLK stays high for the rest of a low-pulse
     # run, and ngspice 45 stops such a run at its end with "Timestep too small"
     found = settle_or_confirm(job, judge_at, RESOLUTION_NS, pass_end, floor=RESOLUTION_NS)
-    return {**found, "reference": max(references.values()), "half_period": half, "bracket": [RESOLUTION_NS, pass_end],
-            "steps": steps}
+    return {**found, "reference": max(references["reference"].values()), "half_period": half,
+            "bracket": [RESOLUTION_NS, pass_end], "steps": steps}
 
 
-def quiet_run(session, name, clock, data, stored, start, floor):
+def quiet_run(session, name, clock, data, stored, start, floor, tstop=None):
     """Energy (pJ) and charges of CLK and D (pC) of a run whose Q stays still.
 
     The run stops when the supply current has fallen back to within SUPPLY_SETTLE of its peak above leakage,
-    and never before floor (ns); a run too short for that is simulated again twice as long.
+    and never before floor (ns). It is simulated to tstop (ns, at least twice floor), and a run too short
+    for that is simulated again twice as long.
     """
     vdd = session.vdd
-    tstop = 2 * floor
+    tstop = max(2 * floor, tstop or 0.0)
     while True:
         record = session.transient(Stimulus(name, clock, data, stored, CONSTRAINT_LOAD, tstop))
         stop = supply_stop(record.time, record.supply, start * 1e-9, floor * 1e-9)
         if stop is not None:
             break
-        if tstop >= char.TSTOP_NS:
-            raise char.CharError(f"{session.folder}/{name}.dat: the supply current did not fall back to within "
-                                 f"{SUPPLY_SETTLE:.0%} of its peak within {char.TSTOP_NS} ns")
-        tstop = min(2 * tstop, char.TSTOP_NS)
+        if tstop >= simulator.TSTOP_NS:
+            raise simulator.CharError(f"{session.folder}/{name}.dat: the supply current did not fall back to within "
+                                 f"{SUPPLY_SETTLE:.0%} of its peak within {simulator.TSTOP_NS} ns")
+        tstop = min(2 * tstop, simulator.TSTOP_NS)
+        session.reruns += 1
 
     # Q must stay at the stored value throughout
     worst = max(abs(v - stored * vdd) for v in record.q)
     if worst > MARGIN * vdd:
-        raise char.CharError(f"{session.folder}/{name}.dat: {OUTPUT} moves {worst:.3f} V away from {stored} in a run "
+        raise simulator.CharError(f"{session.folder}/{name}.dat: {OUTPUT} moves {worst:.3f} V away from {stored} in a run "
                              f"that must keep it")
     try:
         leakage = leakage_current(record, start * 1e-9)
@@ -735,7 +781,7 @@ def quiet_run(session, name, clock, data, stored, start, floor):
                 "clock_charge": measure.integral(record.time, record.clock_current) * 1e12,
                 "data_charge": measure.integral(record.time, record.data_current) * 1e12}
     except measure.MeasureError as error:
-        raise char.CharError(f"{session.folder}/{name}.dat: {error}") from None
+        raise simulator.CharError(f"{session.folder}/{name}.dat: {error}") from None
 
 
 def run_edges(session, job):
@@ -753,22 +799,28 @@ def run_edges(session, job):
             found[name] = table_point(session.transient(stimulus), stimulus, session.vdd,
                                       f"{session.folder}/{name}.dat")
 
-    # Clock edges with D at the stored value, and data edges with CLK still, each at least as long as CLK to Q
-    for i, transition in enumerate(job.transitions):
-        floor = START_NS + char.ramp(transition) / 2 + found[f"p{i}0{letter}"]["delay"]
-        for clock_edge in ("r", "f"):
-            before = 0 if clock_edge == "r" else 1
-            found[f"c{i}{clock_edge}"] = quiet_run(session, f"c{i}{clock_edge}",
-                                                   ramp_wave(before, 1 - before, START_NS, transition),
-                                                   [(0.0, new)], new, START_NS, floor)
-        for clock in (0, 1):
-            found[f"d{i}{letter}{clock}"] = quiet_run(session, f"d{i}{letter}{clock}", [(0.0, clock)],
-                                                      ramp_wave(1 - new, new, START_NS, transition), 1 - new,
-                                                      START_NS, floor)
-
-        # CLK falls after D moved away from the stored value while CLK was high, so the masters take D
-        found[f"w{i}"] = quiet_run(session, f"w{i}", ramp_wave(1, 0, START_NS, transition), [(0.0, new)], 1 - new,
-                                   START_NS, floor)
+    # Clock edges with D at the stored value, data edges with CLK still, and the CLK fall that writes the
+    # masters after D moved away from the stored value while CLK was high, each at least as long as CLK to Q.
+    # The runs of one start follow each other, so that ngspice parses the deck again once for each start,
+    # and each kind runs from the slowest transition down: a run starts as long as the slowest run of its
+    # kind needed after its own floor, so that few runs are simulated twice.
+    floors = [START_NS + simulator.ramp(transition) / 2 + found[f"p{i}0{letter}"]["delay"]
+              for i, transition in enumerate(job.transitions)]
+    order = sorted(range(len(job.transitions)), key=lambda i: -job.transitions[i])
+    kinds = [("c{i}r", (0, 1), new), ("c{i}f", (1, 0), new)]
+    kinds += [(f"d{{i}}{letter}{clock}", clock, 1 - new) for clock in (0, 1)]
+    kinds.append(("w{i}", (1, 0), 1 - new))
+    for pattern, clock_levels, stored in kinds:
+        tail = 0.0
+        for i in order:
+            transition = job.transitions[i]
+            if isinstance(clock_levels, tuple):
+                clock, data = ramp_wave(*clock_levels, START_NS, transition), [(0.0, new)]
+            else:
+                clock, data = [(0.0, clock_levels)], ramp_wave(1 - new, new, START_NS, transition)
+            name = pattern.format(i=i)
+            found[name] = quiet_run(session, name, clock, data, stored, START_NS, floors[i], floors[i] + tail)
+            tail = max(tail, found[name]["stop"] - floors[i])
     return found
 
 
@@ -784,7 +836,7 @@ def run_leakage(session, job):
                 wrong = [net for net in session.states
                          if abs(values[f"{name}_{net.lower()}"] - stored * vdd) > MARGIN * vdd]
                 if wrong:
-                    raise char.CharError(f"{session.folder}/run.log: the operating point of CLK = {clock}, D = {data} "
+                    raise simulator.CharError(f"{session.folder}/run.log: the operating point of CLK = {clock}, D = {data} "
                                          f"lost the stored {stored} on {', '.join(wrong)}")
                 inputs = values[f"{name}_vclk"] * clock + values[f"{name}_vd"] * data
                 power = (values[f"{name}_vdd"] + inputs) * vdd
@@ -792,13 +844,14 @@ def run_leakage(session, job):
     return found
 
 
-def run_job(job):
+def run_job(job, reparse=False):
     """Run one register job in its own folder and ngspice process."""
-    folder = char.ROOT / "build" / "char" / job.corner.name / job.cell / job.name
-    runners = {"edges": run_edges, "leakage": run_leakage, "constraint": run_constraint, "width": run_width}
+    folder = simulator.ROOT / "build" / "char" / job.corner.name / job.cell / job.name
+    runners = {"edges": run_edges, "leakage": run_leakage, "constraint": run_constraint, "width": run_width,
+               "references": run_references}
     if job.kind not in runners:
-        raise char.CharError(f"{job.cell} {job.name}: unknown job kind {job.kind!r}")
-    with Session(job, folder) as session:
+        raise simulator.CharError(f"{job.cell} {job.name}: unknown job kind {job.kind!r}")
+    with Session(job, folder, reparse) as session:
         found = runners[job.kind](session, job)
     found["_run"] = session.summary()
     return found
@@ -811,10 +864,10 @@ def edges_runs(transitions, loads, edge):
     names = [f"p{i}{j}{letter}" for i in range(len(transitions)) for j in range(len(loads))]
     for i in range(len(transitions)):
         names += [f"c{i}r", f"c{i}f", f"d{i}{letter}0", f"d{i}{letter}1", f"w{i}"]
-    return [char.Run(name, {}) for name in names]
+    return [simulator.Run(name, {}) for name in names]
 
 
-def constraint_job(corner, cell, constraint, edge, data_transition, clock_transition, prefix="", step_ps=char.STEP_PS,
+def constraint_job(corner, cell, constraint, edge, data_transition, clock_transition, prefix="", step_ps=simulator.STEP_PS,
                    scanned=None):
     if constraint == PULSE_WIDTH:
         name = f"{prefix}width_{edge}_clk{clock_transition:g}"
@@ -825,18 +878,19 @@ def constraint_job(corner, cell, constraint, edge, data_transition, clock_transi
                scanned=scanned)
 
 
-def jobs(corner, cell, scan, step_ps=char.STEP_PS):
+def jobs(corner, cell, scan, step_ps=simulator.STEP_PS):
     """Every job of a register at one corner, in a fixed order; each constraint job confirms the scan's value
     at its worst pair."""
-    found = []
+    clocks = sorted({scan.picks[(corner.name, constraint, edge)][0][1] for constraint, edge in GROUPS})
+    found = [references_job(corner, cell, clocks, step_ps)]
     for edge in ("rise", "fall"):
         found.append(Job(corner, cell, f"clk_q_{edge}", "edges", edge,
-                         runs=edges_runs(char.TRANSITIONS, char.LOADS, edge), step_ps=step_ps))
+                         runs=edges_runs(simulator.TRANSITIONS, simulator.LOADS, edge), step_ps=step_ps))
     for constraint, edge in GROUPS:
         (data_transition, clock_transition), value = scan.picks[(corner.name, constraint, edge)]
         found.append(constraint_job(corner, cell, constraint, edge, data_transition, clock_transition,
                                     step_ps=step_ps, scanned=value))
-    leakage = [char.Run(f"leak{c}{d}{s}", {}, op=True) for c in (0, 1) for d in (0, 1) for s in (0, 1)]
+    leakage = [simulator.Run(f"leak{c}{d}{s}", {}, op=True) for c in (0, 1) for d in (0, 1) for s in (0, 1)]
     found.append(Job(corner, cell, "leakage", "leakage", runs=leakage, step_ps=step_ps))
     return found
 
@@ -865,19 +919,38 @@ def scan_pairs(constraint, extremes_only=False):
     return pairs if extremes_only else pairs + [(COMPARISON, COMPARISON)]
 
 
-def scan_jobs(cell, corner_list, step_ps=char.STEP_PS):
-    """Each constraint and width at every pair of the scan."""
-    return [constraint_job(corner, cell, constraint, edge, data, clock, "scan_", step_ps)
-            for corner in corner_list for constraint, edge in GROUPS for data, clock in scan_pairs(constraint)]
+def scan_jobs(cell, corner_list, step_ps=simulator.STEP_PS):
+    """The references of each corner, then each constraint and width at every pair of the scan."""
+    found = [references_job(corner, cell, SCAN_TRANSITIONS, step_ps, "scan_") for corner in corner_list]
+    return found + [constraint_job(corner, cell, constraint, edge, data, clock, "scan_", step_ps)
+                    for corner in corner_list for constraint, edge in GROUPS for data, clock in scan_pairs(constraint)]
+
+
+def references_job(corner, cell, clock_transitions, step_ps=simulator.STEP_PS, prefix=""):
+    return Job(corner, cell, f"{prefix}references", "references", transitions=list(clock_transitions),
+               step_ps=step_ps)
+
+
+def share_references(jobs):
+    """Give each constraint and width job the results of its corner's references job at its CLK transition."""
+    done = {(job.corner.name, job.cell): job.results for job in jobs if job.kind == "references"}
+    for job in jobs:
+        if job.kind in ("constraint", "width"):
+            results = done.get((job.corner.name, job.cell))
+            if results is None or job.clock_transition not in results:
+                raise simulator.CharError(f"{describe(job)}: its corner's references job has no results at CLK "
+                                          f"transition {job.clock_transition:g} ns")
+            job.references = results[job.clock_transition]
+    return jobs
 
 
 def netlist_digest(cell):
-    return hashlib.sha256(char.extracted(cell).read_bytes()).hexdigest()
+    return hashlib.sha256(simulator.extracted(cell).read_bytes()).hexdigest()
 
 
 def model_digest(corner):
     """SHA-256 of the corner's section of the model file and of every file that section includes."""
-    path = Path(char.models(corner).split()[1])
+    path = Path(simulator.models(corner).split()[1])
     section = f"mos_{corner.process}".lower()
     lines, inside = [], False
     for line in path.read_text().splitlines():
@@ -889,23 +962,23 @@ def model_digest(corner):
         if inside and words[:1] and words[0].lower() == ".endl":
             break
     else:
-        raise char.CharError(f"{path}: no section {section} that ends with .ENDL")
+        raise simulator.CharError(f"{path}: no section {section} that ends with .ENDL")
     digest = hashlib.sha256("\n".join(lines).encode())
     for line in lines:
         words = line.split()
         if words[:1] and words[0].lower() == ".include":
             included = path.parent / words[1].strip("'\"")
             if not included.is_file():
-                raise char.CharError(f"{path}: section {section} includes {included}, which is not found")
+                raise simulator.CharError(f"{path}: section {section} includes {included}, which is not found")
             digest.update(included.read_bytes())
     return digest.hexdigest()
 
 
 def bench_settings():
     """Every setting of the constraint benches that moves a bisected value."""
-    return {"step_ps": char.STEP_PS, "options": char.OPTIONS, "gmin_first": char.GMIN_FIRST,
-            "start_ps": char.START_PS, "settle": char.SETTLE,
-            "tstop_ns": char.TSTOP_NS, "margin": MARGIN, "resolution_ns": RESOLUTION_NS, "load_pf": CONSTRAINT_LOAD,
+    return {"step_ps": simulator.STEP_PS, "options": simulator.OPTIONS, "half_period_data_transition": EXTREMES[-1], 
+            "start_ps": simulator.START_PS, "settle": simulator.SETTLE,
+            "tstop_ns": simulator.TSTOP_NS, "margin": MARGIN, "resolution_ns": RESOLUTION_NS, "load_pf": CONSTRAINT_LOAD,
             "widenings": WIDENINGS, "history_grid_ns": HISTORY_GRID_NS,
             "width_data_transition_ns": WIDTH_DATA_TRANSITION}
 
@@ -923,6 +996,7 @@ def current_digests(cell, corner_list):
 
 def write_scan(path, cell, digests, done, command=SCAN_COMMAND):
     """The scan file: every bisected value, its worst extreme pair marked written, and the digests."""
+    done = [job for job in done if job.kind in ("constraint", "width")]
     values = {}
     for job in done:
         values.setdefault((job.corner.name, job.constraint, job.edge), {})[
@@ -951,7 +1025,7 @@ def write_scan(path, cell, digests, done, command=SCAN_COMMAND):
 def _digest_value(table, key, where):
     value = table.get(key)
     if not isinstance(value, str) or len(value) != 64 or any(c not in "0123456789abcdef" for c in value):
-        raise char.CharError(f"{where}: {key} {value!r} is not a SHA-256 digest")
+        raise simulator.CharError(f"{where}: {key} {value!r} is not a SHA-256 digest")
     return value
 
 
@@ -964,57 +1038,57 @@ def read_scan(path, cell, corner_names):
     path = Path(path)
     again = f"run {SCAN_COMMAND} {cell} and commit {path.name}"
     if not path.is_file():
-        raise char.CharError(f"{path}: not found; {again}")
+        raise simulator.CharError(f"{path}: not found; {again}")
     try:
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise char.CharError(f"{path}: not a TOML file ({error})") from None
+        raise simulator.CharError(f"{path}: not a TOML file ({error})") from None
     expected = {"cell", "netlist", "bench", "models", "point"}
     if set(table) != expected:
-        raise char.CharError(f"{path}: keys {', '.join(sorted(table))}, expected {', '.join(sorted(expected))}")
+        raise simulator.CharError(f"{path}: keys {', '.join(sorted(table))}, expected {', '.join(sorted(expected))}")
     if table["cell"] != cell:
-        raise char.CharError(f"{path}: scan of cell {table['cell']!r}, not {cell}; {again}")
+        raise simulator.CharError(f"{path}: scan of cell {table['cell']!r}, not {cell}; {again}")
     netlist, bench = _digest_value(table, "netlist", path), _digest_value(table, "bench", path)
     models = table["models"]
     if not isinstance(models, dict) or set(models) != set(corner_names):
-        raise char.CharError(f"{path}: [models] must give a digest for exactly the corners {', '.join(corner_names)}")
+        raise simulator.CharError(f"{path}: [models] must give a digest for exactly the corners {', '.join(corner_names)}")
     models = {corner: _digest_value(models, corner, f"{path}: [models]") for corner in corner_names}
     points = table["point"]
     if not isinstance(points, list) or not points:
-        raise char.CharError(f"{path}: no [[point]] tables")
+        raise simulator.CharError(f"{path}: no [[point]] tables")
 
     # Collect the values of each group
     groups, written = {}, {}
     for number, point in enumerate(points, 1):
         where = f"{path}: point {number}"
         if not isinstance(point, dict):
-            raise char.CharError(f"{where} is not a table")
+            raise simulator.CharError(f"{where} is not a table")
         constraint, edge = point.get("constraint"), point.get("edge")
         if (constraint, edge) not in GROUPS:
-            raise char.CharError(f"{where}: {constraint!r} {edge!r} is not a constraint of the register")
+            raise simulator.CharError(f"{where}: {constraint!r} {edge!r} is not a constraint of the register")
         width = constraint == PULSE_WIDTH
         keys = {"corner", "constraint", "edge", "clock_transition", "value", "written"} | (
             set() if width else {"data_transition"})
         if set(point) != keys:
-            raise char.CharError(f"{where} has keys {', '.join(sorted(point))}, expected {', '.join(sorted(keys))}")
+            raise simulator.CharError(f"{where} has keys {', '.join(sorted(point))}, expected {', '.join(sorted(keys))}")
         if point["corner"] not in corner_names:
-            raise char.CharError(f"{where}: corner {point['corner']!r} is not one of {', '.join(corner_names)}")
+            raise simulator.CharError(f"{where}: corner {point['corner']!r} is not one of {', '.join(corner_names)}")
         pair = (None if width else point["data_transition"], point["clock_transition"])
         for value in [v for v in pair if v is not None]:
             if not _number(value) or value not in SCAN_TRANSITIONS:
-                raise char.CharError(f"{where}: transition {value!r} is not one of "
+                raise simulator.CharError(f"{where}: transition {value!r} is not one of "
                                      f"{', '.join(f'{t:g}' for t in SCAN_TRANSITIONS)}")
         if pair not in scan_pairs(constraint):
-            raise char.CharError(f"{where}: the pair {pair} is not one that the scan bisects")
+            raise simulator.CharError(f"{where}: the pair {pair} is not one that the scan bisects")
         value = point["value"]
         if not _number(value):
-            raise char.CharError(f"{where}: value {value!r} is not a number")
+            raise simulator.CharError(f"{where}: value {value!r} is not a number")
         if not isinstance(point["written"], bool):
-            raise char.CharError(f"{where}: written {point['written']!r} is not true or false")
+            raise simulator.CharError(f"{where}: written {point['written']!r} is not true or false")
         key = (point["corner"], constraint, edge)
         group = groups.setdefault(key, {})
         if pair in group:
-            raise char.CharError(f"{where} repeats the pair {pair} of {' '.join(key)}")
+            raise simulator.CharError(f"{where} repeats the pair {pair} of {' '.join(key)}")
         group[pair] = value
         if point["written"]:
             written.setdefault(key, []).append(pair)
@@ -1027,11 +1101,11 @@ def read_scan(path, cell, corner_names):
             group = groups.get(key, {})
             missing = [pair for pair in scan_pairs(constraint) if pair not in group]
             if missing:
-                raise char.CharError(f"{path}: no value of {' '.join(key)} at the pair(s) "
+                raise simulator.CharError(f"{path}: no value of {' '.join(key)} at the pair(s) "
                                      f"{', '.join(map(str, missing))}")
             pick = worst(group, scan_pairs(constraint, extremes_only=True))
             if written.get(key) != [pick]:
-                raise char.CharError(f"{path}: {' '.join(key)} marks {written.get(key, [])} written, but its worst "
+                raise simulator.CharError(f"{path}: {' '.join(key)} marks {written.get(key, [])} written, but its worst "
                                      f"extreme pair is {pick}")
             picks[key] = (pick, group[pick])
     return Scan(cell, netlist, bench, models, [dict(p) for p in points], picks)
@@ -1066,7 +1140,7 @@ def confirmation_errors(found, scans, current):
             continue
         results = job.results
         if "confirmed" not in results:
-            raise char.CharError(f"{describe(job)}: no confirmation of the scanned value")
+            raise simulator.CharError(f"{describe(job)}: no confirmation of the scanned value")
         if results["confirmed"]:
             continue
         (passed, pass_reason), (below, below_reason) = results["at_value"], results["below"]
@@ -1085,25 +1159,7 @@ def check_confirmations(found, scans, corner_list):
     current = {cell: current_digests(cell, corner_list) for cell in scans}
     errors = confirmation_errors(found, scans, current)
     if errors:
-        raise char.CharError("scanned constraints not confirmed:\n  " + "\n  ".join(errors))
-
-
-def scan(cells, workers, corner_list=None, out=SCANS, command=SCAN_COMMAND):
-    """Bisect every constraint at the scan's pairs and write scans/NAME.toml for each register."""
-    corner_list = corner_list or char.corners()
-    for cell in cells:
-        if not is_register(cell):
-            raise char.CharError(f"{cell} is not a register; only registers have constraints to scan")
-    char.extract(cells)
-    for cell in cells:
-        digests = current_digests(cell, corner_list)
-        found = scan_jobs(cell, corner_list)
-        print(f"scan {cell}: {len(found)} bisections, {workers} workers", flush=True)
-        char.run_all(found, workers)
-        path = Path(out) / f"{cell}.toml"
-        write_scan(path, cell, digests, found, command)
-        print(f"  wrote {path}", flush=True)
-    return 0
+        raise simulator.CharError("scanned constraints not confirmed:\n  " + "\n  ".join(errors))
 
 
 # Liberty view
@@ -1112,9 +1168,9 @@ def find_job(jobs, cell, name):
     """The one job of a cell with this name, with its results."""
     found = [job for job in jobs if job.cell == cell and job.name == name]
     if len(found) != 1:
-        raise char.CharError(f"{cell}: {len(found)} jobs named {name}, one is needed for its Liberty view")
+        raise simulator.CharError(f"{cell}: {len(found)} jobs named {name}, one is needed for its Liberty view")
     if not found[0].results:
-        raise char.CharError(f"{cell}: job {name} has no results")
+        raise simulator.CharError(f"{cell}: job {name} has no results")
     return found[0]
 
 
@@ -1145,15 +1201,15 @@ def clock_states(inputs, next_state):
 
 def cell_view(name, jobs, area):
     """Liberty cell of a register at one corner from its jobs' results."""
-    cell = read_cell(char.ROOT / "cells" / f"{name}.cdl")
+    cell = read_cell(simulator.ROOT / "cells" / f"{name}.cdl")
     edges = {edge: find_job(jobs, name, f"clk_q_{edge}") for edge in ("rise", "fall")}
     transitions = edges["rise"].transitions
     loads = edges["rise"].loads
     if edges["fall"].transitions != transitions or edges["fall"].loads != loads:
-        raise char.CharError(f"{name}: the rising and falling CLK to Q tables have other grids")
-    if char.CAP_TRANSITION not in transitions:
-        raise char.CharError(f"{name}: the capacitance transition {char.CAP_TRANSITION} ns is not on the grid")
-    at = transitions.index(char.CAP_TRANSITION)
+        raise simulator.CharError(f"{name}: the rising and falling CLK to Q tables have other grids")
+    if simulator.CAP_TRANSITION not in transitions:
+        raise simulator.CharError(f"{name}: the capacitance transition {simulator.CAP_TRANSITION} ns is not on the grid")
+    at = transitions.index(simulator.CAP_TRANSITION)
 
     def grid(edge, value):
         results = edges[edge].results
@@ -1229,9 +1285,9 @@ def cell_view(name, jobs, area):
                                     fall_capacitance=data_fall, timing=[setup, hold], internal_power=data_power,
                                     max_transition=CONSTRAINED_MAX_TRANSITION))
         else:
-            raise char.CharError(f"{cell.path}: input {pin} has no register bench")
+            raise simulator.CharError(f"{cell.path}: input {pin} has no register bench")
     if cell.outputs != [OUTPUT]:
-        raise char.CharError(f"{cell.path}: outputs {', '.join(cell.outputs)}; the register bench drives Q only")
+        raise simulator.CharError(f"{cell.path}: outputs {', '.join(cell.outputs)}; the register bench drives Q only")
     pins.append(liberty.Pin(OUTPUT, "output", function="IQ", max_capacitance=loads[-1], timing=[clock_to_q]))
 
     # Leakage in every state of CLK, D and the stored value
@@ -1246,10 +1302,10 @@ def bisection(jobs, cell, constraint, edge):
     found = [job for job in jobs if job.cell == cell and job.kind in ("constraint", "width")
              and job.constraint == constraint and job.edge == edge]
     if len(found) != 1:
-        raise char.CharError(f"{cell}: {len(found)} bisections of {constraint} {edge}, one is needed for its "
+        raise simulator.CharError(f"{cell}: {len(found)} bisections of {constraint} {edge}, one is needed for its "
                              f"Liberty view")
     if "value" not in found[0].results:
-        raise char.CharError(f"{cell}: the bisection of {constraint} {edge} has no value")
+        raise simulator.CharError(f"{cell}: the bisection of {constraint} {edge} has no value")
     return found[0]
 
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..geometry import Rect, gap
+from ..geometry import Rect, XOrdered, gap
 from .route import RouteError
 
 
@@ -51,9 +51,17 @@ def free_segment(tech, x, y, foreign_metal2, height):
     start = max(0, pad_high - length)
     while start <= pad_low and start + length <= height:
         segment = Rect("Metal2", x - half_width, start, x + half_width, start + length)
-        if all(gap(segment, r) >= tech.metal2_space for r in near):
+        blocker = next((r for r in near if gap(segment, r) < tech.metal2_space), None)
+        if blocker is None:
             return start, start + length
-        start += 5
+        # A shape above the segment only comes nearer as the segment rises
+        if blocker.y0 >= segment.y1:
+            return None
+
+        # Rise past the shape below before looking at the others again
+        while start <= pad_low and start + length <= height and gap(segment, blocker) < tech.metal2_space:
+            start += 5
+            segment = Rect("Metal2", x - half_width, start, x + half_width, start + length)
     return None
 
 
@@ -74,11 +82,12 @@ def candidates(tech, shapes, net):
 
 def pin_points(tech, shapes, net, height):
     """Access points of one pin net."""
-    foreign_metal1 = [r for r in shapes if r.layer == "Metal1" and r.net != net]
+    foreign_metal1 = XOrdered([r for r in shapes if r.layer == "Metal1" and r.net != net])
     foreign_metal2 = [r for r in shapes if r.layer == "Metal2" and r.net != net]
     points = []
     for x, y, pad in candidates(tech, shapes, net):
-        if any(gap(pad, r) < tech.metal1_space for r in foreign_metal1):
+        near = foreign_metal1.near(pad.x0, pad.x1, tech.metal1_space)
+        if any(gap(pad, r) < tech.metal1_space for r in near):
             continue
         segment = free_segment(tech, x, y, foreign_metal2, height)
         if segment:

@@ -36,15 +36,18 @@ class Layout:
     diffusion: list = None
 
 
-def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
-    """Place and route a cell netlist; return the narrowest clean layout found."""
+def synthesise(netlist, tech, orders_tried=ORDERS_TRIED, search_nodes=None, evaluations=None):
+    """Place and route a cell netlist; return the narrowest clean layout found. Each trunk assignment searches at
+    most search_nodes nodes (route.SEARCH_NODES unless given), and each descent of a large cell's arrangement
+    measures at most evaluations arrangements (arrange.EVALUATIONS unless given)."""
+    search_nodes = route.SEARCH_NODES if search_nodes is None else search_nodes
     fingers = diffusion.fold(netlist.devices, tech.max_finger)
     try:
         orders = diffusion.common_orders(fingers)
         arranged = False
     except diffusion.DiffusionError:
         # A cell too large for one search is arranged group by group, best arrangement first
-        orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, tech)
+        orders = arrange.arranged_orders(fingers, netlist.inputs, netlist.ports, tech, evaluations=evaluations)
         arranged = True
     candidates = []
     for steps in orders:
@@ -53,23 +56,28 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
         rank = len(candidates) if arranged else route.blocked_crossings(nets)
         candidates.append((rank, len(candidates), columns, nets))
     candidates.sort(key=lambda item: item[:2])
-    best, errors, crowded, unrouted = None, [], [], []
+    best, errors, crowded, unrouted, narrow = None, [], [], [], []
     tried = candidates[:orders_tried]
     for _, _, columns, nets in tried:
         rows = route.Rows(tech, columns)
+        try:
+            route.check_contacts(rows, netlist.name)
+        except route.ContactError as error:
+            narrow.append(error)
+            continue
         try:
             route.check_capacity(nets, rows, netlist.name)
         except route.CapacityError as error:
             crowded.append(error)
             continue
-        solutions = route.assign(nets, rows)
+        solutions = route.assign(nets, rows, node_limit=search_nodes)
         if not solutions:
             # Second plan: spread Metal2 tracks, which let Via1 of different nets share a column on
             # adjacent tracks, and Metal2 pins' stubs anywhere along their trunks
             spread = route.Rows(tech, columns, spread=True)
             if len(spread.m2_tracks) == len(rows.m2_tracks):
                 rows = spread
-                solutions = route.assign(nets, rows, further=True)
+                solutions = route.assign(nets, rows, node_limit=search_nodes, further=True)
         if not solutions:
             unrouted.append(route.crowding(nets, rows))
         for choices in solutions:
@@ -80,6 +88,9 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED):
                 continue
             if best is None or layout.width < best.width:
                 best = layout
+    # Without a layout, a finger too narrow for its contact is the first thing to fix
+    if best is None and narrow:
+        raise narrow[0]
     if best is None and len(crowded) == len(tried):
         raise crowded[0]
     if best is None:
@@ -100,11 +111,16 @@ def _draw(netlist, tech, rows, nets, choices):
     local = devices.column_shapes(rows, occupancy, choices, nets)
 
     stretch = {}
+    # Each column's shapes at the position they were last moved to; a widened gap moves only the columns after it
+    placed = [(None, []) for _ in local]
 
     def draw(positions):
         shapes = []
         for index, group in enumerate(local):
-            shapes += [r.moved(positions[index]) for r in group]
+            x = positions[index]
+            if placed[index][0] != x:
+                placed[index] = (x, [r.moved(x) for r in group])
+            shapes += placed[index][1]
         shapes += devices.diffusion_fill(rows, positions)
         shapes += route.trunk_shapes(rows, nets, choices, positions, stretch)
         return shapes
@@ -116,8 +132,9 @@ def _draw(netlist, tech, rows, nets, choices):
         sites, width = place.cell_width(tech, left, right)
         offset = place.snap((width - (right - left)) // 2) - left
         offset -= offset % 5
-        shapes = [r.moved(offset) for r in shapes]
-        short = _pin_shortfall(tech, nets, choices, positions, shapes)
+        # Pin access looks at the metal only; the other shapes move once the pins have room
+        metal = [r.moved(offset) for r in shapes if r.layer in ("Metal1", "Metal2")]
+        short = _pin_shortfall(tech, nets, choices, positions, metal)
         if not short:
             break
         name, boundary = short
@@ -126,9 +143,9 @@ def _draw(netlist, tech, rows, nets, choices):
         else:
             gaps[boundary] += 20
     else:
-        access.check_pins(tech, shapes, _signal_pins(nets), tech.height, netlist.name)
+        access.check_pins(tech, metal, _signal_pins(nets), tech.height, netlist.name)
 
-    shapes += devices.tap_shapes(tech, width)
+    shapes = [r.moved(offset) for r in shapes] + devices.tap_shapes(tech, width)
     access.check_pins(tech, shapes, _signal_pins(nets), tech.height, netlist.name)
     pins = {name: [r for r in shapes if r.layer in ("Metal1", "Metal2") and r.net == name]
             for name in netlist.ports}

@@ -121,142 +121,261 @@ def common_orders(fingers, limit=ORDERS_KEPT, node_limit=SEARCH_NODES, split=Fal
     n_fingers = [f for f in fingers if f.kind == "n"]
     p_fingers = [f for f in fingers if f.kind == "p"]
     gates = sorted({f.gate for f in fingers})
-    n_by_gate = {g: [f for f in n_fingers if f.gate == g] for g in gates}
-    p_by_gate = {g: [f for f in p_fingers if f.gate == g] for g in gates}
     total = len(fingers)
+
+    # Give each finger name one bit of the used mask; len(used) becomes the mask's bit count
+    bits = {}
+    for f in fingers:
+        bits.setdefault(f.name, 1 << len(bits))
+    bit = {id(f): bits[f.name] for f in fingers}
+
+    # Index each row's fingers by gate and by the nets they touch, keeping the netlist's order
+    def by_gate(row):
+        table = {g: [] for g in gates}
+        for f in row:
+            table[f.gate].append((f, bit[id(f)]))
+        return table
+
+    def by_node(pairs):
+        table = {}
+        for f, b in pairs:
+            table.setdefault(f.drain, []).append((f, b))
+            if f.source != f.drain:
+                table.setdefault(f.source, []).append((f, b))
+        return table
+
+    def degrees(row):
+        table = {}
+        for f in row:
+            for node in (f.drain, f.source):
+                table.setdefault(node, []).append(bit[id(f)])
+        return table
+
+    n_by_gate, p_by_gate = by_gate(n_fingers), by_gate(p_fingers)
+    per_gate = [(n_by_gate[g], p_by_gate[g], by_node(n_by_gate[g]), by_node(p_by_gate[g])) for g in gates]
+    n_all = [(f, bit[id(f)]) for f in n_fingers]
+    p_all = [(f, bit[id(f)]) for f in p_fingers]
+    n_all_by_node, p_all_by_node = by_node(n_all), by_node(p_all)
+    n_degree, p_degree = degrees(n_fingers), degrees(p_fingers)
+
+    # Gates with a finger on each net, in gate order; a row without a net admits every gate
+    every = range(len(gates))
+    n_gates = {node: [k for k, (_, _, at, _) in enumerate(per_gate) if node in at] for node in n_all_by_node}
+    p_gates = {node: [k for k, (_, _, _, at) in enumerate(per_gate) if node in at] for node in p_all_by_node}
+    reached = {}
+
+    def gates_at(n_node, p_node):
+        if n_node is None or p_node is None:
+            return every
+        if (n_node, p_node) not in reached:
+            reached[n_node, p_node] = sorted(set(n_gates.get(n_node, ())) | set(p_gates.get(p_node, ())))
+        return reached[n_node, p_node]
 
     results = []
     seen = set()
     # Fewest breaks first, from the trails each row's graph needs
     allowed = [max(trails_needed(diffusion_graph(fingers, kind)) for kind in ("n", "p")) - 1]
     nodes = [0]
+    # Steps of the path so far, and the finger names of each step that tell one order from another
+    steps, labels = [], []
 
     def options(n_node, p_node, used):
         found = []
-        for gate in gates:
-            n_free = [f for f in n_by_gate[gate] if f.name not in used]
-            p_free = [f for f in p_by_gate[gate] if f.name not in used]
-            n_fit = [f for f in n_free if n_node is None or n_node in (f.drain, f.source)]
-            p_fit = [f for f in p_free if p_node is None or p_node in (f.drain, f.source)]
+        for k in gates_at(n_node, p_node):
+            n_row, p_row, n_at, p_at = per_gate[k]
+            n_pool = n_row if n_node is None else n_at.get(n_node, ())
+            p_pool = p_row if p_node is None else p_at.get(p_node, ())
+            n_fit = [f for f, b in n_pool if not used & b]
+            p_fit = [f for f, b in p_pool if not used & b]
+            if not n_fit and not p_fit:
+                continue
             for nf in n_fit:
                 for pf in p_fit:
                     found.append((nf, pf))
             # A lone finger only where its gate has more fingers in its own row, or anywhere with lone
-            if len(n_free) > len(p_free) or lone:
+            if lone:
                 found.extend((nf, None) for nf in n_fit)
-            if len(p_free) > len(n_free) or lone:
+                found.extend((None, pf) for pf in p_fit)
+                continue
+            n_count = sum(1 for _, b in n_row if not used & b)
+            p_count = sum(1 for _, b in p_row if not used & b)
+            if n_count > p_count:
+                found.extend((nf, None) for nf in n_fit)
+            if p_count > n_count:
                 found.extend((None, pf) for pf in p_fit)
         if split:
-            n_fit = [f for f in n_fingers if f.name not in used and (n_node is None or n_node in (f.drain, f.source))]
-            p_fit = [f for f in p_fingers if f.name not in used and (p_node is None or p_node in (f.drain, f.source))]
+            n_pool = n_all if n_node is None else n_all_by_node.get(n_node, ())
+            p_pool = p_all if p_node is None else p_all_by_node.get(p_node, ())
+            n_fit = [f for f, b in n_pool if not used & b]
+            p_fit = [f for f, b in p_pool if not used & b]
             found.extend((nf, pf) for nf in n_fit for pf in p_fit if nf.gate != pf.gate)
         return found
 
-    def walk(n_node, p_node, used, steps, breaks):
+    def start_node(finger, degree, used):
+        """Start a strip from the side whose net has an odd number of free fingers."""
+        drain = sum(1 for b in degree[finger.drain] if not used & b)
+        source = sum(1 for b in degree[finger.source] if not used & b)
+        if drain % 2 and not source % 2:
+            return finger.drain
+        return finger.source
+
+    # Choices of each state, which the search meets again by other paths
+    known = {}
+
+    def walk(n_node, p_node, used, breaks):
         nodes[0] += 1
         if nodes[0] > node_limit or len(results) >= limit:
             return
         if breaks > allowed[0]:
             return
-        if len(used) == total:
-            key = tuple("break" if s[0] == "break" else
-                        (s[0].name if s[0] else None, s[1].name if s[1] else None) for s in steps)
-            mirrored = tuple(reversed(key))
+        if used.bit_count() == total:
+            key = tuple(labels)
+            mirrored = key[::-1]
             if key in seen or mirrored in seen:
                 return
             seen.add(key)
             results.append((breaks, list(steps)))
             return
-        choices = options(n_node, p_node, used)
+        state = (n_node, p_node, used)
+        choices = known.get(state)
+        if choices is None:
+            choices = known[state] = options(n_node, p_node, used)
         start = n_node is None and p_node is None
         if not choices and not start:
             # Break both rows and start a new strip
-            walk(None, None, used, steps + [("break",)], breaks + 1)
+            steps.append(("break",))
+            labels.append("break")
+            walk(None, None, used, breaks + 1)
+            steps.pop()
+            labels.pop()
             return
         for nf, pf in choices:
-            new_used = used | {f.name for f in (nf, pf) if f}
-            next_n = _finger_net(nf, n_node if n_node is not None else _start_node(nf, n_fingers, used)) if nf else None
-            next_p = _finger_net(pf, p_node if p_node is not None else _start_node(pf, p_fingers, used)) if pf else None
-            entry_n = n_node if n_node is not None else (_start_node(nf, n_fingers, used) if nf else None)
-            entry_p = p_node if p_node is not None else (_start_node(pf, p_fingers, used) if pf else None)
-            if nf is None and n_node is not None:
-                next_n = None
-            if pf is None and p_node is not None:
-                next_p = None
-            walk(next_n, next_p, new_used, steps + [(nf, pf, entry_n, entry_p)], breaks)
+            new_used = used
+            if nf:
+                new_used |= bit[id(nf)]
+                entry_n = n_node if n_node is not None else start_node(nf, n_degree, used)
+                next_n = nf.source if nf.drain == entry_n else nf.drain
+            else:
+                entry_n, next_n = n_node, None
+            if pf:
+                new_used |= bit[id(pf)]
+                entry_p = p_node if p_node is not None else start_node(pf, p_degree, used)
+                next_p = pf.source if pf.drain == entry_p else pf.drain
+            else:
+                entry_p, next_p = p_node, None
+            steps.append((nf, pf, entry_n, entry_p))
+            labels.append((nf.name if nf else None, pf.name if pf else None))
+            walk(next_n, next_p, new_used, breaks)
+            steps.pop()
             if start and nf and pf:
                 # Also enter each finger from its other side
-                other_n = _finger_net(nf, entry_n)
-                other_p = _finger_net(pf, entry_p)
-                walk(entry_n, entry_p, new_used, steps + [(nf, pf, other_n, other_p)], breaks)
+                steps.append((nf, pf, next_n, next_p))
+                walk(entry_n, entry_p, new_used, breaks)
+                steps.pop()
+            labels.pop()
 
     while not results and allowed[0] <= total and nodes[0] <= node_limit:
-        walk(None, None, frozenset(), [], 0)
+        walk(None, None, 0, 0)
         allowed[0] += 1
     if not results:
         raise DiffusionError("no common gate order found within the search limit")
-    return [steps for _, steps in results]
+    return [found for _, found in results]
 
 
-def _start_node(finger, row, used):
-    """Start a strip from the side whose net has an odd number of free fingers."""
-    free = [f for f in row if f.name not in used]
-    def degree(node):
-        return sum((f.drain == node) + (f.source == node) for f in free)
-    if degree(finger.drain) % 2 and not degree(finger.source) % 2:
-        return finger.drain
-    return finger.source
+def plain_columns(steps, ports, gates=()):
+    """Columns of a gate order as plain values, contacts marked, for the searches that measure many orders:
+    a break "break", a gate column ("g", gate, p_gate, n finger, p finger) and a diffusion column
+    ["d", n, p, n_contact, p_contact]. Gates adds the gate nets of the rest of a cell whose part the order is."""
+    columns = []
+    diffs = []
+    gate_nets = set(gates)
+    shared = None
+    for step in steps:
+        # A finger's own __eq__ is slow, so only a string is compared with the break
+        if step[0].__class__ is str and step[0] == "break":
+            columns.append("break")
+            shared = None
+            continue
+        nf, pf, entry_n, entry_p = step
+        if nf:
+            exit_n = nf.source if nf.drain == entry_n else nf.drain
+        else:
+            entry_n = exit_n = None
+        if pf:
+            exit_p = pf.source if pf.drain == entry_p else pf.drain
+        else:
+            entry_p = exit_p = None
+        if shared is None:
+            diffs.append(len(columns))
+            columns.append(["d", entry_n, entry_p, True, True])
+        else:
+            if nf and shared[1] not in (None, entry_n):
+                raise DiffusionError(f"order breaks N diffusion at {nf.name}")
+            if pf and shared[2] not in (None, entry_p):
+                raise DiffusionError(f"order breaks P diffusion at {pf.name}")
+            shared[1] = shared[1] or entry_n
+            shared[2] = shared[2] or entry_p
+        gate = (nf or pf).gate
+        gate_nets.add(gate)
+        if nf and pf and gate != pf.gate:
+            columns.append(("g", gate, pf.gate, nf, pf))
+            gate_nets.add(pf.gate)
+        else:
+            columns.append(("g", gate, None, nf, pf))
+        shared = ["d", exit_n, exit_p, True, True]
+        diffs.append(len(columns))
+        columns.append(shared)
+    _mark_contacts(columns, diffs, gate_nets, ports)
+    return columns
+
+
+def _mark_contacts(columns, diffs, gate_nets, ports):
+    """Leave a diffusion node uncontacted where it only joins its two neighbours."""
+    # Each row's nets, with the one column of a net used once and -1 for a net used more often
+    n_at, p_at = {}, {}
+    for index in diffs:
+        _, n, p, _, _ = columns[index]
+        if n:
+            n_at[n] = -1 if n in n_at else index
+        if p:
+            p_at[p] = -1 if p in p_at else index
+
+    # A row's contact mark, and the neighbours' finger of that row, sit in slot 3 or 4
+    last = len(columns) - 1
+    for slot, at, other in ((3, n_at, p_at), (4, p_at, n_at)):
+        for net, index in at.items():
+            if index < 0 or net in other or net in gate_nets or net in RAILS or net in ports:
+                continue
+            if 0 < index < last:
+                left, right = columns[index - 1], columns[index + 1]
+                if left[0] == "g" and right[0] == "g" and left[slot] and right[slot]:
+                    columns[index][slot] = False
 
 
 def columns_from_order(steps, ports):
     """Turn a gate order into alternating diffusion and gate columns."""
     columns = []
-    n_prev = p_prev = None
-    for step in steps:
-        if step[0] == "break":
-            columns.append("break")
-            n_prev = p_prev = None
-            continue
-        nf, pf, entry_n, entry_p = step
-        left = DiffColumn(n=entry_n if nf else None, p=entry_p if pf else None)
-        if columns and isinstance(columns[-1], DiffColumn):
-            shared = columns[-1]
-            if nf and shared.n not in (None, entry_n):
-                raise DiffusionError(f"order breaks N diffusion at {nf.name}")
-            if pf and shared.p not in (None, entry_p):
-                raise DiffusionError(f"order breaks P diffusion at {pf.name}")
-            shared.n = shared.n or (entry_n if nf else None)
-            shared.p = shared.p or (entry_p if pf else None)
+    for column in plain_columns(steps, ports):
+        if column[0] == "g":
+            columns.append(GateColumn(column[1], column[3], column[4], column[2]))
+        elif column[0] == "d":
+            columns.append(DiffColumn(*column[1:]))
         else:
-            columns.append(left)
-        split = nf.gate if nf and pf and nf.gate != pf.gate else None
-        columns.append(GateColumn(gate=(nf or pf).gate, n=nf, p=pf, p_gate=pf.gate if split else None))
-        exit_n = _finger_net(nf, entry_n) if nf else None
-        exit_p = _finger_net(pf, entry_p) if pf else None
-        columns.append(DiffColumn(n=exit_n, p=exit_p))
-    _mark_contacts(columns, ports)
+            columns.append(column)
     return columns
 
 
-def _mark_contacts(columns, ports):
-    """Leave a diffusion node uncontacted where it only joins its two neighbours."""
-    for row in ("n", "p"):
-        uses = {}
-        for index, column in enumerate(columns):
-            if isinstance(column, DiffColumn) and getattr(column, row):
-                uses.setdefault(getattr(column, row), []).append(index)
-        gate_nets = {g for c in columns if isinstance(c, GateColumn) for g in (c.gate, c.p_gate) if g}
-        other = {c.n for c in columns if isinstance(c, DiffColumn) and row == "p"} | \
-                {c.p for c in columns if isinstance(c, DiffColumn) and row == "n"}
-        for net, places in uses.items():
-            if len(places) != 1 or net in RAILS or net in ports or net in gate_nets or net in other:
-                continue
-            index = places[0]
-            left = columns[index - 1] if index > 0 else None
-            right = columns[index + 1] if index + 1 < len(columns) else None
-            if isinstance(left, GateColumn) and isinstance(right, GateColumn) \
-                    and getattr(left, row) and getattr(right, row):
-                setattr(columns[index], f"{row}_contact", False)
+def plain(columns):
+    """Plain values of drawn columns; anything but a gate or diffusion column becomes a break."""
+    found = []
+    for column in columns:
+        if isinstance(column, GateColumn):
+            found.append(("g", column.gate, column.p_gate, column.n, column.p))
+        elif isinstance(column, DiffColumn):
+            found.append(["d", column.n, column.p, column.n_contact, column.p_contact])
+        else:
+            found.append("break")
+    return found
 
 
 CLUSTER_SEEDS = 4
@@ -315,14 +434,20 @@ def group_sequences(groups, seeds=CLUSTER_SEEDS):
 def _below(order, columns=None):
     """Pairs (lower net, upper net) that an order's columns fix: the N and P gates of each split column,
     and the N and P nets of each diffusion column where both are contacted signals."""
+    return _pairs(plain(columns) if columns else plain_columns(order, ()))
+
+
+def _pairs(columns):
+    """Trunk pairs of plain columns, as _below gives them."""
     pairs = set()
-    for column in columns or columns_from_order(order, ()):
-        if isinstance(column, GateColumn) and column.p_gate:
-            pairs.add((column.gate, column.p_gate))
-        elif isinstance(column, DiffColumn) and column.n_contact and column.p_contact \
-                and column.n and column.p and column.n != column.p \
-                and column.n not in RAILS and column.p not in RAILS:
-            pairs.add((column.n, column.p))
+    for column in columns:
+        if column[0] == "g":
+            if column[2]:
+                pairs.add((column[1], column[2]))
+        elif column[0] == "d":
+            _, n, p, n_contact, p_contact = column
+            if n_contact and p_contact and n and p and n != p and n not in RAILS and p not in RAILS:
+                pairs.add((n, p))
     return pairs
 
 
@@ -333,34 +458,57 @@ def cyclic(pairs):
     column, so the N net's trunk must lie below the P net's: the pairs must form no cycle, such as
     (a, b) with (b, a).
     """
-    graph = nx.DiGraph(list(pairs))
-    return not nx.is_directed_acyclic_graph(graph)
+    successors, waiting = {}, {}
+    for lower, upper in set(pairs):
+        if lower == upper:
+            return True
+        successors.setdefault(lower, []).append(upper)
+        waiting.setdefault(lower, 0)
+        waiting[upper] = waiting.get(upper, 0) + 1
+
+    # Take away nets with nothing left below them; a cycle leaves some behind
+    free = [net for net, count in waiting.items() if not count]
+    taken = 0
+    while free:
+        net = free.pop()
+        taken += 1
+        for upper in successors.get(net, ()):
+            waiting[upper] -= 1
+            if not waiting[upper]:
+                free.append(upper)
+    return taken != len(waiting)
 
 
 def wired(order, columns=None):
     """Nets of an order that reach more than one terminal: each takes a trunk."""
-    columns = columns or columns_from_order(order, ())
+    return _wired(plain(columns) if columns else plain_columns(order, ()))
+
+
+def _wired(columns):
+    """Wired nets of plain columns. A net reaches a gate column or a diffusion row at most once each, so its
+    count of places is its count of terminals."""
     places = {}
     for index, column in enumerate(columns):
-        if isinstance(column, GateColumn):
-            for net in (column.gate, column.p_gate):
+        if column[0] == "g":
+            for net in (column[1], column[2] if column[2] != column[1] else None):
                 if net:
-                    places.setdefault(net, set()).add(index)
-        elif isinstance(column, DiffColumn):
-            for row in ("n", "p"):
-                net = getattr(column, row)
-                if net and net not in RAILS and getattr(column, f"{row}_contact"):
-                    places.setdefault(net, set()).add((index, row))
-    return sum(1 for p in places.values() if len(p) > 1)
+                    places[net] = places.get(net, 0) + 1
+        elif column[0] == "d":
+            _, n, p, n_contact, p_contact = column
+            if n and n_contact and n not in RAILS:
+                places[n] = places.get(n, 0) + 1
+            if p and p_contact and p not in RAILS:
+                places[p] = places.get(p, 0) + 1
+    return sum(1 for count in places.values() if count > 1)
 
 
 def _order_cost(order):
     """Impossible trunk orders first, then breaks, wired nets, gate columns and split columns."""
-    drawn = columns_from_order(order, ())
-    breaks = sum(1 for step in order if step[0] == "break")
-    columns = sum(1 for step in order if step[0] != "break")
-    splits = sum(1 for step in order if step[0] != "break" and step[0] and step[1] and step[0].gate != step[1].gate)
-    return cyclic(_below(order, drawn)), breaks, wired(order, drawn), columns, splits
+    drawn = plain_columns(order, ())
+    breaks = sum(1 for column in drawn if column[0] == "b")
+    columns = len(order) - breaks
+    splits = sum(1 for column in drawn if column[0] == "g" and column[2])
+    return cyclic(_pairs(drawn)), breaks, _wired(drawn), columns, splits
 
 
 def _reverse(order):

@@ -111,15 +111,22 @@ def side_margins(tech, shapes):
     margin["ContD"] = margin["ContG"] = margin["Cont"]
     margin["GatPad"] = margin["GatPoly"]
     margin["PActiv"] = max(margin["Activ"], tech.psd_enclosure_pactiv - tech.psd_x_ext)
-    left = min(r.x0 - _margin(margin, r) for r in shapes)
-    right = max(r.x1 + _margin(margin, r) for r in shapes)
+
+    # Take the extremes of each layer first, P strips apart from other Activ
+    ends = {}
+    for r in shapes:
+        layer = r.layer
+        if layer == "Activ" and r.net and r.net.startswith("strip_p"):
+            layer = "PActiv"
+        if layer in ends:
+            low, high = ends[layer]
+            if r.x0 < low or r.x1 > high:
+                ends[layer] = (min(low, r.x0), max(high, r.x1))
+        else:
+            ends[layer] = (r.x0, r.x1)
+    left = min(low - margin.get(layer, 0) for layer, (low, _) in ends.items())
+    right = max(high + margin.get(layer, 0) for layer, (_, high) in ends.items())
     return left, right
-
-
-def _margin(margin, rect):
-    if rect.layer == "Activ" and rect.net and rect.net.startswith("strip_p"):
-        return margin["PActiv"]
-    return margin.get(rect.layer, 0)
 
 
 def cell_width(tech, left, right):

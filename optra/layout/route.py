@@ -1,8 +1,9 @@
 """Channel router: tracks, trunk assignment and wires"""
 
+from bisect import bisect_left, bisect_right
 from dataclasses import dataclass, field
 
-from .diffusion import DiffColumn, GateColumn
+from .diffusion import DiffColumn, GateColumn, plain
 from ..netlist import RAILS
 
 SOLUTIONS_KEPT = 6
@@ -15,6 +16,10 @@ class RouteError(Exception):
 
 
 class CapacityError(RouteError):
+    pass
+
+
+class ContactError(RouteError):
     pass
 
 
@@ -176,33 +181,36 @@ class Rows:
 
 def collect_nets(columns, ports):
     """Terminals of every net that needs wiring."""
+    return {name: Net(name, [Terminal(column, kind) for column, kind in terminals], name in ports)
+            for name, terminals in net_terminals(plain(columns), ports).items()}
+
+
+def net_terminals(columns, ports):
+    """Terminals of every net that needs wiring, from plain columns, as {net: [(column, kind), ...]} in
+    column order."""
     nets = {}
-
-    def add(name, column, kind):
-        nets.setdefault(name, Net(name, pin=name in ports))
-        nets[name].terminals.append(Terminal(column, kind))
-
     for index, column in enumerate(columns):
-        if isinstance(column, GateColumn):
-            if column.p_gate:
-                add(column.gate, index, "gn")
-                add(column.p_gate, index, "gp")
+        if column[0] == "g":
+            if column[2]:
+                nets.setdefault(column[1], []).append((index, "gn"))
+                nets.setdefault(column[2], []).append((index, "gp"))
             else:
-                add(column.gate, index, "g")
-        elif isinstance(column, DiffColumn):
-            n = column.n if column.n_contact else None
-            p = column.p if column.p_contact else None
+                nets.setdefault(column[1], []).append((index, "g"))
+        elif column[0] == "d":
+            _, n, p, n_contact, p_contact = column
+            n = n if n_contact else None
+            p = p if p_contact else None
             if n and n == p and n not in RAILS:
-                add(n, index, "np")
+                nets.setdefault(n, []).append((index, "np"))
                 continue
             if n and n not in RAILS:
-                add(n, index, "n")
+                nets.setdefault(n, []).append((index, "n"))
             if p and p not in RAILS:
-                add(p, index, "p")
+                nets.setdefault(p, []).append((index, "p"))
     for port in ports:
         if port not in nets and port not in RAILS:
             raise RouteError(f"port {port} has no device terminal")
-    return {name: net for name, net in nets.items() if len(net.terminals) > 1 or net.pin}
+    return {name: terminals for name, terminals in nets.items() if len(terminals) > 1 or name in ports}
 
 
 def blocked_crossings(nets):
@@ -221,13 +229,29 @@ def blocked_crossings(nets):
 
 def density(nets, column_count):
     """Most nets that cross one boundary between columns, and those nets."""
-    worst, crossing = 0, []
     spans = [(n.name, n.span) for n in nets.values()]
+    worst, where = densest([span for _, span in spans], column_count)
+    if where is None:
+        return 0, []
+    return worst, sorted(name for name, (first, last) in spans if first <= where < last)
+
+
+def densest(spans, column_count):
+    """Most nets over one boundary, from each net's span (first, last), and the first such boundary or
+    None."""
+    # Count the nets over each boundary from the changes at their ends
+    change = [0] * (column_count + 1)
+    for first, last in spans:
+        low, high = max(first, 0), min(last, column_count - 1)
+        if low < high:
+            change[low] += 1
+            change[high] -= 1
+    worst, where, count = 0, None, 0
     for boundary in range(column_count - 1):
-        here = [name for name, (first, last) in spans if first <= boundary < last]
-        if len(here) > worst:
-            worst, crossing = len(here), here
-    return worst, sorted(crossing)
+        count += change[boundary]
+        if count > worst:
+            worst, where = count, boundary
+    return worst, where
 
 
 def capacity(rows):
@@ -252,8 +276,22 @@ def metal2_nets(nets):
     """Nets that cross another net's contacted output column, so their one trunk must be Metal2 over
     their whole span."""
     through = [(t.column, n.name) for n in nets.values() for t in n.terminals if t.kind == "np"]
-    return {n.name for n in nets.values()
-            if any(other != n.name and n.span[0] < column < n.span[1] for column, other in through)}
+    return crossers([(n.name, n.span) for n in nets.values()], through)
+
+
+def crossers(spans, through):
+    """Nets whose span (first, last) holds another net's through column strictly inside, from the spans as
+    (net, (first, last)) and the through columns as (column, net)."""
+    if not through:
+        return set()
+    through = sorted(through)
+    places = [column for column, _ in through]
+    forced = set()
+    for name, (first, last) in spans:
+        inside = through[bisect_right(places, first):bisect_left(places, last)]
+        if any(other != name for _, other in inside):
+            forced.add(name)
+    return forced
 
 
 def forced_metal2(nets, column_count):
@@ -266,6 +304,31 @@ def forced_metal2(nets, column_count):
         if len(here) > worst:
             worst, crossing, where = len(here), here, column
     return worst, crossing, where
+
+
+def check_contacts(rows, cell_name=""):
+    """Stop at the first contacted diffusion column whose Activ cannot hold one contact, naming the narrower
+    finger beside it."""
+    t = rows.tech
+    need = t.cont_size + 2 * t.activ_enclosure_cont
+    for index, column in enumerate(rows.columns):
+        if not isinstance(column, DiffColumn):
+            continue
+        for row in ("n", "p"):
+            if not getattr(column, row) or not getattr(column, f"{row}_contact"):
+                continue
+            window = rows.contact_window(index, row)
+            if window is None or window[1] - window[0] >= t.cont_size:
+                continue
+            beside = [getattr(rows.columns[k], row) for k in (index - 1, index + 1)
+                      if 0 <= k < len(rows.columns) and isinstance(rows.columns[k], GateColumn)
+                      and getattr(rows.columns[k], row)]
+            finger = min(beside, key=lambda f: f.w)
+            raise ContactError(
+                f"{cell_name}: device {finger.name} is {finger.w / 1000:.2f} um wide, less than the "
+                f"{need / 1000:.2f} um that a contact to its {getattr(column, row)} diffusion needs: a "
+                f"{t.cont_size / 1000:.2f} um contact ({t.rule('cont_size')}) with the Activ enclosure of "
+                f"{t.activ_enclosure_cont / 1000:.2f} um ({t.rule('activ_enclosure_cont')}) on both sides")
 
 
 def check_capacity(nets, rows, cell_name=""):
@@ -306,6 +369,10 @@ class Occupancy:
         self.rows = rows
         self.tech = rows.tech
         self.held = {layer: [[] for _ in rows.columns] for layer in ("M1", "M2", "access", "via")}
+        # Space and blocking layers of each layer; access landings keep Metal2 away but may share a column
+        self.space = {"M1": metal1_space(self.tech), "M2": self.tech.metal2_space,
+                      "access": self.tech.metal2_space, "via": via_space(self.tech)}
+        self.against = {"M1": ("M1",), "M2": ("M2", "access"), "access": ("M2",), "via": ("via",)}
 
     def strip(self, index, row, net, track_y):
         """Metal1 interval of a one-contact diffusion strip that reaches a track."""
@@ -318,9 +385,8 @@ class Occupancy:
 
     def fits(self, layer, index, net, low, high):
         """Access landings keep Metal2 away but may share a column with other landings."""
-        t = self.tech
-        space = {"M1": metal1_space(t), "via": via_space(t)}.get(layer, t.metal2_space)
-        against = {"M1": ("M1",), "M2": ("M2", "access"), "access": ("M2",), "via": ("via",)}[layer]
+        against = self.against[layer]
+        space = self.space[layer]
         for name in against:
             for other, a, b in self.held[name][index]:
                 if other != net and a - high < space and low - b < space:
@@ -529,32 +595,56 @@ def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES, further=Fa
     nodes = [0]
     chosen = {}
     spans = {net.name: net.span[1] - net.span[0] for net in order}
+    space, against = occupancy.space, occupancy.against
+
+    def grouped(held):
+        """Intervals of a choice by column, and its first and last column."""
+        columns = {}
+        for layer, index, low, high in held:
+            columns.setdefault(index, []).append((layer, low, high))
+        return columns, min(columns, default=0), max(columns, default=-1)
 
     def fitting(name):
-        return [(choice, held) for choice, held in options[name]
+        return [(choice, grouped(held)) for choice, held in options[name]
                 if all(occupancy.fits(layer, index, name, low, high) for layer, index, low, high in held)]
 
-    def walk(remaining):
+    def clashes(mine, placed):
+        """Whether any interval of one choice comes too near one of a placed choice, each grouped by column."""
+        columns, first, last = mine
+        placed_columns, placed_first, placed_last = placed
+        if last < placed_first or placed_last < first:
+            return False
+        for index, intervals in columns.items():
+            near = placed_columns.get(index)
+            if near:
+                for layer, low, high in intervals:
+                    kept, blocking = space[layer], against[layer]
+                    for other_layer, a, b in near:
+                        if other_layer in blocking and a - high < kept and low - b < kept:
+                            return True
+        return False
+
+    def walk(remaining, live, placed):
         nodes[0] += 1
         if nodes[0] > node_limit or len(solutions) >= limit:
             return
         if not remaining:
             solutions.append(dict(chosen))
             return
-        # Pins first, whose stubs and access points need room; then the most constrained net, so that a dead
-        # end shows before the search goes deep
-        live = {name: fitting(name) for name in remaining}
+        # Keep each net's choices that still fit beside the net placed last
+        if placed:
+            live = {name: [option for option in live[name] if not clashes(option[1], placed)] for name in remaining}
         if not all(live.values()):
             return
+        # Pins first, whose stubs and access points need room; then the most constrained net, so that a dead
+        # end shows before the search goes deep
         name = min(remaining, key=lambda n: (not nets[n].pin, len(live[n]), -spans[n], n))
-        for choice, held in live[name]:
-            for item in held:
-                occupancy.add(item[0], item[1], name, item[2], item[3])
+        rest = remaining - {name}
+        for choice, intervals in live[name]:
             chosen[name] = choice
-            walk(remaining - {name})
+            walk(rest, live, intervals if intervals[0] else None)
             del chosen[name]
-            for item in held:
-                occupancy.remove(item[0], item[1], name, item[2], item[3])
 
-    walk(frozenset(net.name for net in order))
+    names = frozenset(net.name for net in order)
+    walk(names, {name: fitting(name) for name in names}, None)
     return solutions

@@ -12,12 +12,12 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 |---|---|
 | `make` | builds the library: build/gds/NAME.gds, build/lef/NAME.lef, build/layout/NAME.diffusion.txt (source and drain Activ with their nets), build/layout/NAME.pickle (the drawn layout, which the unit tests read) and build/layout/digests.txt for every cells/NAME.cdl |
 | `make layout CELLS="op_mino3_1"` | draws only the named cells, and writes build/layout/digests.txt from every cell drawn so far |
-| `make test` | builds, runs the unit tests and then `signoff run signoff/optra.toml` |
+| `make test` | builds the library, the routed block, the characterisation and the datasheets where they are out of date, runs the unit tests and then `signoff run signoff/optra.toml` |
 | `make unit` | builds and runs the unit tests only |
-| `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners |
-| `make char` | extracts every cell with `signoff extract`, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
+| `make block` | places and routes the triplicated counter in block/ with the OpenROAD flow, checks its replicas after synthesis and reports its slack at both corners in build/block |
+| `make char` | extracts every cell with `signoff extract` into build/extracted, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
 | `python -m optra scan op_tmrdff_1` | after `make`, bisects each constraint of a register at the four extreme pairs of D and CLK transitions (0.01 and 0.25 ns) and at 0.0966 ns, and writes scans/NAME.toml with digests of the extracted netlist, each corner's model section and the bench settings; run it outside CI and commit the file whenever `make char` says that a scanned value no longer confirms |
-| `make datasheets` | writes build/datasheets/NAME.md from the committed Liberty files |
+| `make datasheets` | writes build/datasheets/NAME.md and NAME.svg from the committed Liberty files |
 | `make budget` | chooses the maximum time step and ngspice's tolerances against a 1 ps reference, compares two starts of a register point, counts the ngspice runs, times characterisation on two cores and projects the whole library (doc/budget.md) |
 | `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
 | `python -m optra.separation op_tmrdff_1` | after `make`, the smallest distance between diffusion of two replicas' storage nodes (doc/op_tmrdff_1.md) |
@@ -25,7 +25,17 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 
 `make` and `make test` create .venv themselves when it is missing or older than pyproject.toml, so on a fresh clone `make` followed by `make test` is the whole set-up.
 
-Each cell is drawn once and then only when its CDL, the rule table, the row template, the block grid or a module of the generator is newer than its drawing, so `make char`, `make test` and `make budget` reuse what `make` drew. Out-of-date cells are drawn in parallel, one process for each core that the command may use (`nproc`, so `taskset` limits it), the largest netlist first. The unit tests run with pytest-xdist on the same number of workers, and tests of the committed cells read build/layout/NAME.pickle; a test stops with a message that names `make layout` when that file is missing or older than its inputs.
+Each cell is drawn once and then only when its CDL, the rule table, the row template, the block grid or a module of the generator (optra/layout/*.py, optra/geometry.py, optra/netlist.py and optra/tech.py) is newer than its drawing, so `make char`, `make test` and `make budget` reuse what `make` drew. Out-of-date cells are drawn in parallel, one process for each core that the command may use (`nproc`, so `taskset` limits it), the largest netlist first. The unit tests run with pytest-xdist on the same number of workers, and tests of the committed cells read build/layout/NAME.pickle; a test stops with a message that names `make layout` when that file is missing or older than its inputs.
+
+`make block`, `make char` and `make datasheets` work in the same way. Each runs and prints its stage line only when one of its inputs is newer than one of its outputs, and is silent otherwise (`make datasheets` then prints make's own up-to-date line). `make char` draws the library first, and `make block` draws the block's own cells when they are out of date.
+
+| Command | Outputs | Inputs |
+|---|---|---|
+| `make block` | build/block/6_final.odb, 6_final.gds and sta_CORNER.txt | block/*, lef/*.lef, lib/*.lib, tech/block_grid.toml, build/gds/NAME.gds of op_maj3_1 and op_mino3_1 |
+| `make char` | build/extracted/NAME.spice, build/lib/*.lib, build/verilog/NAME.v | build/gds/NAME.gds of each characterised cell, cells/*.cdl, scans/*.toml, signoff/optra.limits.toml, optra/char/*.py, optra/netlist.py, optra/tech.py |
+| `make datasheets` | build/datasheets/NAME.md and NAME.svg | lib/*.lib, lef/*.lef, scans/*.toml, optra/char/*.py, optra/netlist.py, optra/tech.py |
+
+`make test` depends on all three, because the unit tests read build/extracted and the sign-off run reads build/lib, build/datasheets and the routed block. A second `make test` therefore only runs the tests. The command line (optra/__main__.py) only parses arguments and is an input of no stage, so a change to it redraws and characterises nothing; the code that writes each stage's files lives in optra/layout/ and optra/char/.
 
 The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are compared with the built ones by sign-off's `rebuilt` check, so run `make char` and `make views` and commit the result whenever a layout or the characteriser changes on purpose.
 
@@ -52,7 +62,7 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 | Non-unate arcs | one timing group of each sense, conditioned on its side state with `when` and `sdf_cond` (for a multiplexer's select, `!A0*A1` rising and `A0*!A1` falling), and a group without a condition, as the kit writes sg13g2_mux2_1. The group without a condition holds the slower of the two at every point |
 | Time step, tolerances | 5 ps at most, reltol 3e-3, vntol 10 uV, abstol 100 pA, as `make budget` chose; each transient stops once the output is within 1% of its rail |
 | Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and, where VDD charges the load, less the charge that VDD delivered into it before the run stopped, times vdd |
-| Operating points | found by gmin stepping from the start (`.options noopiter`), because a failed first Newton attempt makes ngspice report "Too many iterations without convergence" when a later `stop when` ends the transient; a run whose log holds that line stops characterisation |
+| Operating points | found by gmin stepping from the start (`.options noopiter`) in the combinational cells' decks, because a failed first Newton attempt makes ngspice report "Too many iterations without convergence" when a later `stop when` ends the transient. A register's decks hold the latch nets by `.ic` and keep Newton's method first. A run whose log holds that line stops characterisation |
 | Capacitance | charge over swing of a 0.06 ns ramp, the largest over the states of the other inputs |
 | Leakage | power of every source, the inputs included, in every input state |
 

@@ -124,6 +124,8 @@ Each cell is now drawn once, and the layout stage is as long as the register's o
 
 ## Projection of the whole library
 
+The section below, Projection of the whole CI, replaces the assumptions of this section where they differ. It counts the register's reference runs, confirmations and energy re-runs from a measured timing file instead of bisection steps of an assumed length, gives the registers no separate pin runs, and scales characterisation to a measured CI stage. This section is kept as the record of the projection that `make budget` makes.
+
 The projection counts the runs of every cell of the plan that is not characterised yet on one basis. Voters and the filter cost what the voters measured, and registers cost what op_tmrdff_1's table measured, each corner at its own measured transient length. The voters themselves enter with their measured core time.
 
 | Assumption | Value |
@@ -153,3 +155,125 @@ The 45 bisections a corner are D setup and hold for each data edge on five regis
 With registers started from a settled state the whole library needs 85.5 core minutes, 42.7 minutes on two cores. With register points as long as the clocked start's it needs 176.5 core minutes, 88.2 minutes on two cores. Both miss the target of 25 minutes of characterisation on two cores, so the row library:review:R3 in signoff/pending stays open. The registers take 79% of the settled projection and their bisections alone 44%.
 
 This page's earlier projection of 187 core minutes counted one run of 8 ns for each register table point, and review U3 recounted it to 294 to 363 core minutes with slow-corner points of about 16 ns, as review R3 estimated. A measured register point lasts 1.46 ns (typical) and 2.05 ns (slow) from a settled start, and about 2.9 and 2.6 times that from a clocked start. The tolerances save 10% of the Newton iterations. The levers left are the register start, which halves the projection if its delays are accepted, and the number and length of the bisection steps. No register bisection has run yet, so its step count, its 1 ns lead and the transistor counts of the cells that are not drawn remain assumptions for the first sequential characteriser to replace with measurements.
+
+## Projection of the whole CI
+
+This projection takes every stage of CI from measured files and projects it to the ten cells of the library (op_maj3_1, op_mino3_1 and the eight cells of `budget.PLAN`) on two cores. It runs apart from the setting study of `make budget`, so you can refresh this section with one command once a CI run has left its files:
+
+```
+python -m optra.char.budget --timing build/char/timing.csv --stages CI_LOG \
+    --report build/signoff/optra/report.json --out build/budget --doc doc/budget.md
+```
+
+The timing file is the one that `python -m optra char` writes, CI_LOG is the printed log of `.ci/run` with its stage lines, and the report is the one of `signoff run signoff/optra.toml`. The command writes ci_projection.csv, char_projection.csv, signoff_projection.csv and ci_projection.md to the folder of `--out`, and `--doc` replaces the text between the two comment lines of this section with ci_projection.md. Without `--stages` and `--report` it projects characterisation alone from the timing file's own core seconds. The faults to come are the report's faults and the `library:fault:` rows of signoff/pending (`--pending`).
+
+| Stage | Rule |
+|---|---|
+| python environment, routed block, datasheets | As measured. The routed block and the datasheets are assumed to grow little with the library. |
+| layout | Drawings run in parallel, one a core, so the stage lasts as many register drawings as fall on one core (three for five registers on two cores). Each register is assumed to draw in the time of the measured stage, which is op_tmrdff_1's drawing, because no other register is drawn yet. |
+| characterisation | The cost of each job kind in the timing file, applied to each planned cell as below, scaled to the measured stage and divided over two cores. |
+| unit tests | The measured stage times the library's cells over the cells of the timing file, which have their own tests. This counts every second of the stage as a per-cell test, so it is an upper bound, because the tests of the whole library do not grow. |
+| signoff run | The measured stage times the projected over the measured seconds of the report's checks. A per-cell check (drc, lvs, pex, lef, original, logic, liberty, arcs) grows by the library's cells over the cells that its items name, the faults check by the number of faults, and a check of the whole library (routed, abutment, rebuilt, lock, goals, spec) stays as measured. The items carry no seconds, so each check is scaled as a whole, and the checks are assumed to overlap as much as in the measured run. |
+| other steps | The log's total less its stages (the system packages and the pending list), as measured. |
+
+A job's kind follows from its name in the timing file: references, clk_q_rise and clk_q_fall (edges), setup_* and hold_* (confirmation), width_*, leakage and pins, and a voter table by any other name. For each kind and corner the timing file gives the core seconds per transistor and simulated ns and the mean simulated ns of a job. A planned job costs that figure times the cell's transistors and the mean length. The leakage job simulates no time and costs its measured core seconds per transistor. A cell that the timing file holds enters with its own measured core seconds.
+
+| Planned cell | Jobs at each corner |
+|---|---|
+| op_maj3_2, op_maj3_4 | six tables and one pins job of 24 transients |
+| op_tfilt_1 | one table whose transients are each 1 ns longer than a voter's, and one pins job of 2 transients |
+| registers | one references job, one edges job for each Q edge and one more for op_tmrdfr_1's RESET_B to Q table, one confirmation job for each setup or hold constraint, one width job for each pulse width, and one leakage job |
+
+| Register | Setup and hold confirmations | Pulse widths |
+|---|---|---|
+| op_tmrdff_1 | 4 (D) | 2 (CLK high and low) |
+| op_tmrdfr_1 | 6 (D, recovery and removal) | 3 (CLK high and low, RESET_B low) |
+| op_tmrdfe_1 | 8 (D, DE) | 2 |
+| op_tmrsdff_1 | 12 (D, SCD, SCE) | 2 |
+| op_tfiltdff_1 | 4 (D) | 2 |
+
+These are the 45 constraints a corner of the plan. The reference runs, confirmation runs and width runs of a measured register are the transients of those jobs in the timing file. The energy re-runs are the transients of an edges job beyond its 49 table points and 35 energy runs, because the register's ngspice session counts every transient that it simulates. `char.write_timing` does not write the re-runs themselves yet, and the command reads a `reruns` column instead when the file has one.
+
+The timing file and the stage lines may come from different runs, so the timing file's core seconds are scaled to match the measured characterisation stage times two before they are divided over two cores. The planned cells' own figures remain assumptions. Their transistor counts are the plan's estimates, a planned register's references job is as long as op_tmrdff_1's, op_tmrdfr_1's RESET_B to Q table is costed as a whole edges job, and op_tfiltdff_1's filter delay is not added to its runs. A planned voter's table is as long as the mean of both voters' tables, and op_mino3_1's tables simulate about 1.7 times as long as op_maj3_1's, so the majority voters are somewhat overcounted.
+
+The figures below come from three files of different runs.
+
+| File | Run |
+|---|---|
+| build/char/timing.csv | `python -m optra char op_maj3_1 op_mino3_1 op_tmrdff_1` on the working tree of commit 20fd580 with its uncommitted changes, on six cores that other work loaded, so its seconds are higher than on idle cores |
+| the log of the CI run of commit 354f257 | `taskset -c 0,1 bash .ci/run`, the 354f257 column of the section CI on two cores |
+| build/signoff/optra/report.json | `signoff run signoff/optra.toml` on a copy of the working tree |
+
+Note that the CI run of 354f257 characterised the register with other jobs than the working tree. It had no shared references job, and it ran 5 or 6 transients for each setup or hold confirmation, 10 or 11 for each pulse width and 77 to 81 in each edges job, where the timing file has 2 for each confirmation, 3 or 4 for each pulse width and 84 for each edges job. The scale factor below therefore holds the difference in code as well as the difference in load. A projection from the files of one two-core CI run removes both.
+
+<!-- python -m optra.char.budget --doc writes the text from here -->
+
+| Stage | Measured (s) | Projected (s) | Basis |
+|---|---|---|---|
+| python environment | 21 | 21 | as measured |
+| layout | 49 | 147 | 3 register drawings of 49 s one after another, 5 registers on 2 cores |
+| routed block | 71 | 71 | as measured, assumed to grow little |
+| characterisation | 301 | 1821 | 5907 core s at the timing file's costs, scaled by 0.616, on 2 cores |
+| datasheets | 2 | 2 | as measured, assumed to grow little |
+| unit tests | 236 | 787 | as measured, times 10 cells over the 3 with their own tests |
+| signoff run | 139 | 308 | as measured, times 868 check seconds over 392 |
+| other steps | 0 | 0 | as measured |
+| total | 819 | 3157 |  |
+
+The whole CI projects to 52.6 minutes on two cores, within the 60 minutes of CI. Characterisation projects to 30.3 minutes on two cores, over the target of 25 minutes. The timing file's 977 core seconds are scaled by 0.616 to match the 602 core seconds of the measured characterisation stage (301 s on 2 cores), because the timing file was taken on other cores under another load.
+
+| Job kind | Corner | Jobs | Transients | Core seconds | Simulated ns | ms per transistor and ns |
+|---|---|---|---|---|---|---|
+| voter table | typ_1p20V_25C | 12 | 1176 | 137.0 | 1903.7 | 6.70 |
+| voter pins | typ_1p20V_25C | 2 | 48 | 13.0 | 152.2 | 7.75 |
+| register references | typ_1p20V_25C | 1 | 14 | 10.1 | 30.3 | 4.28 |
+| edges | typ_1p20V_25C | 2 | 168 | 203.1 | 254.9 | 10.21 |
+| confirmation | typ_1p20V_25C | 4 | 8 | 39.8 | 49.5 | 10.30 |
+| width | typ_1p20V_25C | 2 | 7 | 45.2 | 54.6 | 10.62 |
+| leakage | typ_1p20V_25C | 1 | 0 | 4.4 | 0.0 | 55.9 ms per transistor |
+| voter table | slow_1p08V_125C | 12 | 1176 | 261.3 | 2660.7 | 9.16 |
+| voter pins | slow_1p08V_125C | 2 | 48 | 13.3 | 152.2 | 7.92 |
+| register references | slow_1p08V_125C | 1 | 14 | 12.2 | 38.9 | 4.01 |
+| edges | slow_1p08V_125C | 2 | 168 | 154.9 | 332.4 | 5.98 |
+| confirmation | slow_1p08V_125C | 4 | 8 | 44.2 | 61.6 | 9.20 |
+| width | slow_1p08V_125C | 2 | 7 | 35.2 | 66.9 | 6.74 |
+| leakage | slow_1p08V_125C | 1 | 0 | 3.0 | 0.0 | 38.8 ms per transistor |
+
+op_tmrdff_1 ran 28 reference runs, 8 setup and hold confirmations in 16 runs, 4 pulse widths in 14 runs and 0 energy re-runs at all corners.
+
+| Cell | Source | Transistors | Jobs a corner | Core seconds, all corners | Scaled to the stage |
+|---|---|---|---|---|---|
+| op_maj3_1 | measured | 12 | 7 | 190 | 117 |
+| op_mino3_1 | measured | 10 | 7 | 234 | 144 |
+| op_maj3_2 | projected | 14 | 7 | 277 | 171 |
+| op_maj3_4 | projected | 18 | 7 | 356 | 219 |
+| op_tfilt_1 | projected | 14 | 2 | 66 | 41 |
+| op_tmrdff_1 | measured | 78 | 10 | 552 | 340 |
+| op_tmrdfr_1 | projected | 100 | 14 | 1042 | 643 |
+| op_tmrdfe_1 | projected | 150 | 14 | 1223 | 754 |
+| op_tmrsdff_1 | projected | 118 | 18 | 1089 | 671 |
+| op_tfiltdff_1 | projected | 124 | 10 | 878 | 541 |
+
+The registers take 81% of the library's core seconds.
+
+| Check | Measured (s) | Projected (s) | Scale |
+|---|---|---|---|
+| lock | 0.0 | 0.0 | whole library |
+| drc | 28.0 | 93.3 | 3 cells to 10 |
+| abutment | 44.5 | 44.5 | whole library |
+| lvs | 2.2 | 7.3 | 3 cells to 10 |
+| pex | 2.2 | 7.3 | 3 cells to 10 |
+| lef | 0.3 | 1.0 | 3 cells to 10 |
+| original | 0.3 | 1.0 | 3 cells to 10 |
+| routed | 81.4 | 81.4 | whole library |
+| logic | 62.6 | 208.7 | 3 cells to 10 |
+| liberty | 2.6 | 8.7 | 3 cells to 10 |
+| arcs | 95.8 | 319.3 | 3 cells to 10 |
+| spec | 0.0 | 0.0 | whole library |
+| rebuilt | 0.2 | 0.2 | whole library |
+| goals | 0.0 | 0.0 | whole library |
+| faults | 71.7 | 95.6 | 3 faults to 4 |
+
+<!-- to here -->
+
+Characterisation projects lower here than in the section above, because each constraint is confirmed by two runs from references that its corner shares instead of being bisected in CI. The register's edges jobs, which also hold its energy runs, are now its largest cost.

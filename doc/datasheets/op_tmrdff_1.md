@@ -63,12 +63,12 @@ A negative hold lets D change before the CLK edge. The rise and fall pulse width
 | slow_1p08V_125C | setup | D falling | comparison | 0.0966 | 0.0966 | 0.3540 | 0.1963 |
 | slow_1p08V_125C | hold | D rising | written | 0.01 | 0.25 | -0.0710 | -0.0378 |
 | slow_1p08V_125C | hold | D rising | comparison | 0.0966 | 0.0966 | -0.1660 | -0.1189 |
-| slow_1p08V_125C | hold | D falling | written | 0.01 | 0.25 | -0.0030 | 0.0596 |
-| slow_1p08V_125C | hold | D falling | comparison | 0.0966 | 0.0966 | -0.0860 | -0.0608 |
+| slow_1p08V_125C | hold | D falling | written | 0.01 | 0.25 | -0.0040 | 0.0596 |
+| slow_1p08V_125C | hold | D falling | comparison | 0.0966 | 0.0966 | -0.0870 | -0.0608 |
 | slow_1p08V_125C | pulse width | CLK high | written | | 0.25 | 0.4330 | 0.6600 |
 | slow_1p08V_125C | pulse width | CLK high | comparison | | 0.0966 | 0.3580 | 0.3475 |
 | slow_1p08V_125C | pulse width | CLK low | written | | 0.25 | 0.6870 | 0.6710 |
-| slow_1p08V_125C | pulse width | CLK low | comparison | | 0.0966 | 0.6440 | 0.3762 |
+| slow_1p08V_125C | pulse width | CLK low | comparison | | 0.0966 | 0.6450 | 0.3762 |
 
 Note that sg13g2_dfrbp_1's min_pulse_width at a slow CLK is the full swing of its ramp. Its typ_1p20V_25C table gives 2.085 ns at a CLK slew of 1.263 ns and 4.138 ns at 2.5074 ns, about 1.65 times the slew, which is close to the time a linear ramp takes from 0% to 100% when it takes the slew from 20% to 80% (1.67 times). A pulse-width comparison at a slow CLK is therefore not like for like.
 
