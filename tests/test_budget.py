@@ -407,7 +407,7 @@ def test_start_rows_take_the_worst_point_in_either_order():
 
 TIMING = CASES / "budget_timing.csv"
 REPORT = CASES / "budget_report.json"
-CI_LOG = CASES / "budget_ci.log"
+CI_LOG = CASES / "budget_ci_stages.txt"
 PENDING = CASES / "budget_pending.txt"
 
 # Core seconds a transistor of one job in the made-up timing file: a voter table at 0.01 s per transistor and
