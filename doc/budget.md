@@ -17,14 +17,14 @@ Each transient stops once its output passes 99% of its swing, and a transient th
 
 ## The register's runs
 
-op_tmrdff_1 is characterised by nine ngspice processes a corner: one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold constraints, one for each of the two pulse widths, and one for the leakage of its eight states. A constraint process does not bisect. It confirms the committed scan's value with two steps from a clocked history (the value passes and 1 ps less fails), after the reference runs that give CLK to Q with ample margin and the settling time. `make char` on the working tree of commit d7a16a1 (78 transistors, 79 sites), on all eight cores of the machine, gave these counts from build/char/timing.csv.
+op_tmrdff_1 is characterised by ten ngspice processes a corner: one that runs the references shared by its constraints, one for each Q edge of the CLK to Q table (49 points, with the pin capacitance and the input-pin energy runs), one for each of the four setup and hold constraints, one for each of the two pulse widths, and one for the leakage of its eight states. The references process runs, at each CLK transition that a written constraint uses, CLK to Q with ample margin and the settling time for both values from the operating point, and a capture of each value from the clocked history. A constraint process does not bisect. It confirms the committed scan's value with two steps from the clocked history (the value passes and 1 ps less fails). Every process changes its sources and load with `alter` and parses the deck again (`reset`) only when the start changes, and the energy runs of each kind run from the slowest transition down, each starting as long as the slowest of its kind needed. The characterisation stage of the two-core CI run of commit 1a10f36 gave these counts in build/char/timing.csv.
 
-| Corner | Transients | Simulated time (ns) | Core time (s) | Of which constraints (s) |
-|---|---|---|---|---|
-| typ_1p20V_25C | 200 | 351.2 | 231.9 | 77.7 |
-| slow_1p08V_125C | 201 | 472.9 | 215.3 | 77.0 |
+| Corner | Transients | Simulated time (ns) | Core time (s) | Of which references (s) | Of which constraints (s) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 197 | 389.3 | 131.8 | 11.9 | 33.4 |
+| slow_1p08V_125C | 197 | 499.8 | 111.7 | 15.0 | 25.5 |
 
-That is 401 transients, 16 operating points and 447 core seconds for both corners. A setup or hold confirmation takes 5 or 6 transients and a pulse width 10 or 11, where a bisection took 16 or 17 and 25 or 26, so the constraints cost 155 core seconds instead of about 390. The scan (`python -m optra scan op_tmrdff_1`, 52 bisections at the four extreme pairs and at 0.0966 ns) runs outside CI. It took 4 min 37 s on six workers of the same machine, 25 core minutes.
+That is 394 transients, 16 operating points and 244 core seconds for both corners, where the bisecting characterisation of commit 2a15de0 took 687 core seconds. A setup or hold confirmation takes 2 transients and a pulse width 3 or 4, and the 14 reference transients of a corner serve all six. No energy run was simulated twice. The scan (`python -m optra scan op_tmrdff_1`, 52 bisections at the four extreme pairs and at 0.0966 ns) runs outside CI. It took 4 min 37 s on six workers of the machine, 25 core minutes, before the references were shared.
 
 ## Simulator setting
 
@@ -107,18 +107,18 @@ A whole `signoff run signoff/optra.toml` on commit 7d055c2, with that commit's L
 
 ## CI on two cores
 
-`taskset -c 0,1 bash .ci/run` on a fresh clone, with an empty HOME and CI=true, passed on each of these commits. Commit 7a6038a drew every cell three times and ran the unit tests on one core. Commit d05cbe8 draws each cell once and runs the unit tests on two workers. Commit 2a15de0 adds the characterisation of op_tmrdff_1 and its tests. Commit 354f257 confirms the register's scanned constraints in two runs each from a clocked history instead of bisecting them. Other work ran on the machine's other six cores during the d05cbe8, 2a15de0 and 354f257 runs.
+`taskset -c 0,1 bash .ci/run` on a fresh clone, with an empty HOME and CI=true, passed on each of these commits. Commit 7a6038a drew every cell three times and ran the unit tests on one core. Commit d05cbe8 draws each cell once and runs the unit tests on two workers. Commit 2a15de0 adds the characterisation of op_tmrdff_1 and its tests. Commit 354f257 confirms the register's scanned constraints in two runs each from a clocked history instead of bisecting them. Commit 1a10f36 changes sources and loads by `alter`, shares the register's reference runs, draws the register in about 8 s and runs the listed misses within a fixed search. Other work ran on the machine's other six cores during the d05cbe8, 2a15de0, 354f257 and 1a10f36 runs.
 
-| Stage | 7a6038a (s) | d05cbe8 (s) | 2a15de0 (s) | 354f257 (s) |
-|---|---|---|---|---|
-| python environment | 17 | 28 | 27 | 21 |
-| layout | 48 | 76 | 69 | 49 |
-| routed block (`make block`, with the flow on two cores) | 71 | 105 | 99 | 71 |
-| characterisation | 153 for both voters, with a second drawing of 44 | 202 for both voters, with no drawing | 607 for both voters and op_tmrdff_1 | 301 for both voters and op_tmrdff_1 |
-| datasheets | 3 | 3 | 4 | 2 |
-| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing | 464 on two workers | 236 on two workers |
-| `signoff run` | 147 | 125 | 300 | 139 |
-| Total | 887 | 813 | 1570 | 819 |
+| Stage | 7a6038a (s) | d05cbe8 (s) | 2a15de0 (s) | 354f257 (s) | 1a10f36 (s) |
+|---|---|---|---|---|---|
+| python environment | 17 | 28 | 27 | 21 | 19 |
+| layout | 48 | 76 | 69 | 49 | 8 |
+| routed block (`make block`, with the flow on two cores) | 71 | 105 | 99 | 71 | 68 |
+| characterisation | 153 for both voters, with a second drawing of 44 | 202 for both voters, with no drawing | 607 for both voters and op_tmrdff_1 | 301 for both voters and op_tmrdff_1 | 234 for both voters and op_tmrdff_1 |
+| datasheets | 3 | 3 | 4 | 2 | 2 |
+| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing | 464 on two workers | 236 on two workers | 171 on two workers |
+| `signoff run` | 147 | 125 | 300 | 139 | 116 |
+| Total | 887 | 813 | 1570 | 819 | 618 |
 
 Each cell is now drawn once, and the layout stage is as long as the register's own drawing, which no second core can shorten. In the d05cbe8 run the listed miss test_density_at_capacity_routes took about 110 s and test_register_that_does_not_fit_stops about 70 s of the unit tests, each on one worker. That run missed the target of 12 minutes for the three cells by 93 s. The routed block, characterisation and the unit tests each took longer than in the 7a6038a run for the same work, which suggests that the load on the other cores slowed the two cores in use, but that has not been measured. In the 2a15de0 run op_tmrdff_1's characterisation took about 400 s of the stage, and its tests that run ngspice and its logic, arcs and fault checks lengthened the unit tests and `signoff run`. The run stays within the 60 minutes of CI at 26 minutes.
 
@@ -200,79 +200,79 @@ The figures below come from three files of different runs.
 
 | File | Run |
 |---|---|
-| build/char/timing.csv | `python -m optra char op_maj3_1 op_mino3_1 op_tmrdff_1` on the working tree of commit 20fd580 with its uncommitted changes, on six cores that other work loaded, so its seconds are higher than on idle cores |
-| the log of the CI run of commit 354f257 | `taskset -c 0,1 bash .ci/run`, the 354f257 column of the section CI on two cores |
-| build/signoff/optra/report.json | `signoff run signoff/optra.toml` on a copy of the working tree |
+| build/char/timing.csv | the characterisation stage of the CI run below |
+| the CI log | `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1a10f36, the 1a10f36 column of the section CI on two cores |
+| build/signoff/optra/report.json | the `signoff run` stage of the same CI run |
 
-Note that the CI run of 354f257 characterised the register with other jobs than the working tree. It had no shared references job, and it ran 5 or 6 transients for each setup or hold confirmation, 10 or 11 for each pulse width and 77 to 81 in each edges job, where the timing file has 2 for each confirmation, 3 or 4 for each pulse width and 84 for each edges job. The scale factor below therefore holds the difference in code as well as the difference in load. A projection from the files of one two-core CI run removes both.
+All three files come from one run, so the scale factor below only covers the difference between the timing file's core seconds, which each job measures in its own process, and two times the wall time of the stage.
 
 <!-- python -m optra.char.budget --doc writes the text from here -->
 
 | Stage | Measured (s) | Projected (s) | Basis |
 |---|---|---|---|
-| python environment | 21 | 21 | as measured |
-| layout | 49 | 147 | 3 register drawings of 49 s one after another, 5 registers on 2 cores |
-| routed block | 71 | 71 | as measured, assumed to grow little |
-| characterisation | 301 | 1821 | 5907 core s at the timing file's costs, scaled by 0.616, on 2 cores |
+| python environment | 19 | 19 | as measured |
+| layout | 8 | 24 | 3 register drawings of 8 s one after another, 5 registers on 2 cores |
+| routed block | 68 | 68 | as measured, assumed to grow little |
+| characterisation | 234 | 1368 | 2589 core s at the timing file's costs, scaled by 1.057, on 2 cores |
 | datasheets | 2 | 2 | as measured, assumed to grow little |
-| unit tests | 236 | 787 | as measured, times 10 cells over the 3 with their own tests |
-| signoff run | 139 | 308 | as measured, times 868 check seconds over 392 |
+| unit tests | 171 | 570 | as measured, times 10 cells over the 3 with their own tests |
+| signoff run | 116 | 277 | as measured, times 681 check seconds over 285 |
 | other steps | 0 | 0 | as measured |
-| total | 819 | 3157 |  |
+| total | 618 | 2328 |  |
 
-The whole CI projects to 52.6 minutes on two cores, within the 60 minutes of CI. Characterisation projects to 30.3 minutes on two cores, over the target of 25 minutes. The timing file's 977 core seconds are scaled by 0.616 to match the 602 core seconds of the measured characterisation stage (301 s on 2 cores), because the timing file was taken on other cores under another load.
+The whole CI projects to 38.8 minutes on two cores, within the 60 minutes of CI. Characterisation projects to 22.8 minutes on two cores, within the target of 25 minutes. The timing file's 443 core seconds are scaled by 1.057 to match the 468 core seconds of the measured characterisation stage (234 s on 2 cores), because the timing file was taken on other cores under another load.
 
 | Job kind | Corner | Jobs | Transients | Core seconds | Simulated ns | ms per transistor and ns |
 |---|---|---|---|---|---|---|
-| voter table | typ_1p20V_25C | 12 | 1176 | 137.0 | 1903.7 | 6.70 |
-| voter pins | typ_1p20V_25C | 2 | 48 | 13.0 | 152.2 | 7.75 |
-| register references | typ_1p20V_25C | 1 | 14 | 10.1 | 30.3 | 4.28 |
-| edges | typ_1p20V_25C | 2 | 168 | 203.1 | 254.9 | 10.21 |
-| confirmation | typ_1p20V_25C | 4 | 8 | 39.8 | 49.5 | 10.30 |
-| width | typ_1p20V_25C | 2 | 7 | 45.2 | 54.6 | 10.62 |
-| leakage | typ_1p20V_25C | 1 | 0 | 4.4 | 0.0 | 55.9 ms per transistor |
-| voter table | slow_1p08V_125C | 12 | 1176 | 261.3 | 2660.7 | 9.16 |
-| voter pins | slow_1p08V_125C | 2 | 48 | 13.3 | 152.2 | 7.92 |
-| register references | slow_1p08V_125C | 1 | 14 | 12.2 | 38.9 | 4.01 |
-| edges | slow_1p08V_125C | 2 | 168 | 154.9 | 332.4 | 5.98 |
-| confirmation | slow_1p08V_125C | 4 | 8 | 44.2 | 61.6 | 9.20 |
-| width | slow_1p08V_125C | 2 | 7 | 35.2 | 66.9 | 6.74 |
-| leakage | slow_1p08V_125C | 1 | 0 | 3.0 | 0.0 | 38.8 ms per transistor |
+| voter table | typ_1p20V_25C | 12 | 1176 | 95.8 | 1903.7 | 4.69 |
+| voter pins | typ_1p20V_25C | 2 | 48 | 7.8 | 152.2 | 4.65 |
+| register references | typ_1p20V_25C | 1 | 14 | 11.9 | 30.3 | 5.04 |
+| edges | typ_1p20V_25C | 2 | 168 | 84.1 | 254.9 | 4.23 |
+| confirmation | typ_1p20V_25C | 4 | 8 | 16.5 | 49.5 | 4.29 |
+| width | typ_1p20V_25C | 2 | 7 | 16.9 | 54.6 | 3.97 |
+| leakage | typ_1p20V_25C | 1 | 0 | 2.4 | 0.0 | 30.4 ms per transistor |
+| voter table | slow_1p08V_125C | 12 | 1176 | 91.2 | 2660.7 | 3.20 |
+| voter pins | slow_1p08V_125C | 2 | 48 | 4.4 | 152.2 | 2.63 |
+| register references | slow_1p08V_125C | 1 | 14 | 15.0 | 38.9 | 4.93 |
+| edges | slow_1p08V_125C | 2 | 168 | 69.8 | 332.4 | 2.69 |
+| confirmation | slow_1p08V_125C | 4 | 8 | 12.7 | 61.6 | 2.64 |
+| width | slow_1p08V_125C | 2 | 7 | 12.8 | 66.9 | 2.45 |
+| leakage | slow_1p08V_125C | 1 | 0 | 1.5 | 0.0 | 19.2 ms per transistor |
 
 op_tmrdff_1 ran 28 reference runs, 8 setup and hold confirmations in 16 runs, 4 pulse widths in 14 runs and 0 energy re-runs at all corners.
 
 | Cell | Source | Transistors | Jobs a corner | Core seconds, all corners | Scaled to the stage |
 |---|---|---|---|---|---|
-| op_maj3_1 | measured | 12 | 7 | 190 | 117 |
-| op_mino3_1 | measured | 10 | 7 | 234 | 144 |
-| op_maj3_2 | projected | 14 | 7 | 277 | 171 |
-| op_maj3_4 | projected | 18 | 7 | 356 | 219 |
-| op_tfilt_1 | projected | 14 | 2 | 66 | 41 |
-| op_tmrdff_1 | measured | 78 | 10 | 552 | 340 |
-| op_tmrdfr_1 | projected | 100 | 14 | 1042 | 643 |
-| op_tmrdfe_1 | projected | 150 | 14 | 1223 | 754 |
-| op_tmrsdff_1 | projected | 118 | 18 | 1089 | 671 |
-| op_tfiltdff_1 | projected | 124 | 10 | 878 | 541 |
+| op_maj3_1 | measured | 12 | 7 | 83 | 88 |
+| op_mino3_1 | measured | 10 | 7 | 116 | 123 |
+| op_maj3_2 | projected | 14 | 7 | 130 | 137 |
+| op_maj3_4 | projected | 18 | 7 | 167 | 176 |
+| op_tfilt_1 | projected | 14 | 2 | 32 | 34 |
+| op_tmrdff_1 | measured | 78 | 10 | 244 | 257 |
+| op_tmrdfr_1 | projected | 100 | 14 | 449 | 474 |
+| op_tmrdfe_1 | projected | 150 | 14 | 525 | 554 |
+| op_tmrsdff_1 | projected | 118 | 18 | 457 | 483 |
+| op_tfiltdff_1 | projected | 124 | 10 | 387 | 409 |
 
-The registers take 81% of the library's core seconds.
+The registers take 80% of the library's core seconds.
 
 | Check | Measured (s) | Projected (s) | Scale |
 |---|---|---|---|
 | lock | 0.0 | 0.0 | whole library |
-| drc | 28.0 | 93.3 | 3 cells to 10 |
-| abutment | 44.5 | 44.5 | whole library |
-| lvs | 2.2 | 7.3 | 3 cells to 10 |
-| pex | 2.2 | 7.3 | 3 cells to 10 |
-| lef | 0.3 | 1.0 | 3 cells to 10 |
+| drc | 19.9 | 66.3 | 3 cells to 10 |
+| abutment | 46.6 | 46.6 | whole library |
+| lvs | 2.6 | 8.7 | 3 cells to 10 |
+| pex | 2.6 | 8.7 | 3 cells to 10 |
+| lef | 0.5 | 1.7 | 3 cells to 10 |
 | original | 0.3 | 1.0 | 3 cells to 10 |
-| routed | 81.4 | 81.4 | whole library |
-| logic | 62.6 | 208.7 | 3 cells to 10 |
-| liberty | 2.6 | 8.7 | 3 cells to 10 |
-| arcs | 95.8 | 319.3 | 3 cells to 10 |
+| routed | 43.1 | 43.1 | whole library |
+| logic | 53.0 | 176.7 | 3 cells to 10 |
+| liberty | 1.0 | 3.3 | 3 cells to 10 |
+| arcs | 85.5 | 285.0 | 3 cells to 10 |
 | spec | 0.0 | 0.0 | whole library |
-| rebuilt | 0.2 | 0.2 | whole library |
+| rebuilt | 0.6 | 0.6 | whole library |
 | goals | 0.0 | 0.0 | whole library |
-| faults | 71.7 | 95.6 | 3 faults to 4 |
+| faults | 29.5 | 39.3 | 3 faults to 4 |
 
 <!-- to here -->
 
