@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 VENV := .venv/.installed
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layout views unit test venv clean tools char datasheets budget block picture
+.PHONY: all layout views unit test venv clean tools char datasheets budget block picture area
 .DELETE_ON_ERROR:
 TOOLS = signoff klayout magic netgen ngspice openroad iverilog
 
@@ -70,6 +70,18 @@ $(DATASHEETS) &: $(DATASHEET_INPUTS) | $(VENV)
 
 datasheets: $(DATASHEETS)
 
+# Area report from the committed Liberty and LEF files and the kit's own. The kit files are inputs only when they
+# exist, so that a missing kit stops the command with its path rather than make with a missing rule.
+KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+AREA_INPUTS = lib/optra_typ_1p20V_25C.lib $(wildcard lef/*.lef) optra/area.py optra/char/liberty.py \
+	optra/char/logic.py optra/tech.py $(wildcard $(KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	$(KIT_STDCELL)/lef/sg13g2_stdcell.lef)
+
+build/area.md: $(AREA_INPUTS) | $(VENV)
+	@start=$$(date +%s) && $(PYTHON) -m optra area --out $@ && echo "stage area: $$(( $$(date +%s) - start )) s"
+
+area: build/area.md
+
 # Simulator setting study, register starts, run counts, a characterisation on two cores and the projection
 budget: layout
 	$(PYTHON) -m optra budget
@@ -81,9 +93,9 @@ views: layout
 	if [ -d build/lib ]; then mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/; fi
 	$(PYTHON) -m optra views --out doc/datasheets
 
-# Routed block: the triplicated counter through the OpenROAD flow, with OPTRA's LEF, GDS and committed Liberty
+# Routed block: the triplicated counters through the OpenROAD flow, with OPTRA's LEF, GDS and committed Liberty
 BLOCK_DIR ?= build/block
-BLOCK_CELLS ?= op_maj3_1 op_mino3_1
+BLOCK_CELLS ?= op_maj3_1 op_mino3_1 op_tmrdff_1
 OPTRA_LEFS ?= $(foreach cell,$(BLOCK_CELLS),$(CURDIR)/lef/$(cell).lef)
 OPTRA_GDS ?= $(foreach cell,$(BLOCK_CELLS),$(CURDIR)/build/gds/$(cell).gds)
 OPTRA_TYP_LIB ?= $(CURDIR)/lib/optra_typ_1p20V_25C.lib
@@ -93,8 +105,9 @@ BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG
 	WORK_HOME=$(abspath $(BLOCK_DIR))/work OPTRA_ROOT=$(CURDIR) OPTRA_LEFS="$(OPTRA_LEFS)" \
 	OPTRA_GDS="$(OPTRA_GDS)" OPTRA_TYP_LIB=$(OPTRA_TYP_LIB) OPTRA_TRACKS=$(abspath $(BLOCK_DIR))/make_tracks.tcl \
 	NUM_CORES=$(shell nproc)
-BLOCK_INPUTS = $(filter-out %/__pycache__,$(wildcard block/*)) $(wildcard lef/*.lef lib/*.lib) tech/block_grid.toml \
-	$(patsubst $(CURDIR)/%,%,$(OPTRA_LEFS) $(OPTRA_GDS) $(OPTRA_TYP_LIB) $(OPTRA_SLOW_LIB))
+# block/bit_figures.py only reads the routed block, so it is no input of it
+BLOCK_INPUTS = $(filter-out %/__pycache__ block/bit_figures.py,$(wildcard block/*)) $(wildcard lef/*.lef lib/*.lib) \
+	tech/block_grid.toml $(patsubst $(CURDIR)/%,%,$(OPTRA_LEFS) $(OPTRA_GDS) $(OPTRA_TYP_LIB) $(OPTRA_SLOW_LIB))
 ROUTED = $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds $(foreach corner,$(CORNERS),$(BLOCK_DIR)/sta_$(corner).txt)
 
 # Route again only when an input is newer, and then from an empty work folder
@@ -104,7 +117,7 @@ $(ROUTED) &: $(BLOCK_INPUTS) | $(VENV)
 	@start=$$(date +%s) \
 	&& $(PYTHON) block/make_tracks.py > $(BLOCK_DIR)/make_tracks.tcl \
 	&& $(BLOCK_FLOW) synth > $(BLOCK_DIR)/synth.log 2>&1 \
-	&& $(PYTHON) block/check_synth.py $(BLOCK_RESULTS)/1_2_yosys.v --registers 12 \
+	&& $(PYTHON) block/check_synth.py $(BLOCK_RESULTS)/1_2_yosys.v --registers 12 --tmrdff 4 \
 	&& $(BLOCK_FLOW) finish > $(BLOCK_DIR)/flow.log 2>&1 \
 	&& cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/ \
 	|| { tail -n 30 $(BLOCK_DIR)/*.log >&2; exit 1; }; \
@@ -113,7 +126,8 @@ $(ROUTED) &: $(BLOCK_INPUTS) | $(VENV)
 	  CORNER_LIBS="$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$$corner.lib $(CURDIR)/lib/optra_$$corner.lib" \
 	  RESULTS=$(BLOCK_RESULTS) sta -no_init -exit block/sta_corners.tcl > $(BLOCK_DIR)/sta_$$corner.txt 2>&1 \
 	  || { tail -n 20 $(BLOCK_DIR)/sta_$$corner.txt >&2; exit 1; }; \
-	  echo "  $$corner: $$(grep -E '^worst slack' $(BLOCK_DIR)/sta_$$corner.txt | tr '\n' ' ')"; done
+	  echo "  $$corner: $$(grep -E '^worst slack' $(BLOCK_DIR)/sta_$$corner.txt | tr '\n' ' ')"; \
+	  sed -n 's/^register slack /    /p' $(BLOCK_DIR)/sta_$$corner.txt; done
 
 # Check the committed views before anything is drawn. A missing one also removes the routed block, so that no
 # stale block is signed off. The sub-make draws the block's cells when they are out of date.
@@ -138,8 +152,9 @@ tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool not found" >&2; exit 1; }; done
 
 # Unit tests, then the sign-off run; each prints its time. The unit tests read build/extracted, and the sign-off
-# run reads build/lib, build/datasheets and the routed block, so each of those is made first when out of date.
-test: tools layout block char datasheets
+# run reads build/lib, build/datasheets, build/area.md and the routed block, so each of those is made first when
+# out of date.
+test: tools layout block char datasheets area
 	@start=$$(date +%s) && $(PYTEST) && echo "stage unit tests: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run signoff/optra.toml -v && echo "stage signoff run: $$(( $$(date +%s) - start )) s"
 

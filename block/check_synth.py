@@ -8,6 +8,9 @@ from pathlib import Path
 
 VOTERS = ("op_maj3_1", "op_mino3_1")
 REGISTER = "sg13g2_dfrbpq_1"
+TMRDFF = "op_tmrdff_1"
+KIT_SEQUENTIAL = re.compile(r"sg13g2_(s?df|dl[hl])\w*$")
+INFERRED = re.compile(r"\$_(S?DFF|ALDFF|DFFSR|DLATCH)\w*_$")
 IDENT = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 INSTANCE = re.compile(rf"^\s*({IDENT})\s+({IDENT})\s*\((.*)\)\s*$", re.S)
 CONNECTION = re.compile(rf"\.({IDENT})\s*\(\s*([^()]*?)\s*\)")
@@ -34,6 +37,9 @@ def instances(path):
         if words[0] == "endmodule":
             continue
         body = statement.strip()
+        if words[0] in ("always", "always_ff", "initial"):
+            line = text[:text.find(statement)].count("\n") + 1
+            raise CheckError(f"{path}:{line}: a register left unmapped as an {words[0]} block")
         if body.startswith("endmodule"):
             body = body[len("endmodule"):].strip()
             if not body:
@@ -51,13 +57,34 @@ def instances(path):
     return found
 
 
-def check(path, registers):
-    """Count the replica registers and check that every voter has three distinct input nets."""
+def inferred(name):
+    """Whether Yosys named the instance after an RTL register bit, as in count_rtl[2]$_SDFFE_PN0P_."""
+    return bool(INFERRED.search(name.lstrip("\\")))
+
+
+def check(path, registers, tmrdffs=0):
+    """Count the replicas and op_tmrdff_1 registers, check every inferred register and every voter."""
     cells = instances(path)
-    count = sum(1 for cell, _, _ in cells if cell == REGISTER)
     problems = []
+
+    # Count kit replicas and op_tmrdff_1
+    count = sum(1 for cell, name, _ in cells if cell == REGISTER and not inferred(name))
     if count != registers:
         problems.append(f"{count} {REGISTER} registers, {registers} expected")
+    tmr = sum(1 for cell, _, _ in cells if cell == TMRDFF)
+    if tmr != tmrdffs:
+        problems.append(f"{tmr} {TMRDFF} registers, {tmrdffs} expected")
+
+    # Check that every inferred register became op_tmrdff_1
+    for cell, name, _ in cells:
+        if cell.lstrip("\\").startswith("$"):
+            problems.append(f"register or gate {name} left unmapped as {cell}")
+        elif inferred(name) and cell != TMRDFF:
+            problems.append(f"inferred register {name} mapped to {cell}, not {TMRDFF}")
+        elif KIT_SEQUENTIAL.match(cell) and cell != REGISTER:
+            problems.append(f"{name} is a {cell}; replicas are {REGISTER} and inferred registers {TMRDFF}")
+
+    # Check the voters
     voters = [(cell, name, pins) for cell, name, pins in cells if cell in VOTERS]
     if not voters:
         problems.append("no voter in the netlist")
@@ -69,20 +96,22 @@ def check(path, registers):
             problems.append(f"voter {name} ({cell}) has {len(set(inputs))} distinct input nets: {inputs}")
     if problems:
         raise CheckError(f"{path}: " + "; ".join(problems))
-    return count, len(voters)
+    return count, tmr, len(voters)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Replica check of a synthesised netlist")
     parser.add_argument("netlist", type=Path)
-    parser.add_argument("--registers", type=int, required=True)
+    parser.add_argument("--registers", type=int, required=True, help=f"instantiated {REGISTER} replicas")
+    parser.add_argument("--tmrdff", type=int, default=0, help=f"{TMRDFF} registers")
     args = parser.parse_args(argv)
     try:
-        count, voters = check(args.netlist, args.registers)
+        count, tmr, voters = check(args.netlist, args.registers, args.tmrdff)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"replica check: {count} registers and {voters} voters with three distinct inputs each")
+    print(f"replica check: {count} registers and {voters} voters with three distinct inputs each, "
+          f"{tmr} {TMRDFF} and no other inferred register")
     return 0
 
 

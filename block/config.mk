@@ -13,6 +13,10 @@ export ADDITIONAL_GDS = $(OPTRA_GDS)
 export ADDITIONAL_LIBS = $(OPTRA_TYP_LIB)
 export LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(OPTRA_TYP_LIB)
 
+# Map inferred registers with OPTRA's Liberty alone, so that op_tmrdff_1 is their only flip-flop and a
+# register with an asynchronous reset stops synthesis rather than becoming a single kit flip-flop
+export DFF_LIB_FILE = $(OPTRA_TYP_LIB)
+
 # Tracks on the cells' grid; fill cells alone, because the kit's decap cells break M1.b beside them
 export MAKE_TRACKS = $(OPTRA_TRACKS)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

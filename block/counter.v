@@ -1,16 +1,20 @@
-// Triplicated 4-bit counter with synchronous count enable and active-low reset
+// Triplicated 4-bit counters with synchronous count enable and active-low reset
 //
-// Each bit is held in three replicas of sg13g2_dfrbpq_1 and voted by op_maj3_1. Every replica computes
+// count is held in three replicas of sg13g2_dfrbpq_1 per bit and voted by op_maj3_1. Every replica computes
 // its next state from the voted count, so one upset is outvoted at the next edge. The replicas and their
 // next-state logic are instantiated cell by cell and marked keep: Yosys would otherwise merge replicas
 // whose inputs are equal.
+//
+// count_rtl is a plain register that synthesis maps to op_tmrdff_1, the only flip-flop it may use for
+// inferred registers. The cell has no reset pin, so its reset is synchronous and folded into D.
 
 module counter_tmr (
   input  wire       clk,
   input  wire       rst_n,
   input  wire       en,
   output wire [3:0] count,
-  output wire       tc_n
+  output wire       tc_n,
+  output reg  [3:0] count_rtl
 );
   wire [3:0] q0, q1, q2;
   wire [3:0] vote;
@@ -32,6 +36,13 @@ module counter_tmr (
 
   // Active-low terminal count, an inverted vote of the three replicas' own terminal counts
   (* keep *) op_mino3_1 u_tc (.A(tc[0]), .B(tc[1]), .C(tc[2]), .Y(tc_n));
+
+  // Count in op_tmrdff_1
+  always @(posedge clk)
+    if (!rst_n)
+      count_rtl <= 4'd0;
+    else if (en)
+      count_rtl <= count_rtl + 4'd1;
 endmodule
 
 // One replica: an incrementer with enable from the voted count, and its four registers

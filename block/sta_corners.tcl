@@ -20,3 +20,11 @@ report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registe
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_tns -digits 3
+
+# Worst slack at the D pins of each kind of register
+foreach cell {sg13g2_dfrbpq_1 op_tmrdff_1} {
+    set data [get_pins -of_objects [get_cells -filter "ref_name == $cell" *] -filter "name == D"]
+    set setup [get_property [find_timing_paths -to $data -path_delay max] slack]
+    set hold [get_property [find_timing_paths -to $data -path_delay min] slack]
+    puts [format "register slack %s (%d) max %.3f min %.3f" $cell [llength $data] $setup $hold]
+}

@@ -84,7 +84,7 @@ The second review read the plan and the specification and ran no simulation. Eve
      - A replica whose data input is tied off by mistake passes LVS, logic and timing, because the voter hides it.
      - high
      - An extracted-netlist bench checks, for every register, that all three states are right after each capture and that flipping each state at either value leaves Q unchanged. A one-replica fault is planted.
-     - Pending as library:review:S2.
+     - The replica bench of signoff/optra.toml (benches/replica.py, rows replica_captured, replica_flipped and replica_flip_q at both corners; tests/test_replica.py) and the fault tmrdff_dead_replica, which holds replica 2's data input low and fails replica_captured while signoff logic still passes. The plan ties that input to VSS, which the generator cannot draw; signoff/pending lists the difference as library:fault:tmrdff_dead_replica.
    * - S3
      - Setup, hold, recovery and removal judged on the voted Q accept a value at which one replica still misses the data.
      - high

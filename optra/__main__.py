@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .area import AreaError
 from .char.char import CharError
 from .char.datasheet import DatasheetError
 from .char.liberty import LibertyError
@@ -19,7 +20,7 @@ from .layout.route import RouteError
 from .netlist import NetlistError
 from .tech import TechError
 
-STOPS = (CharError, DatasheetError, DiffusionError, LibertyError, LogicError, MeasureError, NetlistError,
+STOPS = (AreaError, CharError, DatasheetError, DiffusionError, LibertyError, LogicError, MeasureError, NetlistError,
          PlaceError, RouteError, cell.LayoutError, TechError, VerilogError)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,11 +50,19 @@ def main(argv=None):
     scan.add_argument("--out", type=Path, default=ROOT / "scans")
     count = commands.add_parser("budget", help="time step study, run counts and a two-core timing")
     count.add_argument("--out", type=Path, default=ROOT / "build" / "budget")
+    compare = commands.add_parser("area", help="kit composite of every cell by search over the kit's functions")
+    compare.add_argument("--lib", type=Path, default=Path("lib") / "optra_typ_1p20V_25C.lib",
+                         help="OPTRA Liberty file, relative to the project (default: %(default)s)")
+    compare.add_argument("--lef-dir", type=Path, default=Path("lef"))
+    compare.add_argument("--out", type=Path, default=ROOT / "build" / "area.md")
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
             from .char import datasheet
             return datasheet.views(args.lib_dir, args.lef_dir, args.out, ROOT / "scans")
+        if args.command == "area":
+            from . import area
+            return area.main(args.out, args.lib, args.lef_dir)
         if args.command == "budget":
             from .char import budget
             return budget.main(args.out)

@@ -14,7 +14,7 @@ import check_synth  # noqa: E402
 
 def test_good_netlist_passes():
     print("check: three registers and a voter with three distinct inputs pass")
-    assert check_synth.check(CASES / "synth_good.v", 3) == (3, 1)
+    assert check_synth.check(CASES / "synth_good.v", 3) == (3, 0, 1)
 
 
 def test_one_register_short_fails():
@@ -23,6 +23,33 @@ def test_one_register_short_fails():
         check_synth.check(CASES / "synth_short.v", 3)
     with pytest.raises(check_synth.CheckError, match="3 sg13g2_dfrbpq_1 registers, 4 expected"):
         check_synth.check(CASES / "synth_good.v", 4)
+
+
+def test_inferred_registers_in_op_tmrdff_1_pass():
+    print("check: three replicas, a voter and two inferred registers in op_tmrdff_1 pass")
+    assert check_synth.check(CASES / "synth_tmrdff_good.v", 3, 2) == (3, 2, 1)
+
+
+def test_missing_op_tmrdff_1_fails():
+    print("check: a netlist with one op_tmrdff_1 missing fails")
+    with pytest.raises(check_synth.CheckError, match="1 op_tmrdff_1 registers, 2 expected"):
+        check_synth.check(CASES / "synth_tmrdff_missing.v", 3, 2)
+
+
+def test_inferred_register_in_a_kit_flip_flop_fails():
+    print("check: an inferred register mapped to sg13g2_dfrbpq_1 fails, and the replicas are still counted as 3")
+    with pytest.raises(check_synth.CheckError) as error:
+        check_synth.check(CASES / "synth_tmrdff_kit.v", 3, 2)
+    message = str(error.value)
+    print("  " + message.split(": ", 1)[1])
+    assert r"inferred register \count_rtl[1]$_SDFFE_PN0P_ mapped to sg13g2_dfrbpq_1, not op_tmrdff_1" in message
+    assert "sg13g2_dfrbpq_1 registers" not in message
+
+
+def test_unmapped_register_fails():
+    print("check: a register that Yosys left as an always block fails")
+    with pytest.raises(check_synth.CheckError, match="register left unmapped as an always block"):
+        check_synth.check(CASES / "synth_tmrdff_unmapped.v", 3, 2)
 
 
 @pytest.mark.parametrize("case", ["synth_voter_ab", "synth_voter_bc", "synth_voter_ac"])

@@ -18,8 +18,10 @@ You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netg
 | `make char` | extracts every cell with `signoff extract` into build/extracted, simulates it in ngspice at both corners and writes build/lib/*.lib and build/verilog/*.v |
 | `python -m optra scan op_tmrdff_1` | after `make`, bisects each constraint of a register at the four extreme pairs of D and CLK transitions (0.01 and 0.25 ns) and at 0.0966 ns, and writes scans/NAME.toml with digests of the extracted netlist, each corner's model section and the bench settings; run it outside CI and commit the file whenever `make char` says that a scanned value no longer confirms |
 | `make datasheets` | writes build/datasheets/NAME.md and NAME.svg from the committed Liberty files |
+| `make area` | writes build/area.md, which compares each cell's width with its kit composite, the narrowest network of kit cells with the same function, found by a search over the kit's Liberty functions; `python -m optra area --out doc/area.md` writes the committed page |
 | `make budget` | chooses the maximum time step and ngspice's tolerances against a 1 ps reference, compares two starts of a register point, counts the ngspice runs, times characterisation on two cores and projects the whole library (doc/budget.md) |
 | `make views` | copies the LEF files, digests, Liberty and Verilog just built over the committed ones, and writes doc/datasheets |
+| `signoff sim signoff/optra.toml replica` | runs the replica bench (benches/replica.py) on op_tmrdff_1's extracted netlist at both corners, as `signoff run` does in its spec check. The bench clocks in a 1 and a 0 and reads state0, state1 and state2, then injects a double-exponential current pulse into one state node at a time, at both stored values with CLK high and with CLK low. It prints captured_min_frac, flipped_min_frac and flip_q_dev_frac with the case that set each, and the replica rows of signoff/optra.toml judge them |
 | `python -m optra.separation op_tmrdff_1` | after `make`, the smallest distance between diffusion of two replicas' storage nodes (doc/op_tmrdff_1.md) |
 | `make venv` | creates .venv with the pinned packages of pyproject.toml |
 
@@ -31,7 +33,7 @@ Each cell is drawn once and then only when its CDL, the rule table, the row temp
 
 | Command | Outputs | Inputs |
 |---|---|---|
-| `make block` | build/block/6_final.odb, 6_final.gds and sta_CORNER.txt | block/*, lef/*.lef, lib/*.lib, tech/block_grid.toml, build/gds/NAME.gds of op_maj3_1 and op_mino3_1 |
+| `make block` | build/block/6_final.odb, 6_final.gds and sta_CORNER.txt | block/*, lef/*.lef, lib/*.lib, tech/block_grid.toml, build/gds/NAME.gds of op_maj3_1, op_mino3_1 and op_tmrdff_1 |
 | `make char` | build/extracted/NAME.spice, build/lib/*.lib, build/verilog/NAME.v | build/gds/NAME.gds of each characterised cell, cells/*.cdl, scans/*.toml, signoff/optra.limits.toml, optra/char/*.py, optra/netlist.py, optra/tech.py |
 | `make datasheets` | build/datasheets/NAME.md and NAME.svg | lib/*.lib, lef/*.lef, scans/*.toml, optra/char/*.py, optra/netlist.py, optra/tech.py |
 
@@ -86,9 +88,9 @@ The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment 
 
 ## Routed block
 
-block/ holds a triplicated 4-bit counter with a synchronous count enable (en), an active-low reset (rst_n), the voted count (count) and an active-low terminal count (tc_n). Each bit is held in three sg13g2_dfrbpq_1 registers and voted by op_maj3_1, every replica computes its next state from the voted count, and tc_n is op_mino3_1's inverted vote of the three replicas' own terminal counts. The replicas and their next-state logic are instantiated cell by cell with keep attributes, because Yosys merges replicas whose inputs are equal. block/check_synth.py then counts the registers of the synthesised netlist and checks that every voter has three distinct input nets.
+block/ holds two triplicated 4-bit counters with a synchronous count enable (en) and an active-low reset (rst_n). The first gives the voted count (count) and an active-low terminal count (tc_n). Each of its bits is held in three sg13g2_dfrbpq_1 registers and voted by op_maj3_1, every replica computes its next state from the voted count, and tc_n is op_mino3_1's inverted vote of the three replicas' own terminal counts. The replicas and their next-state logic are instantiated cell by cell with keep attributes, because Yosys merges replicas whose inputs are equal. The second counter (count_rtl) is a plain register with a synchronous reset, and synthesis maps each of its bits to op_tmrdff_1, because block/config.mk gives Yosys's flip-flop mapping OPTRA's Liberty file alone (DFF_LIB_FILE). block/check_synth.py then counts the replicas and the op_tmrdff_1 of the synthesised netlist, and checks that every inferred register became op_tmrdff_1 and that every voter has three distinct input nets.
 
-`make block` runs the OpenROAD flow in $FLOW_HOME on the platform ihp-sg13g2 with OPTRA's committed LEF and Liberty and its built GDS, with the tracks of tech/block_grid.toml (block/make_tracks.py) and with sg13g2_fill_1 and sg13g2_fill_2 as the only fill, because the kit's decap cells break M1.b beside them. The kit ships no tap cell, and every OPTRA and kit cell ties its wells under its rails, so the block has none. The flow writes build/block/6_final.odb and 6_final.gds, which sign-off's routed check takes through the kit's DRC and LVS, and block/sta_corners.tcl times the routed netlist with its extracted parasitics at both corners. A missing OPTRA LEF, GDS or Liberty file stops the run before synthesis with the file's path, after the 6_final files of an earlier run have been removed. doc/block.md describes the routed block.
+`make block` runs the OpenROAD flow in $FLOW_HOME on the platform ihp-sg13g2 with OPTRA's committed LEF and Liberty and its built GDS, with the tracks of tech/block_grid.toml (block/make_tracks.py) and with sg13g2_fill_1 and sg13g2_fill_2 as the only fill, because the kit's decap cells break M1.b beside them. The kit ships no tap cell, and every OPTRA and kit cell ties its wells under its rails, so the block has none. The flow writes build/block/6_final.odb and 6_final.gds, which sign-off's routed check takes through the kit's DRC and LVS, and block/sta_corners.tcl times the routed netlist with its extracted parasitics at both corners. A missing OPTRA LEF, GDS or Liberty file stops the run before synthesis with the file's path, after the 6_final files of an earlier run have been removed. `openroad -python -exit block/bit_figures.py build/block/6_final.odb` prints the cell area, sites and routed wire length of each bit of both counters. doc/block.md describes the routed block and compares the two kinds of bit.
 
 ## Layout rules
 
@@ -111,6 +113,7 @@ A cell too large for one order search is arranged group by group. A group holds 
 | lef/, layout/ | committed LEF macros and layout digests |
 | lib/, verilog/ | committed Liberty files of both corners and Verilog models |
 | scans/ | each register's constraint scan at the extreme transition pairs, with the layout digest it was made on |
-| block/ | the counter's RTL, SDC and flow configuration, make_tracks.py, check_synth.py, sta_corners.tcl and picture.py |
+| block/ | the counter's RTL, SDC and flow configuration, make_tracks.py, check_synth.py, sta_corners.tcl, bit_figures.py and picture.py |
+| benches/ | the project's own sign-off benches (replica.py, the replica bench of op_tmrdff_1) |
 | doc/ | design_review.rst, budget.md, block.md, op_tmrdff_1.md, datasheets/ |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |

@@ -1,53 +1,129 @@
 # Routed block
 
-The routed block is a triplicated 4-bit counter that uses every OPTRA cell with a Liberty view, placed and routed by the OpenROAD flow on the platform ihp-sg13g2 beside the kit's own cells. It shows that a router reaches every pin of the cells and that the result is clean in the kit's DRC and LVS. Each bit is held in three sg13g2_dfrbpq_1 registers and voted by op_maj3_1, every replica computes its next state from the voted count, and op_mino3_1 gives the active-low terminal count as an inverted vote of the three replicas' own terminal counts.
+The routed block holds two triplicated 4-bit counters that together use every OPTRA cell with a Liberty view, placed and routed by the OpenROAD flow on the platform ihp-sg13g2 beside the kit's own cells. It shows that a router reaches every pin of the cells, that the result is clean in the kit's DRC and LVS, and how the two ways of triplicating a bit compare.
 
-You build it with `make block`, after `make` has drawn the cells. The flow reads the committed LEF and Liberty views and the GDS just built, so the block does not wait for characterisation.
+| Counter | Bits | Written as | Triplicated by |
+|---|---|---|---|
+| count | three sg13g2_dfrbpq_1 per bit, voted by op_maj3_1 | kit cells instantiated one by one | the RTL |
+| count_rtl | one op_tmrdff_1 per bit | a plain register in an `always @(posedge clk)` block | synthesis, which maps the register to op_tmrdff_1 |
+
+In count, every replica computes its next state from the voted count, and op_mino3_1 gives the active-low terminal count as an inverted vote of the three replicas' own terminal counts. count_rtl counts with the same enable and reset, and its RTL names no cell.
+
+You build the block with `make block`, after `make` has drawn the cells. The flow reads the committed LEF and Liberty views and the GDS just built, so the block does not wait for characterisation.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | clock, rising edge |
-| rst_n | input | asynchronous reset of every replica, active low |
+| rst_n | input | reset, active low, asynchronous for count and synchronous for count_rtl |
 | en | input | count enable, sampled on the rising edge |
-| count[3:0] | output | the voted count |
-| tc_n | output | low when the voted count is 15 and en is high |
+| count[3:0] | output | the voted count of the kit replicas |
+| tc_n | output | low when count is 15 and en is high |
+| count_rtl[3:0] | output | the count held in op_tmrdff_1 |
+
+## Registers from RTL
+
+op_tmrdff_1 is the only flip-flop that synthesis may use for an inferred register. block/config.mk sets the flow's DFF_LIB_FILE to OPTRA's typical Liberty file, so Yosys's dfflibmap maps flip-flops with that file alone and never sees the kit's flip-flops. The Liberty file describes op_tmrdff_1 as a D flip-flop without reset (`ff (IQ,IQN)` with `next_state : "D"` and `clocked_on : "CLK"`), and dfflibmap turns each register bit into one op_tmrdff_1. The kit has no flip-flop without reset, so with the kit's Liberty file alone dfflibmap would take sg13g2_dfrbpq_1 with RESET_B tied high. With both files, as the flow passes them by default, dfflibmap also chooses op_tmrdff_1, which matches exactly, but a register with an asynchronous reset would then become a single sg13g2_dfrbpq_1. ABC still maps the logic with both Liberty files, and the replicas of count stay explicit instances with keep attributes.
+
+op_tmrdff_1 has a single D, so a register mapped to it obeys these rules:
+
+- The reset must be synchronous. Write it inside the clocked block (`if (!rst_n) count_rtl <= 0; else ...`), and Yosys folds it and the enable into the logic in front of D. A register with an asynchronous reset stops synthesis. With `always @(posedge clk or negedge rst_n)` for count_rtl, the flow's synthesis stops with "FF counter_tmr.count_rtl[1]$_DFFE_PN0P_ (type $_DFFE_PN0P_) cannot be legalized: dffs with async set or reset are not supported".
+- The next-state logic exists once. The three storage nodes of each op_tmrdff_1 take the same D, so the cell votes out an upset in one of its replicas but not a transient in that logic.
+- rst_n is a data input of count_rtl. Its setup and hold are checked at each op_tmrdff_1's D like any other input path.
+
+## Synthesis check
+
+After synthesis, block/check_synth.py reads the netlist and stops `make block` unless all of the following hold:
+
+- exactly 12 sg13g2_dfrbpq_1 replicas (`--registers 12`) and 4 op_tmrdff_1 (`--tmrdff 4`),
+- every inferred register is an op_tmrdff_1, and no cell is left as a Yosys primitive or an `always` block,
+- no kit flip-flop or latch other than sg13g2_dfrbpq_1 appears,
+- every voter has three distinct input nets.
+
+The check tells an inferred register from an instantiated one by its instance name. Yosys names the cell that it maps from a register bit after the RTL register and the flip-flop type it inferred (count_rtl[2]$_SDFFE_PN0P_, a flip-flop with synchronous reset and enable), and an instantiated cell keeps its RTL path (r1.g_bit[2].u_state). The replica count leaves out cells with such names, so an inferred register mapped to sg13g2_dfrbpq_1 is reported by name and does not pass as a replica. A kit flip-flop that Yosys named otherwise would raise the replica count above 12 and fail as well. `make block` prints the result.
+
+```
+replica check: 12 registers and 5 voters with three distinct inputs each, 4 op_tmrdff_1 and no other inferred register
+```
+
+tests/test_block.py runs the check on small netlists in tests/cases/. synth_tmrdff_missing.v lacks one op_tmrdff_1 and fails with "1 op_tmrdff_1 registers, 2 expected". synth_tmrdff_kit.v has one inferred register in sg13g2_dfrbpq_1 and fails with "inferred register \count_rtl[1]$_SDFFE_PN0P_ mapped to sg13g2_dfrbpq_1, not op_tmrdff_1".
 
 ## Cells
 
-After synthesis, block/check_synth.py counts 12 registers and finds three distinct input nets on each of the 5 voters. The routed netlist holds these cells.
+The routed netlist holds these cells.
 
 | Cell | Count | Role |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 12 | three replicas of four bits |
-| sg13g2_xor2_1 | 12 | sum of each replica's incrementer |
-| sg13g2_and2_1 | 12 | carry of each replica's incrementer and its terminal count |
-| op_maj3_1 | 4 | vote of each bit |
+| sg13g2_dfrbpq_1 | 12 | three replicas of the four bits of count |
+| op_maj3_1 | 4 | vote of each bit of count |
+| sg13g2_xor2_1 | 13 | sum of each replica's incrementer (12), next state of count_rtl[0] (1) |
+| sg13g2_and2_1 | 16 | carry of each replica's incrementer and its terminal count (12), synchronous reset of count_rtl (4) |
 | op_mino3_1 | 1 | inverted vote of the terminal counts |
-| sg13g2_buf_4 | 3 | clock tree |
-| sg13g2_buf_1 | 8 | input and output buffers of the flow |
-| sg13g2_fill_1, sg13g2_fill_2 | 2437 | fill |
+| op_tmrdff_1 | 4 | the four bits of count_rtl |
+| sg13g2_xnor2_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nand4_1 | 3, 1, 1, 1 | incrementer of count_rtl |
+| sg13g2_buf_4 | 5 | clock tree |
+| sg13g2_buf_16, sg13g2_inv_8 | 1, 2 | loads that clock tree synthesis adds to balance the leaves |
+| sg13g2_buf_1 | 14 | input and output buffers of the flow (11), repeaters of en and rst_n (3) |
+| sg13g2_fill_1, sg13g2_fill_2 | 2212 | fill |
 
 ## Results
 
-The figures below come from the `make block` stage of `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2029a2b. The flow's own report gives the typical corner. block/sta_corners.tcl times the routed netlist with the flow's extracted parasitics at both corners, with the kit's and OPTRA's Liberty files of each corner, and its typical figures equal the flow's own. The slow corner uses the same parasitics as the typical one, because the flow extracts one corner only.
+The figures below come from `taskset -c 2-7 make block` on six cores, on a working tree of commit 73b38ec that held the op_tmrdff_1 counter of this page. The flow's own report gives the typical corner. block/sta_corners.tcl times the routed netlist with the flow's extracted parasitics at both corners, with the kit's and OPTRA's Liberty files of each corner, and its typical figures equal the flow's own. The slow corner uses the same parasitics as the typical one, because the flow extracts one corner only.
 
 | Figure | Value |
 |---|---|
 | Die | 140.16 um by 140.22 um, 19653 um2 |
-| Core | 100.32 um by 100.80 um, 20 um inside the die for the kit's power ring; its rows cover 9859 um2 |
-| Cell area and utilisation | 1067 um2, 10.8% of the core |
+| Core | 100.32 um by 100.80 um, 20 um inside the die for the kit's power ring, and its rows cover 9859 um2 |
+| Cell area and utilisation | 1916 um2, 19.4% of the core |
 | Clock period | 5.0 ns |
-| Setup slack, typ_1p20V_25C | 2.254 ns (the flow's report: 2.254 ns) |
-| Hold slack, typ_1p20V_25C | 0.435 ns (the flow's report: 0.435 ns) |
-| Setup slack, slow_1p08V_125C | 1.810 ns |
-| Hold slack, slow_1p08V_125C | 0.691 ns |
-| Longest register-to-register path, slow_1p08V_125C | arrives 1.608 ns after the clock edge, 3.446 ns of slack |
-| Routed wire length | 1177 um |
-| Sign-off | routed passes: both voters used as drawn, the kit's KLayout DRC finds no violation, LVS matches 678 devices |
+| Setup slack, typ_1p20V_25C | 2.329 ns (the flow's report: 2.33 ns) |
+| Hold slack, typ_1p20V_25C | 0.447 ns (the flow's report: 0.45 ns) |
+| Setup slack, slow_1p08V_125C | 1.923 ns |
+| Hold slack, slow_1p08V_125C | 0.710 ns |
+| Worst register-to-register path, slow_1p08V_125C | count_rtl[0] to count_rtl[3], arrives 1.455 ns after the clock edge, 3.375 ns of slack |
+| Longest register-to-register path into a replica, slow_1p08V_125C | arrives 1.652 ns after the clock edge at r2.g_bit[3].u_state, 3.459 ns of slack |
+| Routed wire length | 1930 um |
+| Sign-off | every item of `signoff run signoff/optra.toml --only routed` passes: op_maj3_1, op_mino3_1 and op_tmrdff_1 used as drawn, the kit's KLayout DRC finds no violation, LVS matches 1112 devices |
 
 The worst setup path at both corners runs from the en input through a replica's carry chain and op_mino3_1 to tc_n, with the 1 ns input and output delays of the SDC. The core is far larger than the cells need, because the kit's power grid wants a core of 100 um or more.
+
+## Cost of a bit
+
+The table compares the two kinds of bit in the same run. Storage is the registers and, for count, the voter. Next-state logic is each kind's own incrementer, enable and reset. The figures are the mean over the four bits, and the slacks are the worst at the D pins of each kind's registers.
+
+| Figure per bit | sg13g2_dfrbpq_1 replicas with op_maj3_1 | op_tmrdff_1 |
+|---|---|---|
+| Storage cells | 3 sg13g2_dfrbpq_1 and 1 op_maj3_1 | 1 op_tmrdff_1 |
+| Storage area | 166.92 um2 | 143.34 um2 |
+| Storage sites | 92 | 79 |
+| Next-state logic | 3 sg13g2_xor2_1 and 3 sg13g2_and2_1, 70.76 um2 | 2.75 cells, 30.39 um2 |
+| Next-state sites | 39 | 16.75 |
+| Cell area | 237.68 um2 | 173.73 um2 |
+| Placed sites | 131 | 95.75 |
+| Routed wire length | 138.4 um | 73.2 um |
+| Setup slack at D, typ_1p20V_25C and slow_1p08V_125C | 3.560 ns, 3.284 ns | 3.248 ns, 2.857 ns |
+| Hold slack at D, typ_1p20V_25C and slow_1p08V_125C | 0.447 ns, 0.710 ns | 0.461 ns, 0.756 ns |
+
+The four bits differ in logic and wire only.
+
+| Bit | Replicas, sites | Replicas, wire | op_tmrdff_1, sites | op_tmrdff_1, wire |
+|---|---|---|---|---|
+| 0 | 131 | 134.3 um | 92 | 97.9 um |
+| 1 | 131 | 165.7 um | 96 | 79.9 um |
+| 2 | 131 | 152.2 um | 97 | 55.2 um |
+| 3 | 131 | 101.3 um | 98 | 59.6 um |
+
+Note that the replicas compute their next state three times, which also guards that logic, and that bit 3's sg13g2_and2_1 of each replica feeds only the terminal count. count_rtl has no terminal count.
+
+`openroad -python -exit block/bit_figures.py build/block/6_final.odb` prints these figures from the routed design, and `make block` prints the slacks at D (build/block/sta_CORNER.txt). The script attributes every placed cell other than fill as follows:
+
+- r0.g_bit[b].u_state, r1.g_bit[b].u_state, r2.g_bit[b].u_state and g_vote[b].u_vote are the storage of bit b of count, and the u_sum and u_carry of each replica's g_bit[b] are its next-state logic.
+- An op_tmrdff_1 named count_rtl[b]$... is the storage of bit b of count_rtl. Synthesis gives count_rtl's logic anonymous names (such as _19_), so the script traces each op_tmrdff_1's D back through unnamed cells to a register, a port or a named cell. A cell reached from several bits would be shared equally between them, and in this run each one feeds a single bit.
+- A one-input cell that the flow inserted belongs to the owner of the net it repeats, so the repeaters of en and rst_n count with the port buffers.
+- The port buffers, the clock tree and u_tc belong to no bit.
+
+A net belongs to the owner of the cell that drives it. Its length is the centre-line length of its routed segments without vias, and the sum over every net (1931.0 um) agrees with the detailed router's total of 1930 um. A cell's area is its LEF size, and its sites are its width over the 0.48 um site.
 
 ![The routed block](block.png)
 

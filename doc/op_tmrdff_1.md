@@ -59,4 +59,16 @@ These figures are from `python -m optra.separation op_tmrdff_1` after `make layo
 
 Each constraint is written at the pair of D and CLK transitions, up to the 0.25 ns max_transition of CLK and D, that scans/op_tmrdff_1.toml found largest for it. `make char` confirms every scanned value with two runs from a clocked history (it passes and 1 ps less fails). When a value does not confirm, `make char` stops and names the digest that changed since the scan (extracted netlist, model section or bench settings), and you must run `python -m optra scan op_tmrdff_1` again and commit the file. tests/test_register_hold.py compares each hold of the scan with sg13g2_dfrbp_1's at the same transitions and corner.
 
-`signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef, original, logic, liberty and arcs, and judges its area against the goal op_tmrdff_1.area_um2. Its use in the routed block is a row of signoff/pending.
+`signoff run signoff/optra.toml` checks op_tmrdff_1 for drc, lvs, pex, abutment, lef, original, logic, liberty and arcs, judges its area against the goal op_tmrdff_1.area_um2, and routes four bits of it in the counter block (doc/block.md).
+
+## Replica bench
+
+The voted Q hides a replica that does not capture, so the replica bench (benches/replica.py, the [[bench]] replica of signoff/optra.toml) checks each replica on the extracted netlist at both corners. Clock edges load 0, capture 1 and capture 0, and state0, state1 and state2 must each hold the new value within 10% of the rail when CLK starts to fall and just before the next rising edge. Then a 50 fC double-exponential current pulse flips each state node in turn, at both stored values and with CLK high and low, and Q must stay within 10% of its rail while the node has moved by at least 90% of the supply.
+
+| Figure | Row | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| smallest state level after a capture, share of the rail | replica_captured, at least 0.9 | 0.99986 | 0.999697 |
+| smallest excursion of a pulsed node, share of the supply | replica_flipped, at least 0.9 | 1.13864 | 1.46538 |
+| largest excursion of Q while one node is pulsed, share of the supply | replica_flip_q, at most 0.1 | 0.0123 | 0.0200 |
+
+These figures are from `signoff sim signoff/optra.toml replica` on the working tree of commit e28dd78 with the bench added. Note that the states are judged at two instants and not throughout: just after CLK falls, a state at 1 dips to 0.83 of the rail for 0.2 to 0.4 ns at both corners, because it shares charge with the inner node of its feedback stack. The dip recovers before the next rising edge and never reached Q in the bench, but no study has yet shown whether a strike during the dip upsets the replica more easily.
