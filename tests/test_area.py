@@ -40,17 +40,17 @@ def search(kit):
     return Search(kit.cells, 3)
 
 
-def test_majority_against_hand_count(kit, search):
-    print("\ncheck: the least kit sets for the majority are 13 sites, counted by hand from the kit LEF")
+def test_majority_against_a_hand_calculation(kit, search):
+    print("\ncheck: the least kit sets for the majority are 13 sites, the sum of the kit LEF widths stated here")
 
-    # Widths by hand from each macro's SIZE line
+    # Stated widths, checked against each macro's SIZE line
     lef = (kit_root() / area.KIT_LEF).read_text()
     sizes = {"sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_o21ai_1": 2.4, "sg13g2_a21oi_1": 2.4}
     for name, width in sizes.items():
         macro = lef[lef.index(f"MACRO {name}\n"):]
         assert float(re.search(r"SIZE\s+(\S+)\s+BY", macro).group(1)) == width, name
     print("  nand2_1 and nor2_1 are 1.92 um (4 sites), o21ai_1 and a21oi_1 are 2.40 um (5 sites)")
-    by_hand = 4 + 5 + 4
+    stated_sites = 4 + 5 + 4
 
     # Both the NAND form and its dual, and nothing narrower
     networks = search.least(table_of(majority), MAJORITY, INPUTS, "X")
@@ -58,7 +58,7 @@ def test_majority_against_hand_count(kit, search):
     print(f"  least sets: {sorted(found)}")
     assert found == {("sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1"),
                      ("sg13g2_a21oi_1", "sg13g2_nor2_1", "sg13g2_nor2_1")}
-    assert all(network.sites == by_hand for network in networks)
+    assert all(network.sites == stated_sites for network in networks)
     result = search.smallest(table_of(majority), MAJORITY, INPUTS, "X")
     assert result.network.names == ("sg13g2_a21oi_1", "sg13g2_nor2_1", "sg13g2_nor2_1")
     assert [tie.names for tie in result.ties] == [("sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1")]

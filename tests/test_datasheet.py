@@ -128,10 +128,10 @@ def test_register_page_against_the_kit_register(tmp_path):
     assert all(float(row[3]) > float(row[1]) and float(row[4]) > float(row[2]) for row in energy)
 
 
-def test_energy_per_cycle_by_hand(tmp_path):
+def test_energy_per_cycle_against_a_hand_calculation(tmp_path):
     text = datasheet.register_page(NAME, register_libraries(), COMMAND, 77, read_scan(tmp_path))
     energy = rows(text, "Energy per cycle")[0]
-    print(f"\ncheck: the typical row {energy} against figures worked by hand at 0.12 ns and 35 fF")
+    print(f"\ncheck: the typical row {energy} against a hand calculation at 0.12 ns and 35 fF")
 
     # Made-up pin energies grow by 0.0021 pJ per ns, so by 0.000252 pJ at 0.12 ns
     slope = 0.0021 * 0.12
