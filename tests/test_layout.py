@@ -2,15 +2,17 @@
 
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from optra.geometry import Violation, check_spacing, gap, overlap_length
-from optra.layout import access, arrange, place, route
+from optra.layout import access, arrange, diffusion, place, route
 from optra.layout.cell import digest, synthesise, to_gds
 from optra.netlist import read_cell
 from optra.tech import Tech
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 # Widths in sites: each voter's limit, and op_tmrdff_1's area goal of 154.224 um2 over 0.48 by 3.78 um sites
 LIMITS = {"op_mino3_1": 9, "op_maj3_1": 11, "op_tmrdff_1": 85}
 # Arrangements per descent and trunk assignment nodes for the register that does not fit, a quarter and a tenth
@@ -130,3 +132,51 @@ def test_finger_too_narrow_for_a_contact_stops(tmp_path, capsys, tech):
     assert "Traceback" not in error
     assert not (tmp_path / "gds" / "narrow_finger.gds").exists()
     assert not (tmp_path / "lef" / "narrow_finger.lef").exists()
+
+
+# Long-channel cases: a delay of two inverters, a C-element fed by two, a chain over gate lengths and a stack
+LONG_CHANNEL = ("lc_delay", "lc_celement3", "lc_lengths", "lc_stack")
+
+
+def channels(library, tech):
+    """Each channel where GatPoly crosses Activ, as (length in x, width in y, corner count) in nm."""
+    top = library.top_level()[0]
+
+    def shapes(name):
+        layer = tech.layers[name]
+        return [p for p in top.polygons if (p.layer, p.datatype) == (layer.layer, layer.datatype)]
+
+    found = []
+    for polygon in gdstk.boolean(shapes("GatPoly"), shapes("Activ"), "and"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((round((x1 - x0) * 1000), round((y1 - y0) * 1000), len(polygon.points)))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", LONG_CHANNEL)
+def test_long_channel_gates_drawn_at_their_length(name, tech):
+    netlist = read_cell(CASES / f"{name}.cdl")
+    fingers = diffusion.fold(netlist.devices, tech.max_finger)
+    expected = sorted((f.l, f.w, 4) for f in fingers)
+    print(f"checking that {name} draws every channel as a rectangle of its device's L by W, "
+          f"lengths {sorted({f.l / 1000 for f in fingers})} um")
+    first = to_gds(synthesise(netlist, tech), tech)
+    drawn = channels(first, tech)
+    for length, width, corners in drawn:
+        print(f"  channel {length / 1000:.3f} by {width / 1000:.2f} um, {corners} corners")
+    assert drawn == expected
+
+    print(f"checking that {name} drawn a second time gives the same digest")
+    assert digest(to_gds(synthesise(netlist, tech), tech)) == digest(first)
+
+
+def test_gate_below_least_length_stops(tmp_path, capsys, tech):
+    from optra.layout.build import layout
+    print(f"checking that a 0.12 um NMOS, below the {tech.nmos_gate_length / 1000:g} um of "
+          f"{tech.rule('nmos_gate_length')}, stops naming the device and the rule, and leaves no GDS")
+    assert layout(["short_gate"], CASES, tmp_path, tech) == 1
+    error = capsys.readouterr().err
+    print("  " + error.strip())
+    assert "device MN1 has L = 0.12 um" in error and tech.rule("nmos_gate_length") in error
+    assert "Traceback" not in error
+    assert not (tmp_path / "gds" / "short_gate.gds").exists()

@@ -41,6 +41,7 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED, search_nodes=None, eval
     most search_nodes nodes (route.SEARCH_NODES unless given), and each descent of a large cell's arrangement
     measures at most evaluations arrangements (arrange.EVALUATIONS unless given)."""
     search_nodes = route.SEARCH_NODES if search_nodes is None else search_nodes
+    check_lengths(netlist, tech)
     fingers = diffusion.fold(netlist.devices, tech.max_finger)
     try:
         orders = diffusion.common_orders(fingers)
@@ -101,6 +102,16 @@ def synthesise(netlist, tech, orders_tried=ORDERS_TRIED, search_nodes=None, eval
     return best
 
 
+def check_lengths(netlist, tech):
+    """Stop at the first device shorter than its type's least gate length."""
+    for device in netlist.devices:
+        key = "nmos_gate_length" if device.kind == "n" else "pmos_gate_length"
+        least = getattr(tech, key)
+        if device.l < least:
+            raise LayoutError(f"{netlist.name}: device {device.name} has L = {device.l / 1000:g} um, less than the "
+                              f"{least / 1000:g} um of {tech.rule(key)}")
+
+
 def _draw(netlist, tech, rows, nets, choices):
     columns = rows.columns
     occupancy = route.Occupancy(rows)
@@ -159,14 +170,15 @@ def diffusion_pieces(shapes, columns):
     gates = {}
     for r in shapes:
         column = columns[r.owner] if r.layer == "GatPoly" and r.owner is not None else None
-        if isinstance(column, diffusion.GateColumn) and r.width == column.length:
+        if isinstance(column, diffusion.GateColumn):
             gates.setdefault(r.owner, []).append(r)
     pieces = []
     for r in shapes:
         if r.layer != "Activ" or r.owner is None or not (r.net or "").startswith("strip_"):
             continue
         row = r.net.split("_")[1]
-        line = next(g for g in gates[r.owner] if g.y0 <= r.y0 and r.y1 <= g.y1)
+        length = getattr(columns[r.owner], row).l
+        line = next(g for g in gates[r.owner] if g.width == length and g.y0 <= r.y0 and r.y1 <= g.y1)
         for side, x0, x1 in ((-1, r.x0, line.x0), (1, line.x1, r.x1)):
             net = getattr(columns[r.owner + side], row)
             if x1 > x0 and net:

@@ -3,7 +3,7 @@
 import gdstk
 
 from . import route
-from .diffusion import DiffColumn, GateColumn
+from .diffusion import DiffColumn, GateColumn, gate_sides
 from ..geometry import Rect
 from ..netlist import RAILS
 
@@ -43,9 +43,11 @@ def via_stack(tech, y, net, index, m1_half):
 def gate_column_shapes(rows, index, column, track_y, via, lone_pad, trunk_y=None):
     """Poly, gate Activ and the gate contact of one gate column, strapped to a trunk elsewhere."""
     t = rows.tech
-    half_l = column.length // 2
+    fingers = [f for f in (column.n, column.p) if f]
+    shortest = min(f.l for f in fingers)
+    left, right = gate_sides(shortest)
     shapes = []
-    spans = [rows.finger_span(f) for f in (column.n, column.p) if f]
+    spans = [rows.finger_span(f) for f in fingers]
     low = min(s[0] for s in spans) - t.gate_poly_endcap
     high = max(s[1] for s in spans) + t.gate_poly_endcap
     if track_y is not None:
@@ -72,8 +74,22 @@ def gate_column_shapes(rows, index, column, track_y, via, lone_pad, trunk_y=None
         else:
             shapes.append(Rect("Metal1", -m1_half, track_y - t.landing // 2, m1_half,
                                track_y + t.landing // 2, column.gate, index))
-    shapes.append(Rect("GatPoly", -half_l, low, half_l, high, column.gate, index))
+    shapes.append(Rect("GatPoly", -left, low, right, high, column.gate, index))
+
+    # Widen the poly of a longer finger over its own Activ and end caps
+    for finger in fingers:
+        if finger.l != shortest:
+            y0, y1 = rows.finger_span(finger)
+            wide_left, wide_right = gate_sides(finger.l)
+            shapes.append(Rect("GatPoly", -wide_left, y0 - t.gate_poly_endcap, wide_right,
+                               y1 + t.gate_poly_endcap, column.gate, index))
     return shapes
+
+
+def gate_edge(x, length, side):
+    """Edge of a gate of the given length centred at x, on the left (side -1) or the right (side 1)."""
+    left, right = gate_sides(length)
+    return x + right if side > 0 else x - left
 
 
 def _half_for_area(area_nm2, height):
@@ -195,7 +211,7 @@ def diffusion_fill(rows, positions):
                 diff = index + side
                 beyond = index + 2 * side
                 if not (0 <= diff < len(columns)) or not getattr(columns[diff], row, None):
-                    bounds.append(positions[index] + side * (column.length // 2))
+                    bounds.append(gate_edge(positions[index], finger.l, side))
                     continue
                 other = columns[beyond] if 0 <= beyond < len(columns) else None
                 other_finger = getattr(other, row) if isinstance(other, GateColumn) else None
@@ -207,11 +223,11 @@ def diffusion_fill(rows, positions):
                 else:
                     # Step the wider Activ a drain extension from its own gate, and at least to the middle,
                     # where the narrower Activ beyond ends
-                    edge = positions[index] + side * (column.length // 2 + t.activ_extension)
+                    edge = gate_edge(positions[index], finger.l, side) + side * t.activ_extension
                     middle = (positions[index] + positions[beyond]) // 2
                     middle -= middle % 5
                     edge = max(edge, middle) if side > 0 else min(edge, middle)
-                    limit = positions[beyond] - side * (other.length // 2 + t.gate_poly_activ_space)
+                    limit = gate_edge(positions[beyond], other_finger.l, -side) - side * t.gate_poly_activ_space
                     edge = max(edge, limit) if side < 0 else min(edge, limit)
                 bounds.append(edge)
             left, right = min(bounds), max(bounds)

@@ -25,6 +25,13 @@ class Finger:
     l: int
 
 
+def gate_sides(length, grid=5):
+    """Left and right extents of a gate from its column centre, both on the grid: a length of an odd number of
+    grid steps keeps the extra step on the right."""
+    left = length // 2 // grid * grid
+    return left, length - left
+
+
 @dataclass
 class GateColumn:
     gate: str
@@ -35,6 +42,10 @@ class GateColumn:
     @property
     def length(self):
         return max(f.l for f in (self.n, self.p) if f)
+
+    @property
+    def sides(self):
+        return gate_sides(self.length)
 
 
 @dataclass

@@ -3,7 +3,8 @@
 from ..netlist import RAILS
 
 USE = {"VDD": "POWER", "VSS": "GROUND"}
-DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+# A rail marked P (power) or G (ground) in *.PININFO is INOUT like one marked B
+DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT", "P": "INOUT", "G": "INOUT"}
 
 
 def _um(value):

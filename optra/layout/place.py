@@ -41,11 +41,13 @@ def initial_gaps(tech, columns):
             continue
         gate = left if isinstance(left, GateColumn) else right
         diff = right if isinstance(left, GateColumn) else left
+        # The gate's extent on the side that faces the diffusion column
+        side = gate.sides[1] if gate is left else gate.sides[0]
         contacted = any(getattr(diff, row) and getattr(diff, f"{row}_contact") for row in ("n", "p"))
         if contacted:
-            gaps.append(gate.length // 2 + t.activ_cont_gate_space + t.cont_size // 2)
+            gaps.append(side + t.activ_cont_gate_space + t.cont_size // 2)
         else:
-            gaps.append(gate.length // 2 + (t.gate_poly_space + 1) // 2)
+            gaps.append(side + (t.gate_poly_space + 1) // 2)
     # A break puts two strip ends an Activ space apart
     end = t.cont_size // 2 + t.activ_enclosure_cont
     for index, column in enumerate(columns):

@@ -3,7 +3,7 @@
 from bisect import bisect_left, bisect_right
 from dataclasses import dataclass, field
 
-from .diffusion import DiffColumn, GateColumn, plain
+from .diffusion import DiffColumn, GateColumn, gate_sides, plain
 from ..netlist import RAILS
 
 SOLUTIONS_KEPT = 6
@@ -66,6 +66,12 @@ def via_space(tech):
     return tech.via1_space + GRID
 
 
+def contacted_step(tech, side):
+    """Distance from a gate column to a contacted diffusion column beside it, from the gate's extent on that
+    side."""
+    return side + tech.activ_cont_gate_space + tech.cont_size // 2
+
+
 def track_pitch(tech):
     """Trunks a Via1 landing wide, adjacent trunks exactly the Metal1 space apart."""
     return tech.landing + metal1_space(tech)
@@ -98,6 +104,25 @@ class Rows:
         if spread:
             m2_pitch = max(m2_pitch, tech.via1_size + via_space(tech))
         self.m2_tracks = list(range(tracks[0], high + 1, m2_pitch))
+
+        # Contacted step beside a gate of the least length; steps beside longer gates come on first use
+        least = min(t.nmos_gate_length, t.pmos_gate_length)
+        self.least_step = contacted_step(t, gate_sides(least)[0])
+        self._steps = None
+
+    def reach(self, first, last):
+        """Length of the contacted column steps from column first to column last. A gate longer than the least
+        widens the steps beside it; steps past the row's ends are least steps."""
+        if self._steps is None:
+            self._steps = [self.least_step] * max(len(self.columns) - 1, 0)
+            for k, (left, right) in enumerate(zip(self.columns, self.columns[1:])):
+                if isinstance(left, GateColumn) and (left.n or left.p):
+                    self._steps[k] = contacted_step(self.tech, left.sides[1])
+                elif isinstance(right, GateColumn) and (right.n or right.p):
+                    self._steps[k] = contacted_step(self.tech, right.sides[0])
+        inside = self._steps[max(first, 0):max(min(last, len(self._steps)), 0)]
+        outside = (last - first) - len(inside)
+        return sum(inside) + outside * self.least_step
 
     def finger_span(self, finger):
         if finger.kind == "n":
@@ -494,17 +519,33 @@ def straps(rows, net, choice):
                if term.kind in GATES and gate_contact(rows, term.column, term.kind, choice) != y)
 
 
-def extensions(net, layer="M1", further=False):
+def extensions(net, layer="M1", further=False, rows=None):
     """Column counts by which a pin's trunk runs past its terminals, or where a Metal2 pin's stub starts:
-    up to PIN_COLUMNS before the first terminal, or with further, anywhere along the trunk."""
+    up to PIN_COLUMNS before the first terminal, or with further, anywhere along the trunk. A pin's Metal1
+    trunk reaches at least PIN_COLUMNS least column steps; with rows, a step beside a longer gate counts at
+    its own length, so fewer columns may do."""
     if net.pin and layer == "M2":
         if further:
             return [(left, 0) for left in range(-1, -(net.span[1] - net.span[0]) - 1, -1)]
         return [(left, 0) for left in range(PIN_COLUMNS + 1)]
-    need = PIN_COLUMNS - (net.span[1] - net.span[0]) if net.pin else 0
+    first, last = net.span
+    need = PIN_COLUMNS - (last - first) if net.pin else 0
     if need <= 0:
         return [(0, 0)]
-    return [(left, need - left) for left in range(need + 1)]
+    if rows is None:
+        return [(left, need - left) for left in range(need + 1)]
+
+    # Take the fewest columns on the right for each count on the left, until the left alone reaches
+    target = PIN_COLUMNS * rows.least_step
+    found = []
+    for left in range(need + 1):
+        right = 0
+        while rows.reach(first - left, last + right) < target:
+            right += 1
+        found.append((left, right))
+        if not right:
+            break
+    return found
 
 
 def trunk_span(net, choice):
@@ -582,7 +623,7 @@ def assign(nets, rows, limit=SOLUTIONS_KEPT, node_limit=SEARCH_NODES, further=Fa
         for far in (False, True)[:1 + (further and net.pin)]:
             for layer in ("M2",) if far else ("M1", "M2"):
                 for track in range(len(rows.tracks if layer == "M1" else rows.m2_tracks)):
-                    for left, right in extensions(net, layer, far):
+                    for left, right in extensions(net, layer, far, rows):
                         choice = Choice(layer, track, left, right)
                         held = net_intervals(occupancy, net, choice)
                         if held is not None and clear(net.name, held):

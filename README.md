@@ -96,6 +96,8 @@ block/ holds two triplicated 4-bit counters with a synchronous count enable (en)
 
 Every dimension comes from tech/sg13g2_rules.toml, whose entries name the kit DRC rule they copy, and from tech/row.toml, which tech/measure_kit.py measures at the sides of every kit cell. Metal1 trunks are a Via1 landing wide (0.21 um) on a 0.39 um pitch, so adjacent trunks are exactly M1.b apart. Metal2 trunks have tracks of their own on a pitch of M2.a plus M2.b (0.41 um), from the lowest Metal1 track up, so adjacent Metal2 trunks are exactly M2.b apart. A gate whose contact cannot sit on its net's track is strapped to it in Metal1 inside its own column. The router assigns the most constrained net first and drops a choice as soon as another net is left without one.
 
+A device may have any gate length on the 5 nm grid from the minimum of Gat.a1 and Gat.a2 (0.13 um) up, and the N and P devices of one gate column may differ in length; each is drawn at its own length, and a widened poly steps outside Activ (Gat.f). A shorter device stops the cell with the device and the rule. A pin's Metal1 trunk must be at least three contacted steps of minimum length long, so beside a long gate fewer columns suffice (tests/cases/lc_*.cdl).
+
 Pins are labelled Metal1 shapes with at least two access points each. An access point is a Via1 on a vertical Metal2 track of the block's grid (0.48 um pitch, offset 0.24 um, tech/block_grid.toml) whose Metal1 landing lies on the pin and keeps M1.b from every other net, and whose track is free of other nets' Metal2 by M2.b along a segment of at least M2.d / M2.a (0.72 um) around the landing, so that the block router can stack a Via2 there. The router reserves the landings of every pin against other nets' Metal2 before it assigns Metal2 trunks, so no trunk runs over a pin or on the track beside it. A pin may itself run on a Metal2 trunk; it then keeps a Metal1 stub three columns long on the same track for its access points, and its Metal2 is part of its LEF port. After drawing, the generator counts the access points of every pin and stops with the pin and the shapes in the way when a pin keeps fewer than two. The generator stops with a message that names the file and line for a bad netlist, with the density, the capacity and the crossing nets for a channel it cannot route, and with the pin for a pin without access; it then leaves no GDS, LEF or digest of that cell. The capacity check counts every Metal1 and every Metal2 track at each boundary between columns, and only the Metal2 tracks across a contacted output column, whose strip no Metal1 trunk can cross. A net that crosses another net's contacted output column anywhere must run in Metal2 over its whole span, so the check also counts those nets over each column against the Metal2 tracks. It does not yet count the tracks that pins' access landings keep free, so a channel with many pins can pass it and still find no trunk assignment; the generator then stops with the density, the capacity and the nets that must run in Metal2.
 
 Via1 cuts of different nets in one column stay more than V1.b apart (0.225 um), because the kit's Magic input grows Via1 by 0.11 um and shrinks it by 0.105 um, so that two cuts exactly 0.22 um apart become one contact there and join their nets in LVS. On the 0.41 um Metal2 pitch, adjacent tracks therefore cannot both take a Via1 in one column. Where no trunk assignment exists on that plan, the router tries a second one: Metal2 tracks spread to 0.415 um, which keeps seven tracks, and a Metal2 pin's stub allowed anywhere along its trunk over one of its terminals rather than only at its first terminal.
