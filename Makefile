@@ -47,7 +47,7 @@ layout: $(VENV)
 # Extract, simulate both corners and write build/extracted, build/lib and build/verilog. A register's
 # constraints are bisected at the transitions of its committed scan (scans/NAME.toml), which must carry the
 # digest of the layout drawn now; after a layout change run `python -m optra scan NAME` and commit the file.
-CHAR_CELLS = op_maj3_1 op_mino3_1 op_tmrdff_1
+CHAR_CELLS = op_maj3_1 op_mino3_1 op_tmrdff_1 op_tfilt_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 CHAR_INPUTS = $(foreach cell,$(CHAR_CELLS),build/gds/$(cell).gds) $(wildcard scans/*.toml cells/*.cdl optra/char/*.py) \
 	signoff/optra.limits.toml optra/netlist.py optra/tech.py
@@ -95,11 +95,13 @@ views: layout
 
 # Routed block: the triplicated counters through the OpenROAD flow, with OPTRA's LEF, GDS and committed Liberty
 BLOCK_DIR ?= build/block
-BLOCK_CELLS ?= op_maj3_1 op_mino3_1 op_tmrdff_1
+BLOCK_CELLS ?= op_maj3_1 op_mino3_1 op_tmrdff_1 op_tfilt_1
 OPTRA_LEFS ?= $(foreach cell,$(BLOCK_CELLS),$(CURDIR)/lef/$(cell).lef)
 OPTRA_GDS ?= $(foreach cell,$(BLOCK_CELLS),$(CURDIR)/build/gds/$(cell).gds)
 OPTRA_TYP_LIB ?= $(CURDIR)/lib/optra_typ_1p20V_25C.lib
 OPTRA_SLOW_LIB ?= $(CURDIR)/lib/optra_slow_1p08V_125C.lib
+# OPTRA's Liberty file of each corner, for the timing of the routed block
+OPTRA_CORNER_LIBS = typ_1p20V_25C=$(OPTRA_TYP_LIB) slow_1p08V_125C=$(OPTRA_SLOW_LIB)
 BLOCK_RESULTS = $(BLOCK_DIR)/work/results/ihp-sg13g2/counter/base
 BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(abspath $(BLOCK_DIR))/work OPTRA_ROOT=$(CURDIR) OPTRA_LEFS="$(OPTRA_LEFS)" \
@@ -118,16 +120,17 @@ $(ROUTED) &: $(BLOCK_INPUTS) | $(VENV)
 	&& $(PYTHON) block/make_tracks.py > $(BLOCK_DIR)/make_tracks.tcl \
 	&& $(BLOCK_FLOW) synth > $(BLOCK_DIR)/synth.log 2>&1 \
 	&& $(PYTHON) block/check_synth.py $(BLOCK_RESULTS)/1_2_yosys.v --registers 12 --tmrdff 4 \
+	   --filters 4 --filtered en \
 	&& $(BLOCK_FLOW) finish > $(BLOCK_DIR)/flow.log 2>&1 \
 	&& cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/ \
 	|| { tail -n 30 $(BLOCK_DIR)/*.log >&2; exit 1; }; \
 	echo "stage block: $$(( $$(date +%s) - start )) s"
-	@for corner in $(CORNERS); do \
-	  CORNER_LIBS="$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$$corner.lib $(CURDIR)/lib/optra_$$corner.lib" \
+	@for pair in $(OPTRA_CORNER_LIBS); do corner=$${pair%%=*}; \
+	  CORNER_LIBS="$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$$corner.lib $${pair#*=}" \
 	  RESULTS=$(BLOCK_RESULTS) sta -no_init -exit block/sta_corners.tcl > $(BLOCK_DIR)/sta_$$corner.txt 2>&1 \
 	  || { tail -n 20 $(BLOCK_DIR)/sta_$$corner.txt >&2; exit 1; }; \
 	  echo "  $$corner: $$(grep -E '^worst slack' $(BLOCK_DIR)/sta_$$corner.txt | tr '\n' ' ')"; \
-	  sed -n 's/^register slack /    /p' $(BLOCK_DIR)/sta_$$corner.txt; done
+	  sed -n 's/^register slack /    /p; s/^filter delay /    filter /p' $(BLOCK_DIR)/sta_$$corner.txt; done
 
 # Check the committed views before anything is drawn. A missing one also removes the routed block, so that no
 # stale block is signed off. The sub-make draws the block's cells when they are out of date.

@@ -9,6 +9,7 @@ import odb
 REPLICA = re.compile(r"^r(\d)\.g_bit\[(\d+)\]\.u_(state|sum|carry)$")
 VOTE = re.compile(r"^g_vote\[(\d+)\]\.u_vote$")
 TMRDFF = "op_tmrdff_1"
+FILTER = "op_tfilt_1"
 INFERRED = re.compile(r"^(\w+)\[(\d+)\]\$_\w+_$")
 PORT_BUFFER = re.compile(r"^(input|output)\d+$")
 CLOCK_BUFFER = re.compile(r"^(clkbuf|clkload)")
@@ -80,6 +81,8 @@ def attribute(block):
             owner[inst.getId()] = "clock"
         elif name == "u_tc":
             owner[inst.getId()] = "terminal count"
+        elif master.getName() == FILTER:
+            owner[inst.getId()] = "enable filters"
 
     # Give repeaters of named cells and ports their owner, then trace the next-state logic of each op_tmrdff_1
     repeaters(block, owner)

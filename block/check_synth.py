@@ -9,11 +9,13 @@ from pathlib import Path
 VOTERS = ("op_maj3_1", "op_mino3_1")
 REGISTER = "sg13g2_dfrbpq_1"
 TMRDFF = "op_tmrdff_1"
+FILTER = "op_tfilt_1"
 KIT_SEQUENTIAL = re.compile(r"sg13g2_(s?df|dl[hl])\w*$")
 INFERRED = re.compile(r"\$_(S?DFF|ALDFF|DFFSR|DLATCH)\w*_$")
 IDENT = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 INSTANCE = re.compile(rf"^\s*({IDENT})\s+({IDENT})\s*\((.*)\)\s*$", re.S)
 CONNECTION = re.compile(rf"\.({IDENT})\s*\(\s*([^()]*?)\s*\)")
+ASSIGN = re.compile(rf"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*$", re.S)
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
 
 
@@ -22,7 +24,7 @@ class CheckError(Exception):
 
 
 def instances(path):
-    """Cell instances of a flat Verilog netlist as (cell, name, {pin: net})."""
+    """Cell instances of a flat Verilog netlist as (cell, name, {pin: net}), and its assigns as (net, source)."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: file not found")
@@ -30,8 +32,11 @@ def instances(path):
     if "module" not in text or "endmodule" not in text:
         raise CheckError(f"{path}: no module in the netlist")
     found = []
+    assigns = []
     for statement in text.split(";"):
         words = statement.split()
+        if words and words[0] == "assign" and (match := ASSIGN.match(statement)):
+            assigns.append(match.groups())
         if not words or words[0] in KEYWORDS or words[0].startswith("`") or words[0] == ")":
             continue
         if words[0] == "endmodule":
@@ -54,7 +59,7 @@ def instances(path):
         if rest:
             raise CheckError(f"{path}: instance {name} of {cell} has connections that cannot be read: {rest[:40]!r}")
         found.append((cell, name.strip(), pins))
-    return found
+    return found, assigns
 
 
 def inferred(name):
@@ -62,9 +67,10 @@ def inferred(name):
     return bool(INFERRED.search(name.lstrip("\\")))
 
 
-def check(path, registers, tmrdffs=0):
-    """Count the replicas and op_tmrdff_1 registers, check every inferred register and every voter."""
-    cells = instances(path)
+def check(path, registers, tmrdffs=0, filters=0, filtered=None):
+    """Count the replicas, op_tmrdff_1 registers and filters, check every inferred register and every voter,
+    and check that the input net filtered reaches nothing but op_tfilt_1."""
+    cells, assigns = instances(path)
     problems = []
 
     # Count kit replicas and op_tmrdff_1
@@ -94,9 +100,29 @@ def check(path, registers, tmrdffs=0):
             problems.append(f"voter {name} ({cell}) lacks an input connection: {inputs}")
         elif len(set(inputs)) < 3:
             problems.append(f"voter {name} ({cell}) has {len(set(inputs))} distinct input nets: {inputs}")
+
+    # Count the filters
+    found = [(name, pins) for cell, name, pins in cells if cell == FILTER]
+    if len(found) != filters:
+        problems.append(f"{len(found)} {FILTER} filters, {filters} expected")
+    for name, pins in found:
+        if not pins.get("A") or not pins.get("X"):
+            problems.append(f"filter {name} lacks an A or X connection: {pins}")
+
+    # Check that the filtered input drives filters alone
+    if filtered is not None:
+        for cell, name, pins in cells:
+            for pin, net in pins.items():
+                if net == filtered and not (cell == FILTER and pin == "A"):
+                    problems.append(f"{filtered} drives {name} ({cell}) at {pin}, not through {FILTER}")
+        for net, source in assigns:
+            if source == filtered:
+                problems.append(f"{filtered} is assigned to {net}, not through {FILTER}")
+        if not any(pins.get("A") == filtered for _, pins in found):
+            problems.append(f"no {FILTER} reads {filtered}")
     if problems:
         raise CheckError(f"{path}: " + "; ".join(problems))
-    return count, tmr, len(voters)
+    return count, tmr, len(voters), len(found)
 
 
 def main(argv=None):
@@ -104,14 +130,21 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--registers", type=int, required=True, help=f"instantiated {REGISTER} replicas")
     parser.add_argument("--tmrdff", type=int, default=0, help=f"{TMRDFF} registers")
+    parser.add_argument("--filters", type=int, default=0, help=f"{FILTER} filters")
+    parser.add_argument("--filtered", metavar="NET", help=f"input net that must reach nothing but {FILTER}")
     args = parser.parse_args(argv)
     try:
-        count, tmr, voters = check(args.netlist, args.registers, args.tmrdff)
+        count, tmr, voters, filters = check(args.netlist, args.registers, args.tmrdff, args.filters, args.filtered)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"replica check: {count} registers and {voters} voters with three distinct inputs each, "
-          f"{tmr} {TMRDFF} and no other inferred register")
+    line = (f"replica check: {count} registers and {voters} voters with three distinct inputs each, "
+            f"{tmr} {TMRDFF} and no other inferred register")
+    if args.filtered is not None:
+        line += f", {args.filtered} through {filters} {FILTER} alone"
+    elif filters:
+        line += f", {filters} {FILTER}"
+    print(line)
     return 0
 
 

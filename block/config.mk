@@ -17,6 +17,11 @@ export LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(OPTRA_
 # register with an asynchronous reset stops synthesis rather than becoming a single kit flip-flop
 export DFF_LIB_FILE = $(OPTRA_TYP_LIB)
 
+# Keep op_tfilt_1, a filter whose Liberty function is a buffer's, out of ABC's and the resizer's buffering,
+# and make the instantiated filters dont_touch before floorplan's timing repair
+export DONT_USE_CELLS = op_tfilt_1
+export PRE_FLOORPLAN_TCL = $(OPTRA_ROOT)/block/dont_touch.tcl
+
 # Tracks on the cells' grid; fill cells alone, because the kit's decap cells break M1.b beside them
 export MAKE_TRACKS = $(OPTRA_TRACKS)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

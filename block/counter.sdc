@@ -1,9 +1,9 @@
 # Triplicated counters: one clock, inputs and outputs at 20% of the period
 #
 # The period is 5 ns. In the routed block at the slow corner, the longest register-to-register path (CLK
-# to Q, the voter, a replica's carry chain and its sg13g2_xor2_1) arrives 1.7 ns after the clock edge, and
-# the worst path, from en through the carry chain and op_mino3_1 to tc_n between the 1 ns port delays,
-# keeps 1.9 ns of slack (doc/block.md), which leaves room for larger blocks of the same cells.
+# to Q, the voter, a replica's carry chain and its sg13g2_xor2_1) arrives 1.6 ns after the clock edge, and
+# the worst path, from en through a replica's op_tfilt_1 (1.35 ns), its carry chain and op_mino3_1 to tc_n
+# between the 1 ns port delays, keeps 0.68 ns of slack (doc/block.md).
 current_design counter_tmr
 
 set clk_name clk

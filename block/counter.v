@@ -1,4 +1,4 @@
-// Triplicated 4-bit counters with synchronous count enable and active-low reset
+// Triplicated 4-bit counters with filtered count enable and active-low reset
 //
 // count is held in three replicas of sg13g2_dfrbpq_1 per bit and voted by op_maj3_1. Every replica computes
 // its next state from the voted count, so one upset is outvoted at the next edge. The replicas and their
@@ -19,6 +19,7 @@ module counter_tmr (
   wire [3:0] q0, q1, q2;
   wire [3:0] vote;
   wire [2:0] tc;
+  wire       en_rtl;
 
   // Vote each bit
   genvar b;
@@ -37,15 +38,18 @@ module counter_tmr (
   // Active-low terminal count, an inverted vote of the three replicas' own terminal counts
   (* keep *) op_mino3_1 u_tc (.A(tc[0]), .B(tc[1]), .C(tc[2]), .Y(tc_n));
 
+  // Filter the enable of count_rtl
+  (* keep *) op_tfilt_1 u_filter_rtl (.A(en), .X(en_rtl));
+
   // Count in op_tmrdff_1
   always @(posedge clk)
     if (!rst_n)
       count_rtl <= 4'd0;
-    else if (en)
+    else if (en_rtl)
       count_rtl <= count_rtl + 4'd1;
 endmodule
 
-// One replica: an incrementer with enable from the voted count, and its four registers
+// One replica: its enable filter, an incrementer from the voted count, and its four registers
 module counter_replica (
   input  wire       clk,
   input  wire       rst_n,
@@ -56,7 +60,11 @@ module counter_replica (
 );
   wire [4:0] carry;
   wire [3:0] next;
-  assign carry[0] = en;
+
+  // Filter the enable. Each replica has its own filter, so a strike on one filter's output reaches one
+  // replica and is outvoted. block/dont_touch.tcl keeps the flow from removing or resizing the filters,
+  // whose Liberty function is a buffer's.
+  (* keep *) op_tfilt_1 u_filter (.A(en), .X(carry[0]));
 
   genvar b;
   generate

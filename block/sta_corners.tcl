@@ -28,3 +28,24 @@ foreach cell {sg13g2_dfrbpq_1 op_tmrdff_1} {
     set hold [get_property [find_timing_paths -to $data -path_delay min] slack]
     puts [format "register slack %s (%d) max %.3f min %.3f" $cell [llength $data] $setup $hold]
 }
+
+# Delay of each filter on the latest paths through its output, rising and falling
+foreach filter [get_cells -filter "ref_name == op_tfilt_1" *] {
+    set name [get_full_name $filter]
+    set delays {}
+    foreach edge {rise fall} {
+        set paths [find_timing_paths -${edge}_through [get_pins $name/X] -path_delay max]
+        if {$paths eq ""} { error "no timed path through $name/X" }
+        set path [lindex [lsort -command {apply {{a b} {
+            expr {[get_property $a slack] < [get_property $b slack] ? -1 : 1}}}} $paths] 0]
+        set arrival {}
+        foreach point [get_property $path points] {
+            set pin [get_full_name [get_property $point pin]]
+            if {$pin eq "$name/A" || $pin eq "$name/X"} { lappend arrival [get_property $point arrival] }
+        }
+        if {[llength $arrival] != 2} { error "no path through $name/A and $name/X" }
+        lappend delays $edge [format %.3f [expr {[lindex $arrival 1] - [lindex $arrival 0]}]] \
+            slack [format %.3f [get_property $path slack]]
+    }
+    puts "filter delay $name $delays"
+}

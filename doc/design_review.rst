@@ -94,7 +94,7 @@ The second review read the plan and the specification and ran no simulation. Eve
      - The filter rows do not say which pulse polarity they apply, so a filter that only removes high pulses can pass.
      - medium
      - Every filter row is run with high and low pulses, scaling each from its own polarity's width, and reports the worse.
-     - Pending as library:review:S4.
+     - The filter bench tfilt of signoff/optra.toml (benches/tfilt.py) bisects the width of high pulses on a low input and of low pulses on a high input, and the rows tfilt_width, tfilt_short_removed and tfilt_long_passed take the smaller width, the larger short-pulse excursion and the smaller long-pulse excursion at both corners. tests/test_tfilt.py picks each in both orders and compares the width with a sweep of pulse widths.
    * - S5
      - A constraint taken at the middle input transition is optimistic for slow clock or data edges.
      - medium

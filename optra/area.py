@@ -21,6 +21,21 @@ REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1")
 REPLICAS = 3
 SEQUENTIAL_GROUPS = ("ff", "ff_bank", "latch", "latch_bank", "statetable")
 
+# Composites stated rather than searched. A filter computes X = A, for which the search finds a buffer that does
+# not filter, so its composite is the kit delay cell and a majority voter used as a C-element: X = maj(A, delayed,
+# X), with X fed back. Each gate is (output net, kit cell, {pin: net}), in order of evaluation.
+STATED = {
+    "op_tfilt_1": {
+        "kind": "filter",
+        "state": "X",
+        "delayed": "delayed",
+        "gates": (("delayed", "sg13g2_dlygate4sd3_1", {"A": "A"}),
+                  ("n1", "sg13g2_nand2_1", {"A": "A", "B": "delayed"}),
+                  ("n2", "sg13g2_o21ai_1", {"A1": "A", "A2": "delayed", "B1": "X"}),
+                  ("X", "sg13g2_nand2_1", {"A": "n1", "B": "n2"})),
+    },
+}
+
 # Kinds of kit cell that the search leaves out, in the order they are judged
 KINDS = {
     "sequential": "register, latch or clock gate",
@@ -88,6 +103,7 @@ class Result:
     function: str
     network: Network
     ties: list      # other networks of the same width, one for each set of kit cells
+    searched: Network = None  # for a stated composite, the network that the search finds for the function
 
 
 @dataclass
@@ -95,6 +111,7 @@ class Kit:
     cells: list     # KitCell of every cell that the search may use
     left_out: dict  # kind -> [(cell name, kept cell name or None)]
     registers: dict  # name -> (sites, input pins, {output pin: function}, ff attributes)
+    named: dict = None  # name -> KitCell of every cell with one output and a function, buffers included
 
 
 # Files
@@ -181,7 +198,7 @@ def read_kit(lib_path, lef_path):
     """Kit cells that the search may use, those it leaves out by kind, and the registers."""
     root = _read_liberty(lib_path)
     left_out = {kind: [] for kind in KINDS}
-    candidates, registers = [], {}
+    candidates, buffers, registers = [], [], {}
 
     # Sort every cell by kind
     for group in root.children("cell"):
@@ -213,11 +230,14 @@ def read_kit(lib_path, lef_path):
         table = function_table(function, inputs, where)
         if any(table == function_table(pin, inputs, where) for pin in inputs):
             left_out["buffer"].append((name, None))
+            buffers.append((name, inputs, function, table))
             continue
         candidates.append((name, inputs, function, table))
 
     # Widths from the kit LEF, then keep the narrowest cell of each function
-    sizes = macro_sites(lef_path, [entry[0] for entry in candidates] + sorted(registers))
+    sizes = macro_sites(lef_path, [entry[0] for entry in candidates + buffers] + sorted(registers))
+    named = {name: KitCell(name, inputs, function, table, sizes[name])
+             for name, inputs, function, table in candidates + buffers}
     cells = []
     for name, inputs, function, table in sorted(candidates, key=lambda entry: (sizes[entry[0]], entry[0])):
         cell = KitCell(name, inputs, function, table, sizes[name])
@@ -227,7 +247,7 @@ def read_kit(lib_path, lef_path):
             continue
         cells.append(cell)
     registers = {name: (sizes[name],) + entry for name, entry in registers.items()}
-    return Kit(cells, left_out, registers)
+    return Kit(cells, left_out, registers, named)
 
 
 # Search
@@ -557,6 +577,44 @@ def register_voter(search, outputs):
     return network, next(choice for candidate, choice in candidates if candidate is network)
 
 
+def stated_network(kit, name, inputs, output, function):
+    """The stated composite of a cell as a Network, checked gate by gate against the cell's function.
+
+    Once the delayed net has followed its source, the composite must give the function's value whatever the
+    fed-back output held before; while the delayed net still holds the old input, the output must hold.
+    """
+    spec = STATED[name]
+    gates = []
+    for net, cell_name, pins in spec["gates"]:
+        cell = kit.named.get(cell_name)
+        if cell is None:
+            raise AreaError(f"{name}: stated kit cell {cell_name} is not a kit cell with one output and a function")
+        if set(pins) != set(cell.pins):
+            raise AreaError(f"{name}: {cell_name} has pins {', '.join(cell.pins)}, but the stated composite "
+                            f"connects {', '.join(pins)}")
+        gates.append(Gate(cell, tuple(pins[pin] for pin in cell.pins), net))
+    if gates[-1].output != output:
+        raise AreaError(f"{name}: the stated composite drives {gates[-1].output}, not {output}")
+
+    # Evaluate every input vector at both old outputs, with the delayed net settled and still in transit
+    for row in range(1 << len(inputs)):
+        values = {pin: (row >> i) & 1 for i, pin in enumerate(inputs)}
+        wanted = logic.expression_value(function, values)
+        for old, settled in itertools.product((0, 1), (True, False)):
+            nets = dict(values, **{spec["state"]: old})
+            for gate in gates:
+                value = logic.expression_value(
+                    gate.cell.function, dict(zip(gate.cell.pins, (nets[source] for source in gate.sources))))
+                nets[gate.output] = value if settled or gate.output != spec["delayed"] else 1 - value
+            expected = wanted if settled else old
+            if nets[output] != expected:
+                state = ", ".join(f"{pin}={value}" for pin, value in values.items())
+                when = "settled" if settled else "still at the old input"
+                raise AreaError(f"{name}: the stated composite gives {output}={nets[output]} for {state} with "
+                                f"{spec['state']} at {old} before and {spec['delayed']} {when}, not {expected}")
+    return Network(tuple(inputs), tuple(gates))
+
+
 # Report
 
 def _cells_text(network):
@@ -569,6 +627,23 @@ def _network_rows(network):
         pins = ", ".join(f"{pin}={net}" for pin, net in zip(gate.cell.pins, gate.sources)) or "none"
         rows.append(f"| {gate.output} | {gate.cell.name} | {gate.cell.sites} | {pins} |")
     return rows
+
+
+def _stated_text(name, output, network, searched):
+    """Why a stated composite takes the place of the search's."""
+    spec = STATED[name]
+    delay = next(gate for gate in network.gates if gate.output == spec["delayed"])
+    source = delay.sources[0]
+    wiring = "; ".join(f"{gate.cell.name} with " + ", ".join(f"{pin}={net}" for pin, net in
+                                                            zip(gate.cell.pins, gate.sources))
+                       for gate in searched.gates)
+    return (f"{name} is a {spec['kind']}. For its Liberty function {output} = {source} the search finds a network "
+            f"of {searched.sites} sites ({wiring}) that buffers {source} and passes every pulse, so the composite "
+            f"is stated rather than searched. {delay.cell.name} delays "
+            f"{source} to {spec['delayed']}, and a majority voter used as a C-element gives {output} = "
+            f"maj({source}, {spec['delayed']}, {output}) with {output} fed back, so {output} changes only where "
+            f"{source} and {spec['delayed']} agree. The report checks that the composite gives {output} = "
+            f"{source} once {spec['delayed']} has followed {source}, and holds {output} while it has not.")
 
 
 def _row(cell, function, width, composite_text, composite):
@@ -585,13 +660,19 @@ def report(kit, cells, results, registers, lib_path, kit_lib, kit_lef, counts):
             output = next(pin for pin in cell.pins if pin.direction == "output")
             result = results[cell.name]
             network = result.network
-            row, meets = _row(cell.name, f"{output.name} = {output.function}", sites, _cells_text(network),
-                              network.sites)
+            function = f"{output.name} = {output.function}"
+            text = _cells_text(network)
+            if result.searched is not None:
+                function += ", filtered"
+                text += " (stated)"
+            row, meets = _row(cell.name, function, sites, text, network.sites)
             rows.append(row)
             if not meets:
                 misses.append(cell.name)
-            lines = [f"### {cell.name}", "", f"The composite of {cell.name} is {network.sites} sites wide.", "",
-                     "| Net | Kit cell | Sites | Pins |", "|---|---|---|---|"] + _network_rows(network)
+            lines = [f"### {cell.name}", "", f"The composite of {cell.name} is {network.sites} sites wide.", ""]
+            if result.searched is not None:
+                lines += [_stated_text(cell.name, output.name, network, result.searched), ""]
+            lines += ["| Net | Kit cell | Sites | Pins |", "|---|---|---|---|"] + _network_rows(network)
             if result.ties:
                 others = "; ".join(_cells_text(tie) for tie in result.ties)
                 lines += ["", f"Other sets of the same width: {others}."]
@@ -649,7 +730,9 @@ def report(kit, cells, results, registers, lib_path, kit_lib, kit_lef, counts):
         "# Area against the kit composites",
         "",
         "Each OPTRA cell is compared with its kit composite, the set of kit cells of least total width that "
-        "computes the same function. A register's composite is three kit registers and the least voter. "
+        "computes the same function. A register's composite is three kit registers and the least voter. A "
+        "filter's composite, marked stated, is given rather than searched, because the search would find a "
+        "buffer, which does not filter. "
         f"Widths are in sites of {SITE} um. The OPTRA widths are the SIZE of lef/NAME.lef and the kit widths the "
         f"SIZE of each macro in {kit_lef}. The target is a cell at least {100 - TARGET_PERCENT}% narrower than "
         f"its composite, so the limit is the widest whole number of sites within {TARGET_PERCENT}% of the "
@@ -726,6 +809,15 @@ def main(out, lib_path=OPTRA_LIB, lef_dir=Path("lef")):
             if len(inputs) not in searches:
                 searches[len(inputs)] = Search(kit.cells, len(inputs))
             results[cell.name] = searches[len(inputs)].smallest(table, outputs[0].function, inputs, outputs[0].name)
+
+            # Put a stated composite in place of the search's, which the report still names
+            if cell.name in STATED:
+                searched = results[cell.name].network
+                network = stated_network(kit, cell.name, inputs, outputs[0].name, outputs[0].function)
+                results[cell.name] = Result(outputs[0].function, network, [], searched)
+                print(f"  {cell.name}: {sites} sites against {network.sites} ({_cells_text(network)}), stated in "
+                      f"place of the search's {searched.sites} ({_cells_text(searched)})", flush=True)
+                continue
             found = results[cell.name].network
             print(f"  {cell.name}: {sites} sites against {found.sites} ({_cells_text(found)}) "
                   f"in {time.monotonic() - began:.1f} s", flush=True)

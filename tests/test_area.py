@@ -228,3 +228,60 @@ def test_report_lists_a_miss(tmp_path):
     assert "| 12 |" in row and row.endswith("| 13 | 11 | 7.7% | missed |")
     assert "op_maj3_1 misses the target." in text
     assert "| op_mino3_1 |" in text and "met |" in text
+
+
+def test_filter_composite_is_stated(kit):
+    print("\ncheck: op_tfilt_1's composite is the stated delay cell and C-element voter, 22 sites by the kit LEF")
+    network = area.stated_network(kit, "op_tfilt_1", ("A",), "X", "A")
+    for gate in network.gates:
+        print(f"  {gate.output} = {gate.cell.name} ({gate.cell.sites} sites) on {', '.join(gate.sources)}")
+    assert [gate.cell.name for gate in network.gates] == ["sg13g2_dlygate4sd3_1", "sg13g2_nand2_1",
+                                                          "sg13g2_o21ai_1", "sg13g2_nand2_1"]
+    lef = (kit_root() / area.KIT_LEF).read_text()
+    macro = lef[lef.index("MACRO sg13g2_dlygate4sd3_1\n"):]
+    assert float(re.search(r"SIZE\s+(\S+)\s+BY", macro).group(1)) == 4.32
+    assert network.sites == 9 + 4 + 5 + 4 == 22
+
+    print("check: its X is maj(A, delayed, X) with X fed back, and the limit is 18 sites, 85% of 22")
+    for a, delayed, old in itertools.product((0, 1), repeat=3):
+        values = {"A": a, "delayed": delayed, "X": old}
+        for gate in network.gates[1:]:
+            pins = {pin: values[net] for pin, net in zip(gate.cell.pins, gate.sources)}
+            values[gate.output] = expression_value(gate.cell.function, pins)
+        assert values["X"] == majority(a, delayed, old), (a, delayed, old)
+    assert area.verdict(16, network.sites)[::2] == (18, True)
+
+    print("check: the search alone gives X = A a network that only buffers A")
+    searched = Search(kit.cells, 1).smallest(0b10, "A", ("A",), "X").network
+    print(f"  search: {', '.join(searched.names)}, {searched.sites} sites")
+    assert searched.sites < network.sites
+    assert all(set(gate.sources) == {"A"} for gate in searched.gates)
+
+
+def test_stated_composite_that_does_not_filter_stops(kit, monkeypatch):
+    print("\ncheck: a stated filter whose voter reads A in place of the delayed A stops, since X then follows A "
+          "before the delayed A does")
+    spec = dict(area.STATED["op_tfilt_1"])
+    spec["gates"] = tuple((net, cell, {pin: ("A" if source == "delayed" else source) for pin, source in pins.items()})
+                          if net != "delayed" else (net, cell, pins) for net, cell, pins in spec["gates"])
+    monkeypatch.setitem(area.STATED, "op_tfilt_1", spec)
+    with pytest.raises(AreaError) as caught:
+        area.stated_network(kit, "op_tfilt_1", ("A",), "X", "A")
+    print(f"  stated_network raised: {caught.value}")
+    assert ("op_tfilt_1: the stated composite gives X=0 for A=0 with X at 1 before and delayed still at the old "
+            "input, not 1") in str(caught.value)
+
+
+def test_report_states_the_filter_composite(tmp_path):
+    print("\ncheck: the report gives op_tfilt_1 its stated composite and says why")
+    out = tmp_path / "area.md"
+    assert area.main(out, ROOT / "lib" / "optra_typ_1p20V_25C.lib", ROOT / "lef") == 0
+    text = out.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| op_tfilt_1 |"))
+    print(f"  {row}")
+    assert row == ("| op_tfilt_1 | X = A, filtered | 16 | sg13g2_dlygate4sd3_1, sg13g2_nand2_1, sg13g2_o21ai_1, "
+                   "sg13g2_nand2_1 (stated) | 22 | 18 | 27.3% | met |")
+    assert "A filter's composite, marked stated, is given rather than searched" in text
+    assert "so the composite is stated rather than searched" in text
+    assert "| delayed | sg13g2_dlygate4sd3_1 | 9 | A=A |" in text
+    assert "| n2 | sg13g2_o21ai_1 | 5 | A1=A, A2=delayed, B1=X |" in text

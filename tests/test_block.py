@@ -14,7 +14,7 @@ import check_synth  # noqa: E402
 
 def test_good_netlist_passes():
     print("check: three registers and a voter with three distinct inputs pass")
-    assert check_synth.check(CASES / "synth_good.v", 3) == (3, 0, 1)
+    assert check_synth.check(CASES / "synth_good.v", 3) == (3, 0, 1, 0)
 
 
 def test_one_register_short_fails():
@@ -27,7 +27,7 @@ def test_one_register_short_fails():
 
 def test_inferred_registers_in_op_tmrdff_1_pass():
     print("check: three replicas, a voter and two inferred registers in op_tmrdff_1 pass")
-    assert check_synth.check(CASES / "synth_tmrdff_good.v", 3, 2) == (3, 2, 1)
+    assert check_synth.check(CASES / "synth_tmrdff_good.v", 3, 2) == (3, 2, 1, 0)
 
 
 def test_missing_op_tmrdff_1_fails():
@@ -50,6 +50,31 @@ def test_unmapped_register_fails():
     print("check: a register that Yosys left as an always block fails")
     with pytest.raises(check_synth.CheckError, match="register left unmapped as an always block"):
         check_synth.check(CASES / "synth_tmrdff_unmapped.v", 3, 2)
+
+
+def test_filter_on_each_replica_passes():
+    print("check: three replicas whose enable passes an op_tfilt_1 each pass")
+    assert check_synth.check(CASES / "synth_filter_good.v", 3, filters=3, filtered="en") == (3, 0, 1, 3)
+
+
+def test_missing_filter_fails():
+    print("check: a replica without its op_tfilt_1 fails on the count and on en reaching its logic directly")
+    with pytest.raises(check_synth.CheckError) as error:
+        check_synth.check(CASES / "synth_filter_missing.v", 3, filters=3, filtered="en")
+    message = str(error.value)
+    print("  " + message.split(": ", 1)[1])
+    assert "2 op_tfilt_1 filters, 3 expected" in message
+    assert r"en drives \r2.g_bit[0].u_carry (sg13g2_and2_1) at B, not through op_tfilt_1" in message
+
+
+def test_filter_check_from_the_command_line(capsys):
+    print("check: the command line prints the filter count and fails without the filter")
+    assert check_synth.main([str(CASES / "synth_filter_good.v"), "--registers", "3", "--filters", "3",
+                             "--filtered", "en"]) == 0
+    assert capsys.readouterr().out.strip().endswith("en through 3 op_tfilt_1 alone")
+    assert check_synth.main([str(CASES / "synth_filter_missing.v"), "--registers", "3", "--filters", "3",
+                             "--filtered", "en"]) == 1
+    assert "2 op_tfilt_1 filters, 3 expected" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case", ["synth_voter_ab", "synth_voter_bc", "synth_voter_ac"])
@@ -77,7 +102,9 @@ def test_missing_liberty_stops_the_block_before_synthesis(tmp_path):
         path.write_text("left from an earlier run")
     missing = CASES / "no_such_optra.lib"
     print(f"check: make block with OPTRA_TYP_LIB={missing.name} stops naming it, and leaves no 6_final files")
-    result = subprocess.run(["make", "-s", "block", f"BLOCK_DIR={tmp_path}", f"OPTRA_TYP_LIB={missing}"],
+    present = ROOT / "lef" / "op_maj3_1.lef"
+    result = subprocess.run(["make", "-s", "block", f"BLOCK_DIR={tmp_path}", f"OPTRA_LEFS={present}",
+                             f"OPTRA_TYP_LIB={missing}"],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     print("  " + result.stderr.strip().splitlines()[-1])
     assert result.returncode != 0

@@ -392,3 +392,88 @@ def test_shared_modules_sit_below_the_characteriser():
         assert found <= allowed and "char" not in found
     print("check: optra.char.char imports sequential and simulator from above")
     assert {"sequential", "simulator"} <= imported_modules("char")
+
+
+# Transient filter
+
+def test_filter_jobs_watch_x_with_a(corner):
+    print("\ncheck: op_tfilt_1 gets one table job, A to X without a side state, then its pins job")
+    jobs = char.jobs_for(["op_tfilt_1"], [corner])
+    names = [job.name for job in jobs]
+    print(f"  {', '.join(names)}")
+    assert names == ["A_X", "pins"]
+    table_job = jobs[0]
+    assert table_job.arc == logic.Arc("A", "X", "positive_unate", ((),)) and table_job.state == ()
+    assert len(table_job.runs) == 2 * len(char.TRANSITIONS) * len(char.LOADS)
+    assert all(run.watch == ("X", run.levels["A"] == (0, 1)) for run in table_job.runs)
+
+    print("check: both of its decks set gminsteps 10, and the voters' decks keep dynamic gmin stepping")
+    for job in jobs:
+        text = char.deck(job, ROOT / "build" / "extracted" / "op_tfilt_1.spice", ["X", "A", "VDD", "VSS"])
+        assert " gminsteps=10 noopiter" in text.splitlines()[5], text.splitlines()[5]
+    voter = char.jobs_for(["op_maj3_1"], [corner])[0]
+    assert "gminsteps" not in char.deck(voter, ROOT / "build" / "extracted" / "op_maj3_1.spice",
+                                        ["X", "A", "B", "C", "VDD", "VSS"])
+
+    print("check: a rising A stops once X, delayed and keep are high and chain and nx low, all within 1%")
+    text = char.deck(table_job, ROOT / "build" / "extracted" / "op_tfilt_1.spice", ["X", "A", "VDD", "VSS"])
+    stop = next(line for line in text.splitlines() if line.startswith("stop "))
+    print(f"  {stop}")
+    high, low = f"> {(1 - char.SETTLE) * corner.vdd:.6g}", f"< {char.SETTLE * corner.vdd:.6g}"
+    assert stop == (f"stop when v(n_x) {high} when v(x1.chain) {low} when v(x1.delayed) {high} "
+                    f"when v(x1.keep) {high} when v(x1.nx) {low}")
+
+
+def filter_run(corner, run_name, suffix, transitions=(0.01,), loads=(0.001,)):
+    """One run of op_tfilt_1's table job, in a folder of its own."""
+    arc, state = next(char.arc_states("op_tfilt_1"))
+    job = char.table_job(corner, "op_tfilt_1", arc, state, transitions=list(transitions), loads=list(loads),
+                         suffix=f"_{suffix}")
+    job.runs = [run for run in job.runs if run.name == run_name]
+    return job
+
+
+def test_filter_falling_x_at_the_slow_corner_runs_clean():
+    slow = char.corners()[1]
+    print("\ncheck: op_tfilt_1's falling X at the slow corner runs clean with spice3 gmin stepping")
+    found = char.run_job(filter_run(slow, "p00f", "test_gminsteps"))
+    print(f"  delay {found['p00f']['delay']:.4f} ns")
+    assert 0.5 < found["p00f"]["delay"] < 3
+
+    print("check: with dynamic gmin stepping, the stop at 1% reports 'Too many iterations without convergence'")
+    job = filter_run(slow, "p00f", "test_dynamic_gmin")
+    job.options = dict(char.OPTIONS)
+    with pytest.raises(measure.MeasureError) as caught:
+        char.run_job(job)
+    print(f"  {caught.value}")
+    assert "Too many iterations without convergence" in str(caught.value)
+
+
+def test_filter_energy_takes_in_the_keeper():
+    typical = char.corners()[0]
+    print("\ncheck: op_tfilt_1's energy at 0.01 ns and 1 fF is within 1% of a run that goes on to 10 ns, because "
+          "the run waits for its keeper and delay chain")
+    job = filter_run(typical, "p00f", "test_energy")
+    found = char.run_job(job)
+    energy = found["p00f"]["energy"]
+
+    # Same run without the stop, measured as the characteriser does over the whole record
+    long_job = filter_run(typical, "p00f", "test_energy_long")
+    long_job.runs = [simulator.Run(run.name, run.levels, run.transition, run.load, tstop=10.0, vectors=run.vectors)
+                     for run in long_job.runs]
+    folder = char.ROOT / "build" / "char" / typical.name / "op_tfilt_1" / long_job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = char.extracted("op_tfilt_1")
+    simulator.run_deck(folder, char.deck(long_job, netlist, char.subckt_ports(netlist, "op_tfilt_1")))
+    data = measure.read_wrdata(folder / "p00f.dat", ["v(n_a)", "v(n_x)", "i(vdd)"])
+    supply = [-i for i in data["i(vdd)"]]
+    start = simulator.START_PS * 1e-12
+    whole = measure.switching_energy(data["time"], supply, typical.vdd, start, data["time"][-1], supply[0]) * 1e12
+
+    # X alone settles before the keeper and the delay chain
+    at_x = next(t for t, v in zip(data["time"], data["v(n_x)"]) if t > start and v < char.SETTLE * typical.vdd)
+    at_x_energy = measure.switching_energy(data["time"], supply, typical.vdd, start, at_x, supply[0]) * 1e12
+    print(f"  stop on every net {energy * 1000:.2f} fJ, stop on X alone {at_x_energy * 1000:.2f} fJ, "
+          f"10 ns {whole * 1000:.2f} fJ")
+    assert energy == pytest.approx(whole, rel=0.01)
+    assert at_x_energy < 0.95 * whole

@@ -311,3 +311,123 @@ def test_voter_pages_are_unchanged():
             print(f"  {name}{suffix}: identical {same}")
             assert same
         assert name != "op_maj3_1" or re.search(r"It is 11 sites wide", made[".md"])
+
+
+# Filter
+
+FILTER = "op_tfilt_1"
+WIDTHS = {CORNERS[0]: 0.612, CORNERS[1]: 0.934}
+
+
+def committed_libraries():
+    return {corner: liberty.read(ROOT / "lib" / f"optra_{corner}.lib") for corner in CORNERS}
+
+
+def write_width(folder, widths=WIDTHS, **changes):
+    """A bench record of made-up filter widths, with any field changed."""
+    fields = {"cell": f'"{FILTER}"', "figure": '"tfilt.width_ns"', "command": '"signoff sim signoff/optra.toml tfilt"'}
+    fields.update(changes)
+    lines = [f"{key} = {value}" for key, value in fields.items() if value is not None]
+    lines += ["", "[width_ns]"] + [f"{corner} = {width}" for corner, width in widths.items()]
+    path = Path(folder) / f"{FILTER}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_filter_page_gives_the_width_and_what_liberty_describes(tmp_path):
+    print(f"\ncheck: the {FILTER} page gives the recorded filter width at both corners and says that Liberty's "
+          "delay describes edges that stay")
+    widths = datasheet.read_filter_width(write_width(tmp_path), FILTER, list(CORNERS))
+    assert widths == WIDTHS
+    text = datasheet.page(FILTER, committed_libraries(), COMMAND, 16, widths)
+    section = text[text.index("## Filter\n"):text.index("## Pins\n")]
+    print("  " + section.strip().replace("\n", "\n  "))
+    assert f"{FILTER} computes X = A, and removes every pulse on A shorter than its filter width." in text
+    assert "A pulse on A shorter than the filter width does not propagate" in section
+    assert "The Liberty timing describes only edges that stay" in section
+    assert "from the run of `signoff sim signoff/optra.toml tfilt` recorded in scans/op_tfilt_1.toml" in section
+    assert rows(text, "Filter") == [[CORNERS[0], "0.612"], [CORNERS[1], "0.934"]]
+
+    print("check: the kit composite is the delay cell and op_maj3_1's voter, 22 sites by the kit LEF")
+    assert ("against 22 sites for its kit composite (sg13g2_dlygate4sd3_1, sg13g2_nand2_1, sg13g2_o21ai_1, "
+            "sg13g2_nand2_1)") in text
+    lef = (kit_root() / datasheet.KIT_LEF).read_text()
+    widths_um = {name: float(re.search(r"SIZE\s+(\S+)\s+BY", lef[lef.index(f"MACRO {name}\n"):]).group(1))
+                 for name in ("sg13g2_dlygate4sd3_1", "sg13g2_nand2_1", "sg13g2_o21ai_1")}
+    print(f"  kit LEF widths {widths_um}")
+    assert widths_um == {"sg13g2_dlygate4sd3_1": 4.32, "sg13g2_nand2_1": 1.92, "sg13g2_o21ai_1": 2.4}
+
+
+def test_filter_page_without_a_width_record_says_where_it_comes_from(tmp_path):
+    print(f"\ncheck: without scans/{FILTER}.toml the page names the bench and its command, and gives no width")
+    assert datasheet.read_filter_width(tmp_path / f"{FILTER}.toml", FILTER, list(CORNERS)) is None
+    text = datasheet.page(FILTER, committed_libraries(), COMMAND, 16, None)
+    section = text[text.index("## Filter\n"):text.index("## Pins\n")]
+    print("  " + section.strip().replace("\n", "\n  "))
+    assert "figure tfilt.width_ns of the filter bench (benches/tfilt.py)" in section
+    assert "`signoff sim signoff/optra.toml tfilt` prints" in section
+    assert "No run of that bench is recorded yet, so this page gives no width" in section
+    assert "| Corner | Filter width (ns) |" not in section
+
+
+BAD_WIDTHS = [
+    ("other_figure", {"figure": '"tfilt.delay_ns"'}, WIDTHS, "figure is 'tfilt.delay_ns', not 'tfilt.width_ns'"),
+    ("no_command", {"command": None}, WIDTHS, "command is None, not 'signoff sim signoff/optra.toml tfilt'"),
+    ("missing_corner", {}, {CORNERS[0]: 0.612}, "width_ns of slow_1p08V_125C is None, not a positive number"),
+    ("negative", {}, {CORNERS[0]: 0.612, CORNERS[1]: -0.9}, "width_ns of slow_1p08V_125C is -0.9"),
+    ("text", {}, {CORNERS[0]: '"0.6"', CORNERS[1]: 0.9}, "width_ns of typ_1p20V_25C is '0.6'"),
+    ("extra_corner", {}, dict(WIDTHS, fast_1p32V_m40C=0.4), "names fast_1p32V_m40C, which are not corners"),
+]
+
+
+@pytest.mark.parametrize("name, changes, widths, words", BAD_WIDTHS, ids=[case[0] for case in BAD_WIDTHS])
+def test_bad_width_record_stops(tmp_path, name, changes, widths, words):
+    print(f"\ncheck: a width record with {name.replace('_', ' ')} stops the datasheet ({words})")
+    path = write_width(tmp_path, widths, **changes)
+    with pytest.raises(DatasheetError) as caught:
+        datasheet.read_filter_width(path, FILTER, list(CORNERS))
+    print(f"  read_filter_width raised: {caught.value}")
+    assert str(caught.value).startswith(f"{path}: ")
+    assert words in str(caught.value)
+
+
+def test_filter_composite_against_a_hand_calculation():
+    print("\ncheck: the kit filter's rising X runs through the delay cell, nand2 B and nand2 A, and its falling X "
+          "through the delay cell, o21ai A2 and nand2 B, each stage at the next stage's pin capacitance")
+    corner, transition, load = CORNERS[0], 0.12, 0.035
+    lib = kit_root() / datasheet.KIT_LIB.format(corner=corner)
+
+    def stage(cell, pin, output, rising, slew, stage_load):
+        edge = "rise" if rising else "fall"
+        delay = liberty.lookup(liberty.kit_table(lib, cell, output, pin, f"cell_{edge}"), slew, stage_load)
+        after = liberty.lookup(liberty.kit_table(lib, cell, output, pin, f"{edge}_transition"), slew, stage_load)
+        return delay, after
+
+    found = datasheet.composite(FILTER, corner, "A", transition, load, 1.2)
+    for rising, (middle, middle_pin, last_pin) in ((True, ("sg13g2_nand2_1", "B", "A")),
+                                                   (False, ("sg13g2_o21ai_1", "A2", "B"))):
+        first_load = liberty.kit_pin_capacitance(lib, middle, middle_pin)
+        second_load = liberty.kit_pin_capacitance(lib, "sg13g2_nand2_1", last_pin)
+        delay_1, slew = stage("sg13g2_dlygate4sd3_1", "A", "X", rising, 1.5 * transition, first_load)
+        delay_2, slew = stage(middle, middle_pin, "Y", not rising, slew, second_load)
+        delay_3, _ = stage("sg13g2_nand2_1", last_pin, "Y", rising, slew, load)
+        total = delay_1 + delay_2 + delay_3
+        print(f"  X {'rising' if rising else 'falling'}: {delay_1:.4f} + {delay_2:.4f} + {delay_3:.4f} = "
+              f"{total:.4f} ns, composite {found[rising][0]:.4f} ns")
+        assert found[rising][0] == pytest.approx(total, rel=1e-12)
+        assert delay_1 > delay_2 + delay_3
+
+
+def test_filter_page_is_unchanged():
+    print(f"\ncheck: the committed Liberty files and scans give the committed {FILTER} datasheet, page and plot")
+    libraries = committed_libraries()
+    widths = datasheet.read_filter_width(ROOT / "scans" / f"{FILTER}.toml", FILTER, list(CORNERS))
+    print(f"  width record: {widths}")
+    width = round(char.lef_area(FILTER, ROOT / "lef") / 3.78 / 0.48)
+    made = {".md": datasheet.page(FILTER, libraries, COMMAND, width, widths),
+            ".svg": datasheet.plot(FILTER, libraries)}
+    for suffix, text in made.items():
+        same = text == (ROOT / "doc" / "datasheets" / f"{FILTER}{suffix}").read_text()
+        print(f"  {FILTER}{suffix}: identical {same}")
+        assert same

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from optra.char.logic import (Arc, LogicError, arcs, evaluate, expression_value, function, sdf_condition,
-                              state_sense, timing_groups, truth_table, when)
+from optra.char.logic import (Arc, LogicError, arcs, evaluate, expression_value, function, net_values,
+                              sdf_condition, state_sense, timing_groups, truth_table, when)
 from optra.netlist import Device, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +24,8 @@ CELLS = [
     ("cells/op_maj3_1.cdl", "X", majority, "(A*B)+(A*C)+(B*C)"),
     ("tests/cases/nand2.cdl", "Y", lambda a, b: 1 - (a & b), "!(A*B)"),
     ("tests/cases/mux2.cdl", "X", lambda a0, a1, s: a1 if s else a0, "(A0*!S)+(A1*S)"),
+    ("cells/op_tfilt_1.cdl", "X", lambda a: a, "A"),
+    ("tests/cases/logic_keeper.cdl", "Y", lambda a: a, "A"),
 ]
 CELL_IDS = [Path(case[0]).stem for case in CELLS]
 
@@ -238,6 +240,45 @@ def test_evaluate_does_not_depend_on_device_order():
     assert evaluate(reverse, {"A": 0, "B": 0, "C": 1}) == {"X": 0}
 
 
+def test_filter_is_one_positive_arc_without_side_state():
+    cell = read_cell(ROOT / "cells" / "op_tfilt_1.cdl")
+    print("\ncheck: op_tfilt_1 resolves its keeper loop and has one positive_unate arc A to X")
+    for value in (0, 1):
+        assert evaluate(cell, {"A": value}) == {"X": value}
+    found = arcs(cell.inputs, "X", truth_table(cell)["X"])
+    print(f"  arcs: {found}")
+    assert found == [Arc("A", "X", "positive_unate", ((),))]
+    assert timing_groups(found[0]) == [("positive_unate", ((),), ())]
+
+    print("check: its inner gate nets follow A through the chain, with the keeper inverter opposite nx")
+    for value in (0, 1):
+        found = net_values(cell, {"A": value})
+        print(f"  A={value}: {found}")
+        assert found == {"CHAIN": 1 - value, "DELAYED": value, "NX": 1 - value, "KEEP": value, "X": value}
+
+
+@pytest.mark.parametrize("path", ["cells/op_tfilt_1.cdl", "tests/cases/logic_keeper.cdl"],
+                         ids=["op_tfilt_1", "logic_keeper"])
+def test_keeper_loop_does_not_depend_on_device_order(path):
+    cell = read_cell(ROOT / path)
+    print(f"\ncheck: {cell.name} gives the same table with its devices in reverse order")
+    reverse = copy.deepcopy(cell)
+    reverse.devices.reverse()
+    assert truth_table(reverse) == truth_table(cell)
+
+
+def test_latch_stores_only_where_both_inputs_are_high():
+    cell = read_cell(CASES / "logic_latch.cdl")
+    print("\ncheck: logic_latch resolves when S or R is low, and stops at S=1 R=1, where both states hold")
+    assert evaluate(cell, {"S": 0, "R": 1}) == {"Y": 1}
+    assert evaluate(cell, {"S": 1, "R": 0}) == {"Y": 0}
+    assert evaluate(cell, {"S": 0, "R": 0}) == {"Y": 1}
+    with pytest.raises(LogicError) as caught:
+        evaluate(cell, {"S": 1, "R": 1})
+    print(f"  evaluate raised: {caught.value}")
+    assert "Z never resolves" in str(caught.value)
+
+
 @pytest.mark.parametrize("state, expected", [
     ((("A", 1), ("B", 0), ("C", 1)), "A*!B*C"),
     ((("C", 0), ("A", 1)), "!C*A"),
@@ -324,6 +365,7 @@ BAD_NETLISTS = [
     ("logic_fight", ["Y is connected to both VDD and VSS", "A=1 B=0"]),
     ("logic_float_gate", ["Y waits on gate net N", "N is connected to neither VDD nor VSS", "A=0"]),
     ("logic_latch", ["Y waits on gate net Z", "Z never resolves", "S=1 R=1"]),
+    ("logic_ring", ["Y waits on gate net N3", "N1 never resolves", "A=1"]),
     ("logic_short", ["N is connected to both VDD and VSS", "A=1"]),
 ]
 

@@ -15,6 +15,16 @@ COMMAND = "python -m optra char"
 
 # Operating points of the combinational decks go straight to gmin stepping (simulator.option_line)
 GMIN_FIRST = True
+
+# At the slow corner, dynamic gmin stepping reaches op_tfilt_1's operating point with A high only after a failed
+# step, and ngspice then reports that step's iteration limit when the transient stops. The spice3 stepping of ten
+# steps reaches the same point clean.
+CELL_OPTIONS = {"op_tfilt_1": {"gminsteps": 10}}
+
+# Cells whose inner gate nets settle after the output: op_tfilt_1's keeper and delay chain are still moving when X
+# settles at light loads, so its runs stop only once those nets are within 1% of their rails as well
+SETTLE_INNER = {"op_tfilt_1"}
+
 INDEX_REASON = (
     "Input transitions are 30% to 70% times of a straight ramp from 0.01 ns (a 25 ps full swing, faster than "
     "any kit driver at its lightest load) to 1.0 ns (a slow net at the edge of what a block keeps); loads run "
@@ -95,12 +105,27 @@ def deck(job, netlist, ports, reparse=False):
             continue
         if run.watch:
             output, rising = run.watch
-            level = (1 - SETTLE) * corner.vdd if rising else SETTLE * corner.vdd
-            lines.append(f"stop when v(n_{output.lower()}) {'>' if rising else '<'} {level:.6g}")
+            nodes = [(f"n_{output.lower()}", int(rising))] + inner_values(cell, run)
+            lines.append("stop " + " ".join(settled(node, value, corner.vdd) for node, value in nodes))
         lines.append(f"tran 1p {run.tstop:g}n 0 {job.step_ps:g}p")
         lines.append(f"wrdata {run.name}.dat " + " ".join(run.vectors))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def settled(node, value, vdd):
+    """Condition of a stop command that holds once NODE is within 1% of the rail of VALUE."""
+    if value:
+        return f"when v({node}) > {(1 - SETTLE) * vdd:.6g}"
+    return f"when v({node}) < {SETTLE * vdd:.6g}"
+
+
+def inner_values(cell, run):
+    """Inner gate nets of the instance and their values after the run's input edge, for a cell in SETTLE_INNER."""
+    if cell.name not in SETTLE_INNER:
+        return []
+    values = logic.net_values(cell, {pin: after for pin, (_, after) in run.levels.items()})
+    return [(f"x1.{net.lower()}", value) for net, value in sorted(values.items()) if net not in cell.outputs]
 
 
 def table_job(corner, cell, arc, state, step_ps=STEP_PS, transitions=TRANSITIONS, loads=LOADS, suffix=""):
@@ -120,8 +145,10 @@ def table_job(corner, cell, arc, state, step_ps=STEP_PS, transitions=TRANSITIONS
                 out_rising = (edge == "rise") == positive
                 runs.append(Run(f"p{i}{j}{edge[0]}", levels, transition, load, (arc.output, out_rising),
                                 vectors=(f"v(n_{arc.pin.lower()})", f"v(n_{arc.output.lower()})", "i(vdd)")))
-    label = "_".join(f"{pin}{value}" for pin, value in state)
-    return Job(corner, cell, f"{arc.pin}_{arc.output}_{label}{suffix}", runs, "table", arc, state, step_ps)
+    # Name the side state, where the arc has one
+    label = "".join(f"_{pin}{value}" for pin, value in state)
+    return Job(corner, cell, f"{arc.pin}_{arc.output}{label}{suffix}", runs, "table", arc, state, step_ps,
+               options=cell_options(cell))
 
 
 def pin_job(corner, cell):
@@ -142,7 +169,12 @@ def pin_job(corner, cell):
     for bits in product((0, 1), repeat=len(inputs)):
         levels = {p: (b, b) for p, b in zip(inputs, bits)}
         runs.append(Run("leak_" + "".join(map(str, bits)), levels, op=True))
-    return Job(corner, cell, "pins", runs, "pins")
+    return Job(corner, cell, "pins", runs, "pins", options=cell_options(cell))
+
+
+def cell_options(cell):
+    """Simulator options of a cell's decks: the shared ones and the cell's own."""
+    return {**OPTIONS, **CELL_OPTIONS.get(cell, {})}
 
 
 def run_job(job, reparse=False):
@@ -412,13 +444,18 @@ def library(corner, cells, jobs, command=COMMAND):
     # Take the area from the LEF just drawn, because the committed one is stale until make views
     views = [cell_view(name, mine, lef_area(name, ROOT / "build" / "lef")) for name in cells]
     settings = ", ".join(f"{name} {value:g}" for name, value in OPTIONS.items())
+    own = "".join(f" The decks of {name} also set " + ", ".join(f"{key} {value:g}" for key, value in options.items())
+                  + "." for name, options in CELL_OPTIONS.items() if name in cells)
+    inner = "".join(f" The runs of {name}, and so its energies, end only once its inner gate nets are within 1% of "
+                    f"their rails as well."
+                    for name in sorted(SETTLE_INNER) if name in cells)
     comment = (f"OPTRA cells characterised on the netlists of signoff extract, ngspice with cornerMOSlv.lib "
                f"mos_{corner.process}, maximum time step {STEP_PS} ps, {settings}. Operating points of the "
-               f"combinational cells go straight to gmin stepping (noopiter). Each arc's tables "
+               f"combinational cells go straight to gmin stepping (noopiter).{own} Each arc's tables "
                f"hold the slower of the side states that sensitise it, point by point, and so do its transitions and energies. "
                f"Energies are drawn from VDD from the input edge until the output settles within 1% of the "
                f"rail, less leakage and less the charge that VDD delivered into the load before the run stopped, "
-               f"times vdd, where VDD charges it. Leakage is the power "
+               f"times vdd, where VDD charges it.{inner} Leakage is the power "
                f"of every source, the inputs' included, in each input state. " + INDEX_REASON
                + f" Every input of a combinational cell carries a max_transition of {TRANSITIONS[-1]:g} ns, the "
                f"largest transition index, and every output a max_capacitance of {LOADS[-1]:g} pF, the largest "

@@ -1,6 +1,7 @@
 """Datasheets from the Liberty views and the kit's own tables"""
 
 import math
+import tomllib
 from itertools import product
 from pathlib import Path
 
@@ -40,7 +41,24 @@ COMPOSITES = {
         },
     },
 }
-NON_INVERTING = {"sg13g2_or2_1"}
+NON_INVERTING = {"sg13g2_or2_1", "sg13g2_dlygate4sd3_1"}
+
+# Filter composites: the kit delay cell drives input B of op_maj3_1's voter and X feeds back to C, so the voter
+# holds X until A and the delayed A agree. The held X sensitises one voter path for each output edge, so each
+# edge has its own path, the nand2 pair for a rising X and the o21ai into the last nand2 for a falling X.
+FILTERS = {
+    "op_tfilt_1": {"delay": "sg13g2_dlygate4sd3_1", "voter": "op_maj3_1", "figure": "tfilt.width_ns",
+                   "bench": "benches/tfilt.py", "command": "signoff sim signoff/optra.toml tfilt"},
+}
+COMPOSITES["op_tfilt_1"] = {
+    "cells": ["sg13g2_dlygate4sd3_1", "sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"],
+    "inverting": False,
+    "paths": {
+        "A": {True: [[("sg13g2_dlygate4sd3_1", "A", "X"), ("sg13g2_nand2_1", "B", "Y"), ("sg13g2_nand2_1", "A", "Y")]],
+              False: [[("sg13g2_dlygate4sd3_1", "A", "X"), ("sg13g2_o21ai_1", "A2", "Y"),
+                       ("sg13g2_nand2_1", "B", "Y")]]},
+    },
+}
 
 # Register composites: three kit flip-flops, each driving one input of a voter composite above
 REGISTERS = {
@@ -109,9 +127,10 @@ def composite(cell, corner, pin, transition, load, vdd):
     """Slowest kit path from pin: delay and energy for each output edge, {True: (ns, pJ), False: ...}."""
     found = {}
     for out_rising in (True, False):
-        figures = [path_figures(corner, path, transition, load, out_rising, vdd)
-                   for path in COMPOSITES[cell]["paths"][pin]]
-        found[out_rising] = max(figures)
+        paths = COMPOSITES[cell]["paths"][pin]
+        if isinstance(paths, dict):
+            paths = paths[out_rising]
+        found[out_rising] = max(path_figures(corner, path, transition, load, out_rising, vdd) for path in paths)
     return found
 
 
@@ -193,8 +212,75 @@ def worst(cell, edge_table, i, j):
     return max(((t.related_pin, value(getattr(t, edge_table), i, j)) for t in output.timing), key=lambda x: x[1])
 
 
-def page(name, libraries, command, width_sites):
-    """Markdown datasheet of one cell; libraries maps corner name to a Library, typical first."""
+def read_filter_width(path, name, corners):
+    """Filter width of each corner in ns from a committed bench record, or None where the file is missing."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        with open(path, "rb") as handle:
+            record = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    spec = FILTERS[name]
+    for key, wanted in (("cell", name), ("figure", spec["figure"]), ("command", spec["command"])):
+        if record.get(key) != wanted:
+            raise DatasheetError(f"{path}: {key} is {record.get(key)!r}, not {wanted!r}")
+    widths = record.get("width_ns")
+    if not isinstance(widths, dict):
+        raise DatasheetError(f"{path}: no [width_ns] table")
+    found = {}
+    for corner in corners:
+        width = widths.get(corner)
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not 0 < width < math.inf:
+            raise DatasheetError(f"{path}: width_ns of {corner} is {width!r}, not a positive number of ns")
+        found[corner] = float(width)
+    extra = sorted(set(widths) - set(corners))
+    if extra:
+        raise DatasheetError(f"{path}: width_ns names {', '.join(extra)}, which are not corners of the libraries")
+    return found
+
+
+def filter_lines(name, pin, output, corners, widths):
+    """Filter section of a filter's page, with the bench's widths where they have been recorded."""
+    spec = FILTERS[name]
+    voter = COMPOSITES[spec["voter"]]["cells"]
+    # Name the kit composite's sensitised path of each output edge
+    paths = COMPOSITES[name]["paths"][pin]
+    sensitised = {rising: " to ".join(cell for cell, _, _ in paths[rising][0][1:]) for rising in (True, False)}
+    lines = [
+        "## Filter",
+        "",
+        f"An edge on {pin} reaches {output} only after {pin} has held its new value for the filter width. A pulse "
+        f"on {pin} shorter than the filter width does not propagate, and {output} keeps its value. The Liberty "
+        f"timing describes only edges that stay. Its delay from {pin} to {output} is that of an edge after which "
+        f"{pin} holds, and it includes the filter delay. STA therefore times {name} as a slow buffer and does not "
+        f"see the pulses that it removes.",
+        "",
+        f"The kit composite delays {pin} with {spec['delay']} and feeds the delayed {pin} and {output} into the "
+        f"majority voter of {spec['voter']}'s datasheet ({', '.join(voter)}), so that {output} = "
+        f"maj({pin}, delayed, {output}) changes only where {pin} and the delayed {pin} agree. Its delay below runs "
+        f"through the delay cell and then the voter path that the held {output} sensitises ({sensitised[True]} for "
+        f"a rising {output}, {sensitised[False]} for a falling {output}).",
+        "",
+    ]
+    record = f"scans/{name}.toml"
+    if widths is None:
+        lines += [f"The filter width at each corner is the figure {spec['figure']} of the filter bench "
+                  f"({spec['bench']}), which `{spec['command']}` prints. No run of that bench is recorded yet, "
+                  f"so this page gives no width. Record its figures in {record} and run `make views` to add "
+                  f"them.", ""]
+        return lines
+    lines += [f"The filter width is the figure {spec['figure']} of the filter bench ({spec['bench']}) on the "
+              f"extracted netlist, from the run of `{spec['command']}` recorded in {record}.", "",
+              "| Corner | Filter width (ns) |", "|---|---|"]
+    lines += [f"| {corner} | {widths[corner]:.3f} |" for corner in corners]
+    return lines + [""]
+
+
+def page(name, libraries, command, width_sites, filter_width=None):
+    """Markdown datasheet of one cell; libraries maps corner name to a Library, typical first, and a filter's
+    filter_width maps corner name to its width in ns where the bench's figures are recorded."""
     corners = list(libraries)
     cells = {corner: next(c for c in libraries[corner].cells if c.name == name) for corner in corners}
     typical = cells[corners[0]]
@@ -204,11 +290,13 @@ def page(name, libraries, command, width_sites):
     transition = grid.index_1[MIDDLE]
     spec = COMPOSITES[name]
     kit_width = kit_sites(spec["cells"])
+    removes = (f", and removes every pulse on {inputs[0].name} shorter than its filter width"
+               if name in FILTERS else "")
     lines = [
         f"<!-- Generated by {command} from lib/*.lib and the kit's Liberty; rebuild rather than edit. -->",
         f"# {name}",
         "",
-        f"{name} computes {output.name} = {output.function}. It is {width_sites} sites wide "
+        f"{name} computes {output.name} = {output.function}{removes}. It is {width_sites} sites wide "
         f"({typical.area:g} um2), against {kit_width} sites for its kit composite "
         f"({', '.join(spec['cells'])}).",
         "",
@@ -216,6 +304,10 @@ def page(name, libraries, command, width_sites):
         "",
         *function_rows(typical),
         "",
+    ]
+    if name in FILTERS:
+        lines += filter_lines(name, inputs[0].name, output.name, corners, filter_width)
+    lines += [
         "## Pins",
         "",
         f"Input capacitance is charge over swing, the largest over the states of the other inputs. "
@@ -684,7 +776,7 @@ def register_plot(name, libraries):
 
 def write(libraries, folder, command, widths, scans=sequential.SCANS):
     """doc/datasheets/NAME.md and NAME.svg for every cell of the typical library; a register's constraints
-    come with its scan, scans/NAME.toml."""
+    come with its scan, scans/NAME.toml, and a filter's width with its bench record of the same name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     typical = next(iter(libraries.values()))
@@ -702,7 +794,10 @@ def write(libraries, folder, command, widths, scans=sequential.SCANS):
                                                                   scan))
             (folder / f"{cell.name}.svg").write_text(register_plot(cell.name, libraries))
             continue
-        (folder / f"{cell.name}.md").write_text(page(cell.name, libraries, command, widths[cell.name]))
+        width = None
+        if cell.name in FILTERS:
+            width = read_filter_width(Path(scans) / f"{cell.name}.toml", cell.name, list(libraries))
+        (folder / f"{cell.name}.md").write_text(page(cell.name, libraries, command, widths[cell.name], width))
         (folder / f"{cell.name}.svg").write_text(plot(cell.name, libraries))
 
 

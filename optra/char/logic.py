@@ -115,16 +115,8 @@ def _why(net, channels, drivers, values, visited):
     return f"{net} never resolves (it waits on {nets}, which wait on it in turn)"
 
 
-def evaluate(cell, inputs):
-    """Switch-level value of every output for one input vector."""
-    vector = _check_vector(cell, inputs)
-    text = _vector_text(cell, vector)
-    drivers = {**RAIL_VALUES, **vector}
-    channels = _channels(cell)
-
-    # Resolve gate nets and outputs to a fixed point
-    values = dict(drivers)
-    targets = sorted(({device.gate for device in cell.devices} | set(cell.outputs)) - set(drivers))
+def _resolve(targets, channels, drivers, values):
+    """Settle the targets that their resolved gates decide, until none changes."""
     changed = True
     while changed:
         changed = False
@@ -136,6 +128,84 @@ def evaluate(cell, inputs):
             if value is not None:
                 values[net] = value
                 changed = True
+
+
+def _closed_loops(targets, channels, drivers, values):
+    """Loops of unresolved nets that wait only on each other, each as a sorted tuple."""
+    waits = {}
+    for net in targets:
+        if net not in values:
+            waiting = _reach(net, channels, drivers, values)[2]
+            waits[net] = {gate for gate in waiting if gate not in values}
+
+    # Nets that each net waits on, directly or through others
+    later = {}
+    for net in waits:
+        seen, stack = set(), list(waits[net])
+        while stack:
+            here = stack.pop()
+            if here not in seen:
+                seen.add(here)
+                stack.extend(waits.get(here, ()))
+        later[net] = seen
+
+    # Keep each loop that waits on nothing outside itself
+    loops = set()
+    for net in waits:
+        if net not in later[net]:
+            continue
+        loop = tuple(sorted(other for other in later[net] if net in later.get(other, ())))
+        if all(waits[member] <= set(loop) for member in loop):
+            loops.add(loop)
+    return sorted(loops)
+
+
+def _consistent(loop, guess, channels, drivers, values):
+    """True when the guessed loop values drive every loop net back to its guess, with no fight."""
+    trial = {**values, **dict(zip(loop, guess))}
+    for net, value in zip(loop, guess):
+        sure, possible, _ = _reach(net, channels, drivers, trial)
+        found = {drivers[n] for n in sure}
+        if found != {value} or {drivers[n] for n in possible} != found:
+            return False
+    return True
+
+
+def _break_loops(targets, channels, drivers, values):
+    """Resolve each closed loop that exactly one assignment of its nets satisfies.
+
+    A keeper leaves its net waiting on the keeper's gate, which waits on the net in turn, although the
+    strong path alone decides both. Two consistent assignments are a stored state, so that loop stays open.
+    """
+    progress = False
+    for loop in _closed_loops(targets, channels, drivers, values):
+        found = [guess for guess in itertools.product((0, 1), repeat=len(loop))
+                 if _consistent(loop, guess, channels, drivers, values)]
+        if len(found) == 1:
+            values.update(zip(loop, found[0]))
+            progress = True
+    return progress
+
+
+def evaluate(cell, inputs):
+    """Switch-level value of every output for one input vector."""
+    values = net_values(cell, inputs)
+    return {output: values[output] for output in cell.outputs}
+
+
+def net_values(cell, inputs):
+    """Switch-level value of every output and of every other gate net that resolves, for one input vector."""
+    vector = _check_vector(cell, inputs)
+    text = _vector_text(cell, vector)
+    drivers = {**RAIL_VALUES, **vector}
+    channels = _channels(cell)
+
+    # Resolve gate nets and outputs to a fixed point, then loops with one consistent state
+    values = dict(drivers)
+    targets = sorted(({device.gate for device in cell.devices} | set(cell.outputs)) - set(drivers))
+    _resolve(targets, channels, drivers, values)
+    while _break_loops(targets, channels, drivers, values):
+        _resolve(targets, channels, drivers, values)
 
     # Stop on an output that did not resolve
     for output in cell.outputs:
@@ -156,7 +226,7 @@ def evaluate(cell, inputs):
         if len({drivers[n] for n in sure}) > 1:
             raise LogicError(f"{cell.name}: {_fight_text(net, sure)} for {text}")
 
-    return {output: values[output] for output in cell.outputs}
+    return {net: values[net] for net in targets if net in values}
 
 
 def truth_table(cell):

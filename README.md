@@ -47,9 +47,10 @@ The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are com
 |---|---|---|---|
 | [op_mino3_1](doc/datasheets/op_mino3_1.md) | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 8 sites |
 | [op_maj3_1](doc/datasheets/op_maj3_1.md) | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
+| [op_tfilt_1](doc/datasheets/op_tfilt_1.md) | X = A, pulses on A shorter than the filter width (0.80 ns typical, 1.28 ns slow) removed | two inverters of NMOS and PMOS 0.30 um with L = 0.65 um delay A, a guard gate of two-high stacks (NMOS 0.50 um, PMOS 1.00 um) switches only while A and the delayed A agree, a weak keeper holds its node, and an output inverter of NMOS 0.74 um, PMOS 1.12 um drives X | 16 sites |
 | [op_tmrdff_1](doc/op_tmrdff_1.md) ([datasheet](doc/datasheets/op_tmrdff_1.md)) | Q = maj(state0, state1, state2), each a D flip-flop on the rising edge of CLK | three master-slave flip-flops of 22 devices each, op_mino3_1's mirror gate on the storage nodes and an output inverter, NMOS 0.74 um, PMOS 1.12 um | 79 sites |
 
-The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um. The widths are those of `make` on the commit that last changed the cells.
+The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um except op_tfilt_1's delay inverters. The widths are those of `make` on the commit that last changed the cells.
 
 ## Characterisation
 
@@ -65,6 +66,7 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 | Time step, tolerances | 5 ps at most, reltol 3e-3, vntol 10 uV, abstol 100 pA, as `make budget` chose; each transient stops once the output is within 1% of its rail |
 | Internal energy | charge from VDD times vdd from the input edge until the output settles, less leakage and, where VDD charges the load, less the charge that VDD delivered into it before the run stopped, times vdd |
 | Operating points | found by gmin stepping from the start (`.options noopiter`) in the combinational cells' decks, because a failed first Newton attempt makes ngspice report "Too many iterations without convergence" when a later `stop when` ends the transient. A register's decks hold the latch nets by `.ic` and keep Newton's method first. A run whose log holds that line stops characterisation |
+| op_tfilt_1 | its runs end only once the inner gate nets (the delay chain, the guard node and the keeper) are also within 1% of their rails, because they are still switching when X settles at light loads, and its decks set `gminsteps 10`, because at the slow corner dynamic gmin stepping reaches its operating point with A high only after a failed step. The filter width comes from the filter bench (`signoff sim signoff/optra.toml tfilt`) and is recorded in scans/op_tfilt_1.toml for its datasheet |
 | Capacitance | charge over swing of a 0.06 ns ramp, the largest over the states of the other inputs |
 | Leakage | power of every source, the inputs included, in every input state |
 
@@ -88,9 +90,9 @@ The index values are 0.01 to 1.0 ns and 1 fF to 0.3 pF, and the Liberty comment 
 
 ## Routed block
 
-block/ holds two triplicated 4-bit counters with a synchronous count enable (en) and an active-low reset (rst_n). The first gives the voted count (count) and an active-low terminal count (tc_n). Each of its bits is held in three sg13g2_dfrbpq_1 registers and voted by op_maj3_1, every replica computes its next state from the voted count, and tc_n is op_mino3_1's inverted vote of the three replicas' own terminal counts. The replicas and their next-state logic are instantiated cell by cell with keep attributes, because Yosys merges replicas whose inputs are equal. The second counter (count_rtl) is a plain register with a synchronous reset, and synthesis maps each of its bits to op_tmrdff_1, because block/config.mk gives Yosys's flip-flop mapping OPTRA's Liberty file alone (DFF_LIB_FILE). block/check_synth.py then counts the replicas and the op_tmrdff_1 of the synthesised netlist, and checks that every inferred register became op_tmrdff_1 and that every voter has three distinct input nets.
+block/ holds two triplicated 4-bit counters with a count enable (en) and an active-low reset (rst_n). The first gives the voted count (count) and an active-low terminal count (tc_n). Each of its bits is held in three sg13g2_dfrbpq_1 registers and voted by op_maj3_1, every replica computes its next state from the voted count, and tc_n is op_mino3_1's inverted vote of the three replicas' own terminal counts. The replicas and their next-state logic are instantiated cell by cell with keep attributes, because Yosys merges replicas whose inputs are equal. en passes op_tfilt_1 before it reaches any register, through a filter of its own for each replica and one for the second counter, so that a strike on one filter's output upsets one replica only. Because op_tfilt_1's Liberty function is a buffer's, block/config.mk keeps it out of the flow's buffering (DONT_USE_CELLS), and block/dont_touch.tcl marks the filters dont_touch before floorplan and connects their supply pins, which the power grid's global_connect skips on dont_touch instances. The second counter (count_rtl) is a plain register with a synchronous reset, and synthesis maps each of its bits to op_tmrdff_1, because block/config.mk gives Yosys's flip-flop mapping OPTRA's Liberty file alone (DFF_LIB_FILE). block/check_synth.py then counts the replicas, the op_tmrdff_1 and the op_tfilt_1 of the synthesised netlist, and checks that every inferred register became op_tmrdff_1, that every voter has three distinct input nets and that en reaches nothing but the filters.
 
-`make block` runs the OpenROAD flow in $FLOW_HOME on the platform ihp-sg13g2 with OPTRA's committed LEF and Liberty and its built GDS, with the tracks of tech/block_grid.toml (block/make_tracks.py) and with sg13g2_fill_1 and sg13g2_fill_2 as the only fill, because the kit's decap cells break M1.b beside them. The kit ships no tap cell, and every OPTRA and kit cell ties its wells under its rails, so the block has none. The flow writes build/block/6_final.odb and 6_final.gds, which sign-off's routed check takes through the kit's DRC and LVS, and block/sta_corners.tcl times the routed netlist with its extracted parasitics at both corners. A missing OPTRA LEF, GDS or Liberty file stops the run before synthesis with the file's path, after the 6_final files of an earlier run have been removed. `openroad -python -exit block/bit_figures.py build/block/6_final.odb` prints the cell area, sites and routed wire length of each bit of both counters. doc/block.md describes the routed block and compares the two kinds of bit.
+`make block` runs the OpenROAD flow in $FLOW_HOME on the platform ihp-sg13g2 with OPTRA's committed LEF and Liberty and its built GDS, with the tracks of tech/block_grid.toml (block/make_tracks.py) and with sg13g2_fill_1 and sg13g2_fill_2 as the only fill, because the kit's decap cells break M1.b beside them. The kit ships no tap cell, and every OPTRA and kit cell ties its wells under its rails, so the block has none. The flow writes build/block/6_final.odb and 6_final.gds, which sign-off's routed check takes through the kit's DRC and LVS, and block/sta_corners.tcl times the routed netlist with its extracted parasitics at both corners and prints each filter's delay. OPTRA_TYP_LIB and OPTRA_SLOW_LIB given to make replace OPTRA's Liberty files in the flow and in that timing. A missing OPTRA LEF, GDS or Liberty file stops the run before synthesis with the file's path, after the 6_final files of an earlier run have been removed. `openroad -python -exit block/bit_figures.py build/block/6_final.odb` prints the cell area, sites and routed wire length of each bit of both counters. doc/block.md describes the routed block and compares the two kinds of bit.
 
 ## Layout rules
 
