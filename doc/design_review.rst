@@ -29,7 +29,7 @@ First review
      - The first budget left out constraint runs, side states, capacitance, leakage and process starts, and put CI at 70 to 88 minutes on two cores against a limit of 60.
      - high
      - Runs are counted per cell, arc, side state, constraint and corner. One ngspice process runs a whole table or bisection, the time step is fixed by comparison with a 1 ps run, and transients stop once settled.
-     - doc/budget.md, from ``make budget``: the run counts of every cell, arc, side state and corner, a study of the maximum step and ngspice's tolerances against a 1 ps, reltol 1e-4 reference on both voters and on op_tmrdff_1's CLK to Q, a comparison of register points started from a settled state and from the clock edges that load it, a characterisation timed on two cores and a projection of the whole library on one measured basis. The section "Projection of the whole CI" of doc/budget.md projects every stage of CI for the ten cells from the files of one two-core CI run (commit 1a10f36): characterisation 22.8 minutes and the whole run 38.8 minutes on two cores (``python -m optra.char.budget``, tests/test_budget.py).
+     - doc/budget.md, from ``make budget``: the run counts of every cell, arc, side state and corner, a study of the maximum step and ngspice's tolerances against a 1 ps, reltol 1e-4 reference on both voters and on op_tmrdff_1's CLK to Q, a comparison of register points started from a settled state and from the clock edges that load it, a characterisation timed on two cores and a projection of the whole library on one measured basis. The section "Projection of the whole CI" of doc/budget.md projects every stage of CI for the ten cells from the files of one two-core CI run (commit ec04741): characterisation 22.2 minutes and the whole run 38.1 minutes on two cores (``python -m optra.char.budget``, tests/test_budget.py).
    * - R4
      - The sign-off time was estimated rather than counted, and its use of two cores is not documented.
      - medium

@@ -107,18 +107,20 @@ A whole `signoff run signoff/optra.toml` on commit 7d055c2, with that commit's L
 
 ## CI on two cores
 
-`taskset -c 0,1 bash .ci/run` on a fresh clone, with an empty HOME and CI=true, passed on each of these commits. Commit 7a6038a drew every cell three times and ran the unit tests on one core. Commit d05cbe8 draws each cell once and runs the unit tests on two workers. Commit 2a15de0 adds the characterisation of op_tmrdff_1 and its tests. Commit 354f257 confirms the register's scanned constraints in two runs each from a clocked history instead of bisecting them. Commit 1a10f36 changes sources and loads by `alter`, shares the register's reference runs, draws the register in about 8 s and runs the listed misses within a fixed search. Other work ran on the machine's other six cores during the d05cbe8, 2a15de0, 354f257 and 1a10f36 runs.
+`taskset -c 0,1 bash .ci/run` on a fresh clone, with an empty HOME and CI=true, passed on each of these commits. Commit 7a6038a drew every cell three times and ran the unit tests on one core. Commit d05cbe8 draws each cell once and runs the unit tests on two workers. Commit 2a15de0 adds the characterisation of op_tmrdff_1 and its tests. Commit 354f257 confirms the register's scanned constraints in two runs each from a clocked history instead of bisecting them. Commit 1a10f36 changes sources and loads by `alter`, shares the register's reference runs, draws the register in about 8 s and runs the listed misses within a fixed search. Commit ec04741 adds op_tfilt_1, four filters and four op_tmrdff_1 bits in the block, the replica and filter benches, two faults and the area report. Other work ran on the machine's other six cores during the d05cbe8, 2a15de0, 354f257, 1a10f36 and ec04741 runs.
 
-| Stage | 7a6038a (s) | d05cbe8 (s) | 2a15de0 (s) | 354f257 (s) | 1a10f36 (s) |
-|---|---|---|---|---|---|
-| python environment | 17 | 28 | 27 | 21 | 19 |
-| layout | 48 | 76 | 69 | 49 | 8 |
-| routed block (`make block`, with the flow on two cores) | 71 | 105 | 99 | 71 | 68 |
-| characterisation | 153 for both voters, with a second drawing of 44 | 202 for both voters, with no drawing | 607 for both voters and op_tmrdff_1 | 301 for both voters and op_tmrdff_1 | 234 for both voters and op_tmrdff_1 |
-| datasheets | 3 | 3 | 4 | 2 | 2 |
-| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing | 464 on two workers | 236 on two workers | 171 on two workers |
-| `signoff run` | 147 | 125 | 300 | 139 | 116 |
-| Total | 887 | 813 | 1570 | 819 | 618 |
+| Stage | 7a6038a (s) | d05cbe8 (s) | 2a15de0 (s) | 354f257 (s) | 1a10f36 (s) | ec04741 (s) |
+|---|---|---|---|---|---|---|
+| python environment | 17 | 28 | 27 | 21 | 19 | 16 |
+| layout | 48 | 76 | 69 | 49 | 8 | 12 |
+| routed block (`make block`, with the flow on two cores) | 71 | 105 | 99 | 71 | 68 | 110 |
+| characterisation | 153 for both voters, with a second drawing of 44 | 202 for both voters, with no drawing | 607 for both voters and op_tmrdff_1 | 301 for both voters and op_tmrdff_1 | 234 for both voters and op_tmrdff_1 | 237 for both voters, op_tmrdff_1 and op_tfilt_1 |
+| datasheets and area report | 3 | 3 | 4 | 2 | 2 | 6 |
+| unit tests | 354 on one core, with a third drawing of 51 | 274 on two workers, with no drawing | 464 on two workers | 236 on two workers | 171 on two workers | 197 on two workers |
+| `signoff run` | 147 | 125 | 300 | 139 | 116 | 170 |
+| Total | 887 | 813 | 1570 | 819 | 618 | 748 |
+
+op_tfilt_1 is characterised by one table of 98 transients and one pins job of 2 transients a corner. In the ec04741 run these took 8.9 core seconds at the typical corner and 14.2 at the slow corner, 23 core seconds in all, because a run lasts until the inner nets of its delay chain and keeper have settled (212.8 and 310.6 simulated ns for the tables). The block stage grew by about 40 s with its four filters and four op_tmrdff_1 bits, and the sign-off run by about 50 s with the replica and filter benches and two more faults.
 
 Each cell is now drawn once, and the layout stage is as long as the register's own drawing, which no second core can shorten. In the d05cbe8 run the listed miss test_density_at_capacity_routes took about 110 s and test_register_that_does_not_fit_stops about 70 s of the unit tests, each on one worker. That run missed the target of 12 minutes for the three cells by 93 s. The routed block, characterisation and the unit tests each took longer than in the 7a6038a run for the same work, which suggests that the load on the other cores slowed the two cores in use, but that has not been measured. In the 2a15de0 run op_tmrdff_1's characterisation took about 400 s of the stage, and its tests that run ngspice and its logic, arcs and fault checks lengthened the unit tests and `signoff run`. The run stays within the 60 minutes of CI at 26 minutes.
 
@@ -201,7 +203,7 @@ The figures below come from three files of different runs.
 | File | Run |
 |---|---|
 | build/char/timing.csv | the characterisation stage of the CI run below |
-| the CI log | `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1a10f36, the 1a10f36 column of the section CI on two cores |
+| the CI log | `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit ec04741, the ec04741 column of the section CI on two cores |
 | build/signoff/optra/report.json | the `signoff run` stage of the same CI run |
 
 All three files come from one run, so the scale factor below only covers the difference between the timing file's core seconds, which each job measures in its own process, and two times the wall time of the stage.
@@ -210,69 +212,69 @@ All three files come from one run, so the scale factor below only covers the dif
 
 | Stage | Measured (s) | Projected (s) | Basis |
 |---|---|---|---|
-| python environment | 19 | 19 | as measured |
-| layout | 8 | 24 | 3 register drawings of 8 s one after another, 5 registers on 2 cores |
-| routed block | 68 | 68 | as measured, assumed to grow little |
-| characterisation | 234 | 1368 | 2589 core s at the timing file's costs, scaled by 1.057, on 2 cores |
-| datasheets | 2 | 2 | as measured, assumed to grow little |
-| unit tests | 171 | 570 | as measured, times 10 cells over the 3 with their own tests |
-| signoff run | 116 | 277 | as measured, times 681 check seconds over 285 |
-| other steps | 0 | 0 | as measured |
-| total | 618 | 2328 |  |
+| python environment | 16 | 16 | as measured |
+| layout | 12 | 36 | 3 register drawings of 12 s one after another, 5 registers on 2 cores |
+| routed block | 110 | 110 | as measured, assumed to grow little |
+| characterisation | 237 | 1330 | 2467 core s at the timing file's costs, scaled by 1.078, on 2 cores |
+| datasheets | 3 | 3 | as measured, assumed to grow little |
+| unit tests | 197 | 492 | as measured, times 10 cells over the 4 with their own tests |
+| signoff run | 170 | 295 | as measured, times 870 check seconds over 501 |
+| other steps | 3 | 3 | as measured |
+| total | 748 | 2286 |  |
 
-The whole CI projects to 38.8 minutes on two cores, within the 60 minutes of CI. Characterisation projects to 22.8 minutes on two cores, within the target of 25 minutes. The timing file's 443 core seconds are scaled by 1.057 to match the 468 core seconds of the measured characterisation stage (234 s on 2 cores), because the timing file was taken on other cores under another load.
+The whole CI projects to 38.1 minutes on two cores, within the 60 minutes of CI. Characterisation projects to 22.2 minutes on two cores, within the target of 25 minutes. The timing file's 440 core seconds are scaled by 1.078 to match the 474 core seconds of the measured characterisation stage (237 s on 2 cores), because the timing file was taken on other cores under another load.
 
 | Job kind | Corner | Jobs | Transients | Core seconds | Simulated ns | ms per transistor and ns |
 |---|---|---|---|---|---|---|
-| voter table | typ_1p20V_25C | 12 | 1176 | 95.8 | 1903.7 | 4.69 |
-| voter pins | typ_1p20V_25C | 2 | 48 | 7.8 | 152.2 | 4.65 |
-| register references | typ_1p20V_25C | 1 | 14 | 11.9 | 30.3 | 5.04 |
-| edges | typ_1p20V_25C | 2 | 168 | 84.1 | 254.9 | 4.23 |
-| confirmation | typ_1p20V_25C | 4 | 8 | 16.5 | 49.5 | 4.29 |
-| width | typ_1p20V_25C | 2 | 7 | 16.9 | 54.6 | 3.97 |
-| leakage | typ_1p20V_25C | 1 | 0 | 2.4 | 0.0 | 30.4 ms per transistor |
-| voter table | slow_1p08V_125C | 12 | 1176 | 91.2 | 2660.7 | 3.20 |
-| voter pins | slow_1p08V_125C | 2 | 48 | 4.4 | 152.2 | 2.63 |
-| register references | slow_1p08V_125C | 1 | 14 | 15.0 | 38.9 | 4.93 |
-| edges | slow_1p08V_125C | 2 | 168 | 69.8 | 332.4 | 2.69 |
-| confirmation | slow_1p08V_125C | 4 | 8 | 12.7 | 61.6 | 2.64 |
-| width | slow_1p08V_125C | 2 | 7 | 12.8 | 66.9 | 2.45 |
-| leakage | slow_1p08V_125C | 1 | 0 | 1.5 | 0.0 | 19.2 ms per transistor |
+| voter table | typ_1p20V_25C | 13 | 1274 | 96.0 | 2116.5 | 4.06 |
+| voter pins | typ_1p20V_25C | 3 | 50 | 5.8 | 158.5 | 3.27 |
+| register references | typ_1p20V_25C | 1 | 14 | 12.9 | 30.3 | 5.44 |
+| edges | typ_1p20V_25C | 2 | 168 | 62.7 | 254.9 | 3.15 |
+| confirmation | typ_1p20V_25C | 4 | 8 | 10.8 | 49.5 | 2.81 |
+| width | typ_1p20V_25C | 2 | 7 | 11.2 | 54.6 | 2.63 |
+| leakage | typ_1p20V_25C | 1 | 0 | 1.5 | 0.0 | 19.0 ms per transistor |
+| voter table | slow_1p08V_125C | 13 | 1274 | 97.4 | 2971.3 | 2.94 |
+| voter pins | slow_1p08V_125C | 3 | 50 | 5.6 | 158.5 | 3.14 |
+| register references | slow_1p08V_125C | 1 | 14 | 16.4 | 38.9 | 5.40 |
+| edges | slow_1p08V_125C | 2 | 168 | 83.3 | 332.4 | 3.21 |
+| confirmation | slow_1p08V_125C | 4 | 8 | 18.5 | 61.6 | 3.86 |
+| width | slow_1p08V_125C | 2 | 7 | 16.0 | 66.9 | 3.06 |
+| leakage | slow_1p08V_125C | 1 | 0 | 1.5 | 0.0 | 19.0 ms per transistor |
 
 op_tmrdff_1 ran 28 reference runs, 8 setup and hold confirmations in 16 runs, 4 pulse widths in 14 runs and 0 energy re-runs at all corners.
 
 | Cell | Source | Transistors | Jobs a corner | Core seconds, all corners | Scaled to the stage |
 |---|---|---|---|---|---|
-| op_maj3_1 | measured | 12 | 7 | 83 | 88 |
-| op_mino3_1 | measured | 10 | 7 | 116 | 123 |
-| op_maj3_2 | projected | 14 | 7 | 130 | 137 |
-| op_maj3_4 | projected | 18 | 7 | 167 | 176 |
-| op_tfilt_1 | projected | 14 | 2 | 32 | 34 |
-| op_tmrdff_1 | measured | 78 | 10 | 244 | 257 |
-| op_tmrdfr_1 | projected | 100 | 14 | 449 | 474 |
-| op_tmrdfe_1 | projected | 150 | 14 | 525 | 554 |
-| op_tmrsdff_1 | projected | 118 | 18 | 457 | 483 |
-| op_tfiltdff_1 | projected | 124 | 10 | 387 | 409 |
+| op_maj3_1 | measured | 12 | 7 | 79 | 86 |
+| op_mino3_1 | measured | 10 | 7 | 102 | 110 |
+| op_maj3_2 | projected | 14 | 7 | 119 | 128 |
+| op_maj3_4 | projected | 18 | 7 | 153 | 165 |
+| op_tfilt_1 | measured | 15 | 2 | 23 | 25 |
+| op_tmrdff_1 | measured | 78 | 10 | 235 | 253 |
+| op_tmrdfr_1 | projected | 100 | 14 | 431 | 465 |
+| op_tmrdfe_1 | projected | 150 | 14 | 508 | 548 |
+| op_tmrsdff_1 | projected | 118 | 18 | 444 | 479 |
+| op_tfiltdff_1 | projected | 124 | 10 | 373 | 402 |
 
-The registers take 80% of the library's core seconds.
+The registers take 81% of the library's core seconds.
 
 | Check | Measured (s) | Projected (s) | Scale |
 |---|---|---|---|
-| lock | 0.0 | 0.0 | whole library |
-| drc | 19.9 | 66.3 | 3 cells to 10 |
-| abutment | 46.6 | 46.6 | whole library |
-| lvs | 2.6 | 8.7 | 3 cells to 10 |
-| pex | 2.6 | 8.7 | 3 cells to 10 |
-| lef | 0.5 | 1.7 | 3 cells to 10 |
-| original | 0.3 | 1.0 | 3 cells to 10 |
-| routed | 43.1 | 43.1 | whole library |
-| logic | 53.0 | 176.7 | 3 cells to 10 |
-| liberty | 1.0 | 3.3 | 3 cells to 10 |
-| arcs | 85.5 | 285.0 | 3 cells to 10 |
-| spec | 0.0 | 0.0 | whole library |
+| lock | 0.1 | 0.1 | whole library |
+| drc | 46.5 | 116.2 | 4 cells to 10 |
+| abutment | 54.9 | 54.9 | whole library |
+| lvs | 2.6 | 6.5 | 4 cells to 10 |
+| pex | 2.6 | 6.5 | 4 cells to 10 |
+| lef | 0.6 | 1.5 | 4 cells to 10 |
+| original | 0.3 | 0.8 | 4 cells to 10 |
+| routed | 68.3 | 68.3 | whole library |
+| logic | 72.5 | 181.2 | 4 cells to 10 |
+| liberty | 1.4 | 3.5 | 4 cells to 10 |
+| arcs | 111.9 | 279.8 | 4 cells to 10 |
+| spec | 81.6 | 81.6 | whole library |
 | rebuilt | 0.6 | 0.6 | whole library |
 | goals | 0.0 | 0.0 | whole library |
-| faults | 29.5 | 39.3 | 3 faults to 4 |
+| faults | 57.1 | 68.5 | 5 faults to 6 |
 
 <!-- to here -->
 
