@@ -1,17 +1,15 @@
 """Replica capture and upset bench"""
 
 import bisect
-import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from optra.char import measure, simulator
 from optra.char.register_bench import CLOCK, DATA, OUTPUT, STATE
-from optra.tech import TechError, kit_root
+
+from . import common
 
 # Clocked history, and Q at the lightest load of the tables
 PERIOD_NS = 4.0
@@ -31,7 +29,7 @@ PHASES = ("high", "low")
 FILE = "replica.dat"
 
 
-class ReplicaError(Exception):
+class ReplicaError(common.BenchError):
     pass
 
 
@@ -295,72 +293,23 @@ def figures(record, bench, vdd):
 
 # Simulation
 
-def spiceinit():
-    """Every compiled model of the kit, because signoff's header reaches resistors and varactors too."""
-    folder = kit_root() / "libs.tech" / "ngspice" / "osdi"
-    models = sorted(folder.glob("*.osdi"))
-    if not models:
-        raise ReplicaError(f"{folder}: no compiled models")
-    return "set ngbehavior=hsa\nset num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in models)
-
-
-def simulate(folder, text):
-    """Run the deck in folder; a non-zero exit or an error in the log stops the bench."""
-    folder = Path(folder)
-    (folder / FILE).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "replica.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "replica.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "replica.log").write_text(log)
-    if result.returncode:
-        raise ReplicaError(f"{folder}/replica.log: ngspice exited with {result.returncode}")
-    try:
-        measure.check_log(log, folder / "replica.log")
-    except measure.MeasureError as error:
-        raise ReplicaError(str(error)) from None
-
-
 def run(cell, environ):
     """Simulate the bench at signoff's corner and return its figures."""
-    try:
-        header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(environ["SIGNOFF_DIR"]), environ["SIGNOFF_CORNER"]
-        vdd = float(environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise ReplicaError(f"{error.args[0]} is not set; signoff sets it for a command bench") from None
-    except ValueError:
-        raise ReplicaError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}, not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise ReplicaError(f"SIGNOFF_VDD is {vdd:g}; it must be positive")
+    header, netlist, folder, corner, vdd = common.environment(environ)
 
     # Write and run the deck
     ports, states = subckt_nets(netlist, cell)
     bench = plan(states)
     print(f"{cell} at {corner}: {len(states)} states, {len(bench.captures)} captures and {len(bench.pulses)} "
           f"pulses of {CHARGE_FC:g} fC in {bench.stop:g} ns", flush=True)
-    simulate(folder, deck(cell, corner, vdd, header, netlist, ports, states, bench))
+    common.simulate(folder, "replica", deck(cell, corner, vdd, header, netlist, ports, states, bench), FILE)
 
     # Measure the waveforms
     return figures(read_record(folder / FILE, ports, states), bench, vdd)
 
 
 def main(argv=None, environ=None):
-    argv = sys.argv[1:] if argv is None else argv
-    environ = os.environ if environ is None else environ
-    if len(argv) != 1:
-        print("usage: python -m benches.replica CELL", file=sys.stderr)
-        return 2
-    try:
-        found = run(argv[0], environ)
-    except (ReplicaError, TechError, simulator.CharError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, (value, where) in found.items():
-        print(f"{name} = {value:.6g}")
-        print(f"  worst: {where}")
-    return 0
+    return common.main("replica", run, "worst", argv, environ)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 """Transient filter bench"""
 
 import math
-import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from optra.char import measure, simulator
-from optra.tech import TechError, kit_root
+from optra.char import measure, sequential, simulator
+
+from . import common
 
 # Input edges 30% to 70%, and X loaded by 5 fF, near two inputs of sg13g2_inv_1
 TRANSITION_NS = 0.06
@@ -39,7 +38,7 @@ FILE = "tfilt.dat"
 VECTORS = ("v(n_a)", "v(n_x)")
 
 
-class TfiltError(Exception):
+class TfiltError(common.BenchError):
     pass
 
 
@@ -166,49 +165,20 @@ def delay(record, base, vdd):
 
 
 def bisect_width(judge, fail_end, pass_end, what, resolution=RESOLUTION_NS, widenings=WIDENINGS):
-    """Narrowest passing pulse width on a grid of resolution (ns), bisected between a failing and a passing end.
+    """Narrowest passing pulse width on a grid of resolution (ns) and the number of widths judged, by the
+    register characteriser's bisection: an end on the wrong side doubles the bracket, at most widenings
+    times and never below one grid step, and a bracket that still misses the boundary stops."""
+    judged = []
 
-    judge(width) gives (passed, reason). An end on the wrong side moves out to double the bracket, at most
-    widenings times and never below one grid step, and ends that then still do not give one fail and one
-    pass stop the bisection, because a bracket that misses the boundary would return one of its ends.
-    """
-    low = max(1, math.floor(fail_end / resolution + 1e-6))
-    high = math.ceil(pass_end / resolution - 1e-6)
-    if high <= low:
-        raise TfiltError(f"{what}: the bracket {fail_end:g} to {pass_end:g} ns holds no grid step")
-    judged = {}
+    def counted(width):
+        judged.append(width)
+        return judge(width)
 
-    def at(k):
-        if k not in judged:
-            judged[k] = judge(round(k * resolution, 9))
-        return judged[k]
-
-    def ends_text(count):
-        (low_passes, low_reason), (high_passes, high_reason) = at(low), at(high)
-        return (f"{what}: the bracket ends {low * resolution:.3f} ns ({'passes' if low_passes else 'fails'}: "
-                f"{low_reason}) and {high * resolution:.3f} ns ({'passes' if high_passes else 'fails'}: "
-                f"{high_reason}) do not give one fail and one pass after {count} widenings")
-
-    # Widen the bracket
-    for count in range(widenings + 1):
-        low_passes, high_passes = at(low)[0], at(high)[0]
-        if high_passes and not low_passes:
-            break
-        if count == widenings or (low_passes and not high_passes) or (low_passes and low == 1):
-            raise TfiltError(ends_text(count))
-        if not high_passes:
-            high = low + 2 * (high - low)
-        else:
-            low = max(1, high - 2 * (high - low))
-
-    # Halve it
-    while high - low > 1:
-        middle = (high + low) // 2
-        if at(middle)[0]:
-            high = middle
-        else:
-            low = middle
-    return round(high * resolution, 9), len(judged)
+    try:
+        width = sequential.bisect_margin(counted, fail_end, pass_end, what, resolution, widenings, floor=resolution)
+    except simulator.CharError as error:
+        raise TfiltError(str(error)) from None
+    return width, len(judged)
 
 
 def figures(results):
@@ -229,33 +199,10 @@ def figures(results):
 
 # Simulation
 
-def spiceinit():
-    """Every compiled model of the kit, because signoff's header reaches resistors and varactors too."""
-    folder = kit_root() / "libs.tech" / "ngspice" / "osdi"
-    models = sorted(folder.glob("*.osdi"))
-    if not models:
-        raise TfiltError(f"{folder}: no compiled models")
-    return "set ngbehavior=hsa\nset num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in models)
-
-
 def simulate(folder, stem, text):
-    """Run the deck as stem.sp in folder and return its record; a non-zero exit or an error in the log stops
-    the bench."""
-    folder = Path(folder)
-    (folder / FILE).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{stem}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / f"{stem}.log").write_text(log)
-    if result.returncode:
-        raise TfiltError(f"{folder}/{stem}.log: ngspice exited with {result.returncode}")
-    try:
-        measure.check_log(log, folder / f"{stem}.log")
-    except measure.MeasureError as error:
-        raise TfiltError(str(error)) from None
-    return read_record(folder / FILE)
+    """Run the deck as stem.sp in folder and return its record."""
+    common.simulate(folder, stem, text, FILE)
+    return read_record(Path(folder) / FILE)
 
 
 def run_pulse(setup, polarity, width, stem, tail):
@@ -295,24 +242,9 @@ def measure_polarity(setup, polarity):
     return Result(polarity, edge_delay, width, short, long, runs + 3)
 
 
-def environment(environ):
-    """Corner, supply and paths that signoff sets for a command bench."""
-    try:
-        header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(environ["SIGNOFF_DIR"]), environ["SIGNOFF_CORNER"]
-        vdd = float(environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise TfiltError(f"{error.args[0]} is not set; signoff sets it for a command bench") from None
-    except ValueError:
-        raise TfiltError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}, not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise TfiltError(f"SIGNOFF_VDD is {vdd:g}; it must be positive")
-    return header, netlist, folder, corner, vdd
-
-
 def run(cell, environ):
     """Simulate the bench at signoff's corner and return its figures."""
-    header, netlist, folder, corner, vdd = environment(environ)
+    header, netlist, folder, corner, vdd = common.environment(environ)
     if not netlist.is_file():
         raise TfiltError(f"{netlist}: file not found")
     ports = simulator.subckt_ports(netlist, cell)
@@ -324,20 +256,7 @@ def run(cell, environ):
 
 
 def main(argv=None, environ=None):
-    argv = sys.argv[1:] if argv is None else argv
-    environ = os.environ if environ is None else environ
-    if len(argv) != 1:
-        print("usage: python -m benches.tfilt CELL", file=sys.stderr)
-        return 2
-    try:
-        found = run(argv[0], environ)
-    except (TfiltError, TechError, simulator.CharError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, (value, where) in found.items():
-        print(f"{name} = {value:.6g}")
-        print(f"  from {where}")
-    return 0
+    return common.main("tfilt", run, "from", argv, environ)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import tfilt  # noqa: E402
+from benches import common, tfilt  # noqa: E402
 from optra.char import measure, simulator  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -128,7 +128,7 @@ def test_bracket_that_misses_the_boundary_stops(boundary, ends):
     print(f"checking that a boundary at {boundary:g} ns, outside every widened bracket, stops the bisection: "
           f"{error.value}")
     assert f"({ends}:" in str(error.value)
-    assert "ns (" in str(error.value)
+    assert "ps (" in str(error.value)
     assert len(log) <= 2 + tfilt.WIDENINGS
 
 
@@ -136,7 +136,7 @@ def test_bracket_with_both_ends_on_the_wrong_side_stops_at_once():
     def judge(width):
         return width < 0.8, "passes only below 0.8 ns"
     print("checking that a pass end that fails and a fail end that passes stop the bisection without widening")
-    with pytest.raises(tfilt.TfiltError, match=r"0\.400 ns \(passes.*1\.200 ns \(fails.*after 0 widenings"):
+    with pytest.raises(tfilt.TfiltError, match=r"400\.0 ps \(passes.*1200\.0 ps \(fails.*after 0 widenings"):
         tfilt.bisect_width(judge, 0.4, 1.2, "fake")
 
 
@@ -288,7 +288,7 @@ def test_width_against_a_sweep_of_widths(tmp_path, built_layout):
     sweep.mkdir()
     text, windows = sweep_deck(header, netlist, ports, widths, corner.vdd)
     (sweep / "sweep.sp").write_text(text)
-    (sweep / ".spiceinit").write_text(tfilt.spiceinit())
+    (sweep / ".spiceinit").write_text(common.spiceinit())
     run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=sweep, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     measure.check_log(run.stdout + run.stderr)

@@ -459,6 +459,11 @@ def bisect_margin(judge_at, fail_end, pass_end, what, resolution=RESOLUTION_NS, 
     low = math.floor(fail_end / resolution + 1e-6)
     high = math.ceil(pass_end / resolution - 1e-6)
     lowest = None if floor is None else math.ceil(floor / resolution - 1e-6)
+    if lowest is not None:
+        low = max(low, lowest)
+    if high <= low:
+        raise simulator.CharError(f"{what}: the bracket {fail_end * 1e3:.1f} to {pass_end * 1e3:.1f} ps holds no grid "
+                                  f"step")
     judged = {}
 
     def at(k):

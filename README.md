@@ -118,6 +118,6 @@ A cell too large for one order search is arranged group by group. A group holds 
 | lib/, verilog/ | committed Liberty files of both corners and Verilog models |
 | scans/ | each register's constraint scan at the extreme transition pairs, with the layout digest it was made on |
 | block/ | the counter's RTL, SDC and flow configuration, make_tracks.py, check_synth.py, sta_corners.tcl, bit_figures.py and picture.py |
-| benches/ | the project's own sign-off benches (replica.py, the replica bench of op_tmrdff_1) |
+| benches/ | the project's own sign-off benches (replica.py for op_tmrdff_1, tfilt.py for op_tfilt_1) and common.py, their shared ngspice runner and command line |
 | doc/ | design_review.rst, budget.md, block.md, op_tmrdff_1.md, datasheets/ |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted faults) |
