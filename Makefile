@@ -62,7 +62,8 @@ char: layout
 	@$(MAKE) -s --no-print-directory $(CHARACTERISED)
 
 # Datasheets from the committed Liberty files
-DATASHEET_INPUTS = $(wildcard lib/*.lib lef/*.lef scans/*.toml optra/char/*.py) optra/netlist.py optra/tech.py
+DATASHEET_INPUTS = $(wildcard lib/*.lib lef/*.lef scans/*.toml optra/char/*.py) optra/netlist.py optra/tech.py \
+	benches/tfilt.py signoff/optra.limits.toml
 DATASHEETS = $(foreach cell,$(CHAR_CELLS),build/datasheets/$(cell).md build/datasheets/$(cell).svg)
 
 $(DATASHEETS) &: $(DATASHEET_INPUTS) | $(VENV)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import tfilt
 from optra.char import char, datasheet, liberty, sequential
 from optra.char.datasheet import DatasheetError
 from optra.char.liberty import PinPower, Table
@@ -344,7 +345,7 @@ def test_filter_page_gives_the_width_and_what_liberty_describes(tmp_path):
     section = text[text.index("## Filter\n"):text.index("## Pins\n")]
     print("  " + section.strip().replace("\n", "\n  "))
     assert f"{FILTER} computes X = A, and removes every pulse on A shorter than its filter width." in text
-    assert "A pulse on A shorter than the filter width does not propagate" in section
+    assert "a pulse on A shorter than the filter width leaves X short of half the supply" in section
     assert "The Liberty timing describes only edges that stay" in section
     assert "from the run of `signoff sim signoff/optra.toml tfilt` recorded in scans/op_tfilt_1.toml" in section
     assert rows(text, "Filter") == [[CORNERS[0], "0.612"], [CORNERS[1], "0.934"]]
@@ -369,6 +370,70 @@ def test_filter_page_without_a_width_record_says_where_it_comes_from(tmp_path):
     assert "`signoff sim signoff/optra.toml tfilt` prints" in section
     assert "No run of that bench is recorded yet, so this page gives no width" in section
     assert "| Corner | Filter width (ns) |" not in section
+
+
+def filter_section():
+    text = datasheet.page(FILTER, committed_libraries(), COMMAND, 16, WIDTHS)
+    return text[text.index("## Filter\n"):text.index("## Pins\n")]
+
+
+def test_filter_page_states_the_bench_conditions():
+    print(f"\ncheck: the {FILTER} page gives the filter bench's edge, load and threshold and the rows' limits")
+    section = filter_section()
+    print("  " + section.strip().replace("\n", "\n  "))
+    assert ("The filter width is the shortest pulse on A, between the 50% points of straight edges of 0.06 ns "
+            "(30% to 70%), that takes X across half the supply with 5 fF on X, the smaller of the widths of high "
+            "and low pulses.") in section
+    assert "A faster edge on A shortens it, and a slower edge or a larger load on X lengthens it." in section
+    assert ("rows tfilt_short_removed and tfilt_long_passed are judged under the same conditions, with pulses of "
+            "0.8 and 1.2 times each polarity's own width") in section
+    assert "one of 0.8 times the width moves X by at most 0.1 of the supply" in section
+    assert "Into a load near max_capacitance, a pulse a little longer than the width reaches X as a partial swing" \
+        in section
+
+
+def test_filter_page_follows_the_bench_and_the_limits(tmp_path, monkeypatch):
+    print("\ncheck: other bench settings and another limit of tfilt_short_removed change the page's words")
+    for name, value in (("TRANSITION_NS", 0.02), ("LOAD_PF", 0.012), ("PASS_SHARE", 0.4), ("SHORT", 0.7),
+                        ("LONG", 1.3)):
+        monkeypatch.setattr(tfilt, name, value)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(datasheet.LIMITS.read_text().replace("max = 0.1\ncell = \"op_tfilt_1\"",
+                                                           "max = 0.05\ncell = \"op_tfilt_1\""))
+    found = datasheet.filter_conditions(FILTER, limits)
+    print(f"  {found}")
+    assert found == {"transition": 0.02, "load": 0.012, "share": 0.4, "short": 0.7, "long": 1.3,
+                     "short_row": "tfilt_short_removed", "short_limit": 0.05,
+                     "long_row": "tfilt_long_passed", "long_limit": 0.9}
+    lines = datasheet.filter_lines(FILTER, "A", "X", list(CORNERS), WIDTHS, limits)
+    section = "\n".join(lines)
+    assert "straight edges of 0.02 ns (30% to 70%), that takes X across 0.4 of the supply with 12 fF on X" in section
+    assert "one of 0.7 times the width moves X by at most 0.05 of the supply" in section
+    assert "pulses of 0.7 and 1.3 times each polarity's own width" in section
+
+
+BAD_LIMITS = [
+    ("missing", None, "No such file"),
+    ("garbled", "[[spec]\nname = ", "limits.toml: "),
+    ("no_short_row", "[[spec]]\nname = \"tfilt_long_passed\"\nmin = 0.9\n", "spec tfilt_short_removed has no max"),
+    ("text_limit", "[[spec]]\nname = \"tfilt_short_removed\"\nmax = \"0.1\"\n"
+     "[[spec]]\nname = \"tfilt_long_passed\"\nmin = 0.9\n", "spec tfilt_short_removed has no max"),
+    ("no_long_min", "[[spec]]\nname = \"tfilt_short_removed\"\nmax = 0.1\n"
+     "[[spec]]\nname = \"tfilt_long_passed\"\nmax = 0.9\n", "spec tfilt_long_passed has no min"),
+]
+
+
+@pytest.mark.parametrize("name, text, words", BAD_LIMITS, ids=[case[0] for case in BAD_LIMITS])
+def test_bad_limits_stop_the_filter_page(tmp_path, name, text, words):
+    print(f"\ncheck: the filter page stops on the limits file case {name} ({words})")
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    with pytest.raises(DatasheetError) as caught:
+        datasheet.filter_lines(FILTER, "A", "X", list(CORNERS), WIDTHS, limits)
+    print(f"  filter_lines raised: {caught.value}")
+    assert str(caught.value).startswith(f"{limits}: ")
+    assert words in str(caught.value)
 
 
 BAD_WIDTHS = [

@@ -19,7 +19,7 @@ CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.cdl"))
 DRAW = re.compile(r"^\S+ -m optra layout (\S+)$")
 INPUTS = ["tech/sg13g2_rules.toml", "tech/row.toml", "tech/block_grid.toml", "optra/layout/route.py",
           "optra/layout/build.py", "optra/netlist.py", "optra/tech.py", "optra/geometry.py"]
-SOURCES = ["Makefile", "pyproject.toml", "optra", "cells", "tech", "block", "lef", "lib", "scans", "signoff"]
+SOURCES = ["Makefile", "pyproject.toml", "optra", "cells", "tech", "block", "lef", "lib", "scans", "signoff", "benches"]
 
 # Each step that make test can run, by the command that make -n prints for it
 STEPS = {"draw": re.compile(r" -m optra layout (?!--digests)"), "block": re.compile(r" block/check_synth\.py "),

@@ -1,5 +1,6 @@
 """Datasheets from the Liberty views and the kit's own tables"""
 
+import importlib
 import math
 import tomllib
 from itertools import product
@@ -7,6 +8,7 @@ from pathlib import Path
 
 from . import liberty, logic, sequential
 from .char import CharError, corners, lef_area
+from .simulator import LIMITS
 from ..tech import kit_root
 
 VIEWS_COMMAND = "python -m optra views"
@@ -46,9 +48,12 @@ NON_INVERTING = {"sg13g2_or2_1", "sg13g2_dlygate4sd3_1"}
 # Filter composites: the kit delay cell drives input B of op_maj3_1's voter and X feeds back to C, so the voter
 # holds X until A and the delayed A agree. The held X sensitises one voter path for each output edge, so each
 # edge has its own path, the nand2 pair for a rising X and the o21ai into the last nand2 for a falling X.
+# The page states the bench's conditions from its module and the rows' limits from the specification.
 FILTERS = {
     "op_tfilt_1": {"delay": "sg13g2_dlygate4sd3_1", "voter": "op_maj3_1", "figure": "tfilt.width_ns",
-                   "bench": "benches/tfilt.py", "command": "signoff sim signoff/optra.toml tfilt"},
+                   "bench": "benches/tfilt.py", "module": "benches.tfilt",
+                   "command": "signoff sim signoff/optra.toml tfilt",
+                   "short": "tfilt_short_removed", "long": "tfilt_long_passed"},
 }
 COMPOSITES["op_tfilt_1"] = {
     "cells": ["sg13g2_dlygate4sd3_1", "sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"],
@@ -241,21 +246,53 @@ def read_filter_width(path, name, corners):
     return found
 
 
-def filter_lines(name, pin, output, corners, widths):
-    """Filter section of a filter's page, with the bench's widths where they have been recorded."""
+def filter_conditions(name, limits=LIMITS):
+    """The filter bench's edge, load, threshold and pulse multiples, and the limits of the specification's short
+    and long pulse rows."""
+    spec = FILTERS[name]
+    bench = importlib.import_module(spec["module"])
+    try:
+        with open(limits, "rb") as handle:
+            rows = {row.get("name"): row for row in tomllib.load(handle).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{limits}: {error}") from None
+    found = {"transition": bench.TRANSITION_NS, "load": bench.LOAD_PF, "share": bench.PASS_SHARE,
+             "short": bench.SHORT, "long": bench.LONG}
+    for key, bound in (("short", "max"), ("long", "min")):
+        limit = rows.get(spec[key], {}).get(bound)
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)):
+            raise DatasheetError(f"{limits}: spec {spec[key]} has no {bound} number")
+        found[f"{key}_row"], found[f"{key}_limit"] = spec[key], float(limit)
+    return found
+
+
+def filter_lines(name, pin, output, corners, widths, limits=LIMITS):
+    """Filter section of a filter's page, with the bench's conditions, and its widths where they have been
+    recorded."""
     spec = FILTERS[name]
     voter = COMPOSITES[spec["voter"]]["cells"]
+    bench = filter_conditions(name, limits)
+    share = "half" if bench["share"] == 0.5 else f"{bench['share']:g} of"
     # Name the kit composite's sensitised path of each output edge
     paths = COMPOSITES[name]["paths"][pin]
     sensitised = {rising: " to ".join(cell for cell, _, _ in paths[rising][0][1:]) for rising in (True, False)}
     lines = [
         "## Filter",
         "",
-        f"An edge on {pin} reaches {output} only after {pin} has held its new value for the filter width. A pulse "
-        f"on {pin} shorter than the filter width does not propagate, and {output} keeps its value. The Liberty "
-        f"timing describes only edges that stay. Its delay from {pin} to {output} is that of an edge after which "
-        f"{pin} holds, and it includes the filter delay. STA therefore times {name} as a slow buffer and does not "
-        f"see the pulses that it removes.",
+        f"An edge on {pin} reaches {output} only after {pin} has held its new value for the filter width. Under "
+        f"the bench's conditions below, a pulse on {pin} shorter than the filter width leaves {output} short of "
+        f"{share} the supply, and one of {bench['short']:g} times the width moves {output} by at most "
+        f"{bench['short_limit']:g} of the supply. The Liberty timing describes only edges that stay. Its delay "
+        f"from {pin} to {output} is that of an edge after which {pin} holds, and it includes the filter delay. STA "
+        f"therefore times {name} as a slow buffer and does not see the pulses that it removes.",
+        "",
+        f"The filter width is the shortest pulse on {pin}, between the 50% points of straight edges of "
+        f"{bench['transition']:g} ns (30% to 70%), that takes {output} across {share} the supply with "
+        f"{bench['load'] * 1000:g} fF on {output}, the smaller of the widths of high and low pulses. A faster edge "
+        f"on {pin} shortens it, and a slower edge or a larger load on {output} lengthens it. The specification's "
+        f"rows {bench['short_row']} and {bench['long_row']} are judged under the same conditions, with pulses of "
+        f"{bench['short']:g} and {bench['long']:g} times each polarity's own width. Into a load near "
+        f"max_capacitance, a pulse a little longer than the width reaches {output} as a partial swing.",
         "",
         f"The kit composite delays {pin} with {spec['delay']} and feeds the delayed {pin} and {output} into the "
         f"majority voter of {spec['voter']}'s datasheet ({', '.join(voter)}), so that {output} = "

@@ -47,7 +47,7 @@ The committed views in lef/, layout/, lib/, verilog/ and doc/datasheets/ are com
 |---|---|---|---|
 | [op_mino3_1](doc/datasheets/op_mino3_1.md) | Y = !(AB + BC + CA) | mirror gate of ten devices, NMOS 0.74 um, PMOS 1.12 um | 8 sites |
 | [op_maj3_1](doc/datasheets/op_maj3_1.md) | X = AB + BC + CA | op_mino3_1's gate and an output inverter, NMOS 0.96 um, PMOS 1.24 um | 11 sites |
-| [op_tfilt_1](doc/datasheets/op_tfilt_1.md) | X = A, pulses on A shorter than the filter width (0.80 ns typical, 1.28 ns slow) removed | two inverters of NMOS and PMOS 0.30 um with L = 0.65 um delay A, a guard gate of two-high stacks (NMOS 0.50 um, PMOS 1.00 um) switches only while A and the delayed A agree, a weak keeper holds its node, and an output inverter of NMOS 0.74 um, PMOS 1.12 um drives X | 16 sites |
+| [op_tfilt_1](doc/datasheets/op_tfilt_1.md) | X = A, pulses on A shorter than the filter width (0.80 ns typical, 1.28 ns slow, with 0.06 ns edges and 5 fF on X) removed | two inverters of NMOS and PMOS 0.30 um with L = 0.65 um delay A, a guard gate of two-high stacks (NMOS 0.50 um, PMOS 1.00 um) switches only while A and the delayed A agree, a weak keeper holds its node, and an output inverter of NMOS 0.74 um, PMOS 1.12 um drives X | 16 sites |
 | [op_tmrdff_1](doc/op_tmrdff_1.md) ([datasheet](doc/datasheets/op_tmrdff_1.md)) | Q = maj(state0, state1, state2), each a D flip-flop on the rising edge of CLK | three master-slave flip-flops of 22 devices each, op_mino3_1's mirror gate on the storage nodes and an output inverter, NMOS 0.74 um, PMOS 1.12 um | 79 sites |
 
 The mirror gate's devices have the widths of the kit's two-high stacks (sg13g2_a22oi_1). The output inverter of op_maj3_1 uses the largest single finger of each row, which is a little stronger than sg13g2_inv_1. Every device has L = 0.13 um except op_tfilt_1's delay inverters. The widths are those of `make` on the commit that last changed the cells.

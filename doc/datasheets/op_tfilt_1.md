@@ -12,7 +12,9 @@ op_tfilt_1 computes X = A, and removes every pulse on A shorter than its filter 
 
 ## Filter
 
-An edge on A reaches X only after A has held its new value for the filter width. A pulse on A shorter than the filter width does not propagate, and X keeps its value. The Liberty timing describes only edges that stay. Its delay from A to X is that of an edge after which A holds, and it includes the filter delay. STA therefore times op_tfilt_1 as a slow buffer and does not see the pulses that it removes.
+An edge on A reaches X only after A has held its new value for the filter width. Under the bench's conditions below, a pulse on A shorter than the filter width leaves X short of half the supply, and one of 0.8 times the width moves X by at most 0.1 of the supply. The Liberty timing describes only edges that stay. Its delay from A to X is that of an edge after which A holds, and it includes the filter delay. STA therefore times op_tfilt_1 as a slow buffer and does not see the pulses that it removes.
+
+The filter width is the shortest pulse on A, between the 50% points of straight edges of 0.06 ns (30% to 70%), that takes X across half the supply with 5 fF on X, the smaller of the widths of high and low pulses. A faster edge on A shortens it, and a slower edge or a larger load on X lengthens it. The specification's rows tfilt_short_removed and tfilt_long_passed are judged under the same conditions, with pulses of 0.8 and 1.2 times each polarity's own width. Into a load near max_capacitance, a pulse a little longer than the width reaches X as a partial swing.
 
 The kit composite delays A with sg13g2_dlygate4sd3_1 and feeds the delayed A and X into the majority voter of op_maj3_1's datasheet (sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1), so that X = maj(A, delayed, X) changes only where A and the delayed A agree. Its delay below runs through the delay cell and then the voter path that the held X sensitises (sg13g2_nand2_1 to sg13g2_nand2_1 for a rising X, sg13g2_o21ai_1 to sg13g2_nand2_1 for a falling X).
 
