@@ -372,14 +372,10 @@ def test_filter_page_without_a_width_record_says_where_it_comes_from(tmp_path):
     assert "| Corner | Filter width (ns) |" not in section
 
 
-def filter_section():
-    text = datasheet.page(FILTER, committed_libraries(), COMMAND, 16, WIDTHS)
-    return text[text.index("## Filter\n"):text.index("## Pins\n")]
-
-
 def test_filter_page_states_the_bench_conditions():
     print(f"\ncheck: the {FILTER} page gives the filter bench's edge, load and threshold and the rows' limits")
-    section = filter_section()
+    text = datasheet.page(FILTER, committed_libraries(), COMMAND, 16, WIDTHS)
+    section = text[text.index("## Filter\n"):text.index("## Pins\n")]
     print("  " + section.strip().replace("\n", "\n  "))
     assert ("The filter width is the shortest pulse on A, between the 50% points of straight edges of 0.06 ns "
             "(30% to 70%), that takes X across half the supply with 5 fF on X, the smaller of the widths of high "

@@ -51,8 +51,7 @@ NON_INVERTING = {"sg13g2_or2_1", "sg13g2_dlygate4sd3_1"}
 # The page states the bench's conditions from its module and the rows' limits from the specification.
 FILTERS = {
     "op_tfilt_1": {"delay": "sg13g2_dlygate4sd3_1", "voter": "op_maj3_1", "figure": "tfilt.width_ns",
-                   "bench": "benches/tfilt.py", "module": "benches.tfilt",
-                   "command": "signoff sim signoff/optra.toml tfilt",
+                   "module": "benches.tfilt", "command": "signoff sim signoff/optra.toml tfilt",
                    "short": "tfilt_short_removed", "long": "tfilt_long_passed"},
 }
 COMPOSITES["op_tfilt_1"] = {
@@ -272,6 +271,7 @@ def filter_lines(name, pin, output, corners, widths, limits=LIMITS):
     spec = FILTERS[name]
     voter = COMPOSITES[spec["voter"]]["cells"]
     bench = filter_conditions(name, limits)
+    source = spec["module"].replace(".", "/") + ".py"
     share = "half" if bench["share"] == 0.5 else f"{bench['share']:g} of"
     # Name the kit composite's sensitised path of each output edge
     paths = COMPOSITES[name]["paths"][pin]
@@ -304,11 +304,11 @@ def filter_lines(name, pin, output, corners, widths, limits=LIMITS):
     record = f"scans/{name}.toml"
     if widths is None:
         lines += [f"The filter width at each corner is the figure {spec['figure']} of the filter bench "
-                  f"({spec['bench']}), which `{spec['command']}` prints. No run of that bench is recorded yet, "
+                  f"({source}), which `{spec['command']}` prints. No run of that bench is recorded yet, "
                   f"so this page gives no width. Record its figures in {record} and run `make views` to add "
                   f"them.", ""]
         return lines
-    lines += [f"The filter width is the figure {spec['figure']} of the filter bench ({spec['bench']}) on the "
+    lines += [f"The filter width is the figure {spec['figure']} of the filter bench ({source}) on the "
               f"extracted netlist, from the run of `{spec['command']}` recorded in {record}.", "",
               "| Corner | Filter width (ns) |", "|---|---|"]
     lines += [f"| {corner} | {widths[corner]:.3f} |" for corner in corners]
